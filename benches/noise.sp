@@ -1,0 +1,22 @@
+GIBAT noise: noise figure at maximum gain, attenuator bypassed
+* .noise from the floating source vs (100 ohm, its two halves at 290 K) to the load.
+* ngspice's input-referred density at vs is the total output noise over the gain from
+* the source EMF, so NF = 10 log10(inoise^2 / (4 k 290 K 100 ohm)); benches/noise_post.py
+* computes it through gibat.measure from the densities written to noise.txt.
+* The default sparse solver is kept: KLU breaks .noise.
+.include spice/gibat.spice
+.include benches/fixture.inc
+Vdd  vdd  0 {vdd}
+Vs   ep   en dc 0 ac 1
+Vrng prng 0 {vdd}
+Vg3  pg3  0 {vdd}
+Vg2  pg2  0 {vdd}
+Vg1  pg1  0 {vdd}
+Vg0  pg0  0 {vdd}
+.control
+set num_threads=1
+noise v(outp,outn) vs lin 5 2.2e9 2.6e9
+setplot noise1
+wrdata noise.txt inoise_spectrum onoise_spectrum
+.endc
+.end

@@ -1,0 +1,143 @@
+"""Bench p1db: input 1-dB compression at maximum gain, from a transient power sweep.
+
+A command bench (signoff runs it once per corner in $SIGNOFF_DIR, with
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST). For each range at code 15 it runs two
+transients of the whole channel: a coarse staircase of tone levels, then a fine one
+around the knee that the coarse one found, with two small-signal levels first. Each
+level is held until the chain has settled and is measured over its last whole cycles
+(the fundamental of v(outp,outn), by DFT). Gain is taken from the source EMF to the
+load, so compression of the input (attenuator switches) counts too; the level is the
+power available from the 100 ohm source.
+
+Prints ip1db_dbm (high range, the locked row), and unlocked: ip1db_low_dbm, and the
+largest gate-drain and drain-source voltages of the steering devices and the
+followers over the level just past the 1-dB point (high range).
+"""
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.getcwd()
+sys.path.insert(0, ROOT)
+from gibat import measure as m  # noqa: E402
+
+F0 = 2.4e9
+T_LEVEL = 8e-9       # each level: ~19 cycles; the tank settles in ~1 ns (loaded Q 4)
+T_MEAS = 4e-9        # measured over the last 9 whole cycles of each level
+T_RAMP = 0.5e-9      # real edges between levels
+T_START = 2e-9
+DT = 8e-12           # 52 samples a cycle
+
+PROBES = {
+    # name: (expression, what)
+    "vgd_steer": ("v(xdut.xvga.s3)-v(xdut.op)", "signal steering nfet of unit 3a, p side: gate to drain"),
+    "vds_steer": ("v(xdut.op)-v(xdut.xvga.xu3a.xp)", "signal steering nfet of unit 3a, p side: drain to source"),
+    "vgd_dump": ("v(xdut.xvga.sb3)-v(vdd)", "dump steering nfet of unit 3a, p side: gate to drain"),
+    "vds_dump": ("v(vdd)-v(xdut.xvga.xu3a.xp)", "dump steering nfet of unit 3a, p side: drain to source"),
+    "vgd_sf": ("v(xdut.op)-v(vdd)", "follower, p side: gate to drain"),
+    "vds_sf": ("v(vdd)-v(outp)", "follower, p side: drain to source"),
+}
+
+
+def deck(levels_dbm, rng, probes):
+    """The transient deck for one staircase of levels at code 15."""
+    pts = ["0 0", f"{T_START:.4e} 0"]
+    t = T_START
+    for p in levels_dbm:
+        a = m.vemf_for_dbm(p)
+        pts.append(f"{t + T_RAMP:.4e} {a:.6e}")
+        t += T_LEVEL
+        pts.append(f"{t:.4e} {a:.6e}")
+    t_stop = t
+    save = ["v(outp,outn)", "v(inp,inn)"] + ([e for e, _ in PROBES.values()] if probes else [])
+    lines = [
+        "GIBAT p1db staircase",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {ROOT}/spice/gibat.spice",
+        f".include {ROOT}/benches/fixture.inc",
+        "Vdd vdd 0 {vdd}",
+        "Venv env 0 pwl(" + " ".join(pts) + ")",
+        f"Bs ep en v = v(env)*sin(2*pi*{F0:g}*time)",
+        f"Vrng prng 0 {{vdd*{rng}}}",
+        "Vg3 pg3 0 {vdd}", "Vg2 pg2 0 {vdd}", "Vg1 pg1 0 {vdd}", "Vg0 pg0 0 {vdd}",
+        ".control",
+        "set num_threads=1",
+        f"tran {DT:g} {t_stop:.4e} 0 {DT:g}",
+        f"linearize",
+        "wrdata tran.txt " + " ".join(save),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", t_stop, len(save)
+
+
+def run(levels, rng, tag, probes=False):
+    text, _, nvec = deck(levels, rng, probes)
+    path = os.path.join(os.environ["SIGNOFF_DIR"], f"p1db_{tag}.sp")
+    with open(path, "w") as fh:
+        fh.write(text)
+    log = path[:-3] + ".log"
+    with open(log, "w") as fh:
+        proc = subprocess.run(["ngspice", "-b", path], cwd=os.environ["SIGNOFF_DIR"],
+                              stdout=fh, stderr=subprocess.STDOUT, timeout=1800)
+    if proc.returncode != 0:
+        raise m.MeasureError(f"ngspice failed on {path}; see {log}")
+    with open(log) as fh:
+        if "rror" in fh.read():
+            raise m.MeasureError(f"ngspice reported an error; see {log}")
+    data = m.read_table(os.path.join(os.environ["SIGNOFF_DIR"], "tran.txt"), 2 * nvec, 1000)
+    os.replace(os.path.join(os.environ["SIGNOFF_DIR"], "tran.txt"),
+               os.path.join(os.environ["SIGNOFF_DIR"], f"p1db_{tag}.txt"))
+    t = data[:, 0]
+    gains, windows = [], []
+    for i, p in enumerate(levels):
+        t1 = T_START + (i + 1) * T_LEVEL
+        t0 = t1 - T_MEAS
+        vout = m.tone(t, data[:, 1], F0, t0, t1)
+        gains.append(m.gain_db(vout / m.vemf_for_dbm(p)))
+        windows.append((t0, t1))
+    return np.array(gains), data, windows
+
+
+def sweep(rng, tag, probes=False):
+    coarse = list(np.arange(-27.0, 3.01, 3.0))
+    g, _, _ = run(coarse, rng, tag + "_coarse")
+    drop = g[:2].mean() - g
+    over = np.flatnonzero(drop >= 1.0)
+    if over.size == 0:
+        raise m.MeasureError(f"rng={rng}: no 1 dB compression up to {coarse[-1]} dBm")
+    i = int(over[0])
+    lo = coarse[max(i - 1, 2)] - 1.0
+    fine = [-27.0, -24.0] + list(np.arange(lo, coarse[i] + 0.01, 0.5))
+    g, data, windows = run(fine, rng, tag + "_fine", probes)
+    p1 = m.p1db(fine, g)
+    stress = {}
+    if probes:
+        # the first level past the 1-dB point
+        j = next(n for n, p in enumerate(fine) if p >= p1)
+        t0, t1 = windows[j]
+        sel = (data[:, 0] >= t0) & (data[:, 0] <= t1)
+        for n, name in enumerate(PROBES):
+            stress[name] = float(np.max(np.abs(data[sel, 2 * (n + 2) + 1])))
+    return p1, g, fine, stress
+
+
+def main():
+    p_hi, g_hi, lv_hi, stress = sweep(1, "high", probes=True)
+    p_lo, g_lo, lv_lo, _ = sweep(0, "low")
+    print(m.fig("ip1db_dbm", p_hi))
+    print(m.fig("ip1db_low_dbm", p_lo))
+    for name, value in stress.items():
+        print(m.fig(name + "_v", value))
+    for name, (expr, what) in PROBES.items():
+        print(f"# {name}_v: peak |{expr}| over the level past the 1-dB point: {what}")
+    for tag, lv, g in (("high", lv_hi, g_hi), ("low", lv_lo, g_lo)):
+        print(f"# {tag} range, fine sweep: " + ", ".join(f"{p:.1f} dBm {x:.2f} dB" for p, x in zip(lv, g)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+"""GIBAT: measurement code for the 2.4 GHz receive-channel VGA benches."""

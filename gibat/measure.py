@@ -1,0 +1,280 @@
+"""Measurements of the GIBAT benches.
+
+Product code: the benches' post scripts turn ngspice output into the figures that
+signoff judges. Every function here fails loudly (MeasureError) on input it cannot
+read; nothing returns a default figure.
+
+Conventions
+- A state is (rng, k): rng = 1 high range (attenuator bypassed), 0 low range;
+  k = 0..15 the gain code. The maximum-gain state is (1, 15).
+- Gain and phase are those of the complex voltage ratio
+  H = (v(outp) - v(outn)) / (v(inp) - v(inn)), from the input pins to the load.
+"""
+from __future__ import annotations
+
+import math
+import os
+from typing import Dict, Iterable, List, Mapping, Sequence, Tuple
+
+import numpy as np
+
+State = Tuple[int, int]
+
+
+class MeasureError(RuntimeError):
+    """Raised when a bench's output cannot be read or measured."""
+
+
+# ---------------------------------------------------------------- reading ngspice
+
+def read_table(path: str, ncols: int, min_rows: int = 1) -> np.ndarray:
+    """Read a table that ngspice's wrdata wrote.
+
+    wrdata writes, for each vector, the scale and the value, so a file of n real
+    vectors has 2 n columns (a complex vector adds an imaginary column). This reader
+    takes exactly ncols numbers a line and fails on anything else: a missing or empty
+    file, a line with too few or too many fields, a field that is not a finite number,
+    or fewer than min_rows rows.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    rows: List[List[float]] = []
+    with open(path, "r", encoding="ascii", errors="strict") as handle:
+        text = handle.read()
+    if text and not text.endswith("\n"):
+        raise MeasureError(f"{path}: last line is cut off (no newline)")
+    for lineno, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != ncols:
+            raise MeasureError(
+                f"{path}:{lineno}: {len(fields)} fields, expected {ncols}")
+        try:
+            values = [float(f) for f in fields]
+        except ValueError as exc:
+            raise MeasureError(f"{path}:{lineno}: not a number: {exc}") from None
+        if not all(math.isfinite(v) for v in values):
+            raise MeasureError(f"{path}:{lineno}: value is not finite")
+        rows.append(values)
+    if len(rows) < min_rows:
+        raise MeasureError(f"{path}: {len(rows)} rows, expected at least {min_rows}")
+    return np.array(rows)
+
+
+def read_ac_ratio(path: str) -> Tuple[np.ndarray, np.ndarray]:
+    """Frequencies and complex ratio H from an ac wrdata file.
+
+    The file holds, from `wrdata FILE v(outp,outn) v(inp,inn)` after an ac analysis,
+    six columns: f, Re vout, Im vout, f, Re vin, Im vin.
+    """
+    table = read_table(path, 6)
+    f = table[:, 0]
+    if not np.allclose(f, table[:, 3]):
+        raise MeasureError(f"{path}: the two frequency columns differ")
+    vout = table[:, 1] + 1j * table[:, 2]
+    vin = table[:, 4] + 1j * table[:, 5]
+    if np.any(np.abs(vin) == 0):
+        raise MeasureError(f"{path}: zero input voltage")
+    return f, vout / vin
+
+
+def at_frequency(f: np.ndarray, h: np.ndarray, f0: float) -> complex:
+    """The value of h at f0, which must be one of the analysis points."""
+    idx = np.flatnonzero(np.isclose(f, f0, rtol=1e-9, atol=0.0))
+    if idx.size != 1:
+        raise MeasureError(f"frequency {f0:g} Hz is not one point of the analysis")
+    return complex(h[idx[0]])
+
+
+def gain_db(h: complex) -> float:
+    return 20.0 * math.log10(abs(h))
+
+
+def phase_deg(h: complex) -> float:
+    return math.degrees(math.atan2(h.imag, h.real))
+
+
+def wrap_deg(x: float) -> float:
+    """Wrap an angle difference into (-180, 180]."""
+    y = (x + 180.0) % 360.0 - 180.0
+    return 180.0 if y == -180.0 else y
+
+
+# ------------------------------------------------------------- state statistics
+
+MAX_STATE: State = (1, 15)
+
+
+def _check_states(h: Mapping[State, complex]) -> None:
+    if MAX_STATE not in h:
+        raise MeasureError("the maximum-gain state (1, 15) was not measured")
+    for state, value in h.items():
+        if not (isinstance(value, complex) or isinstance(value, (float, int))):
+            raise MeasureError(f"state {state}: not a number")
+        if not math.isfinite(abs(value)) or abs(value) == 0:
+            raise MeasureError(f"state {state}: gain is zero or not finite")
+
+
+def sorted_gains(h: Mapping[State, complex]) -> List[Tuple[float, State]]:
+    """States sorted by gain in dB, highest first."""
+    return sorted(((gain_db(v), s) for s, v in h.items()), key=lambda t: (-t[0], t[1]))
+
+
+def span_db(h: Mapping[State, complex], max_step_db: float = 3.0) -> float:
+    """Gain below maximum that the states, sorted by gain, cover with no adjacent
+    step larger than max_step_db."""
+    _check_states(h)
+    gmax = gain_db(h[MAX_STATE])
+    gains = [g for g, _ in sorted_gains(h) if g <= gmax]
+    reached = gmax
+    for upper, lower in zip(gains, gains[1:]):
+        if upper - lower > max_step_db:
+            break
+        reached = lower
+    return gmax - reached
+
+
+def step_max_db(h: Mapping[State, complex], depth_db: float = 20.0) -> float:
+    """Largest step between adjacent states (sorted by gain) from the maximum down to
+    and across the line depth_db below it."""
+    _check_states(h)
+    gmax = gain_db(h[MAX_STATE])
+    gains = [g for g, _ in sorted_gains(h) if g <= gmax]
+    worst = 0.0
+    for upper, lower in zip(gains, gains[1:]):
+        worst = max(worst, upper - lower)
+        if lower < gmax - depth_db:
+            break
+    else:
+        raise MeasureError(f"no state lies {depth_db:g} dB below maximum")
+    return worst
+
+
+def phase_rms_deg(h: Mapping[State, complex], depth_db: float = 20.0) -> float:
+    """RMS phase error, relative to the maximum-gain state, over every state within
+    depth_db below maximum (the maximum state itself included, at zero error)."""
+    _check_states(h)
+    gmax = gain_db(h[MAX_STATE])
+    pref = phase_deg(h[MAX_STATE])
+    errs = [wrap_deg(phase_deg(v) - pref) for s, v in h.items()
+            if gain_db(v) >= gmax - depth_db]
+    return math.sqrt(sum(e * e for e in errs) / len(errs))
+
+
+def law_err_db(h: Mapping[State, complex], codes: Iterable[int] = range(2, 16)) -> Tuple[float, State]:
+    """Worst gap, over both ranges and the given codes, between a state's gain
+    relative to code 15 of its range and the pin table's law 20 log10(k / 15).
+    Returns the gap in dB and the state where it is worst."""
+    worst = (-1.0, (0, 0))
+    for rng in (0, 1):
+        if (rng, 15) not in h:
+            raise MeasureError(f"state ({rng}, 15) was not measured")
+        ref = gain_db(h[(rng, 15)])
+        for k in codes:
+            if (rng, k) not in h:
+                raise MeasureError(f"state ({rng}, {k}) was not measured")
+            gap = abs(gain_db(h[(rng, k)]) - ref - 20.0 * math.log10(k / 15.0))
+            worst = max(worst, (gap, (rng, k)), key=lambda t: t[0])
+    return worst
+
+
+def worst(values: Mapping[object, float]) -> Tuple[float, object]:
+    """The largest absolute value and its key; ties go to the first key in sorted
+    order, so the pick does not depend on the order the values came in."""
+    if not values:
+        raise MeasureError("nothing to pick the worst of")
+    best_key = None
+    best = -1.0
+    for key in sorted(values, key=repr):
+        v = values[key]
+        if not math.isfinite(v):
+            raise MeasureError(f"{key}: value is not finite")
+        if abs(v) > best:
+            best, best_key = abs(v), key
+    return best, best_key
+
+
+# ----------------------------------------------------------- transient waveforms
+
+def tone(t: np.ndarray, v: np.ndarray, f0: float, t0: float, t1: float) -> complex:
+    """Complex amplitude (peak, cosine reference) of the f0 component of v over the
+    window [t0, t1], which is cut to a whole number of cycles. The samples must be
+    evenly spaced (ngspice 'linearize' before wrdata)."""
+    if t1 <= t0:
+        raise MeasureError("empty window")
+    ncyc = math.floor((t1 - t0) * f0 + 1e-9)
+    if ncyc < 2:
+        raise MeasureError(f"window {t0:g}..{t1:g} s holds fewer than two cycles")
+    t_end = t0 + ncyc / f0
+    sel = (t >= t0 - 1e-15) & (t < t_end - 1e-15)
+    ts, vs = t[sel], v[sel]
+    if ts.size < 8 * ncyc:
+        raise MeasureError(f"window {t0:g}..{t1:g} s has {ts.size} samples, too few")
+    dt = np.diff(ts)
+    if np.max(np.abs(dt - dt.mean())) > 1e-3 * dt.mean():
+        raise MeasureError("samples are not evenly spaced")
+    return complex(2.0 / ts.size * np.sum(vs * np.exp(-2j * math.pi * f0 * ts)))
+
+
+def peak_dev(v: np.ndarray) -> float:
+    """Largest deviation of v from its mean."""
+    if v.size == 0:
+        raise MeasureError("empty window")
+    return float(np.max(np.abs(v - v.mean())))
+
+
+def dbm_available(vemf_peak: float, rs: float = 100.0) -> float:
+    """Power available from a source of EMF amplitude vemf_peak and resistance rs."""
+    return 10.0 * math.log10(vemf_peak ** 2 / (8.0 * rs) / 1e-3)
+
+
+def vemf_for_dbm(p_dbm: float, rs: float = 100.0) -> float:
+    """Peak EMF of a source of resistance rs that makes p_dbm available."""
+    return math.sqrt(8.0 * rs * 1e-3 * 10.0 ** (p_dbm / 10.0))
+
+
+def p1db(p_in_dbm: Sequence[float], gain: Sequence[float], n_ref: int = 2) -> float:
+    """Input 1-dB compression point from a power sweep.
+
+    p_in_dbm: input levels, rising. gain: gain in dB at each level. The small-signal
+    gain is the mean of the n_ref lowest levels. The 1-dB point is interpolated
+    linearly between the last level above and the first below the line 1 dB under
+    that gain. Fails if the sweep never compresses by 1 dB, or starts compressed.
+    """
+    p = np.asarray(p_in_dbm, dtype=float)
+    g = np.asarray(gain, dtype=float)
+    if p.size != g.size or p.size < n_ref + 2:
+        raise MeasureError("power sweep too short")
+    if np.any(np.diff(p) <= 0):
+        raise MeasureError("power levels must rise")
+    if not np.all(np.isfinite(g)):
+        raise MeasureError("gain is not finite")
+    g0 = float(np.mean(g[:n_ref]))
+    if abs(g[0] - g[n_ref - 1]) > 0.1:
+        raise MeasureError("the lowest levels are not small-signal (gain moves >0.1 dB)")
+    drop = g0 - g
+    below = np.flatnonzero(drop >= 1.0)
+    if below.size == 0:
+        raise MeasureError("the sweep never compresses by 1 dB")
+    i = int(below[0])
+    if i < n_ref:
+        raise MeasureError("compressed at the reference levels")
+    d0, d1 = drop[i - 1], drop[i]
+    return float(p[i - 1] + (1.0 - d0) * (p[i] - p[i - 1]) / (d1 - d0))
+
+
+def nf_db(inoise_v_rthz: float, rs: float = 100.0, t0: float = 290.0) -> float:
+    """Noise figure from ngspice's input-referred noise density (V/sqrt(Hz)) at a
+    source of resistance rs held at t0: NF = 10 log10(vn^2 / (4 k t0 rs))."""
+    k = 1.380649e-23
+    if not (math.isfinite(inoise_v_rthz) and inoise_v_rthz > 0):
+        raise MeasureError("input noise is not a positive number")
+    return 10.0 * math.log10(inoise_v_rthz ** 2 / (4.0 * k * t0 * rs))
+
+
+def fig(name: str, value: float) -> str:
+    """One figure line as signoff reads it."""
+    if not math.isfinite(value):
+        raise MeasureError(f"{name}: not finite")
+    return f"{name} = {value:.6g}"

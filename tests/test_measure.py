@@ -1,0 +1,200 @@
+"""Tests of gibat.measure: known answers, both orders of a worst pick, bad input."""
+import math
+import os
+
+import numpy as np
+import pytest
+
+from gibat import measure as m
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+FC = 1.0 / (2 * math.pi * 1e3 * 1e-12)
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+# ---------------------------------------------------------------- known RC response
+
+def test_rc_response_at_corner():
+    f, h = m.read_ac_ratio(case("rc_ac.txt"))
+    hc = m.at_frequency(f, h, FC)
+    # -3.0103 dB and -45 deg at the corner: tight enough to catch a factor of 2 in
+    # either the gain (6 dB) or the frequency (it would read -1 or -7 dB)
+    assert m.gain_db(hc) == pytest.approx(-3.0103, abs=0.01)
+    assert m.phase_deg(hc) == pytest.approx(-45.0, abs=0.05)
+
+
+def test_rc_response_above_corner():
+    f, h = m.read_ac_ratio(case("rc_ac.txt"))
+    h1 = m.at_frequency(f, h, 1e9)
+    x = 2 * math.pi * 1e9 * 1e3 * 1e-12
+    assert m.gain_db(h1) == pytest.approx(-10 * math.log10(1 + x * x), abs=0.01)
+    assert m.phase_deg(h1) == pytest.approx(-math.degrees(math.atan(x)), abs=0.05)
+
+
+def test_frequency_not_in_analysis_fails():
+    f, h = m.read_ac_ratio(case("rc_ac.txt"))
+    with pytest.raises(m.MeasureError):
+        m.at_frequency(f, h, 2.4e9)
+
+
+# ------------------------------------------------------------ swapped output pin
+
+def test_swapped_pin_flips_sign():
+    f, h = m.read_ac_ratio(case("rc_ac.txt"))
+    fs, hs = m.read_ac_ratio(case("rc_ac_swapped.txt"))
+    a, b = m.at_frequency(f, h, FC), m.at_frequency(fs, hs, FC)
+    assert m.gain_db(b) == pytest.approx(m.gain_db(a), abs=1e-9)
+    # the ratio changes sign: -45 deg becomes +135 deg
+    assert m.phase_deg(b) == pytest.approx(135.0, abs=0.05)
+    assert abs(m.wrap_deg(m.phase_deg(b) - m.phase_deg(a))) == pytest.approx(180.0, abs=1e-6)
+
+
+# ------------------------------------------------------------- bad ngspice output
+
+def test_truncated_output_fails():
+    with pytest.raises(m.MeasureError):
+        m.read_ac_ratio(case("rc_ac_truncated.txt"))
+
+
+def test_garbled_output_fails():
+    with pytest.raises(m.MeasureError):
+        m.read_ac_ratio(case("rc_ac_garbled.txt"))
+
+
+def test_missing_file_fails():
+    with pytest.raises(m.MeasureError):
+        m.read_ac_ratio(case("no_such_file.txt"))
+
+
+def test_empty_file_fails(tmp_path):
+    p = tmp_path / "empty.txt"
+    p.write_text("")
+    with pytest.raises(m.MeasureError):
+        m.read_table(str(p), 6)
+
+
+# --------------------------------------------------------- worst pick, both orders
+
+def test_worst_pick_both_orders():
+    a = {(1, 15): 0.1, (0, 8): -0.7, (1, 1): 0.3}
+    b = dict(reversed(list(a.items())))
+    assert m.worst(a) == (0.7, (0, 8))
+    assert m.worst(b) == (0.7, (0, 8))
+
+
+def test_worst_pick_tie_is_order_free():
+    a = {"x": 0.5, "y": -0.5}
+    b = {"y": -0.5, "x": 0.5}
+    assert m.worst(a) == m.worst(b)
+
+
+def test_worst_pick_fails_on_nan_and_empty():
+    with pytest.raises(m.MeasureError):
+        m.worst({})
+    with pytest.raises(m.MeasureError):
+        m.worst({"a": float("nan")})
+
+
+# ---------------------------------------------------------- state statistics
+
+def ideal_states(a_db=10.0, gmax_db=9.0, phase=-170.0):
+    """The architecture's gain law: G = Gmax + 20 log10(k/15) - (1 - rng) A."""
+    h = {}
+    for rng in (0, 1):
+        for k in range(16):
+            g = gmax_db + 20 * math.log10(max(k, 1e-3) / 15.0) - (1 - rng) * a_db
+            h[(rng, k)] = 10 ** (g / 20) * complex(math.cos(math.radians(phase)),
+                                                    math.sin(math.radians(phase)))
+    return h
+
+
+def test_span_and_step_of_the_plan():
+    h = ideal_states()
+    # sorted, the two ranges interleave; the step that crosses the line 20 dB down is
+    # low range 5 -> 4, 20 log10(5/4) = 1.94 dB, the largest down to there
+    assert m.step_max_db(h) == pytest.approx(20 * math.log10(5 / 4), abs=1e-9)
+    # the walk stops below low range k = 3 (-24.0 dB): the next step, to low k = 2,
+    # is 3.52 dB (20 log10(3/2))
+    assert m.span_db(h) == pytest.approx(10 + 20 * math.log10(15 / 3), abs=1e-9)
+
+
+def test_span_stops_at_large_step():
+    h = {(1, 15): 1.0, (1, 14): 10 ** (-1 / 20), (1, 13): 10 ** (-5 / 20)}
+    assert m.span_db(h) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_phase_rms_known():
+    h = ideal_states()
+    assert m.phase_rms_deg(h) == pytest.approx(0.0, abs=1e-9)
+    h[(1, 14)] *= complex(math.cos(math.radians(3)), math.sin(math.radians(3)))
+    n = sum(1 for v in h.values() if m.gain_db(v) >= m.gain_db(h[(1, 15)]) - 20)
+    assert m.phase_rms_deg(h) == pytest.approx(math.sqrt(9 / n), abs=1e-6)
+
+
+def test_phase_wraps_across_180():
+    h = {(1, 15): complex(-1, 0.01), (1, 14): complex(-0.9, -0.01)}
+    assert m.phase_rms_deg(h) < 1.0
+
+
+def test_law_catches_crossed_bits():
+    h = ideal_states()
+    assert m.law_err_db(h)[0] == pytest.approx(0.0, abs=1e-9)
+    # g3 and g0 crossed inside the core: code k reads the weight of the swapped code
+    crossed = dict(h)
+    for rng in (0, 1):
+        for k in range(16):
+            b = [(k >> i) & 1 for i in range(4)]
+            kk = b[3] | b[1] << 1 | b[2] << 2 | b[0] << 3
+            crossed[(rng, k)] = h[(rng, kk)]
+    gap, where = m.law_err_db(crossed)
+    assert gap > 10.0
+    # span and step alone do not see it (the same set of gains exists)
+    assert m.span_db(crossed) == pytest.approx(m.span_db(h), abs=1e-9)
+
+
+# ------------------------------------------------------------- transient tools
+
+def test_tone_amplitude_and_phase():
+    f0 = 2.4e9
+    t = np.arange(0, 10e-9, 5e-12)
+    v = 0.3 * np.cos(2 * np.pi * f0 * t - math.radians(30)) + 0.05
+    a = m.tone(t, v, f0, 2e-9, 8e-9)
+    assert abs(a) == pytest.approx(0.3, rel=1e-3)
+    assert m.phase_deg(a) == pytest.approx(-30.0, abs=0.1)
+
+
+def test_tone_uneven_samples_fail():
+    t = np.sort(np.random.default_rng(1).uniform(0, 10e-9, 4000))
+    with pytest.raises(m.MeasureError):
+        m.tone(t, np.sin(t), 2.4e9, 1e-9, 9e-9)
+
+
+def test_p1db_known_compressor():
+    # a gain that falls as a known function of input level: the 1-dB point is at
+    # -10 dBm exactly, where the drop crosses 1 dB on a straight segment
+    p = np.arange(-30.0, 0.1, 1.0)
+    drop = np.where(p < -14, 0.0, (p + 14) * 0.25)
+    g = 9.0 - drop
+    assert m.p1db(p, g) == pytest.approx(-10.0, abs=1e-9)
+
+
+def test_p1db_never_compressed_fails():
+    p = np.arange(-30.0, 0.1, 1.0)
+    with pytest.raises(m.MeasureError):
+        m.p1db(p, np.full_like(p, 9.0))
+
+
+def test_dbm_conversions():
+    assert m.dbm_available(m.vemf_for_dbm(-15.0)) == pytest.approx(-15.0, abs=1e-9)
+    # 0 dBm available from 100 ohm: EMF 0.894 V peak (half of it on a matched load)
+    assert m.vemf_for_dbm(0.0) == pytest.approx(math.sqrt(0.8), rel=1e-9)
+
+
+def test_nf_of_a_noiseless_amplifier_is_0db():
+    k = 1.380649e-23
+    assert m.nf_db(math.sqrt(4 * k * 290 * 100)) == pytest.approx(0.0, abs=1e-9)
+    # double the noise power: 3 dB
+    assert m.nf_db(math.sqrt(8 * k * 290 * 100)) == pytest.approx(3.0103, abs=1e-3)
