@@ -55,7 +55,9 @@ alterparam p_g2 = 1
 alterparam p_g1 = 1
 alterparam p_g0 = 1
 reset
-tran 8p 224n 0 8p
+* tmax 7.77 ps, not 8 ps: a time point landing on a pulse edge made ngspice stop
+* with "timestep too small" (see docs/design-notes.md)
+tran 8p 224n 0 7.77p
 linearize v(outp) v(outn) v(inp) v(inn)
 wrdata tran.txt v(outp) v(outn) v(inp) v(inn)
 .endc

@@ -28,7 +28,8 @@ T_LEVEL = 8e-9       # each level: ~19 cycles; the tank settles in ~1 ns (loaded
 T_MEAS = 4e-9        # measured over the last 9 whole cycles of each level
 T_RAMP = 0.5e-9      # real edges between levels
 T_START = 2e-9
-DT = 8e-12           # 52 samples a cycle
+DT = 8e-12           # 52 samples a cycle (the grid written out)
+TMAX = 7.77e-12      # largest step: off the level grid, so no time point lands on an edge
 
 PROBES = {
     # name: (expression, what)
@@ -65,7 +66,7 @@ def deck(levels_dbm, rng, probes):
         "Vg3 pg3 0 {vdd}", "Vg2 pg2 0 {vdd}", "Vg1 pg1 0 {vdd}", "Vg0 pg0 0 {vdd}",
         ".control",
         "set num_threads=1",
-        f"tran {DT:g} {t_stop:.4e} 0 {DT:g}",
+        f"tran {DT:g} {t_stop:.4e} 0 {TMAX:g}",
         f"linearize",
         "wrdata tran.txt " + " ".join(save),
         ".endc",

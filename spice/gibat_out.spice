@@ -18,12 +18,14 @@ Lp  op  lpm 4n
 Rlp lpm vdd 7.54
 Ln  on  lnm 4n
 Rln lnm vdd 7.54
-* tuning MIM, one per side: 0.87 pF resonates 4 nH at 2.4 GHz with the ~0.23 pF of
-* steering drains, follower gate and wire that hang on each tank node
-XCtp op vss sky130_fd_pr__cap_mim_m3_1 W=21 L=21
-XCtn on vss sky130_fd_pr__cap_mim_m3_1 W=21 L=21
+* tuning MIM, one per side, 22 x 22 um: set on the whole channel (bench ac, code 15)
+* so that the gain peaks at 2.4 GHz with the steering drains, the follower's gate
+* and well, and the wire on each tank node (2.2 and 2.6 GHz then 1.6 and 1.7 dB down)
+XCtp op vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XCtn on vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 * de-Q resistor to the AC ground at vdd (no DC current: op sits at vdd); res_high_po,
 * the same poly type as the bias core's resistor, so that gm x R_tank partly tracks
-XRqp op vdd vss sky130_fd_pr__res_high_po W=1 L=1
-XRqn on vdd vss sky130_fd_pr__res_high_po W=1 L=1
+* W = 2.85 (a standard width): 470 ohm = the contact head (~115 ohm) + 2.86 um of body
+XRqp op vdd vss sky130_fd_pr__res_high_po W=2.85 L=2.86
+XRqn on vdd vss sky130_fd_pr__res_high_po W=2.85 L=2.86
 .ends gibat_out
