@@ -52,13 +52,15 @@ XMRF vbsf vbsf vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd
 XCBS vbsf vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30   ; 1.8 pF decoupling
 
 * --- vatt: NRA over RA carries a copy of the flat current (1 pg + 2 vb fingers, 15 uA);
-*     the follower NFA at about the same current density copies v(ra) to vatt
+*     the follower NFA at about the same current density copies v(ra) to vatt. A range
+*     change dumps ~0.5 pC of switch channel charge into vatt, which reaches the gm gates
+*     as common mode: the follower runs at 110 uA so that vatt recovers in ~10 ns
 XPA1 ga pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 1 finger of pg
 XPA2 ga vb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   ; 2 fingers of vb
 XNRA ga ga ra vss sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16   ; replica of the follower
 XRA ra vss vss sky130_fd_pr__res_high_po W=1 L=66   ; 22 kohm: v(ra) = 0.34 V, vatt 0.35 V
-XNFA vdd ga vatt vss sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74   ; follower: 27 uA; 1/gm = 1.7 kohm sets Zout below 25 MHz
-XNSA vatt ng vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   ; sink: 1 x M1, 28 uA
+XNFA vdd ga vatt vss sky130_fd_pr__nfet_01v8 L=0.5 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22   ; follower: 110 uA (4 x the replica density), 1/gm ~ 0.5 kohm: it must return the charge that the attenuator switches dump into vatt at a range change
+XNSA vatt ng vss vss sky130_fd_pr__nfet_01v8 L=1 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9   ; sink: 4 x M1, 112 uA, so the follower can also take charge back out of vatt
 XCA1 vatt vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30   ; 2 x 1.8 pF: AC ground at 2.4 GHz
 XCA2 vatt vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 

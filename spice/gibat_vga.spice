@@ -47,10 +47,12 @@ XMp2 s  sb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.
 * divider loses ~0.4 dB and is the same in every state
 XCcp ap gp sky130_fd_pr__cap_mim_m3_1 W=40 L=40
 XCcn an gn sky130_fd_pr__cap_mim_m3_1 W=40 L=40
-* Gate bias from vbn through 20 kohm res_high_po: no DC current; its corner with the
-* coupling MIM is ~2.5 MHz, and at 2.4 GHz it loads the gate node with 20 kohm only
-XRbp vbn gp vss sky130_fd_pr__res_high_po W=0.35 L=18
-XRbn vbn gn vss sky130_fd_pr__res_high_po W=0.35 L=18
+* Gate bias from vbn through 10 kohm res_high_po (the plan's least): no DC current;
+* with the coupling MIM, tau = 32 ns, the time in which the gates return to vbn after a
+* range change moves the attenuator's common mode; at 2.4 GHz it loads each gate node
+* with 10 kohm only
+XRbp vbn gp vss sky130_fd_pr__res_high_po W=0.35 L=9
+XRbn vbn gn vss sky130_fd_pr__res_high_po W=0.35 L=9
 
 * steering drivers, one per bit
 Xd3 g3 s3 sb3 vlo vdd vss gibat_vga_drv

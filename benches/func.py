@@ -1,0 +1,193 @@
+"""Benches func and func_all: the whole channel stepped through its states by the pins.
+
+A command bench: signoff runs it once per corner in $SIGNOFF_DIR, with
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST. Usage: python3 benches/func.py func|func_all.
+
+It writes and runs two ngspice decks of the whole channel with the bench fixture:
+1. ac_ref.sp: for every state of the walk, the pins set by DC sources, the operating
+   point solved again and the 2.4 GHz ratio v(outp,outn)/v(inp,inn) written out: the
+   reference, same netlist and corner.
+2. walk.sp: a transient with a 2.4 GHz tone (-25 dBm available from the 100 ohm
+   source, 0.2 ns envelope edges) while PWL sources move the pins (through 1 kohm,
+   100 ps edges) from state to state.
+For each state with k > 0 it compares the transient gain (fundamental of v(outp,outn)
+over that of v(inp,inn), by DFT over the state's last 4 ns) with its ac gain and
+prints the worst gap, gain_err_db. Bench func also rests the input after each state
+(tone off) and prints quiet_mv, the larger of the differential and common-mode
+output peaks (mean removed) over the settled part of each rest window.
+
+Settling allowed before a state is measured (the datasheet's switching times):
+6 ns after a code change (func_all; 10 ns in func, whose tone also restarts), and
+T_RANGE after a range change, which moves the attenuator's common mode (its switches'
+channel charge) and with it the gm gates, until vatt and the gate bias recover.
+"""
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.getcwd()
+sys.path.insert(0, ROOT)
+from gibat import measure as m  # noqa: E402
+
+F0 = 2.4e9
+P_TONE_DBM = -25.0
+T_EDGE = 100e-12          # pin edges
+T_ENV = 0.2e-9            # tone envelope edges
+T_MEAS = 4e-9             # gain window, the last 4 ns of a state's tone
+T_RANGE = 60e-9           # settling allowed after a range change
+DT, TMAX = 8e-12, 7.77e-12   # output grid; largest step kept off every edge
+
+WALKS = {
+    "func_all": dict(states=[(1, k) for k in range(15, -1, -1)] + [(0, k) for k in range(15, -1, -1)],
+                     settle=6e-9, rest=None),
+    "func": dict(states=[(1, 15), (1, 8), (1, 7), (1, 1), (0, 15), (0, 8), (0, 7), (0, 1)],
+                 settle=10e-9, rest=(6e-9, 8e-9)),   # ring-down, then the quiet window
+}
+PINS = ("rng", "g3", "g2", "g1", "g0")
+
+
+def levels(state):
+    rng, k = state
+    return {"rng": rng, "g3": (k >> 3) & 1, "g2": (k >> 2) & 1, "g1": (k >> 1) & 1, "g0": k & 1}
+
+
+def schedule(walk):
+    """Start, gain window and rest window of each state, and the end time."""
+    plan, t, prev = [], 0.0, None
+    for s in walk["states"]:
+        settle = walk["settle"]
+        if prev is not None and prev[0] != s[0]:
+            settle = T_RANGE
+        t_tone_on = t + (0.5e-9 if walk["rest"] else 0.0)
+        t_gain = (t_tone_on + settle, t_tone_on + settle + T_MEAS)
+        t_end = t_gain[1]
+        rest = None
+        if walk["rest"]:
+            rest = (t_end + T_ENV + walk["rest"][0], t_end + T_ENV + walk["rest"][0] + walk["rest"][1])
+            t_end = rest[1]
+        plan.append(dict(state=s, start=t, tone_on=t_tone_on, gain=t_gain, rest=rest, end=t_end))
+        t, prev = t_end, s
+    return plan, t
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
+
+
+def header():
+    return [f".include {os.environ['SIGNOFF_HEADER']}",
+            f".include {os.environ['SIGNOFF_NETLIST']}",
+            f".include {ROOT}/spice/gibat.spice",
+            f".include {ROOT}/benches/fixture.inc",
+            "Vdd vdd 0 {vdd}"]
+
+
+def ac_deck(states):
+    lines = ["GIBAT func: ac reference of every state"] + header() + [
+        "Vs ep en dc 0 ac 1",
+        ".param p_rng=1 p_g3=1 p_g2=1 p_g1=1 p_g0=1"]
+    lines += [f"V{p} p{p} 0 {{vdd*p_{p}}}" for p in PINS]
+    lines += [".control", "set num_threads=1"]
+    for s in states:
+        for p, v in levels(s).items():
+            lines.append(f"alterparam p_{p} = {v}")
+        lines += ["reset", f"ac lin 1 {F0:g} {F0:g}",
+                  f"wrdata ac_r{s[0]}_k{s[1]}.txt v(outp,outn) v(inp,inn)", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def walk_deck(plan, t_stop, gated):
+    a = m.vemf_for_dbm(P_TONE_DBM)
+    if gated:
+        env = [(0.0, 0)]
+        for st in plan:
+            on, off = st["tone_on"], st["gain"][1]
+            env += [(on, 0), (on + T_ENV, a), (off, a), (off + T_ENV, 0)]
+    else:
+        env = [(0.0, a), (t_stop, a)]
+    pins = {p: [] for p in PINS}
+    for n, st in enumerate(plan):
+        lv = levels(st["state"])
+        for p in PINS:
+            v = "{vdd}" if lv[p] else "0"
+            if n == 0:
+                pins[p].append((0.0, v))
+            else:
+                pins[p] += [(st["start"], pins[p][-1][1]), (st["start"] + T_EDGE, v)]
+    lines = ["GIBAT func: the pins walk the states under a 2.4 GHz tone"] + header() + [
+        f"Venv env 0 {pwl(env)}",
+        f"Bs ep en v = v(env)*sin(2*pi*{F0:g}*time)"]
+    lines += [f"V{p} p{p} 0 {pwl(pins[p])}" for p in PINS]
+    lines += [".control", "set num_threads=1",
+              f"tran {DT:g} {t_stop:.6e} 0 {TMAX:g}",
+              "linearize v(outp) v(outn) v(inp) v(inn)",
+              "wrdata walk.txt v(outp) v(outn) v(inp) v(inn)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ngspice(name, text):
+    run = os.environ["SIGNOFF_DIR"]
+    path = os.path.join(run, name)
+    with open(path, "w") as fh:
+        fh.write(text)
+    log = path[:-3] + ".log"
+    with open(log, "w") as fh:
+        proc = subprocess.run(["ngspice", "-b", path], cwd=run, stdout=fh,
+                              stderr=subprocess.STDOUT, timeout=3600)
+    with open(log) as fh:
+        text = fh.read()
+    if proc.returncode != 0 or "rror" in text or "aborted" in text:
+        raise m.MeasureError(f"ngspice failed on {path}; see {log}")
+
+
+def main(bench):
+    walk = WALKS[bench]
+    run = os.environ["SIGNOFF_DIR"]
+    plan, t_stop = schedule(walk)
+    measured = [st["state"] for st in plan if st["state"][1] > 0]
+    ngspice("ac_ref.sp", ac_deck(measured))
+    ngspice("walk.sp", walk_deck(plan, t_stop, gated=walk["rest"] is not None))
+    d = m.read_table(os.path.join(run, "walk.txt"), 8, min_rows=1000)
+    t = d[:, 0]
+    for col in (2, 4, 6):
+        if not np.allclose(t, d[:, col]):
+            raise m.MeasureError("walk.txt: time columns differ")
+    if t[-1] < t_stop * (1 - 1e-6):
+        raise m.MeasureError(f"walk.txt ends at {t[-1]:g} s, before {t_stop:g} s")
+    outp, outn, inp, inn = d[:, 1], d[:, 3], d[:, 5], d[:, 7]
+    vout, vin = outp - outn, inp - inn
+    errs, quiet = {}, {}
+    for st in plan:
+        rng, k = st["state"]
+        if k > 0:
+            f, ratio = m.read_ac_ratio(os.path.join(run, f"ac_r{rng}_k{k}.txt"))
+            g_ac = m.gain_db(m.at_frequency(f, ratio, F0))
+            t0, t1 = st["gain"]
+            g_tr = m.gain_db(m.tone(t, vout, F0, t0, t1) / m.tone(t, vin, F0, t0, t1))
+            errs[(rng, k)] = g_tr - g_ac
+            print(f"# state rng={rng} k={k:2d} (measured {t0*1e9:.1f}..{t1*1e9:.1f} ns): "
+                  f"ac {g_ac:8.3f} dB  transient {g_tr:8.3f} dB  gap {g_tr - g_ac:+.3f} dB")
+        if st["rest"]:
+            sel = (t >= st["rest"][0]) & (t <= st["rest"][1])
+            dm, cm = m.peak_dev(vout[sel]), m.peak_dev(0.5 * (outp[sel] + outn[sel]))
+            quiet[(rng, k)] = max(dm, cm) * 1e3
+            print(f"# rest after rng={rng} k={k:2d}: differential {dm*1e3:.4f} mV  "
+                  f"common mode {cm*1e3:.4f} mV")
+    err, where = m.worst(errs)
+    print(m.fig("gain_err_db", err))
+    print(f"# worst gain gap at rng={where[0]} k={where[1]}; settling allowed: "
+          f"{walk['settle']*1e9:.0f} ns after a code change, {T_RANGE*1e9:.0f} ns after a range change")
+    if quiet:
+        q, where = m.worst(quiet)
+        print(m.fig("quiet_mv", q))
+        print(f"# largest rest-window peak after rng={where[0]} k={where[1]}")
+    return 0
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in WALKS:
+        sys.exit("usage: func.py func|func_all")
+    sys.exit(main(sys.argv[1]))
