@@ -103,8 +103,12 @@ def run(levels, rng, tag, probes=False):
     return np.array(gains), data, windows
 
 
+# coarse staircases: the low range compresses ~10 dB higher (its attenuator is ahead)
+COARSE = {1: list(np.arange(-27.0, 3.01, 3.0)), 0: list(np.arange(-18.0, 12.01, 3.0))}
+
+
 def sweep(rng, tag, probes=False):
-    coarse = list(np.arange(-27.0, 3.01, 3.0))
+    coarse = COARSE[rng]
     g, _, _ = run(coarse, rng, tag + "_coarse")
     drop = g[:2].mean() - g
     over = np.flatnonzero(drop >= 1.0)
@@ -112,7 +116,7 @@ def sweep(rng, tag, probes=False):
         raise m.MeasureError(f"rng={rng}: no 1 dB compression up to {coarse[-1]} dBm")
     i = int(over[0])
     lo = coarse[max(i - 1, 2)] - 1.0
-    fine = [-27.0, -24.0] + list(np.arange(lo, coarse[i] + 0.01, 0.5))
+    fine = coarse[:2] + list(np.arange(lo, coarse[i] + 0.01, 0.5))
     g, data, windows = run(fine, rng, tag + "_fine", probes)
     p1 = m.p1db(fine, g)
     stress = {}

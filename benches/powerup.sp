@@ -3,8 +3,8 @@ GIBAT powerup: supply ramp at maximum gain, start-up and settled currents
 * ramp with it) and holds to 12 us; no tone. Written at a fixed 2 ns grid to
 * powerup.txt: the supply current, the VGA core's, the followers' and the bias
 * block's currents (read across their estimated 0.5 ohm ground straps in gibat.spice),
-* the constant-gm core's current (across its resistor RS) and the start-up device's
-* (across its sense resistor). benches/powerup_post.py prints idd_ma, t_start_us,
+* the constant-gm core's current (across its resistor RS), the start-up device's
+* (across its sense resistor) and the replica stack's (the loop that sets vbn). benches/powerup_post.py prints idd_ma, t_start_us,
 * overshoot_pct and, unlocked, the block currents and the start-up device's settled
 * current.
 .include spice/gibat.spice
@@ -18,6 +18,8 @@ Vg1  pg1  0 pwl(0 0 1u {vdd})
 Vg0  pg0  0 pwl(0 0 1u {vdd})
 .control
 set num_threads=1
+save i(vdd) v(xdut.vss_vga) v(xdut.vss_sf) v(xdut.vss_bias) v(xdut.xbias.ns)
++ v(xdut.xbias.su_a) v(xdut.xbias.su_b) @m.xdut.xbias.xmrg.msky130_fd_pr__nfet_01v8[id]
 tran 2n 12u 0 10n uic
 linearize
 let idd   = -i(vdd)
@@ -29,6 +31,8 @@ let ibias = v(xdut.vss_bias)/0.5
 let icgm  = v(xdut.xbias.ns)/3.7k
 * start-up device: across its 1.02 kohm res_generic_po sense resistor
 let isu   = v(xdut.xbias.su_a, xdut.xbias.su_b)/1.02k
-wrdata powerup.txt idd icore isf ibias icgm isu
+* the replica loop's own current: the replica stack's gm nfet
+let irep  = @m.xdut.xbias.xmrg.msky130_fd_pr__nfet_01v8[id]
+wrdata powerup.txt idd icore isf ibias icgm isu irep
 .endc
 .end

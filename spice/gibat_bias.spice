@@ -1,7 +1,8 @@
 * gibat_bias: bias of the GIBAT channel. A constant-gm core sets every current; a replica
 * of one VGA unit stack closed by a single-stage loop makes vbn; a constant-gm plus
 * Vgs/R branch makes vbsf, flat with temperature; two followers make vatt and vlo.
-* Ports: vbn vbsf vatt vlo vdd vss. From vdd: 0.57 mA at tt. vbn ~0.81 V, vbsf 0.90 V,
+* Ports: vbn vbsf vatt vlo vdd vss. From vdd: 0.52 mA at tt in the channel (bench
+* powerup, ground strap). vbn ~0.81 V, vbsf 0.90 V,
 * vatt 0.35 V, vlo 0.45 V at tt. The ports feed gates and a centre tap: no DC load.
 .subckt gibat_bias vbn vbsf vatt vlo vdd vss
 

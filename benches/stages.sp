@@ -1,0 +1,33 @@
+GIBAT stages: the gain of each block along the channel, at maximum gain
+* Small signal at 2.4 GHz, state (1, 15), the same fixture as bench ac. Prints, in dB,
+* the voltage ratio across each block as it is loaded by the next:
+*   att_db   v(ap,an) / v(inp,inn)        attenuator, bypassed
+*   cpl_db   v(gp,gn) / v(ap,an)          coupling MIM into the gm gates
+*   core_db  v(op,on) / v(gp,gn)          transconductor, steering and tank (gm x R_tank)
+*   sf_db    v(outp,outn) / v(op,on)      follower into the mixer model
+* and total_db, their sum (the row gain_max's figure). No row judges them: they are
+* the gain budget's terms, kept at every corner.
+.include spice/gibat.spice
+.include benches/fixture.inc
+Vdd  vdd  0 {vdd}
+Vs   ep   en dc 0 ac 1
+Vrng prng 0 {vdd}
+Vg3  pg3  0 {vdd}
+Vg2  pg2  0 {vdd}
+Vg1  pg1  0 {vdd}
+Vg0  pg0  0 {vdd}
+.control
+set num_threads=1
+ac lin 1 2.4e9 2.4e9
+let att  = db(v(xdut.ap,xdut.an)/v(inp,inn))
+let cpl  = db(v(xdut.xvga.gp,xdut.xvga.gn)/v(xdut.ap,xdut.an))
+let core = db(v(xdut.op,xdut.on)/v(xdut.xvga.gp,xdut.xvga.gn))
+let sf   = db(v(outp,outn)/v(xdut.op,xdut.on))
+let tot  = db(v(outp,outn)/v(inp,inn))
+echo "att_db = $&att"
+echo "cpl_db = $&cpl"
+echo "core_db = $&core"
+echo "sf_db = $&sf"
+echo "total_db = $&tot"
+.endc
+.end

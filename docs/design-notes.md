@@ -49,11 +49,68 @@ designer's block test outside the project.
    to deep n-well junction (0.29 fF/um^2 at 0.8 V reverse). Fix: the well loads use
    the kit's junction figures, 55 fF a side on the source.
 
+## gibat_bias (from the block designer's runs, block decks)
+
+9. **Constant-gm core at the unit's L = 0.15** moved -17/+16 % over 1.62 to
+    1.98 V. Cause: DIBL in the core nfet whose drain follows vdd. Fix: core nfets at
+    L = 1 (-4/+3 %); they keep the unit's 2 um fingers but are no longer a
+    unit-length copy.
+10. **The Vgs/R current came out flat with temperature** and compensated nothing.
+    Cause: its nfet (W=1 L=2 at 7 uA) was in strong inversion, where Vgs rises with
+    temperature. Fix: W=40 L=0.5 in weak inversion (-0.66 mV/K); the vbsf branch
+    then holds 100 uA within 1 % from -40 to 85 C at tt.
+11. **The Vgs/R loop oscillated at power-up.** Cause: three poles, two of them low;
+    5 pF on the high-impedance node left 54 % overshoot and a 0.8 pF Miller
+    capacitor alone still rang (right-half-plane zero). Fix: 0.8 pF Miller plus a
+    23 kohm zero resistor: no overshoot.
+12. **Replica pfet out of saturation**: with its gate-bias current cut to 5.6 uA the
+    replica drain rose to 1.61 V and the unit current fell 8 %. Fix: 9 uA bias,
+    drain at vdd - 0.28 V.
+13. **pfet |Vth| near 1 V at L >= 0.25 um**: no two-Vgs stack fits at 1.62 V, and a
+    PMOS follower cannot make 0.45 V (it sat at 0.77 V). So vatt and vlo are nfet
+    followers with nfet sinks.
+
 ## Benches
 
-9. **ngspice stopped with "timestep too small"** in the func and func_all
-   transients, at a pin or tone edge (at 28 ns or 70 ns). Cause: with the largest
-   step equal to the output grid (8 ps), a time point fell on a pulse edge that is a
-   whole multiple of 8 ps, and the breakpoint could not be stepped past; 7 ps or
-   8.1 ps ran clean. Fix: the transients keep the 8 ps output grid but limit the
-   step to 7.77 ps, off every edge in the benches.
+14. **ngspice stopped with "timestep too small"** in the func and func_all
+   transients, at a pin or tone edge (at 28 ns or 70 ns). Seen: with the largest
+   step equal to the output grid (8 ps) and the edges at whole multiples of 8 ps, the
+   run stopped at an edge; with 7 ps or 8.1 ps the same deck ran clean, so a time
+   point landing on the breakpoint is the likely cause. Fix: the transients keep the
+   8 ps output grid but limit the step to 7.77 ps.
+
+## Gain budget on the schematic (bench stages, state (1, 15), 2.4 GHz)
+
+From `signoff sim signoff/gibat.toml stages --corner tt,ss_hot` on the schematic
+(the same bench runs at every corner in the CI check):
+
+| term | plan (tt) | tt | ss_hot |
+|---|---|---|---|
+| attenuator, bypassed | -0.7 | -0.54 | -0.71 |
+| coupling MIM into the gm gates | -0.4 | -0.49 | -0.42 |
+| gm x R_tank, with the x-node loss | +13.3 | +14.34 | +12.05 |
+| follower into the mixer model | -3.1 | -3.05 | -3.46 |
+| total (row gain_max) | 9.1 | 10.26 | 7.47 |
+
+The core's term falls 2.3 dB at ss_hot: the units' current is set by the constant-gm
+core and tracks its resistor, and the tank detunes with the high-capacitance corner.
+
+## Open items met in this cut
+
+15. **Range change moves the gm gates.** A range change dumps the attenuator
+    switches' channel charge (about 0.5 pC net: 600 um of bypass nfet turning off,
+    100 um of shunt turning on) into its common mode and so into vatt; the gm gates
+    follow through the 3.2 pF coupling MIMs. With vatt's follower at 27 uA the
+    gates fell 80 mV and the transient gain of the first low-range state was 3.5 dB
+    low 10 ns after the change, recovering over about 150 ns (bench func_all at
+    tt). Fix in this cut: vatt's follower at 110 uA with a 112 uA sink (4 x), and
+    the gate feed cut from 20 to 10 kohm (tau 32 ns); the walk benches allow 60 ns
+    of settling after a range change (6 to 10 ns after a code change), a switching
+    time that the datasheet will state. Still open: a range change settling within
+    10 ns would need a low-impedance vatt driver or charge-balanced switch drives.
+16. **VGA core current at power-up.** At ss_cold the bias starts late in the supply
+    ramp and vatt steps from 0 to 0.35 V in a few ns; through the coupling MIMs the
+    gm gates rise with it and the core draws 2.7 x its settled current for about
+    30 ns (bench powerup, `icore_peak_pct`). It does not come from a loop, and the
+    row bias_overshoot reads the two loops' own currents (constant-gm core and
+    replica stack). The replica loop itself overshoots 19.4 % at ss_cold: pending.
