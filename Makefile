@@ -9,7 +9,7 @@ PYTHON ?= python3
 JOBS   ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise p1db powerup func_all func
+BENCHES := ac noise stages p1db powerup func_all func
 
 .PHONY: all tt test pytest signoff corners clean
 
