@@ -35,11 +35,11 @@ gain ~ k/15; `vdd vss` 1.62 to 1.98 V, -40 to 85 C.
 ## Results
 
 Schematic (no block is drawn yet), all five blocks as transistors with estimated
-wire loads. Figures from the run named in each column: **tt** from `make`
-(`signoff sim signoff/gibat.toml ... --corner tt`), **worst corner** and
-**mismatch** from the CI check `signoff run signoff/gibat.toml` (five corners, 30
-fixed-seed mismatch samples at tt), both on 2026-12-20 on the circuits of this
-commit's parent history as committed.
+wire loads. Every figure is from one run: the CI check (`.ci/run`, which calls
+`signoff run signoff/gibat.toml`: five corners and 30 fixed-seed mismatch samples
+at tt) on a clean clone of commit f4f4e75, 2026-12-20; the circuits and benches have
+not changed since. Its tables are `build/signoff/gibat/spec/table.md` and
+`values.csv`.
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
@@ -54,7 +54,7 @@ commit's parent history as committed.
 | function, 8 states (dB) | <= 0.5 | 0.07 | 0.10 (ff_cold) | schematic |
 | stability, rest-window peak (mV) | <= 1 | 0.016 | 0.018 (ff_hot) | schematic |
 | start-up (us) | <= 5 | 1.00 | 1.23 (ss_cold) | schematic |
-| bias loop overshoot (%) | <= 10 | 2.8 | 19.4 (ss_cold): **not met, pending** | schematic |
+| bias loop overshoot (%) | <= 10 | 0.55 | 19.4 (ss_cold): **not met, pending** | schematic |
 | model agreement (dB) | <= 0.5 | not built: **pending** | | |
 | gain law, codes 2..15 (dB), project row | <= 1 | 0.23 | 0.25 (ss_hot) | schematic |
 
@@ -81,22 +81,22 @@ change).
 - `make corners`: every bench at every corner, while designing (the CI check does
   the same and more).
 
-## CPU time (first full check, 2026-12-20, 8-core machine, -j 6)
+## CPU time (the CI check of 2026-12-20 on an 8-core machine, -j 8)
 
 | bench | runs | CPU minutes |
 |---|---|---|
 | ac (32 states, 2.2 to 2.6 GHz) | 5 corners + 30 mismatch samples | about 8.5 |
 | noise | 5 | about 0.3 |
-| stages | 5 | about 0.2 |
 | powerup | 5 | about 1 |
 | p1db (coarse then fine, both ranges) | 5 | about 11 |
 | func (8 states with rest windows) | 5 | about 10 |
 | func_all (32 states) | 1 (tt) | about 1.5 |
-| whole check | | 32 (5.8 minutes wall) |
+| whole check | | 31 (290 s wall for `make test`) |
 
-Per-bench minutes are estimated from single-bench runs at tt and the whole run's
-total; the whole run's total is measured (`time signoff run`). The CI run's wall time
-is printed at the end of `.ci/run`.
+The whole check's CPU and wall time are measured (`time`, and the wall time that
+`.ci/run` prints). Per-bench minutes are estimated from single-bench runs at tt scaled
+by their runs, so they add up only roughly. The bench stages (the gain budget's
+terms) runs with `make` only: no row reads it, so the check leaves it out.
 
 ## Layout of the repository
 

@@ -3,7 +3,8 @@
 Each entry names the block, what failed, why, and what changed. Figures are from
 the schematic at tt (1.8 V, 27 C) unless a corner is named; the deck that showed
 each is named where it is a project bench, and "block deck" where it was a
-designer's block test outside the project.
+block's own test deck, run while the block was designed and not kept in the
+project.
 
 ## gibat_vga
 
@@ -25,7 +26,7 @@ designer's block test outside the project.
    the attenuator were joined. Fix: the tuning MIM is set on the whole channel
    (bench ac, 2.2 to 2.6 GHz at code 15), not on the block alone.
 
-## gibat_att (from the block designer's runs, block decks)
+## gibat_att (block decks)
 
 4. **Shared gate of the two bypass switches spoiled the input match** (bypass S11
    -9.6 dB, Zin 69 - j49 ohm). Cause: a gate shared by both halves is a
@@ -39,7 +40,7 @@ designer's block test outside the project.
    off bypass nfet's overlap capacitance, through its floating gate, adds to the
    lead MIM. Fix: 7.2 x 7.2 um (~0.1 pF), set in simulation.
 
-## gibat_sf (from the block designer's runs, block decks)
+## gibat_sf (block decks)
 
 7. **First follower size short of its gain** (W=120: -3.12 dB, -3.15 dB with the
    well load, against -3.1 dB). Cause: gain is gm / (gm + |Y_L|) with the mixer's
@@ -49,7 +50,7 @@ designer's block test outside the project.
    to deep n-well junction (0.29 fF/um^2 at 0.8 V reverse). Fix: the well loads use
    the kit's junction figures, 55 fF a side on the source.
 
-## gibat_bias (from the block designer's runs, block decks)
+## gibat_bias (block decks)
 
 9. **Constant-gm core at the unit's L = 0.15** moved -17/+16 % over 1.62 to
     1.98 V. Cause: DIBL in the core nfet whose drain follows vdd. Fix: core nfets at
@@ -82,7 +83,7 @@ designer's block test outside the project.
 ## Gain budget on the schematic (bench stages, state (1, 15), 2.4 GHz)
 
 From `signoff sim signoff/gibat.toml stages --corner tt,ss_hot` on the schematic
-(the same bench runs at every corner in the CI check):
+(`make` runs it at tt; the CI check leaves it out, as no row reads it):
 
 | term | plan (tt) | tt | ss_hot |
 |---|---|---|---|
@@ -114,3 +115,11 @@ core and tracks its resistor, and the tank detunes with the high-capacitance cor
     30 ns (bench powerup, `icore_peak_pct`). It does not come from a loop, and the
     row bias_overshoot reads the two loops' own currents (constant-gm core and
     replica stack). The replica loop itself overshoots 19.4 % at ss_cold: pending.
+
+## Checks made once (block decks, tt)
+
+- The on bypass switch (nfet_01v8, W=300 um, Ron 3.3 ohm) in .noise: positive,
+  0.83 x 4kT/Ron in power (0.913 in voltage) at 10 MHz; not negative or nan as the
+  kit's thick-oxide switch is known to be.
+- The poly resistors make noise in .noise: the attenuator's output noise matched
+  4kT Re(Zout) to 0.998 in both states at 2.4 GHz.
