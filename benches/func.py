@@ -22,7 +22,6 @@ T_RANGE after a range change, which moves the attenuator's common mode (its swit
 channel charge) and with it the gm gates, until vatt and the gate bias recover.
 """
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -30,6 +29,8 @@ import numpy as np
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 from gibat import measure as m  # noqa: E402
+from gibat import ngspice  # noqa: E402
+from gibat.ngspice import DT, TMAX  # noqa: E402
 
 F0 = 2.4e9
 P_TONE_DBM = -25.0
@@ -37,7 +38,6 @@ T_EDGE = 100e-12          # pin edges
 T_ENV = 0.2e-9            # tone envelope edges
 T_MEAS = 4e-9             # gain window, the last 4 ns of a state's tone
 T_RANGE = 60e-9           # settling allowed after a range change
-DT, TMAX = 8e-12, 7.77e-12   # output grid; largest step kept off every edge
 
 WALKS = {
     "func_all": dict(states=[(1, k) for k in range(15, -1, -1)] + [(0, k) for k in range(15, -1, -1)],
@@ -76,16 +76,8 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
 
 
-def header():
-    return [f".include {os.environ['SIGNOFF_HEADER']}",
-            f".include {os.environ['SIGNOFF_NETLIST']}",
-            f".include {ROOT}/spice/gibat.spice",
-            f".include {ROOT}/benches/fixture.inc",
-            "Vdd vdd 0 {vdd}"]
-
-
 def ac_deck(states):
-    lines = ["GIBAT func: ac reference of every state"] + header() + [
+    lines = ["GIBAT func: ac reference of every state"] + ngspice.deck_head(ROOT) + [
         "Vs ep en dc 0 ac 1",
         ".param p_rng=1 p_g3=1 p_g2=1 p_g1=1 p_g0=1"]
     lines += [f"V{p} p{p} 0 {{vdd*p_{p}}}" for p in PINS]
@@ -117,7 +109,7 @@ def walk_deck(plan, t_stop, gated):
                 pins[p].append((0.0, v))
             else:
                 pins[p] += [(st["start"], pins[p][-1][1]), (st["start"] + T_EDGE, v)]
-    lines = ["GIBAT func: the pins walk the states under a 2.4 GHz tone"] + header() + [
+    lines = ["GIBAT func: the pins walk the states under a 2.4 GHz tone"] + ngspice.deck_head(ROOT) + [
         f"Venv env 0 {pwl(env)}",
         f"Bs ep en v = v(env)*sin(2*pi*{F0:g}*time)"]
     lines += [f"V{p} p{p} 0 {pwl(pins[p])}" for p in PINS]
@@ -128,28 +120,13 @@ def walk_deck(plan, t_stop, gated):
     return "\n".join(lines) + "\n"
 
 
-def ngspice(name, text):
-    run = os.environ["SIGNOFF_DIR"]
-    path = os.path.join(run, name)
-    with open(path, "w") as fh:
-        fh.write(text)
-    log = path[:-3] + ".log"
-    with open(log, "w") as fh:
-        proc = subprocess.run(["ngspice", "-b", path], cwd=run, stdout=fh,
-                              stderr=subprocess.STDOUT, timeout=3600)
-    with open(log) as fh:
-        text = fh.read()
-    if proc.returncode != 0 or "rror" in text or "aborted" in text:
-        raise m.MeasureError(f"ngspice failed on {path}; see {log}")
-
-
 def main(bench):
     walk = WALKS[bench]
     run = os.environ["SIGNOFF_DIR"]
     plan, t_stop = schedule(walk)
     measured = [st["state"] for st in plan if st["state"][1] > 0]
-    ngspice("ac_ref.sp", ac_deck(measured))
-    ngspice("walk.sp", walk_deck(plan, t_stop, gated=walk["rest"] is not None))
+    ngspice.run("ac_ref.sp", ac_deck(measured))
+    ngspice.run("walk.sp", walk_deck(plan, t_stop, gated=walk["rest"] is not None))
     d = m.read_table(os.path.join(run, "walk.txt"), 8, min_rows=1000)
     t = d[:, 0]
     for col in (2, 4, 6):

@@ -14,7 +14,6 @@ largest gate-drain and drain-source voltages of the steering devices and the
 followers over the level just past the 1-dB point (high range).
 """
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -22,14 +21,14 @@ import numpy as np
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 from gibat import measure as m  # noqa: E402
+from gibat import ngspice  # noqa: E402
+from gibat.ngspice import DT, TMAX  # noqa: E402
 
 F0 = 2.4e9
 T_LEVEL = 8e-9       # each level: ~19 cycles; the tank settles in ~1 ns (loaded Q 4)
 T_MEAS = 4e-9        # measured over the last 9 whole cycles of each level
 T_RAMP = 0.5e-9      # real edges between levels
 T_START = 2e-9
-DT = 8e-12           # 52 samples a cycle (the grid written out)
-TMAX = 7.77e-12      # largest step: off the level grid, so no time point lands on an edge
 
 PROBES = {
     # name: (expression, what)
@@ -53,13 +52,7 @@ def deck(levels_dbm, rng, probes):
         pts.append(f"{t:.4e} {a:.6e}")
     t_stop = t
     save = ["v(outp,outn)", "v(inp,inn)"] + ([e for e, _ in PROBES.values()] if probes else [])
-    lines = [
-        "GIBAT p1db staircase",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        f".include {ROOT}/spice/gibat.spice",
-        f".include {ROOT}/benches/fixture.inc",
-        "Vdd vdd 0 {vdd}",
+    lines = ["GIBAT p1db staircase"] + ngspice.deck_head(ROOT) + [
         "Venv env 0 pwl(" + " ".join(pts) + ")",
         f"Bs ep en v = v(env)*sin(2*pi*{F0:g}*time)",
         f"Vrng prng 0 {{vdd*{rng}}}",
@@ -67,7 +60,7 @@ def deck(levels_dbm, rng, probes):
         ".control",
         "set num_threads=1",
         f"tran {DT:g} {t_stop:.4e} 0 {TMAX:g}",
-        f"linearize",
+        "linearize",
         "wrdata tran.txt " + " ".join(save),
         ".endc",
         ".end",
@@ -77,18 +70,7 @@ def deck(levels_dbm, rng, probes):
 
 def run(levels, rng, tag, probes=False):
     text, _, nvec = deck(levels, rng, probes)
-    path = os.path.join(os.environ["SIGNOFF_DIR"], f"p1db_{tag}.sp")
-    with open(path, "w") as fh:
-        fh.write(text)
-    log = path[:-3] + ".log"
-    with open(log, "w") as fh:
-        proc = subprocess.run(["ngspice", "-b", path], cwd=os.environ["SIGNOFF_DIR"],
-                              stdout=fh, stderr=subprocess.STDOUT, timeout=1800)
-    if proc.returncode != 0:
-        raise m.MeasureError(f"ngspice failed on {path}; see {log}")
-    with open(log) as fh:
-        if "rror" in fh.read():
-            raise m.MeasureError(f"ngspice reported an error; see {log}")
+    ngspice.run(f"p1db_{tag}.sp", text, timeout_s=1800)
     data = m.read_table(os.path.join(os.environ["SIGNOFF_DIR"], "tran.txt"), 2 * nvec, 1000)
     os.replace(os.path.join(os.environ["SIGNOFF_DIR"], "tran.txt"),
                os.path.join(os.environ["SIGNOFF_DIR"], f"p1db_{tag}.txt"))

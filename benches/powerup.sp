@@ -4,9 +4,9 @@ GIBAT powerup: supply ramp at maximum gain, start-up and settled currents
 * powerup.txt: the supply current, the VGA core's, the followers' and the bias
 * block's currents (read across their estimated 0.5 ohm ground straps in gibat.spice),
 * the constant-gm core's current (across its resistor RS), the start-up device's
-* (across its sense resistor) and the replica stack's (the loop that sets vbn). benches/powerup_post.py prints idd_ma, t_start_us,
-* overshoot_pct and, unlocked, the block currents and the start-up device's settled
-* current.
+* (across its sense resistor) and the replica stack's (the loop that sets vbn).
+* benches/powerup_post.py prints idd_ma, t_start_us, overshoot_pct and, unlocked,
+* the block currents, the start-up device's settled current and the VGA core's peak.
 .include spice/gibat.spice
 .include benches/fixture.inc
 Vdd  vdd  0 pwl(0 0 1u {vdd})

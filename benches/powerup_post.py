@@ -2,7 +2,7 @@
 
 powerup.txt holds, on a 2 ns grid from the start of the supply ramp (t = 0), the
 supply current and the currents of the VGA core, the followers, the bias block, the
-constant-gm core and the start-up device. Settled values are the means over the
+constant-gm core, the start-up device and the replica stack. Settled values are the means over the
 last 1 us (11..12 us).
 - idd_ma: settled supply current.
 - t_start_us: from t = 0 until the supply current stays within 1 % of its settled

@@ -198,3 +198,22 @@ def test_nf_of_a_noiseless_amplifier_is_0db():
     assert m.nf_db(math.sqrt(4 * k * 290 * 100)) == pytest.approx(0.0, abs=1e-9)
     # double the noise power: 3 dB
     assert m.nf_db(math.sqrt(8 * k * 290 * 100)) == pytest.approx(3.0103, abs=1e-3)
+
+
+# ------------------------------------------------------------ ngspice logs
+
+def read_case(name):
+    with open(case(name)) as fh:
+        return fh.read()
+
+
+def test_ngspice_log_that_ran_passes():
+    from gibat import ngspice
+    ngspice.check_log(read_case("ngspice_ok_log.txt"), "ok")
+
+
+@pytest.mark.parametrize("name", ["ngspice_aborted_log.txt", "ngspice_noanalysis_log.txt"])
+def test_ngspice_log_that_failed_fails(name):
+    from gibat import ngspice
+    with pytest.raises(m.MeasureError):
+        ngspice.check_log(read_case(name), name)

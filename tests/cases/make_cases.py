@@ -10,6 +10,9 @@ they are committed so that a test reads a fixed file, in ngspice's wrdata layout
   ngspice dies while writing.
 - rc_ac_garbled.txt: rc_ac.txt with a field replaced by ngspice's 'nan' and another
   line with a missing field.
+- ngspice_ok_log.txt, ngspice_aborted_log.txt, ngspice_noanalysis_log.txt: the tails of three
+  ngspice batch logs, typed in the form ngspice 45 prints them: a transient that ran,
+  one that stopped on "timestep too small", and a deck that ran no analysis.
 """
 import math
 import os
@@ -36,6 +39,24 @@ def write(name, lines, end="\n"):
         fh.write("\n".join(lines) + end)
 
 
+LOGS = {
+    "ngspice_ok_log.txt": [
+        "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
+        "No. of Data Rows : 12943",
+        "Note: Simulation executed from .control section"],
+    "ngspice_aborted_log.txt": [
+        "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
+        'doAnalyses: TRAN:  Timestep too small; time = 7e-08, timestep = 1e-23: '
+        'trouble with node "v.xdut.xbias.vlo#branch"',
+        "tran simulation(s) aborted",
+        "No. of Data Rows : 8798",
+        "Note: Simulation executed from .control section"],
+    "ngspice_noanalysis_log.txt": [
+        "Circuit: gibat p1db staircase",
+        'Note: No ".ac", ".dc", ".tran" or ".op" analysis in the deck'],
+}
+
+
 def main():
     good = rc_rows()
     write("rc_ac.txt", good)
@@ -48,6 +69,8 @@ def main():
     garbled[1] = " ".join(f)
     garbled[2] = " ".join(garbled[2].split()[:5])
     write("rc_ac_garbled.txt", garbled)
+    for name, lines in LOGS.items():
+        write(name, lines)
 
 
 if __name__ == "__main__":

@@ -104,7 +104,8 @@ terms) runs with `make` only: no row reads it, so the check leaves it out.
   `gibat_bias`) and the top level `gibat.spice`, hand-written SPICE on kit devices.
 - `benches/`: ngspice decks and the command benches (p1db, func) with their post
   scripts; `fixture.inc` is the source, load and pin drive every bench shares.
-- `gibat/measure.py`: the measurement code the benches print through; `tests/` its
+- `gibat/measure.py`: the measurement code the benches print through, and
+  `gibat/ngspice.py`, which writes and runs the command benches' decks; `tests/` their
   tests, with their inputs in `tests/cases/` (written by `tests/cases/make_cases.py`).
 - `signoff/`: `gibat.toml` (kind models), the locked `gibat.limits.toml` and the
   pending list.
