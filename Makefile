@@ -1,21 +1,25 @@
 # GIBAT: 2.4 GHz receive-channel VGA on SKY130.
-#   make         run every bench at tt (schematic) and print the results table
-#   make test    the measurement tests, then signoff run on every configuration
-#   make corners every bench at every corner (long; results in build/signoff/gibat.corners)
-# Needs ngspice and the project's sign-off command `signoff` on PATH, and the kit
-# under PDK_ROOT (default /opt/pdk).
 
 PYTHON ?= python3
 JOBS   ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise stages p1db powerup func_all func
+BENCHES := ac noise stages p1db powerup bias_loop func_all func
+CROSSED := sf_cold_lo,sf_cold_hi,sf_hot_lo,sf_hot_hi,fs_cold_lo,fs_cold_hi,fs_hot_lo,fs_hot_hi,ff_hot_lo,ss_cold_hi,ss_cold_rclo,ss_hot_rclo,ff_cold_rchi,ff_hot_rchi,ss_cold_rhcl,ss_hot_rlch,ff_cold_rhcl,ff_hot_rlch,sf_cold_lo_rchi,fs_cold_lo_rchi
+MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tt test pytest signoff corners clean
+.PHONY: all tt test pytest signoff corners crossed layout clean
 
 all: tt
 
-tt:
+layout: build/gds/gibat_vga.gds
+
+build/gds/gibat_vga.gds: layout/gibat_vga.tcl
+	mkdir -p build/gds
+	$(MAGIC) layout/gibat_vga.tcl </dev/null
+	test -s $@
+
+tt: layout
 	signoff sim signoff/gibat.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/signoff/gibat.tt
 	@cat build/signoff/gibat.tt/spec/table.md
 
@@ -24,15 +28,19 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@set -e; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  signoff run $$c -j $(JOBS); \
 	done
 
-corners:
+corners: layout
 	signoff sim signoff/gibat.toml $(BENCHES) -j $(JOBS) --out build/signoff/gibat.corners
 	@cat build/signoff/gibat.corners/spec/table.md
 
 clean:
 	rm -rf build
+
+crossed: layout
+	signoff sim signoff/crossed/gibat_crossed.toml ac powerup bias_loop --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/signoff/gibat.crossed
+	@cat build/signoff/gibat.crossed/spec/table.md
