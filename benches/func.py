@@ -1,26 +1,4 @@
-"""Benches func and func_all: the whole channel stepped through its states by the pins.
-
-A command bench: signoff runs it once per corner in $SIGNOFF_DIR, with
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST. Usage: python3 benches/func.py func|func_all.
-
-It writes and runs two ngspice decks of the whole channel with the bench fixture:
-1. ac_ref.sp: for every state of the walk, the pins set by DC sources, the operating
-   point solved again and the 2.4 GHz ratio v(outp,outn)/v(inp,inn) written out: the
-   reference, same netlist and corner.
-2. walk.sp: a transient with a 2.4 GHz tone (-25 dBm available from the 100 ohm
-   source, 0.2 ns envelope edges) while PWL sources move the pins (through 1 kohm,
-   100 ps edges) from state to state.
-For each state with k > 0 it compares the transient gain (fundamental of v(outp,outn)
-over that of v(inp,inn), by DFT over the state's last 4 ns) with its ac gain and
-prints the worst gap, gain_err_db. Bench func also rests the input after each state
-(tone off) and prints quiet_mv, the larger of the differential and common-mode
-output peaks (mean removed) over the settled part of each rest window.
-
-Settling allowed before a state is measured (the datasheet's switching times):
-6 ns after a code change (func_all; 10 ns in func, whose tone also restarts), and
-T_RANGE after a range change, which moves the attenuator's common mode (its switches'
-channel charge) and with it the gm gates, until vatt and the gate bias recover.
-"""
+"""Benches func and func_all: the channel stepped through its states by the pins."""
 import os
 import sys
 

@@ -1,9 +1,5 @@
 GIBAT noise: noise figure at maximum gain, attenuator bypassed
-* .noise from the floating source vs (100 ohm, its two halves at 290 K) to the load.
-* ngspice's input-referred density at vs is the total output noise over the gain from
-* the source EMF, so NF = 10 log10(inoise^2 / (4 k 290 K 100 ohm)); benches/noise_post.py
-* computes it through gibat.measure from the densities written to noise.txt.
-* The default sparse solver is kept: KLU breaks .noise.
+* default solver: KLU breaks .noise
 .include spice/gibat.spice
 .include benches/fixture.inc
 Vdd  vdd  0 {vdd}

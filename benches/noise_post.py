@@ -1,4 +1,4 @@
-"""Post script of bench noise: noise figure at 2.4 GHz from noise.txt."""
+"""Post script of bench noise."""
 import os
 import sys
 

@@ -1,18 +1,4 @@
-"""Bench p1db: input 1-dB compression at maximum gain, from a transient power sweep.
-
-A command bench (signoff runs it once per corner in $SIGNOFF_DIR, with
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST). For each range at code 15 it runs two
-transients of the whole channel: a coarse staircase of tone levels, then a fine one
-around the knee that the coarse one found, with two small-signal levels first. Each
-level is held until the chain has settled and is measured over its last whole cycles
-(the fundamental of v(outp,outn), by DFT). Gain is taken from the source EMF to the
-load, so compression of the input (attenuator switches) counts too; the level is the
-power available from the 100 ohm source.
-
-Prints ip1db_dbm (high range, the locked row), and unlocked: ip1db_low_dbm, and the
-largest gate-drain and drain-source voltages of the steering devices and the
-followers over the level just past the 1-dB point (high range).
-"""
+"""Bench p1db: input 1-dB compression at maximum gain, both ranges."""
 import os
 import sys
 

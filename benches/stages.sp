@@ -1,12 +1,4 @@
-GIBAT stages: the gain of each block along the channel, at maximum gain
-* Small signal at 2.4 GHz, state (1, 15), the same fixture as bench ac. Prints, in dB,
-* the voltage ratio across each block as it is loaded by the next:
-*   att_db   v(ap,an) / v(inp,inn)        attenuator, bypassed
-*   cpl_db   v(gp,gn) / v(ap,an)          coupling MIM into the gm gates
-*   core_db  v(op,on) / v(gp,gn)          transconductor, steering and tank (gm x R_tank)
-*   sf_db    v(outp,outn) / v(op,on)      follower into the mixer model
-* and total_db, their sum (the row gain_max's figure). No row judges them: they are
-* the gain budget's terms, kept at every corner.
+GIBAT stages: gain of each block at maximum gain, 2.4 GHz
 .include spice/gibat.spice
 .include benches/fixture.inc
 Vdd  vdd  0 {vdd}

@@ -1,10 +1,4 @@
-"""Running ngspice from the command benches (p1db, func).
-
-signoff runs a command bench once per corner in $SIGNOFF_DIR and gives it the kit's
-models for that corner ($SIGNOFF_HEADER) and the listed blocks ($SIGNOFF_NETLIST).
-The benches write their own decks around the top level and the shared fixture, and
-run them here, so that every deck has the same head and every run the same checks.
-"""
+"""ngspice runs of the command benches."""
 from __future__ import annotations
 
 import os
