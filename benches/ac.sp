@@ -1,7 +1,4 @@
-GIBAT ac: gain and phase of all 32 states at 2.2 to 2.6 GHz
-* Whole channel, small signal. For each state (rng, k) the pins are set, the operating
-* point is solved again, and the ratio v(outp,outn) / v(inp,inn) is written to
-* ac_r<rng>_k<k>.txt; benches/ac_post.py prints the figures through gibat.measure.
+GIBAT ac: all 32 states, 2.2 to 2.6 GHz
 .include spice/gibat.spice
 .include benches/fixture.inc
 .param p_rng=1 p_g3=1 p_g2=1 p_g1=1 p_g0=1
@@ -25,9 +22,11 @@ foreach r 1 0
     alterparam p_g2 = $&b2
     alterparam p_g1 = $&b1
     alterparam p_g0 = $&b0
+    * operating point again for each state
     reset
     ac lin 5 2.2e9 2.6e9
-    wrdata ac_r{$r}_k{$k}.txt v(outp,outn) v(inp,inn)
+    * output, pins, source EMF, attenuator output
+    wrdata ac_r{$r}_k{$k}.txt v(outp,outn) v(inp,inn) v(ep,en) v(xdut.ap,xdut.an)
     destroy all
   end
 end

@@ -8,7 +8,8 @@ Conventions
 - A state is (rng, k): rng = 1 high range (attenuator bypassed), 0 low range;
   k = 0..15 the gain code. The maximum-gain state is (1, 15).
 - Gain and phase are those of the complex voltage ratio
-  H = (v(outp) - v(outn)) / (v(inp) - v(inn)), from the input pins to the load.
+  H = (v(outp) - v(outn)) / (v(inp) - v(inn)), from the input pins to the load;
+  the source-referred ratio divides by the source EMF v(ep, en) instead.
 """
 from __future__ import annotations
 
@@ -62,21 +63,40 @@ def read_table(path: str, ncols: int, min_rows: int = 1) -> np.ndarray:
     return np.array(rows)
 
 
+def read_ac_vectors(path: str, nvec: int) -> Tuple[np.ndarray, List[np.ndarray]]:
+    """Frequencies and nvec complex vectors from an ac wrdata file.
+
+    `wrdata FILE v1 v2 ...` after an ac analysis writes three columns a vector: f, Re,
+    Im. Every vector's frequency column must be the same.
+    """
+    if nvec < 1:
+        raise MeasureError(f"{path}: asked for {nvec} vectors")
+    table = read_table(path, 3 * nvec)
+    f = table[:, 0]
+    for i in range(1, nvec):
+        if not np.allclose(f, table[:, 3 * i]):
+            raise MeasureError(f"{path}: the frequency columns differ")
+    return f, [table[:, 3 * i + 1] + 1j * table[:, 3 * i + 2] for i in range(nvec)]
+
+
+def ratio(num: np.ndarray, den: np.ndarray) -> np.ndarray:
+    """num / den, failing where den is zero."""
+    if np.any(np.abs(den) == 0):
+        raise MeasureError("zero reference voltage")
+    return num / den
+
+
 def read_ac_ratio(path: str) -> Tuple[np.ndarray, np.ndarray]:
     """Frequencies and complex ratio H from an ac wrdata file.
 
     The file holds, from `wrdata FILE v(outp,outn) v(inp,inn)` after an ac analysis,
     six columns: f, Re vout, Im vout, f, Re vin, Im vin.
     """
-    table = read_table(path, 6)
-    f = table[:, 0]
-    if not np.allclose(f, table[:, 3]):
-        raise MeasureError(f"{path}: the two frequency columns differ")
-    vout = table[:, 1] + 1j * table[:, 2]
-    vin = table[:, 4] + 1j * table[:, 5]
-    if np.any(np.abs(vin) == 0):
-        raise MeasureError(f"{path}: zero input voltage")
-    return f, vout / vin
+    f, (vout, vin) = read_ac_vectors(path, 2)
+    try:
+        return f, ratio(vout, vin)
+    except MeasureError as exc:
+        raise MeasureError(f"{path}: {exc}") from None
 
 
 def at_frequency(f: np.ndarray, h: np.ndarray, f0: float) -> complex:
@@ -160,6 +180,37 @@ def phase_rms_deg(h: Mapping[State, complex], depth_db: float = 20.0) -> float:
     errs = [wrap_deg(phase_deg(v) - pref) for s, v in h.items()
             if gain_db(v) >= gmax - depth_db]
     return math.sqrt(sum(e * e for e in errs) / len(errs))
+
+
+def band_min_db(f: np.ndarray, h: np.ndarray, f_lo: float, f_hi: float) -> Tuple[float, float]:
+    """Least gain of h over [f_lo, f_hi], both edges analysis points; returns the gain
+    in dB and the frequency where it is least."""
+    at_frequency(f, h, f_lo)
+    at_frequency(f, h, f_hi)
+    sel = np.flatnonzero((f >= f_lo * (1 - 1e-9)) & (f <= f_hi * (1 + 1e-9)))
+    gains = [gain_db(complex(h[i])) for i in sel]
+    if not all(math.isfinite(g) for g in gains):
+        raise MeasureError("gain is zero or not finite in the band")
+    i = int(np.argmin(gains))
+    return gains[i], float(f[sel[i]])
+
+
+def phase_diff_deg(a: complex, b: complex) -> float:
+    """Phase of a minus phase of b, wrapped into (-180, 180]."""
+    if a == 0 or b == 0:
+        raise MeasureError("phase of a zero value")
+    return wrap_deg(phase_deg(a) - phase_deg(b))
+
+
+def s11_db(vin: complex, vsrc: complex) -> float:
+    """Input reflection in dB against the source's own resistance, from the pin
+    voltage and the source EMF: Gamma = 2 vin / vsrc - 1."""
+    if vsrc == 0:
+        raise MeasureError("zero source EMF")
+    g = abs(2.0 * vin / vsrc - 1.0)
+    if g == 0:
+        raise MeasureError("reflection is exactly zero")
+    return 20.0 * math.log10(g)
 
 
 def law_err_db(h: Mapping[State, complex], codes: Iterable[int] = range(2, 16)) -> Tuple[float, State]:

@@ -217,3 +217,83 @@ def test_ngspice_log_that_failed_fails(name):
     from gibat import ngspice
     with pytest.raises(m.MeasureError):
         ngspice.check_log(read_case(name), name)
+
+
+# ------------------------------------------------------- source-referred ratio
+
+def test_source_referred_rc():
+    f, (vout, vin, vsrc) = m.read_ac_vectors(case("rc_src_ac.txt"), 3)
+    # from the source, R + Rs = 2 kohm: -3.01 dB, -45 deg at fc/2; from the pins
+    # the RC's own -0.97 dB, -26.57 deg (a source left out, or taken twice, misses)
+    hs = m.at_frequency(f, m.ratio(vout, vsrc), FC / 2)
+    hp = m.at_frequency(f, m.ratio(vout, vin), FC / 2)
+    assert m.gain_db(hs) == pytest.approx(-3.0103, abs=0.01)
+    assert m.phase_deg(hs) == pytest.approx(-45.0, abs=0.05)
+    assert m.gain_db(hp) == pytest.approx(-10 * math.log10(1.25), abs=0.01)
+    assert m.phase_deg(hp) == pytest.approx(-math.degrees(math.atan(0.5)), abs=0.05)
+
+
+def test_read_ac_vectors_wrong_count_fails():
+    with pytest.raises(m.MeasureError):
+        m.read_ac_vectors(case("rc_ac.txt"), 3)
+    with pytest.raises(m.MeasureError):
+        m.read_ac_vectors(case("rc_src_ac.txt"), 2)
+
+
+def test_zero_reference_fails():
+    with pytest.raises(m.MeasureError):
+        m.ratio(np.array([1.0 + 0j]), np.array([0j]))
+
+
+def test_phase_rms_from_source_known():
+    # ideal pin-referred states; the low range lags 3 deg at the pins. The input
+    # impedance differs between the ranges (100 ohm source), so from the source
+    # the low range's error is d - 3, d = +6.1 deg: 3.1 deg. A flipped sign of the
+    # source term gives 9.1, a doubled one 9.2.
+    zin = {1: complex(87, -37), 0: complex(95, -19)}
+    vsrc = 0.7 * complex(math.cos(1.0), math.sin(1.0))
+    pin = ideal_states()
+    hs = {}
+    for (rng, k), h in pin.items():
+        if rng == 0:
+            h *= complex(math.cos(math.radians(-3)), math.sin(math.radians(-3)))
+        vin = vsrc * zin[rng] / (zin[rng] + 100.0)
+        hs[(rng, k)] = complex(m.ratio(np.array([h * vin]), np.array([vsrc]))[0])
+    d = math.degrees(cmath_phase(zin[0] / (zin[0] + 100)) - cmath_phase(zin[1] / (zin[1] + 100)))
+    assert d == pytest.approx(6.11, abs=0.01)
+    # 14 high-range states (k = 2..15) and 11 low-range ones (k = 5..15) lie within
+    # 20 dB of the maximum
+    assert m.phase_rms_deg(hs) == pytest.approx(abs(d - 3) * math.sqrt(11 / 25), abs=1e-6)
+
+
+def cmath_phase(z):
+    return math.atan2(z.imag, z.real)
+
+
+def test_s11_known():
+    # 50 ohm on a 100 ohm source: Gamma = -1/3; 100 - j100 ohm: |Gamma| = 1/sqrt(5)
+    assert m.s11_db(1 / 3, 1.0) == pytest.approx(20 * math.log10(1 / 3), abs=1e-9)
+    z = complex(100, -100)
+    vsrc = complex(0, 2)
+    assert m.s11_db(vsrc * z / (z + 100), vsrc) == pytest.approx(-6.9897, abs=1e-3)
+    with pytest.raises(m.MeasureError):
+        m.s11_db(0.5, 1.0)
+
+
+def test_band_min_known():
+    f, h = m.read_ac_ratio(case("rc_ac.txt"))
+    g, fmin = m.band_min_db(f, h, 1e8, 1e9)
+    x = 2 * math.pi * 1e9 * 1e3 * 1e-12
+    assert fmin == pytest.approx(1e9)
+    assert g == pytest.approx(-10 * math.log10(1 + x * x), abs=0.01)
+    # a band whose edge is not an analysis point fails
+    with pytest.raises(m.MeasureError):
+        m.band_min_db(f, h, 1e8, 2e9)
+
+
+def test_phase_diff_sign_and_wrap():
+    assert m.phase_diff_deg(1j, 1.0) == pytest.approx(90.0, abs=1e-9)
+    assert m.phase_diff_deg(1.0, 1j) == pytest.approx(-90.0, abs=1e-9)
+    assert abs(m.phase_diff_deg(complex(-1, 0.01), complex(-1, -0.01))) < 1.2
+    with pytest.raises(m.MeasureError):
+        m.phase_diff_deg(0j, 1.0)

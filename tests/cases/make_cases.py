@@ -10,6 +10,9 @@ they are committed so that a test reads a fixed file, in ngspice's wrdata layout
   ngspice dies while writing.
 - rc_ac_garbled.txt: rc_ac.txt with a field replaced by ngspice's 'nan' and another
   line with a missing field.
+- rc_src_ac.txt: the same RC driven from a source EMF of 0.5 V at 30 deg through
+  Rs = 1 kohm: f, vout, vin, vsrc (nine columns) at fc/2, fc and 1 GHz. From the
+  source, vout / vsrc is a low-pass of corner fc/2 (R + Rs); from the pins, the RC's own.
 - ngspice_ok_log.txt, ngspice_aborted_log.txt, ngspice_noanalysis_log.txt: the tails of three
   ngspice batch logs, typed in the form ngspice 45 prints them: a transient that ran,
   one that stopped on "timestep too small", and a deck that ran no analysis.
@@ -19,6 +22,7 @@ import os
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 R, C = 1e3, 1e-12
+RS = 1e3
 FC = 1.0 / (2 * math.pi * R * C)
 FREQS = [1e8, FC, 1e9]
 
@@ -31,6 +35,17 @@ def rc_rows(sign=1.0):
         vout = sign * h * vin
         rows.append(f"{f:.12e} {vout.real:.12e} {vout.imag:.12e} "
                     f"{f:.12e} {vin.real:.12e} {vin.imag:.12e}")
+    return rows
+
+
+def rc_src_rows():
+    rows = []
+    vsrc = 0.5 * complex(math.cos(math.radians(30)), math.sin(math.radians(30)))
+    for f in [FC / 2, FC, 1e9]:
+        zc = 1.0 / complex(0.0, 2 * math.pi * f * C)
+        vin = vsrc * (R + zc) / (RS + R + zc)
+        vout = vin * zc / (R + zc)
+        rows.append(" ".join(f"{f:.12e} {v.real:.12e} {v.imag:.12e}" for v in (vout, vin, vsrc)))
     return rows
 
 
@@ -61,6 +76,7 @@ def main():
     good = rc_rows()
     write("rc_ac.txt", good)
     write("rc_ac_swapped.txt", rc_rows(-1.0))
+    write("rc_src_ac.txt", rc_src_rows())
     cut = good[:-1] + [good[-1][: len(good[-1]) // 2]]
     write("rc_ac_truncated.txt", cut, end="")
     garbled = list(good)
