@@ -1,6 +1,5 @@
 # gibat_vga drawn from the kit's device generators; writes build/gds/gibat_vga.gds
 drc off
-snap internal
 cellname create gibat_vga
 load gibat_vga
 
@@ -43,14 +42,16 @@ set P2 [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 2 l 0.15 nf 2 
 set CM [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 40 l 40]
 set RB [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 9]
 
-# tracks: m2, 0.4 um, pitch 0.8 above the steering row
-set trk {vdd op on vss s3 sb3 s2 sb2 s1 sb1 s0 sb0}
-proc ty {name} { return [expr {5.2 + 0.8 * [lsearch $::trk $name]}] }
+# tracks: m2, 0.4 um, above the steering row; op and on 0.8 um clear of their
+# neighbours (side coupling adds to the tank)
+set trk {vdd 5.2 op 6.4 on 7.6 vss 8.8 s3 9.6 sb3 10.4 s2 11.2 sb2 12.0 s1 12.8 sb1 13.6 s0 14.4 sb0 15.2}
+proc ty {name} { return [dict get $::trk $name] }
 set YGP -0.55
 set YGN 0.25
 
-# array: 17 positions of two half units at 4 um; bit of each position, d = 0 is
-# the centre; each bit's pairs sit at +/-d, so every centroid is the centre
+# array: 17 positions of two half units (p, n) at 4 um; bit at distance d from the
+# centre position. Each bit's pairs sit at +/-d and p and n swap sides past the
+# centre, so every bit's p and n centroids are the array's centre (bit 0: +/-2 um)
 set bitof {0 3 2 3 1 3 2 3 D}
 set XL -2.0
 set XR 134.0
@@ -123,7 +124,7 @@ for {set p 0} {$p <= 16} {incr p} {
     if {$bit eq "D"} {
         half $xa D D
         half $xb D D
-    } elseif {$p < 8 || $p == 8} {
+    } elseif {$p <= 8} {
         half $xa p $bit
         half $xb n $bit
     } else {
@@ -197,9 +198,8 @@ r m1 $XD0 -2.6 [expr {$XR+1.5}] -2.1
 lbl vss m1 [expr {$XR+1.0}] -2.35
 
 # tracks
-foreach t $trk {
-    set y [ty $t]
-    if {[string match s* $t] && $t ne "vss" || $t eq "vdd"} {set x1 $XD0} else {set x1 [expr {$XL-0.5}]}
+foreach {t y} $trk {
+    if {[string match s* $t] || $t eq "vdd"} {set x1 $XD0} else {set x1 [expr {$XL-0.5}]}
     r m2 $x1 [expr {$y-0.2}] [expr {$XR+1.5}] [expr {$y+0.2}]
 }
 foreach y [list $YGP $YGN] {
