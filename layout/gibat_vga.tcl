@@ -34,7 +34,11 @@ proc lbl {name layer x y} {
 
 # devices: schematic sizes, 2 um fingers
 set NG [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 4 guard 0 viagate 0]
-set NS [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 2 guard 0 viagate 0]
+# steering pair: metal 1 on the top third of the middle (drain) stripe and the
+# bottom third of the outer (x) stripes only. Full stripes coupled x to op by
+# 0.66 fF a device and fed the off units' signal to the tank (code 2 at 3.1 deg
+# from code 15 at tt, extracted; 2.4 deg so)
+set NS [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 2 guard 0 viagate 0 viasrc -30 viadrn +30]
 set N1 [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 guard 0 viagate 0]
 set N2 [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 1 guard 0 viagate 0]
 set P1 [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 2 l 0.15 nf 1 guard 0 viagate 0]
