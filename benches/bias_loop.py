@@ -17,9 +17,8 @@ F_START, F_STOP = 1e3, 10e9
 
 
 def broken_copy(text):
-    """The cell with a series source between vbn and BREAK's gate: a voltage injection
-    where the gate side (about 20 fF) loads far less than vbn (3.6 pF and the gate feed).
-    Returns the copy and the model of each device whose headroom is printed."""
+    """The netlist with a source in series with BREAK's gate, and the models of HEADROOM.
+    Voltage injection holds here: the gate side (~20 fF) loads far less than vbn (3.6 pF)."""
     sub = re.search(rf"^\.subckt\s+{CELL}\b.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
     if not sub:
         raise m.MeasureError(f"no subcircuit {CELL} in the netlist")
