@@ -1,5 +1,6 @@
 """Bench p1db: input 1-dB compression at maximum gain, both ranges."""
 import os
+import re
 import sys
 
 import numpy as np
@@ -15,16 +16,31 @@ T_LEVEL = 8e-9       # each level: ~19 cycles; the tank settles in ~1 ns (loaded
 T_MEAS = 4e-9        # measured over the last 9 whole cycles of each level
 T_RAMP = 0.5e-9      # real edges between levels
 T_START = 2e-9
+PROBES = {}
 
-PROBES = {
-    # name: (expression, what)
-    "vgd_steer": ("v(xdut.xvga.s3)-v(xdut.op)", "signal steering nfet of unit 3a, p side: gate to drain"),
-    "vds_steer": ("v(xdut.op)-v(xdut.xvga.xu3a.xp)", "signal steering nfet of unit 3a, p side: drain to source"),
-    "vgd_dump": ("v(xdut.xvga.sb3)-v(vdd)", "dump steering nfet of unit 3a, p side: gate to drain"),
-    "vds_dump": ("v(vdd)-v(xdut.xvga.xu3a.xp)", "dump steering nfet of unit 3a, p side: drain to source"),
-    "vgd_sf": ("v(xdut.op)-v(vdd)", "follower, p side: gate to drain"),
-    "vds_sf": ("v(vdd)-v(outp)", "follower, p side: drain to source"),
-}
+
+def x_node():
+    """Source node of a steering pair at code 15: named as drawn or as in the schematic."""
+    text = open(os.environ["SIGNOFF_NETLIST"]).read()
+    if ".subckt gibat_vga_unit" in text.lower():
+        return "xdut.xvga.xu3a.xp"
+    named = sorted(set(re.findall(r"\b(xu[0-3][a-h]_xp)\b", text)))
+    if not named:
+        raise m.MeasureError("no steering source node is named in the extracted core")
+    return "xdut.xvga." + named[-1]
+
+
+def stress_probes():
+    x = x_node()
+    return {
+        # name: (expression, what)
+        "vgd_steer": ("v(xdut.xvga.s3)-v(xdut.op)", "signal steering nfet of bit 3, p side: gate to drain"),
+        "vds_steer": (f"v(xdut.op)-v({x})", f"signal steering nfet over {x}: drain to source"),
+        "vgd_dump": ("v(xdut.xvga.sb3)-v(vdd)", "dump steering nfet of bit 3, p side: gate to drain"),
+        "vds_dump": (f"v(vdd)-v({x})", f"dump steering nfet over {x}: drain to source"),
+        "vgd_sf": ("v(xdut.op)-v(vdd)", "follower, p side: gate to drain"),
+        "vds_sf": ("v(vdd)-v(outp)", "follower, p side: drain to source"),
+    }
 
 
 def deck(levels_dbm, rng, probes):
@@ -99,6 +115,7 @@ def sweep(rng, tag, probes=False):
 
 
 def main():
+    PROBES.update(stress_probes())
     p_hi, g_hi, lv_hi, stress = sweep(1, "high", probes=True)
     p_lo, g_lo, lv_lo, _ = sweep(0, "low")
     print(m.fig("ip1db_dbm", p_hi))

@@ -6,7 +6,7 @@ Xout  op on vdd vss                                       gibat_out
 Xsf   op on outp outn vbsf vdd vss_sf                     gibat_sf
 Xbias vbn vbsf vatt vlo vdd vss_bias                      gibat_bias
 
-* wire loads, RF nets (estimated)
+* wire loads, RF runs between blocks (estimated)
 Cw_inp  inp  vss 30f
 Cw_inn  inn  vss 30f
 Cw_ap   ap   vss 20f
@@ -15,16 +15,11 @@ Cw_op   op   vss 30f
 Cw_on   on   vss 30f
 Cw_outp outp vss 20f
 Cw_outn outn vss 20f
-* wire loads, bias and control (estimated)
+* wire loads, bias and control (estimated); vlo and g3..g0 end in the drawn core
 Cw_vbn  vbn  vss 20f
 Cw_vbsf vbsf vss 20f
 Cw_vatt vatt vss 20f
-Cw_vlo  vlo  vss 20f
 Cw_rng  rng  vss 10f
-Cw_g3   g3   vss 10f
-Cw_g2   g2   vss 10f
-Cw_g1   g1   vss 10f
-Cw_g0   g0   vss 10f
 * ground straps, 0.5 ohm each (estimated; benches read block currents here)
 Rw_vss_vga  vss_vga  vss 0.5
 Rw_vss_sf   vss_sf   vss 0.5
