@@ -7,10 +7,11 @@ XRBP inp ap sky130_fd_pr__res_generic_po W=2 L=4.72
 XRBN inn an sky130_fd_pr__res_generic_po W=2 L=4.72
 
 * lead MIMs: low range follows bypass phase
-* ~68 fF: with the off bypass nfet's overlap, about C_ap / (K - 1); less than that
-* because XCQ also leads through the shunt switch; set in simulation
-XCBP inp ap sky130_fd_pr__cap_mim_m3_1 W=5.67 L=5.67
-XCBN inn an sky130_fd_pr__cap_mim_m3_1 W=5.67 L=5.67
+* ~95 fF: with the off bypass nfet's overlap, about C_ap / (K - 1); less than that
+* because XCQ also leads through the shunt switch; set in simulation on the
+* extracted core
+XCBP inp ap sky130_fd_pr__cap_mim_m3_1 W=6.75 L=6.75
+XCBN inn an sky130_fd_pr__cap_mim_m3_1 W=6.75 L=6.75
 
 * arms: 50 ohm each
 XRA1P inp midp sky130_fd_pr__res_generic_po W=2 L=2.02
@@ -25,12 +26,12 @@ XRSP midp vgp sky130_fd_pr__res_generic_po W=4 L=1.31
 XRSN midn vgn sky130_fd_pr__res_generic_po W=4 L=1.31
 
 * input-capacitance match
-* ~0.4 pF from each pin to its shunt node: in the low range it loads the pin as
+* ~0.47 pF from each pin to its shunt node: in the low range it loads the pin as
 * the capacitance on ap does in bypass, so the source sees the same input phase
 * in both ranges; in bypass vgp sits at the pin's potential (through the arm and
 * the shorted bridge) and the capacitor carries almost nothing
-XCQP inp vgp sky130_fd_pr__cap_mim_m3_1 W=14.2 L=14.2
-XCQN inn vgn sky130_fd_pr__cap_mim_m3_1 W=14.2 L=14.2
+XCQP inp vgp sky130_fd_pr__cap_mim_m3_1 W=15.2 L=15.2
+XCQN inn vgn sky130_fd_pr__cap_mim_m3_1 W=15.2 L=15.2
 
 * shunt switch: Ron ~10 ohm at 1.45 V, a quarter of each leg
 XRGSH gsh gshx vss sky130_fd_pr__res_high_po W=1 L=30

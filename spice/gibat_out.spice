@@ -9,15 +9,15 @@ Rlp lpm vdd 7.54
 Ln  on  lnm 4n
 Rln lnm vdd 7.54
 
-* tuning MIMs: ~0.98 pF, one to vss a side
-* set on the whole channel (bench ac, code 15) with the steering drains, the
+* tuning MIMs: ~0.91 pF, one to vss a side
+* set on the whole channel (bench ac, code 15) with the extracted core, the
 * follower's gate and well and the wires; a capacitor a side, so common mode
 * sees the same tank
-XCtp op vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
-XCtn on vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XCtp op vss sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
+XCtn on vss sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
 
 * de-Q: 470 ohm, R_tank ~240 ohm a side, loaded Q ~4
-* the inductor's parallel loss is 490 ohm; 2.2 and 2.6 GHz about 1.6 dB down.
+* the inductor's parallel loss is 490 ohm; at tt 2.2 and 2.6 GHz 2.0 and 1.3 dB down.
 * res_high_po, as the bias core's resistor, so gm x R_tank partly tracks;
 * W = 2.85: contact head ~115 ohm + 2.86 um of body. No DC: op sits at vdd
 XRqp op vdd vss sky130_fd_pr__res_high_po W=2.85 L=2.86
