@@ -9,15 +9,14 @@ Rlp lpm vdd 7.54
 Ln  on  lnm 4n
 Rln lnm vdd 7.54
 
-* tuning MIMs: ~0.91 pF, one to vss a side
-* set on the whole channel (bench ac, code 15) with the extracted core, the
-* follower's gate and well and the wires; a capacitor a side, so common mode
-* sees the same tank
-XCtp op vss sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
-XCtn on vss sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
+* tuning MIMs: differential, anti-parallel for equal plates a side
+* set on the channel with the extracted core: peak 2.52 GHz at tt, 2.38 at ss_hot
+* no common-mode tank: vdd reaches the output at +0.3 dB, not +10.9
+XCtp op on sky130_fd_pr__cap_mim_m3_1 W=10 L=10   ; 0.22 pF each
+XCtn on op sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * de-Q: 470 ohm, R_tank ~240 ohm a side, loaded Q ~4
-* the inductor's parallel loss is 490 ohm; at tt 2.2 and 2.6 GHz 2.0 and 1.3 dB down.
+* the inductor's parallel loss is 490 ohm
 * res_high_po, as the bias core's resistor, so gm x R_tank partly tracks;
 * W = 2.85: contact head ~115 ohm + 2.86 um of body. No DC: op sits at vdd
 XRqp op vdd vss sky130_fd_pr__res_high_po W=2.85 L=2.86
