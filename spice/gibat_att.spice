@@ -1,17 +1,18 @@
-* gibat_att: one-bit differential bridged-T attenuator, 10 dB below bypass
+* gibat_att: one-bit differential bridged-T attenuator, 10.8 dB below bypass
 .subckt gibat_att inp inn ap an rng vatt vdd vss
 
-* bridges: 50(K-1) = 117 ohm, K = 3.35 (10.5 dB: the step is taken from bypass,
-* which itself loses 0.5 dB)
-XRBP inp ap sky130_fd_pr__res_generic_po W=2 L=4.72
-XRBN inn an sky130_fd_pr__res_generic_po W=2 L=4.72
+* bridges: 50(K-1) = 131 ohm, K = 3.62 (11.2 dB; the step from bypass, which
+* loses 0.5 dB, is 10.8 dB: (0,5) then falls past the 20 dB line, and the
+* 2.5 dB step k = 4 to 3 lies beyond it in both ranges)
+XRBP inp ap sky130_fd_pr__res_generic_po W=2 L=5.29
+XRBN inn an sky130_fd_pr__res_generic_po W=2 L=5.29
 
 * lead MIMs: low range follows bypass phase
-* ~95 fF: with the off bypass nfet's overlap, about C_ap / (K - 1); less than that
+* ~75 fF: with the off bypass nfet's overlap, about C_ap / (K - 1); less than that
 * because XCQ also leads through the shunt switch; set in simulation on the
 * extracted core
-XCBP inp ap sky130_fd_pr__cap_mim_m3_1 W=6.75 L=6.75
-XCBN inn an sky130_fd_pr__cap_mim_m3_1 W=6.75 L=6.75
+XCBP inp ap sky130_fd_pr__cap_mim_m3_1 W=6.0 L=6.0
+XCBN inn an sky130_fd_pr__cap_mim_m3_1 W=6.0 L=6.0
 
 * arms: 50 ohm each
 XRA1P inp midp sky130_fd_pr__res_generic_po W=2 L=2.02
@@ -19,11 +20,11 @@ XRA2P midp ap sky130_fd_pr__res_generic_po W=2 L=2.02
 XRA1N inn midn sky130_fd_pr__res_generic_po W=2 L=2.02
 XRA2N midn an sky130_fd_pr__res_generic_po W=2 L=2.02
 
-* shunt arms: 16 ohm + Ron_sh/2 = 21 ohm
+* shunt arms: 14 ohm + Ron_sh/2 = 19 ohm
 * the two halves meet in the shunt nfet's channel (differential virtual ground);
 * no DC path
-XRSP midp vgp sky130_fd_pr__res_generic_po W=4 L=1.31
-XRSN midn vgn sky130_fd_pr__res_generic_po W=4 L=1.31
+XRSP midp vgp sky130_fd_pr__res_generic_po W=4 L=1.15
+XRSN midn vgn sky130_fd_pr__res_generic_po W=4 L=1.15
 
 * input-capacitance match
 * ~0.47 pF from each pin to its shunt node: in the low range it loads the pin as
