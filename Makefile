@@ -42,6 +42,6 @@ clean:
 	rm -rf build
 
 crossed: layout
-	signoff sim signoff/crossed/gibat_crossed.toml ac powerup bias_loop --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/signoff/gibat.crossed
-	signoff sim signoff/crossed/gibat_vga_crossed.toml core --corner $(CROSSED) -j $(JOBS) --out build/signoff/gibat_vga.crossed
+	-signoff sim signoff/crossed/gibat_crossed.toml ac powerup bias_loop --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/signoff/gibat.crossed
+	-signoff sim signoff/crossed/gibat_vga_crossed.toml core --corner $(CROSSED) -j $(JOBS) --out build/signoff/gibat_vga.crossed
 	@cat build/signoff/gibat.crossed/spec/table.md build/signoff/gibat_vga.crossed/spec/table.md

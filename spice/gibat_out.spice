@@ -10,10 +10,11 @@ Ln  on  lnm 4n
 Rln lnm vdd 7.54
 
 * tuning MIMs: differential, anti-parallel for equal plates a side
-* set on the channel with the extracted core: peak 2.52 GHz at tt, 2.38 at ss_hot
+* set on the channel with the extracted core: peak 2.44 GHz at tt, 2.30 at ss_hot;
+* centred between the slow corners and the low-capacitance crossings
 * no common-mode tank: vdd reaches the output at +0.3 dB, not +10.9
-XCtp op on sky130_fd_pr__cap_mim_m3_1 W=10 L=10   ; 0.22 pF each
-XCtn on op sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XCtp op on sky130_fd_pr__cap_mim_m3_1 W=10.4 L=10.4   ; 0.23 pF each
+XCtn on op sky130_fd_pr__cap_mim_m3_1 W=10.4 L=10.4
 
 * de-Q: 470 ohm, R_tank ~240 ohm a side, loaded Q ~4
 * the inductor's parallel loss is 490 ohm
