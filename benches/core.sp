@@ -1,6 +1,4 @@
-GIBAT core: phase of v(op,on) over codes 15 to 2 at 2.4 GHz, in the channel at rng = 1
-* The core in the real channel (source, attenuator in bypass, tank, followers, bias);
-* v(op,on) / v(inp,inn) of each code goes to core_k<k>.txt for benches/core_post.py.
+GIBAT core: phase of v(op,on) over codes 15 to 2, in the channel at rng = 1
 .include spice/gibat_att.spice
 .include spice/gibat_out.spice
 .include spice/gibat_sf.spice

@@ -1,16 +1,4 @@
-"""Measurements of the GIBAT benches.
-
-Product code: the benches' post scripts turn ngspice output into the figures that
-signoff judges. Every function here fails loudly (MeasureError) on input it cannot
-read; nothing returns a default figure.
-
-Conventions
-- A state is (rng, k): rng = 1 high range (attenuator bypassed), 0 low range;
-  k = 0..15 the gain code. The maximum-gain state is (1, 15).
-- Gain and phase are those of the complex voltage ratio
-  H = (v(outp) - v(outn)) / (v(inp) - v(inn)), from the input pins to the load;
-  the source-referred ratio divides by the source EMF v(ep, en) instead.
-"""
+"""Measurements of the GIBAT benches; bad input raises MeasureError."""
 from __future__ import annotations
 
 import math
