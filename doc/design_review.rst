@@ -1,28 +1,133 @@
-GIBAT: cases from the second review of the plan
-================================================
+GIBAT review table
+==================
 
-Cases found by reading the plan and the specification, checked against the
-circuits and benches as built. Each entry says what the case is, whether it held,
-and what keeps it now.
+Every finding of the plan's review (R1 to R11), of the second review of the plan
+(S1) and of the review of the first channel (H1 to H6), and the findings of this
+cut (N1, N2): the failing case, its severity, the fix or the reason for none, and
+the test or run that keeps it. Figures are from the CI check of commit 6bda8ad
+(``.ci/run`` on a clean clone, 2026-12-20; channel benches with the VGA core
+extracted) unless another run is named.
 
-1. Gain bits crossed inside the core
-------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 34 26
 
-*Case.* If the gain pins were wired to the wrong binary groups inside the VGA core
-(g3 to the one-unit group, g0 to the eight-unit group), every row of the plan would
-still pass: the states still exist with the same set of gains, so span and step,
-which sort the states by gain, do not change; gain, noise, compression and current
-are measured at code 15, which is unchanged; the function rows compare transient
-with ac gain of the same netlist; and a model fed from the same block would agree.
-Nothing held the code-to-gain map to the pin table's law, gain ~ k/15.
-
-*Held.* Yes, for the plan as written.
-
-*Kept by.* The project's own row ``gain_law`` (``signoff/gibat.toml``): bench ac
-prints ``law_err_db``, the worst gap, over both ranges and codes 2 to 15, between a
-state's gain relative to code 15 of its range and 20 log10(k/15). It must stay
-within 1 dB at every corner. The measurement's test
-(``tests/test_measure.py::test_law_catches_crossed_bits``) crosses g3 and g0 in an
-ideal state table and sees a gap over 10 dB while span is unchanged. The model, not
-built yet, takes its per-code transconductance from the pin table's law scaled by a
-block run at code 15, which is written into its entry on the pending list.
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - kept by; status
+   * - R1
+     - follower bias falls at -40 C (p1db, cold corners)
+     - serious
+     - own flat branch for vbsf (constant-gm plus Vgs/R)
+     - row ip1db at every corner; powerup prints ``isf_ma``. Met; follower 2.2 to
+       3.1 mA (2.3 mA budget missed by up to 0.1 mA at the slow corners)
+   * - R2
+     - replica did not copy the units' drain voltage (idd tt, gain ss)
+     - serious
+     - whole unit stack replicated, steering nfet saturated, single-stage loop
+     - powerup prints ``icore_ma``, ``irep_ua``; rows bias_overshoot, bias_loop_pm.
+       Met
+   * - R3
+     - maximum gain optimistic at ss_hot
+     - serious
+     - every loss in the budget; coupling 20 x; follower body tied to source
+     - row gain_max at every corner; bench stages. Met
+   * - R4
+     - compression budgeted at the wrong corner
+     - serious
+     - budget from the output side at the highest-gain corner
+     - row ip1db at every corner. Met
+   * - R5
+     - stability row blind to an oscillation
+     - serious
+     - a rest window after each of func's eight states, differential and
+       common-mode peaks
+     - row stability. Met
+   * - R6
+     - off steering devices above 1.98 V
+     - serious
+     - steering drivers' low rail at vlo (0.45 V)
+     - p1db prints vgd/vds at the 1-dB point. Largest 1.55 V (dump gate-drain,
+       ff_cold; bench p1db of 2026-12-20, extracted core)
+   * - R7
+     - model double-counts follower and tank
+     - serious
+     - follower as a Thevenin source, tank normalised at 2.4 GHz
+     - row model: the model is not built (pending)
+   * - R8
+     - CI did not fit
+     - serious
+     - coarse-then-fine p1db, mismatch at 2.4 GHz only
+     - CI wall and CPU time in the README
+   * - R9
+     - low range lagged ~5 deg from the pins
+     - serious
+     - lead MIMs across the bridge resistors
+     - rows phase_rms, phase_rms_mismatch; ac prints ``att_phase_diff_deg``. Met
+   * - R10
+     - planted fault 2 might not be caught
+     - serious
+     - fault 2 is a value slip that fails phase_rms at every corner
+     - signoff's faults check (lead_mim_w60; also shunt_in_phase). Caught
+   * - R11
+     - follower in triode at ff_hot
+     - serious
+     - watched; AC-coupled follower gate held in reserve
+     - p1db's ``vgd_sf_v``: 0.49 V at ff_cold, under the follower's threshold
+   * - S1
+     - gain bits crossed inside the core pass every row
+     - serious
+     - project row gain_law (each range against 20 log10(k/15))
+     - row gain_law; ``test_law_catches_crossed_bits``. Met
+   * - H1
+     - insertion phase from the source: 4.8 deg RMS at tt, 5.6 at ss_hot
+     - serious
+     - a MIM from each pin to its shunt node matches the ranges' input
+       capacitance; lead MIMs retuned (design notes 25 to 27)
+     - rows phase_rms_src, phase_rms_src_mismatch; ``test_phase_rms_from_source_known``, ``test_source_referred_rc``.
+       Met
+   * - H2
+     - replica loop overshoot follows the resistor corner: 19.4 % ss_cold, 30.7 %
+       crossed
+     - serious
+     - vbn held until the flat branch runs (design note 30)
+     - row bias_overshoot at every corner; crossed corners in the design notes.
+       Met
+   * - H3
+     - gain at 2.6 GHz at the slow corners: 4.44 dB at ss_hot
+     - minor
+     - tank centred between the slow corners and the low-capacitance crossings;
+       a wider band would cost the slow corners' peak gain (design note 24)
+     - ac prints ``gain_band_min_db`` (unlocked): 4.96 dB worst, ss_hot
+   * - H4
+     - XPBG 42 mV above saturation at ss_cold, XNPC in triode at ss_hot
+     - serious
+     - fold on a short, wide pfet_01v8 (design note 33)
+     - bias_loop prints each device's headroom: 160 mV or more at the locked
+       corners, 40 mV (XNPC) at two crossings
+   * - H5
+     - common-mode gain from vdd of +10.7 dB at 2.4 GHz
+     - serious
+     - differential tuning MIMs: no common-mode tank (design note 22)
+     - +0.14 to +0.49 dB over the five corners, from a scratch ac deck (not kept,
+       no row)
+   * - H6
+     - a range change settles in 50 ns of the 60 ns allowed
+     - minor
+     - none: rows function and function_typical hold with 0.1 dB; a faster
+       change needs a low-impedance vatt driver (design note 38)
+     - rows function, function_typical
+   * - N1
+     - span under mismatch 20.79 dB on the extracted core (bit mismatch stretched
+       the k = 4 to 3 step past 3 dB at the 20 dB line)
+     - serious
+     - range step raised to 10.4 to 11.2 dB (design note 28)
+     - rows span_mismatch, step_mismatch. Met
+   * - N2
+     - per-code phase budget (+/-1 deg of code 15) missed: code 2 at 2.42 deg, tt,
+       extracted
+     - minor
+     - none yet: the on/off steering devices load op differently (design note 21)
+     - row core_phase_rms (RMS, locked) and the channel's phase rows. Met

@@ -1,10 +1,11 @@
 # GIBAT design notes: failures met, with cause and fix
 
-Each entry names the block, what failed, why, and what changed. Figures are from
-the schematic at tt (1.8 V, 27 C) unless a corner is named; the deck that showed
-each is named where it is a project bench, and "block deck" where it was a
-block's own test deck, run while the block was designed and not kept in the
-project.
+Each entry names the block, what failed, why, and what changed. Entries 1 to 16
+are from the schematic at tt (1.8 V, 27 C) unless a corner is named; from 17 on,
+the channel runs on the extracted core (capacitance only) and the other four
+blocks as schematics, unless an entry says otherwise. The deck that showed each
+is named where it is a project bench, and "block deck" where it was a block's own
+test deck, run while the block was designed and not kept in the project.
 
 ## gibat_vga
 
@@ -13,6 +14,28 @@ project.
    plan's 20 mS (gain and noise). Cause: at 33 uA/um the device is past moderate
    inversion. Fix: W=8 (4 fingers of 2 um): 16.6 uA/um, gm = 1.44 mS, 21.6 mS a
    side, at the same current (unit stack sweep, block deck).
+
+17. **Port labels not seen by LVS** ("port ap has no label on a drawn shape of the
+    top cell"). Cause: the metal 4 under the label belonged to the MIM's own cell.
+    Fix: an m4 pad in the top cell under each label.
+18. **Input coupled to one output.** Magic's side coupling across 4.5 um of metal 2
+    gave gn to op 1.5 fF while gp to on was 0.01 fF. Fix: the vdd track nearest the
+    devices as a shield, op and on 0.8 um from their neighbours: gn to op 0.04 fF,
+    op 44.6 to 35.9 fF; code 2 from 3.5 to 3.1 deg at tt (bench core).
+19. **Off units fed the tank.** The generator's full metal-1 stripes coupled each
+    unit's x node to op by 0.66 fF per steering device, so switched-off units still
+    passed signal; the error goes as (15 - k)/k and lands on code 2. Fix: metal on a
+    third of each stripe: 0.31 fF; code 2 from 3.09 to 2.42 deg, RMS 1.18 to 1.10 deg
+    at tt (bench core).
+20. **MIMs over 30 um clipped.** The kit's MIM generator check clips W and L at
+    30 um; the 40 um coupling MIMs are drawn unclipped with `magic::gencell_makecell`,
+    and pass DRC and LVS.
+21. **Per-code phase budget missed (+/-1 deg of code 15 for codes 2 to 15).** Code 2
+    sits 2.42 deg from code 15 at tt extracted, 1.70 deg on the schematic core,
+    rising about 0.13 deg for each unit switched off: an on steering device loads
+    op differently from an off one. Not fixed; the locked row core_phase_rms (RMS,
+    4 deg) holds with 1.1 to 1.5 deg, and the channel's phase rows with 1.2 to 1.6
+    deg, at every locked and crossed corner.
 
 ## gibat_out
 
@@ -26,7 +49,29 @@ project.
    the attenuator were joined. Fix: the tuning MIM is set on the whole channel
    (bench ac, 2.2 to 2.6 GHz at code 15), not on the block alone.
 
-## gibat_att (block decks)
+22. **Common-mode gain from vdd of +10.9 dB** at 2.4 GHz (review H5). Cause: the
+    tuning MIMs returned to vss, so vdd saw a series LC (centre tap, half inductor,
+    MIM) resonant in the band. Fix: the tuning capacitance differential, two
+    anti-parallel MIMs between op and on (equal plates a side); common mode has no
+    tank. vdd to the output's common mode: +0.14 to +0.49 dB over the five corners
+    (a scratch ac deck with 1 V ac on vdd; not kept).
+23. **Tank tuned low on the extracted core.** The core's extracted capacitance on
+    op and on pulled the tank about 2 % low: gain_max 6.30 dB at ss_hot with the
+    22 um single-ended MIMs. Fixed first at 21.2 um single-ended, then replaced by
+    entry 22.
+24. **Band edge at the slow corners** (review H3: 4.44 dB at 2.6 GHz, ss_hot). Two
+    attempts. (a) Single-ended MIM 22 to 21.5 and 21 um on the schematic: ss_hot
+    2.6 GHz 4.43 to 5.39 / 6.38 dB, but ff_cold gain_max 11.24 to 10.90 / 10.49 dB; not
+    adopted. (b) With entry 22, the differential MIM's size set for the least gain
+    over all locked and crossed corners: W = 10.0 um centred the tank at 2.52 GHz
+    (tt) and gave 8.53 dB worst locked but 6.75 dB at ss_cold_rhcl (ss, 1.62 V,
+    -40 C, res high, cap low, where the tank sits above 2.6 GHz); W = 10.4 um
+    (2.44 GHz at tt) gives 7.80 dB worst locked and 7.46 dB worst crossed. Band
+    minimum (2.2 to 2.6 GHz) worst at a locked corner: 4.96 dB (ss_hot, 2.6 GHz),
+    from 4.66 dB with the 21.2 um single-ended MIMs. A wider band needs a lower
+    loaded Q, which costs the peak gain that the slow corners need.
+
+## gibat_att
 
 4. **Shared gate of the two bypass switches spoiled the input match** (bypass S11
    -9.6 dB, Zin 69 - j49 ohm). Cause: a gate shared by both halves is a
@@ -40,6 +85,33 @@ project.
    off bypass nfet's overlap capacitance, through its floating gate, adds to the
    lead MIM. Fix: 7.2 x 7.2 um (~0.1 pF), set in simulation.
 
+25. **Insertion phase from the source moved with the range** (review H1): 4.83 deg
+    RMS at tt, 5.40 at ss_hot referred to the source EMF. Cause: the VGA's input
+    capacitance loads the pins through the on bypass switch only. Fix: a MIM from
+    each pin to its own shunt node (XCQP, XCQN, 15.2 um, ~0.47 pF): in the low range
+    it loads the pin through the shunt switch's virtual ground; in bypass the shunt
+    node sits at the pin's potential and the capacitor carries almost nothing. No
+    switch added.
+26. **The compensation capacitor also leads.** At 12 um (~0.29 pF) the
+    source-referred range step was +2.15 deg and the attenuator's own low-range
+    phase rose 0.94 deg: its current crosses Ron/2 of the shunt switch into ap.
+    Fix: smaller lead MIMs and a larger compensation MIM, set together.
+27. **Low-range phase out of its 1.5 deg budget at ss_hot** (1.58 deg). Cause: the
+    bypass Ron rises at ss_hot; the spread over corners is about 2.1 deg. Fix: the
+    spread centred on zero.
+28. **Span under mismatch 20.79 dB** (limit 20; bench ac, tt, 30 samples, sample 21).
+    Cause: with the range step at 9.7 dB, (0,4) lay only 0.8 dB past the 20 dB
+    line and the next states, (1,1) and (0,3), about 2.5 dB beyond it: the
+    20 log(4/3) step, which a 6 % bit mismatch stretched to 3.01 dB. Fix: design
+    ratio 11.2 dB (bridge 131 ohm, shunt 14 ohm + Ron/2), range step 10.4 to 11.2 dB
+    over the corners, so that (0,5) falls past the line and the k = 4 to 3 step lies
+    beyond it in both ranges; lead MIM 6.0 um. Span under mismatch 24.36 dB worst,
+    largest step 1.92 dB.
+29. **Low-range phase at a crossing.** ff_cold_rhcl (ff, 1.98 V, -40 C, res high,
+    cap low): the attenuator's low range leads bypass by 2.02 deg, beyond its
+    1.5 deg budget (no row; the channel's phase rows hold there with 1.42 and
+    1.39 deg). Not fixed.
+
 ## gibat_sf (block decks)
 
 7. **First follower size short of its gain** (W=120: -3.12 dB, -3.15 dB with the
@@ -50,7 +122,7 @@ project.
    to deep n-well junction (0.29 fF/um^2 at 0.8 V reverse). Fix: the well loads use
    the kit's junction figures, 55 fF a side on the source.
 
-## gibat_bias (block decks)
+## gibat_bias
 
 9. **Constant-gm core at the unit's L = 0.15** moved -17/+16 % over 1.62 to
     1.98 V. Cause: DIBL in the core nfet whose drain follows vdd. Fix: core nfets at
@@ -71,6 +143,34 @@ project.
     PMOS follower cannot make 0.45 V (it sat at 0.77 V). So vatt and vlo are nfet
     followers with nfet sinks.
 
+30. **Replica loop overshoot at power-up** (row bias_overshoot: 19.4 % at ss_cold,
+    30.7 % at sf, 1.62 V, -40 C, res/cap high). Not damping: the loop had 89 to
+    94 deg of phase margin (bench bias_loop). Cause: sequencing. At the cold corners
+    the vbsf branch starts last, near the end of the supply ramp, and its start
+    kicks vatt from 0.12 to 0.54 V in about 10 ns; the gm gates follow through the
+    3.2 pF coupling MIMs and the charge returns through the 10 kohm feeds into vbn,
+    whose resistance is 1/gm of the replica, so it shows one for one in the replica
+    current (with the coupling MIMs grounded in a scratch copy: 0.00 %). Fix: XNCL
+    holds vbn at vss until the flat branch conducts (hold rises with vdd through
+    0.2 pF, XNHD on vx releases it); settled clamp current at most 13 pA.
+    Overshoot 0.73 % worst locked, 1.24 % worst crossed (bench powerup).
+31. **First hold attempt moved the constant-gm core by 6.8 %** at ss_cold: holding
+    pc at vdd cut PCG off, PBG fell into deep triode and rd's release coupled into
+    pg. Fix: clamp vbn instead; PBG keeps its current.
+32. **Start-up steps on the sinks' drains kicked ng** (+3.6 % on the core at
+    sf_cold_lo_rchi). Fix: 0.5 pF on ng: 1.2 %.
+33. **No headroom in the fold at 1.62 V** (review H4: XPBG 42 mV above saturation at
+    ss_cold, XNPC in triode at ss_hot). Cause: vdd = Vsd(PBG) + Vsg(PCG) + Vds(NPC)
+    with PCG at L = 0.5 needing 1.24 V at ss_cold. First fix: low-Vt pfets for PCG
+    and PPC; rejected, the channel is specified on pfet_01v8. Fix: PCG at L = 0.15,
+    W = 48 (short-channel Vth, low Vdsat), PPC at L = 0.5, W = 1.5 (L = 1 left NPC at
+    -9 mV at ss_hot; L = 0.5, W = 1 left it 122 mV and PBG 189 mV). Headroom above
+    Vdsat at the locked corners: PBG 160 mV, NPC 163 mV, PCG 283 mV or more; at the
+    crossed corners PBG 144 mV, PCG 183 mV, NPC 40 mV (ss, 1.62 V, 85 C, res low:
+    the core's current rises as 1/R^2) (bench bias_loop).
+34. **Start-up time** grew by the hold's release delay: 1.04 us at tt, 1.39 us worst
+    crossed (limit 5).
+
 ## Benches
 
 14. **ngspice stopped with "timestep too small"** in the func and func_all
@@ -79,6 +179,32 @@ project.
    run stopped at an edge; with 7 ps or 8.1 ps the same deck ran clean, so a time
    point landing on the breakpoint is the likely cause. Fix: the transients keep the
    8 ps output grid but limit the step to 7.77 ps.
+
+35. **Probes of inner nodes on the extracted core.** Magic names most of the
+    core's inner nets by place (net_*), so p1db's probe of unit 3a's steering node
+    found nothing. Fix: p1db probes the steering node by its schematic name, or on
+    the extracted core by whichever unit's node the match named (the bench prints
+    which).
+
+How the command benches work:
+- p1db: for each range at code 15, a coarse staircase of tone levels (3 dB steps),
+  then a fine one (0.5 dB) around the knee, each level held 8 ns and measured by
+  DFT over its last 4 ns, with 0.5 ns edges between levels. Gain is from the
+  source EMF to the load, so the attenuator's compression counts; the level is the
+  power available from the 100 ohm source.
+- func and func_all: an ac reference deck for every state of the walk (same
+  netlist and corner), then one transient with a -25 dBm tone while the pins step
+  through 1 kohm with 100 ps edges. Each state with k > 0 is measured over its last
+  4 ns. Settling allowed: 6 ns after a code change (func_all; 10 ns in func, whose
+  tone restarts), 60 ns after a range change. func rests the tone after each state
+  and reads the larger of the differential and common-mode peaks, mean removed.
+- bias_loop: a copy of the netlist with a voltage source in series with the
+  replica gm nfet's gate (the gate side, ~20 fF, loads far less than vbn's
+  3.6 pF), the DC point solved closed, and T = -v(vbn)/v(gate) from an ac run;
+  it prints the phase margin, the unity-gain frequency and the fold's headroom.
+  It lists gibat_bias only, so it stands in for the core's gate feed with kit
+  devices (two 10 kohm resistors, two 3.2 pF MIMs, 0.16 pF of gates a side), and
+  follows any change to that feed.
 
 ## Gain budget on the schematic (bench stages, state (1, 15), 2.4 GHz)
 
@@ -109,12 +235,70 @@ core and tracks its resistor, and the tank detunes with the high-capacitance cor
     of settling after a range change (6 to 10 ns after a code change), a switching
     time that the datasheet will state. Still open: a range change settling within
     10 ns would need a low-impedance vatt driver or charge-balanced switch drives.
-16. **VGA core current at power-up.** At ss_cold the bias starts late in the supply
-    ramp and vatt steps from 0 to 0.35 V in a few ns; through the coupling MIMs the
-    gm gates rise with it and the core draws 2.7 x its settled current for about
-    30 ns (bench powerup, `icore_peak_pct`). It does not come from a loop, and the
-    row bias_overshoot reads the two loops' own currents (constant-gm core and
-    replica stack). The replica loop itself overshoots 19.4 % at ss_cold: pending.
+16. **VGA core current at power-up.** At ss_cold the bias started late in the
+    supply ramp and vatt stepped from 0 to 0.35 V in a few ns; through the coupling
+    MIMs the gm gates rose with it and the core drew 2.7 x its settled current for
+    about 30 ns (bench powerup, `icore_peak_pct`). With vbn held (entry 30) the core's
+    peak is 0.0005 % at ss_cold and 4.8 % at ff_cold.
+36. **The vbsf branch overshoots at power-up** (no row reads it; the plan's budget is
+    10 % for every loop): its current peaks 7 to 18 % above settled, vatt 12 to
+    68 %, vlo up to 59 %. Its small-signal margin is 72 to 82 deg, so this is a
+    large-signal start. Two attempts made it worse (a diode branch 4 x wider: margin
+    18 deg; a MIM on va: 30 to 45 deg). It needs its own start-up path.
+37. **Fast supply ramps.** With a 100 ns ramp (the bench's is 1 us) the constant-gm
+    core overshoots 51 to 72 % (45 to 64 % before entry 30); the replica loop stays
+    at 0 %. 20 us and 100 us ramps: at most 0.06 % (scratch runs of bench powerup).
+38. **Range change settling** (review H6): 0 to 1 settles to 0.2 dB in 50 ns of the
+    60 ns that the function benches allow (the gate feed's tail, 10 kohm x 3.2 pF).
+    Not changed: rows function and function_typical hold with 0.1 dB.
+
+## Crossed corners
+
+Each block's shortest bench, outside CI, at the crossings that the specification's
+ranges allow: sf and fs at both temperature ends (-40, 85 C) and both supplies
+(1.62 `lo`, 1.98 V `hi`) with the typical passives; ff at 1.62 V and 85 C; ss at
+1.98 V and -40 C; and the passives crossed against the transistors (`rclo`: res and
+cap low, `rchi`: high, `rhcl`: res high and cap low, `rlch`: the reverse), at each
+process's own supply. Benches: ac (attenuator, tank, followers, the channel's
+rows), core (the drawn core), powerup and bias_loop (bias). `make crossed` runs
+them (configurations in signoff/crossed/). Not run at the crossings: p1db, noise,
+func and the mismatch run.
+
+What failed on the channel as it was before this change (run of 2026-12-20 on
+commit 1110c18, the core still schematic): bias_overshoot at 8 of the 20 crossings,
+worst 30.7 % at sf_cold_lo_rchi (entry 30); every other row held. Found during
+the change: gain_max 6.75 dB at ss_cold_rhcl with the tank first centred at
+2.52 GHz (entry 24). No case is left failing, so no project row was added for
+one. idd, which the specification sets at typical only, reads 7.1 to 13.5 mA at
+the crossings (13.5 at ff_hot_rlch: the constant-gm current rises as 1/R^2 with
+the low resistor corner).
+
+Final figures: `make crossed` on commit b6c7273 (channel benches with the core
+extracted; core bench on the extracted core). Every row met at every crossing.
+
+| corner | gain max dB | span dB | step dB | phase RMS deg | phase from source deg | gain law dB | core phase deg | bias overshoot % | start-up us | idd mA | vbn loop PM deg | band min dB | att. phase deg |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sf_cold_lo | 10.23 | 24.66 | 1.57 | 0.92 | 1.01 | 0.18 | 1.18 | 0.04 | 1.26 | 8.45 | 94.2 | 7.91 | -0.24 |
+| sf_cold_hi | 11.17 | 24.93 | 1.71 | 0.93 | 1.17 | 0.18 | 1.23 | 0.01 | 1.12 | 9.04 | 93.6 | 8.84 | -0.68 |
+| sf_hot_lo | 10.06 | 24.26 | 1.92 | 1.18 | 1.03 | 0.20 | 1.27 | 0.00 | 1.11 | 10.14 | 93.5 | 7.73 | 0.34 |
+| sf_hot_hi | 10.91 | 24.62 | 1.57 | 1.04 | 1.11 | 0.21 | 1.32 | 0.49 | 1.01 | 10.85 | 93.1 | 8.56 | -0.24 |
+| fs_cold_lo | 9.00 | 24.48 | 1.57 | 1.03 | 1.07 | 0.17 | 1.34 | 0.02 | 1.19 | 8.40 | 94.4 | 6.75 | -0.49 |
+| fs_cold_hi | 9.96 | 24.89 | 1.65 | 1.10 | 1.14 | 0.17 | 1.38 | 0.01 | 1.02 | 8.91 | 93.9 | 7.69 | -1.13 |
+| fs_hot_lo | 9.21 | 24.01 | 1.92 | 1.24 | 1.32 | 0.21 | 1.44 | 0.00 | 1.00 | 10.05 | 93.8 | 6.96 | 0.12 |
+| fs_hot_hi | 10.11 | 24.54 | 1.57 | 1.13 | 1.20 | 0.21 | 1.49 | 0.68 | 1.03 | 10.70 | 93.4 | 7.84 | -0.70 |
+| ff_hot_lo | 9.74 | 24.04 | 1.93 | 1.26 | 1.46 | 0.14 | 1.47 | 0.04 | 1.00 | 12.57 | 93.3 | 7.01 | -0.20 |
+| ss_cold_hi | 8.73 | 24.93 | 1.74 | 0.73 | 1.19 | 0.20 | 1.02 | 0.05 | 1.24 | 7.70 | 94.2 | 6.05 | -0.41 |
+| ss_cold_rclo | 9.23 | 24.21 | 1.93 | 0.91 | 1.16 | 0.07 | 1.14 | 0.02 | 1.13 | 10.60 | 94.1 | 6.52 | -0.60 |
+| ss_hot_rclo | 9.27 | 23.77 | 1.93 | 1.12 | 1.52 | 0.09 | 1.30 | 0.00 | 0.99 | 13.22 | 94.0 | 6.49 | -0.14 |
+| ff_cold_rchi | 9.95 | 25.14 | 1.92 | 0.75 | 1.64 | 0.26 | 1.07 | 0.03 | 1.25 | 7.49 | 93.7 | 7.32 | -0.55 |
+| ff_hot_rchi | 8.69 | 24.66 | 1.63 | 0.90 | 1.13 | 0.30 | 1.05 | 0.49 | 1.01 | 8.67 | 93.4 | 5.89 | 0.39 |
+| ss_cold_rhcl | 7.62 | 24.70 | 1.58 | 1.11 | 1.07 | 0.04 | 1.25 | 0.05 | 1.24 | 7.26 | 93.7 | 4.40 | -1.32 |
+| ss_hot_rlch | 9.45 | 23.60 | 1.92 | 1.39 | 0.91 | 0.24 | 0.94 | 0.00 | 1.06 | 13.22 | 94.8 | 7.22 | 1.39 |
+| ff_cold_rhcl | 9.73 | 25.33 | 1.92 | 1.42 | 1.39 | 0.06 | 1.46 | 0.05 | 1.09 | 7.49 | 92.9 | 6.55 | -2.02 |
+| ff_hot_rlch | 10.75 | 24.29 | 1.92 | 0.99 | 0.81 | 0.32 | 0.94 | 0.55 | 1.03 | 13.51 | 93.6 | 8.54 | 0.66 |
+| sf_cold_lo_rchi | 8.92 | 24.77 | 1.61 | 0.80 | 1.18 | 0.22 | 0.91 | 1.24 | 1.39 | 7.17 | 94.5 | 6.27 | 0.36 |
+| fs_cold_lo_rchi | 7.46 | 24.61 | 1.57 | 0.83 | 0.93 | 0.23 | 1.08 | 0.02 | 1.31 | 7.11 | 94.7 | 4.74 | 0.05 |
+
 
 ## Checks made once (block decks, tt)
 
