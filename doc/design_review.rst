@@ -50,7 +50,7 @@ extracted) unless another run is named.
      - serious
      - steering drivers' low rail at vlo (0.45 V)
      - p1db prints vgd/vds at the 1-dB point. Largest 1.55 V (dump gate-drain,
-       ff_cold; bench p1db of 2026-12-20, extracted core)
+       ff_cold)
    * - R7
      - model double-counts follower and tank
      - serious
@@ -60,7 +60,9 @@ extracted) unless another run is named.
      - CI did not fit
      - serious
      - coarse-then-fine p1db, mismatch at 2.4 GHz only
-     - CI wall and CPU time in the README
+     - CI wall and CPU time in the README: about 110 CPU minutes, 1162 s wall on
+       8 cores, against the plan's 50; the extracted core tripled the transients'
+       time. Open
    * - R9
      - low range lagged ~5 deg from the pins
      - serious
@@ -75,7 +77,7 @@ extracted) unless another run is named.
      - follower in triode at ff_hot
      - serious
      - watched; AC-coupled follower gate held in reserve
-     - p1db's ``vgd_sf_v``: 0.49 V at ff_cold, under the follower's threshold
+     - p1db's ``vgd_sf_v``: 0.53 V at ff_hot, under the follower's threshold
    * - S1
      - gain bits crossed inside the core pass every row
      - serious
@@ -105,7 +107,7 @@ extracted) unless another run is named.
      - XPBG 42 mV above saturation at ss_cold, XNPC in triode at ss_hot
      - serious
      - fold on a short, wide pfet_01v8 (design note 33)
-     - bias_loop prints each device's headroom: 160 mV or more at the locked
+     - bias_loop prints each device's headroom: 159 mV or more at the locked
        corners, 40 mV (XNPC) at two crossings
    * - H5
      - common-mode gain from vdd of +10.7 dB at 2.4 GHz

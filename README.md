@@ -27,42 +27,78 @@ state's.
                                       └────────────┘ flat follower branch, start-up
 ```
 
-Pins of `gibat` (`spice/gibat.spice`): `inp inn` RF input, 100 ohm differential,
-AC-coupled (DC at vatt, ~0.35 V); `outp outn` RF output to the mixer, DC ~vdd-0.8 V;
-`rng` 1 = high range (attenuator bypassed), 0 = low range; `g3..g0` gain code k,
-gain ~ k/15; `vdd vss` 1.62 to 1.98 V, -40 to 85 C.
+Pins of `gibat` (`spice/gibat.spice`), and the ports of its blocks:
+
+| pin or port | what |
+|---|---|
+| `inp inn` | RF input, 100 ohm differential, AC-coupled (DC at vatt through the termination) |
+| `outp outn` | RF output to the mixer (200 ohm in parallel with 150 fF differential), DC ~vdd - 0.8 V |
+| `rng` | 1 = high range (attenuator bypassed), 0 = low range |
+| `g3..g0` | gain code k = 0..15, gain ~ k/15; a state is (rng, k), maximum gain (1, 15) |
+| `vdd vss` | 1.62 to 1.98 V; -40 to 85 C |
+
+| block | ports | what they carry |
+|---|---|---|
+| `gibat_att` | `inp inn ap an rng vatt vdd vss` | pins in; `ap an` out to the core; `vatt` sets every signal node's DC |
+| `gibat_vga` | `ap an op on g3 g2 g1 g0 vbn vlo vdd vss` | `op on` steering outputs into the tank (DC at vdd); `vbn` gm gate bias; `vlo` the steering drivers' low rail |
+| `gibat_out` | `op on vdd vss` | tank nodes; inductor centre tap at vdd |
+| `gibat_sf` | `op on outp outn vbsf vdd vss` | gates on the tank, sources to the mixer; `vbsf` sets the sinks |
+| `gibat_bias` | `vbn vbsf vatt vlo vdd vss` | at tt: vbn 0.81 V, vbsf 0.90 V, vatt 0.35 V, vlo 0.45 V; no DC load on any; 0.52 mA |
+
+The VGA core is drawn (`layout/gibat_vga.tcl`, Magic, from the kit's device
+generators): 17 positions of half units at 4 um pitch, each bit group's p and n
+centroids on the array's centre, dummies at both ends, the two 40 um coupling MIMs
+and the gate-bias resistors below; 9505 um^2.
+
+![gibat_vga layout](doc/plots/gibat_vga_layout.png)
 
 ## Results
 
-Schematic (no block is drawn yet), all five blocks as transistors with estimated
-wire loads. Every figure is from one run: the CI check (`.ci/run`, which calls
-`signoff run signoff/gibat.toml`: five corners and 30 fixed-seed mismatch samples
-at tt) on a clean clone of commit f4f4e75, 2026-12-20; the circuits and benches have
-not changed since. Its tables are `build/signoff/gibat/spec/table.md` and
-`values.csv`.
+Every channel row runs on the extracted core (Magic, capacitance only) with the
+other four blocks as schematics; core_phase_rms runs on the extracted core alone.
+Every figure is from one run: the CI check (`.ci/run` on a clean clone of commit
+6bda8ad, 2026-12-20, exit 0): five corners and 30 fixed-seed mismatch samples at tt.
+Later commits change comments and documents only. Its tables are
+`build/signoff/gibat/spec/table.md` and `values.csv`. signoff's row lines read "on
+the schematic" in a configuration of kind models even where a cell is extracted;
+its notes list the blocks that were simulated from the schematic, and gibat_vga is
+not among them.
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| maximum gain, high range (dB) | >= 6 | 10.26 | 7.47 (ss_hot) | schematic |
-| span (dB) | >= 20 | 23.84 | 23.54 (ss_hot); 23.46 (mismatch) | schematic |
-| largest step (dB) | <= 3 | 1.92 | 1.93 (ff_cold); 1.99 (mismatch) | schematic |
-| RMS phase error (deg) | <= 4 (stretch 2) | 1.03 | 1.16 (ss_hot); 1.28 (mismatch) | schematic |
-| input 1-dB compression (dBm) | >= -15 | -9.33 | -9.41 (ss_hot) | schematic |
-| noise figure (dB) | <= 13 (stretch 9) | 10.42 | 11.70 (ss_hot) | schematic |
-| supply current (mA) | <= 11 at tt | 9.59 | (tt only) | schematic |
-| function, all 32 states (dB) | <= 0.5 at tt | 0.08 | (tt only) | schematic |
-| function, 8 states (dB) | <= 0.5 | 0.07 | 0.10 (ff_cold) | schematic |
-| stability, rest-window peak (mV) | <= 1 | 0.016 | 0.018 (ff_hot) | schematic |
-| start-up (us) | <= 5 | 1.00 | 1.23 (ss_cold) | schematic |
-| bias loop overshoot (%) | <= 10 | 0.55 | 19.4 (ss_cold): **not met, pending** | schematic |
+| maximum gain, high range (dB) | >= 6 | 10.26 | 7.80 (ss_hot) | extracted core |
+| span (dB) | >= 20 | 24.57 | 24.20 (ss_hot); 24.30 (mismatch) | extracted core |
+| largest step (dB) | <= 3 | 1.57 | 1.92 (ss_hot); 1.92 (mismatch) | extracted core |
+| RMS phase error, from the pins (deg) | <= 4 (stretch 2) | 1.04 | 1.23 (ff_hot); 1.16 (mismatch) | extracted core |
+| RMS phase error, from the source EMF (deg), project row | <= 4 | 1.10 | 1.38 (ff_hot); 1.17 (mismatch) | extracted core |
+| input 1-dB compression (dBm) | >= -15 | -9.44 | -9.45 (ss_hot) | extracted core |
+| noise figure (dB) | <= 13 (stretch 9) | 10.59 | 12.00 (ss_hot) | extracted core |
+| supply current (mA) | <= 11 at tt | 9.73 | (tt only) | extracted core |
+| function, all 32 states (dB) | <= 0.5 at tt | 0.09 | (tt only) | extracted core |
+| function, 8 states (dB) | <= 0.5 | 0.09 | 0.11 (ss_cold) | extracted core |
+| stability, rest-window peak (mV) | <= 1 | 0.016 | 0.019 (ff_hot) | extracted core |
+| start-up (us) | <= 5 | 1.04 | 1.35 (ss_cold) | extracted core |
+| bias loop overshoot (%) | <= 10 | 0.001 | 0.73 (ff_cold) | extracted core |
 | model agreement (dB) | <= 0.5 | not built: **pending** | | |
-| gain law, codes 2..15 (dB), project row | <= 1 | 0.23 | 0.25 (ss_hot) | schematic |
+| gain law, codes 2..15 (dB), project row | <= 1 | 0.19 | 0.22 (ss_hot) | extracted core |
+| vbn loop phase margin (deg), project row | >= 60 | 93.6 | 92.8 (ff_hot) | schematic (bias block alone) |
+| core phase RMS, codes 2..15 (deg), `gibat_vga.toml` | <= 4 | 1.36 | 1.54 (ff_hot) | extracted core |
 
-The low range sits 10.1 dB below the high range at tt (attenuator); the gain states'
-table and the datasheet are not built yet (see `signoff/pending`). Switching times
-that the function rows allow: 6 ns after a code change (10 ns with the tone
-restarting), 60 ns after a range change (docs/design-notes.md, item on the range
-change).
+`signoff run signoff/gibat.toml` ends SIGNOFF OPEN (the model row, pending);
+`signoff run signoff/gibat_vga.toml` ends SIGNOFF PASS: DRC zero, LVS match, the
+core row met at five corners, planted layout fault caught. The stretch noise
+figure (9 dB) is missed at every corner (9.16 to 12.00 dB); the stretch phase row
+is met.
+
+Unlocked figures of the same run: the least maximum-state gain over 2.2 to 2.6 GHz
+is 7.96 dB at tt and 4.96 dB at ss_hot (2.6 GHz); the attenuator's low range sits
+within -1.38 to +0.99 deg of bypass; S11 is -10.5 dB or better in every state;
+low-range compression +1.3 to +3.5 dBm; follower current 2.20 to 3.14 mA; the
+largest steering gate-drain voltage at the 1-dB point 1.55 V (ff_cold). Switching
+times that the function rows allow: 6 ns after a code change (10 ns with the tone
+restarting), 60 ns after a range change (doc/design-notes.md, entry 38). The
+crossed corners (20 crossings of process, supply, temperature and passives, outside
+CI, `make crossed`) meet every row; their table is in doc/design-notes.md.
 
 ## Tools the project needs
 
@@ -70,48 +106,61 @@ change).
   It runs the benches at every corner and holds each figure to the locked limits.
   Its last line is the verdict, and **only SIGNOFF PASS is signed off**; SIGNOFF
   OPEN means that everything that failed is on the pending list, `signoff/pending`.
-- ngspice 45 (one thread a run), the SKY130 kit under `PDK_ROOT` (sky130A), GNU
-  make, Python 3 with numpy and pytest.
+- ngspice 45 (one thread a run), Magic and netgen (layout, extraction, LVS through
+  signoff), KLayout's Python module (the layout picture), the SKY130 kit under
+  `PDK_ROOT` (sky130A), GNU make, Python 3 with numpy and pytest (`.ci/run` puts
+  them in a virtual environment, build/venv).
 
 ## Commands
 
-- `make`: every bench at tt on the schematic; prints the results table.
+- `make`: draws the core, then every bench at tt; prints the results table.
 - `make test`: the measurement tests (pytest), then `signoff run` on every
-  configuration in `signoff/`. `.ci/run` installs what these use and calls it.
-- `make corners`: every bench at every corner, while designing (the CI check does
-  the same and more).
+  configuration in `signoff/` (the channel, `gibat.toml`; the drawn core,
+  `gibat_vga.toml`). `.ci/run` installs what these use and calls it.
+- `make layout`: build/gds/gibat_vga.gds from layout/gibat_vga.tcl.
+- `make corners`: every bench at every corner, while designing.
+- `make crossed`: the shortest benches at the crossed corners (signoff/crossed/).
+- `python3 doc/plots/layout_png.py`: the layout picture, after `make layout`.
 
 ## CPU time (the CI check of 2026-12-20 on an 8-core machine, -j 8)
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| ac (32 states, 2.2 to 2.6 GHz) | 5 corners + 30 mismatch samples | about 8.5 |
-| noise | 5 | about 0.3 |
-| powerup | 5 | about 1 |
-| p1db (coarse then fine, both ranges) | 5 | about 11 |
-| func (8 states with rest windows) | 5 | about 10 |
-| func_all (32 states) | 1 (tt) | about 1.5 |
-| whole check | | 31 (290 s wall for `make test`) |
+| ac (32 states, 2.2 to 2.6 GHz) | 5 corners + 30 mismatch samples | about 27 |
+| noise | 5 | about 0.4 |
+| powerup | 5 | about 1.2 |
+| bias_loop | 5 | about 0.1 |
+| p1db (coarse then fine, both ranges) | 5 | about 43 |
+| func (8 states with rest windows) | 5 | about 28 |
+| func_all (32 states) | 1 (tt) | about 8 |
+| faults (3) and the drawn core's check | | about 3 (2 min wall) |
+| whole check | | about 110 (1162 s wall for `make test`) |
 
-The whole check's CPU and wall time are measured (`time`, and the wall time that
-`.ci/run` prints). Per-bench minutes are estimated from single-bench runs at tt scaled
-by their runs, so they add up only roughly. The bench stages (the gain budget's
-terms) runs with `make` only: no row reads it, so the check leaves it out.
+The wall time is the one `.ci/run` printed. Per-bench minutes are the spans of each
+run folder's files (first to last written), added up: one thread a run, so about
+its CPU time. The extracted core tripled the transients' time against the
+schematic's (31 CPU minutes in all before): the plan's 50 CPU minutes is missed
+(doc/design_review.rst, R8). The bench stages runs with `make` only: no row reads
+it.
 
 ## Layout of the repository
 
 - `spice/`: one block a file (`gibat_att`, `gibat_vga`, `gibat_out`, `gibat_sf`,
   `gibat_bias`) and the top level `gibat.spice`, hand-written SPICE on kit devices.
-- `benches/`: ngspice decks and the command benches (p1db, func) with their post
-  scripts; `fixture.inc` is the source, load and pin drive every bench shares.
+- `layout/gibat_vga.tcl`: the drawn core; `doc/plots/`: its picture and generator.
+- `benches/`: ngspice decks and the command benches (p1db, func, bias_loop) with
+  their post scripts; `fixture.inc` is the source, load and pin drive every bench
+  shares; `core.sp` is the drawn core's bench.
 - `gibat/measure.py`: the measurement code the benches print through, and
   `gibat/ngspice.py`, which writes and runs the command benches' decks; `tests/` their
   tests, with their inputs in `tests/cases/` (written by `tests/cases/make_cases.py`).
-- `signoff/`: `gibat.toml` (kind models), the locked `gibat.limits.toml` and the
-  pending list.
-- `docs/`: `design-notes.md` (failures met, cause and fix; gain budget),
-  `review.md` (the design review's findings and what keeps each);
-  `doc/design_review.rst` (cases from the plan's second review).
+- `signoff/`: `gibat.toml` (kind models, the channel), `gibat_vga.toml` (kind
+  analog, the drawn core), their locked limits, the pending list, and `crossed/`
+  (the crossed corners, outside CI).
+- `tests/faults/`: the planted faults, patches applied to copies by signoff.
+- `doc/`: `design-notes.md` (failures met, cause and fix; gain budget; crossed
+  corners) and `design_review.rst` (every review finding, its fix and what keeps
+  it).
 
 ## References
 

@@ -34,7 +34,7 @@ test deck, run while the block was designed and not kept in the project.
     sits 2.42 deg from code 15 at tt extracted, 1.70 deg on the schematic core,
     rising about 0.13 deg for each unit switched off: an on steering device loads
     op differently from an off one. Not fixed; the locked row core_phase_rms (RMS,
-    4 deg) holds with 1.1 to 1.5 deg, and the channel's phase rows with 1.2 to 1.6
+    4 deg) holds with 1.0 to 1.5 deg, and the channel's phase rows with 1.2 to 1.6
     deg, at every locked and crossed corner.
 
 ## gibat_out
@@ -165,7 +165,7 @@ test deck, run while the block was designed and not kept in the project.
     and PPC; rejected, the channel is specified on pfet_01v8. Fix: PCG at L = 0.15,
     W = 48 (short-channel Vth, low Vdsat), PPC at L = 0.5, W = 1.5 (L = 1 left NPC at
     -9 mV at ss_hot; L = 0.5, W = 1 left it 122 mV and PBG 189 mV). Headroom above
-    Vdsat at the locked corners: PBG 160 mV, NPC 163 mV, PCG 283 mV or more; at the
+    Vdsat at the locked corners: PBG 159 mV, NPC 163 mV, PCG 282 mV or more; at the
     crossed corners PBG 144 mV, PCG 183 mV, NPC 40 mV (ss, 1.62 V, 85 C, res low:
     the core's current rises as 1/R^2) (bench bias_loop).
 34. **Start-up time** grew by the hold's release delay: 1.04 us at tt, 1.39 us worst
@@ -206,21 +206,24 @@ How the command benches work:
   devices (two 10 kohm resistors, two 3.2 pF MIMs, 0.16 pF of gates a side), and
   follows any change to that feed.
 
-## Gain budget on the schematic (bench stages, state (1, 15), 2.4 GHz)
+## Gain budget (bench stages, state (1, 15), 2.4 GHz)
 
-From `signoff sim signoff/gibat.toml stages --corner tt,ss_hot` on the schematic
-(`make` runs it at tt; the CI check leaves it out, as no row reads it):
+From `signoff sim signoff/gibat.toml stages --corner tt,ss_hot` on commit d575381
+(the core extracted; `make` runs it at tt; the CI check leaves it out, as no row
+reads it). The plan's column is the architecture's paper budget.
 
 | term | plan (tt) | tt | ss_hot |
 |---|---|---|---|
-| attenuator, bypassed | -0.7 | -0.54 | -0.71 |
-| coupling MIM into the gm gates | -0.4 | -0.49 | -0.42 |
-| gm x R_tank, with the x-node loss | +13.3 | +14.34 | +12.05 |
+| attenuator, bypassed | -0.7 | -0.55 | -0.72 |
+| coupling MIM into the gm gates | -0.4 | -0.72 | -0.63 |
+| gm x R_tank, with the x-node loss | +13.3 | +14.58 | +12.61 |
 | follower into the mixer model | -3.1 | -3.05 | -3.46 |
-| total (row gain_max) | 9.1 | 10.26 | 7.47 |
+| total (row gain_max) | 9.1 | 10.26 | 7.80 |
 
-The core's term falls 2.3 dB at ss_hot: the units' current is set by the constant-gm
-core and tracks its resistor, and the tank detunes with the high-capacitance corner.
+The core's term falls 2.0 dB at ss_hot: the units' current is set by the constant-gm
+core and tracks its resistor, and the tank sits off 2.4 GHz at the slow corners
+(entry 24). The coupling loses 0.2 dB more than on the schematic: the extracted gate
+nodes carry 226 fF each, 62 fF of it the MIMs' bottom plates.
 
 ## Open items met in this cut
 
