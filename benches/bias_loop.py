@@ -56,7 +56,7 @@ def deck(cells, models):
         "Vdd vdd 0 {vdd}",
         "Xb vbn vbsf vatt vlo vdd 0 gibat_bias",
         "* wire loads, as in gibat.spice",
-        "Cwv vbn 0 20f", "Cws vbsf 0 20f", "Cwa vatt 0 20f", "Cwl vlo 0 20f",
+        "Cwv vbn 0 20f", "Cws vbsf 0 20f", "Cwa vatt 0 20f",
         "* vbn's load: the VGA gate feed, 10 kohm into 3.2 pF a side, ap/an at vatt",
         "XRbp vbn gp 0 sky130_fd_pr__res_high_po W=0.35 L=9",
         "XRbn vbn gn 0 sky130_fd_pr__res_high_po W=0.35 L=9",
