@@ -1,5 +1,4 @@
 """Post script of bench core: figures from the 14 code files that core.sp wrote."""
-import math
 import os
 import sys
 
@@ -16,15 +15,13 @@ def main() -> int:
     for k in CODES:
         f, ratio = m.read_ac_ratio(os.path.join(run, f"core_k{k}.txt"))
         h[k] = m.at_frequency(f, ratio, F0)
-    ref = m.phase_deg(h[15])
-    err = {k: m.wrap_deg(m.phase_deg(h[k]) - ref) for k in CODES}
-    rms = math.sqrt(sum(e * e for e in err.values()) / len(err))
+    err = {k: m.phase_diff_deg(h[k], h[15]) for k in CODES}
     worst, where = m.worst(err)
-    print(m.fig("phase_rms_deg", rms))
+    print(m.fig("phase_rms_deg", m.phase_err_rms_deg(h.values(), h[15])))
     print(m.fig("phase_max_deg", worst))
     print(m.fig("gain_db", m.gain_db(h[15])))
     print(f"# phase worst at k={where}")
-    print("# code table: k gain_db phase_err_deg (v(op,on) / v(inp,inn))")
+    print("# code table: k gain_db phase_err_deg (v(xdut.op,xdut.on) / v(inp,inn))")
     for k in reversed(CODES):
         print(f"# {k:2d} {m.gain_db(h[k]):8.3f} {err[k]:8.3f}")
     return 0

@@ -159,15 +159,21 @@ def step_max_db(h: Mapping[State, complex], depth_db: float = 20.0) -> float:
     return worst
 
 
+def phase_err_rms_deg(values: Iterable[complex], ref: complex) -> float:
+    """RMS of the phases of values relative to ref, each wrapped into (-180, 180]."""
+    errs = [wrap_deg(phase_deg(v) - phase_deg(ref)) for v in values]
+    if not errs:
+        raise MeasureError("no values for an RMS phase error")
+    return math.sqrt(sum(e * e for e in errs) / len(errs))
+
+
 def phase_rms_deg(h: Mapping[State, complex], depth_db: float = 20.0) -> float:
     """RMS phase error, relative to the maximum-gain state, over every state within
     depth_db below maximum (the maximum state itself included, at zero error)."""
     _check_states(h)
     gmax = gain_db(h[MAX_STATE])
-    pref = phase_deg(h[MAX_STATE])
-    errs = [wrap_deg(phase_deg(v) - pref) for s, v in h.items()
-            if gain_db(v) >= gmax - depth_db]
-    return math.sqrt(sum(e * e for e in errs) / len(errs))
+    return phase_err_rms_deg([v for v in h.values() if gain_db(v) >= gmax - depth_db],
+                             h[MAX_STATE])
 
 
 def band_min_db(f: np.ndarray, h: np.ndarray, f_lo: float, f_hi: float) -> Tuple[float, float]:

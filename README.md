@@ -83,7 +83,7 @@ not among them.
 | model agreement (dB) | <= 0.5 | not built: **pending** | | |
 | gain law, codes 2..15 (dB), project row | <= 1 | 0.19 | 0.22 (ss_hot) | extracted core |
 | vbn loop phase margin (deg), project row | >= 60 | 93.6 | 92.8 (ff_hot) | schematic (bias block alone) |
-| core phase RMS, codes 2..15 (deg), `gibat_vga.toml` | <= 4 | 1.36 | 1.54 (ff_hot) | extracted core |
+| core phase RMS, codes 2..15 (deg), `gibat_vga.toml` | <= 4 | 1.29 | 1.53 (ff_hot) | extracted core |
 
 `signoff run signoff/gibat.toml` ends SIGNOFF OPEN (the model row, pending);
 `signoff run signoff/gibat_vga.toml` ends SIGNOFF PASS: DRC zero, LVS match, the
