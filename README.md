@@ -58,8 +58,9 @@ Every channel row runs on the extracted core (Magic, capacitance only) with the
 other four blocks as schematics; core_phase_rms runs on the extracted core alone.
 Every figure is from one run: the CI check (`.ci/run` on a clean clone of commit
 6bda8ad, 2026-12-20, exit 0): five corners and 30 fixed-seed mismatch samples at tt.
-A second run on a clean clone of 0175125 (comments, documents and one bench wire
-load changed since) gave the same figures, exit 0 in 1178 s. Its tables are
+Runs on clean clones of 0175125 (exit 0, 1178 s) and 024d865 (exit 0, 1135 s; the
+core bench moved onto the shared top level) gave the same channel figures; the
+core row is from the run of 024d865. Its tables are
 `build/signoff/gibat/spec/table.md` and `values.csv`. signoff's row lines read "on
 the schematic" in a configuration of kind models even where a cell is extracted;
 its notes list the blocks that were simulated from the schematic, and gibat_vga is
