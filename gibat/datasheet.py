@@ -317,6 +317,10 @@ def summarise(cfg: Config, values: Dict[str, List[Value]], no_model: bool) -> Li
     for figure in order:
         g = groups[figure]
         main = g.get("main") or g.get("samples")
+        if main is None:
+            raise DatasheetError(f"{cfg.name}: stretch row {g['stretch']['name']} has no binding row")
+        if any("statistic" in x for x in g.values()):
+            raise DatasheetError(f"{cfg.name}: {figure}: a mismatch statistic is not read here")
         names = ", ".join(f"`{g[k]['name']}`" for k in ("main", "stretch", "samples") if k in g)
         label = LABELS.get(main["name"], main["name"])
         unit = main.get("unit", "")
@@ -338,7 +342,7 @@ def summarise(cfg: Config, values: Dict[str, List[Value]], no_model: bool) -> Li
                             "not run", names])
                 continue
             raise DatasheetError(f"{cfg.name}: row {main['name']} is not in values.csv")
-        status = "met"
+        ok, stretch = True, ""
         typ = worst = mism = ""
         if "main" in g:
             rows = values[main["name"]]
@@ -354,13 +358,12 @@ def summarise(cfg: Config, values: Dict[str, List[Value]], no_model: bool) -> Li
             else:
                 w = min(want, key=lambda c: (margin(main, got[c]), want.index(c)))
                 worst = f"{fmt(got[w])} ({w})"
-            if not all(holds(main, v) for v in got.values()):
-                status = "missed"
+            ok = all(holds(main, v) for v in got.values())
             if "stretch" in g:
                 if g["stretch"]["name"] not in values:
                     raise DatasheetError(f"{cfg.name}: row {g['stretch']['name']} is not in values.csv")
-                ok = all(holds(g["stretch"], v) for _, v, *_ in values[g["stretch"]["name"]])
-                status += "; stretch " + ("met" if ok else "missed")
+                met = all(holds(g["stretch"], v) for _, v, *_ in values[g["stretch"]["name"]])
+                stretch = "; stretch " + ("met" if met else "missed")
         if "samples" in g:
             sm = g["samples"]
             if sm["name"] not in values:
@@ -376,9 +379,9 @@ def summarise(cfg: Config, values: Dict[str, List[Value]], no_model: bool) -> Li
             w = min(vals, key=lambda v: margin(sm, v))
             mism = (f"{fmt(w)} (worst of {len(vals)}; mean {fmt(float(np.mean(vals)))}, "
                     f"sigma {fmt(float(np.std(vals, ddof=1)))})")
-            if not all(holds(sm, v) for v in vals):
-                status = "missed" if status.startswith("met") else status
-        out.append([label, lim, typ, worst, mism, cfg.source(main), status, names])
+            ok = ok and all(holds(sm, v) for v in vals)
+        out.append([label, lim, typ, worst, mism, cfg.source(main),
+                    ("met" if ok else "missed") + stretch, names])
     return out
 
 
@@ -966,9 +969,10 @@ def model_md(run: Run, chan: Config, corners: List[str], p1: Dict) -> str:
             raise DatasheetError(f"{path}: parameters differ from those at {corners[0]}")
         if c == TYPICAL:
             tt = table
+        p1log = run.spec(CHANNEL, "p1db", c, "command.log")
         rows.append([c, fmt(figs["gain_err_db"]), fmt(figs["phase_err_deg"]),
-                     fmt(figs["ip1db_model_dbm"]), fmt(p1[c]["ip1db_dbm"]),
-                     fmt(figs["ip1db_low_model_dbm"]), fmt(p1[c]["ip1db_low_dbm"])])
+                     fmt(figs["ip1db_model_dbm"]), fmt(need(p1[c], "ip1db_dbm", p1log)),
+                     fmt(figs["ip1db_low_model_dbm"]), fmt(need(p1[c], "ip1db_low_dbm", p1log))])
     src = chan.source({"figure": "model.x"})
     text = (f"Bench model ({src}): the model takes its parameters from block runs at each "
             "corner and is compared with the transistor channel over the 32 states at 2.4 GHz; "

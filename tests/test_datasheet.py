@@ -300,3 +300,10 @@ def test_missing_bench_output_fails(tmp_path, capsys, monkeypatch):
     monkeypatch.chdir(tree)
     assert ds.main(["--build", "build/signoff", "--out", "doc"]) == 1
     assert "no such file" in capsys.readouterr().err
+
+
+def test_a_missed_sample_keeps_the_stretch_word(tmp_path):
+    cfg = ds.Config(CASES, "gibat")
+    path = values_file(tmp_path, edit=lambda ln: ln.replace("tt sample 2,1.16183", "tt sample 2,4.2"))
+    assert rows(cfg, path)[1].split(" | ")[4:7] == [
+        "4.20 (worst of 3; mean 2.09, sigma 1.83)", "extracted core", "missed; stretch missed"]
