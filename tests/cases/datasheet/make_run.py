@@ -71,7 +71,8 @@ def powerup_txt(path, t_on, idd):
 def make_run(dest, model=True):
     """A tree at dest (git, signoff/ configurations) with a finished run in build/signoff."""
     shutil.copytree(os.path.join(HERE, "signoff"), os.path.join(dest, "signoff"))
-    git = ["git", "-C", dest, "-c", "user.name=test", "-c", "user.email=test@localhost"]
+    git = ["git", "-C", dest, "-c", "user.name=test", "-c", "user.email=test@localhost",
+           "-c", "commit.gpgsign=false"]
     subprocess.run(git + ["init", "-q"], check=True)
     subprocess.run(git + ["add", "signoff"], check=True)
     subprocess.run(git + ["commit", "-q", "-m", "case"], check=True)
