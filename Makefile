@@ -4,11 +4,11 @@ PYTHON ?= python3
 JOBS   ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise stages p1db powerup bias_loop func_all func
+BENCHES := ac noise stages p1db powerup bias_loop func_all func model
 CROSSED := sf_cold_lo,sf_cold_hi,sf_hot_lo,sf_hot_hi,fs_cold_lo,fs_cold_hi,fs_hot_lo,fs_hot_hi,ff_hot_lo,ss_cold_hi,ss_cold_rclo,ss_hot_rclo,ff_cold_rchi,ff_hot_rchi,ss_cold_rhcl,ss_hot_rlch,ff_cold_rhcl,ff_hot_rlch,sf_cold_lo_rchi,fs_cold_lo_rchi
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tt test pytest signoff corners crossed layout clean
+.PHONY: all tt test pytest signoff corners crossed layout model records datasheet datasheet-check clean
 
 all: tt
 
@@ -19,11 +19,17 @@ build/gds/gibat_vga.gds: layout/gibat_vga.tcl
 	$(MAGIC) layout/gibat_vga.tcl </dev/null
 	test -s $@
 
+model: build/gibat.osdi
+
+build/gibat.osdi: model/gibat.va
+	mkdir -p build
+	openvaf model/gibat.va -o $@
+
 tt: layout
 	signoff sim signoff/gibat.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/signoff/gibat.tt
 	@cat build/signoff/gibat.tt/spec/table.md
 
-test: pytest signoff
+test: model pytest signoff datasheet-check
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -33,6 +39,18 @@ signoff: layout
 	  echo "== signoff run $$c"; \
 	  signoff run $$c -j $(JOBS); \
 	done
+
+# the datasheet from the last whole sign-off run (make test)
+datasheet:
+	$(PYTHON) -m gibat.datasheet --build build/signoff --out doc
+
+datasheet-check:
+	$(PYTHON) -m gibat.datasheet --build build/signoff --out build/datasheet
+
+# long records on the model: parameters from bench model at every corner
+records: layout model
+	signoff sim signoff/gibat.toml model -j $(JOBS) --out build/records
+	$(PYTHON) -m gibat.records --runs build/records/spec/model --osdi build/gibat.osdi --out doc/records.md --jobs $(JOBS)
 
 corners: layout
 	signoff sim signoff/gibat.toml $(BENCHES) -j $(JOBS) --out build/signoff/gibat.corners

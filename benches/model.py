@@ -73,6 +73,37 @@ def wire_loads():
     return out
 
 
+def ground_straps():
+    """Each block's ground strap to vss, as spice/gibat.spice has them: the straps'
+    DC drops shift the blocks' bias against each other."""
+    text = open(os.path.join(ROOT, "spice", "gibat.spice")).read()
+    res = {n.lower(): spice_number(v)
+           for n, v in re.findall(r"(?im)^Rw_\w+\s+(\w+)\s+vss\s+(\S+)", text)}
+    out = {}
+    for cell in ("gibat_att", "gibat_vga", "gibat_out", "gibat_sf", "gibat_bias"):
+        mt = re.search(rf"(?im)^X\w+\s+(.*?)\s+{cell}\s*$", text)
+        if not mt:
+            raise m.MeasureError(f"spice/gibat.spice does not instantiate {cell}")
+        node = mt[1].split()[-1].lower()
+        out[cell] = 0.0 if node == "vss" else res.get(node)
+        if out[cell] is None:
+            raise m.MeasureError(f"spice/gibat.spice: {cell}'s ground {node} has no strap to vss")
+    print("# block runs: ground straps as spice/gibat.spice has them: "
+          + ", ".join(f"{c} {r:g} ohm" for c, r in out.items()))
+    return out
+
+
+STRAPS = {}
+
+
+def gnd(cell, tag):
+    """The ground node of one block copy, and its strap."""
+    r = STRAPS[cell]
+    if r == 0:
+        return "0", []
+    return f"gv_{cell}_{tag}", [f"Rgv_{cell}_{tag} gv_{cell}_{tag} 0 {r:g}"]
+
+
 def spice_number(text):
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
     mt = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)", text.strip().lower())
@@ -89,7 +120,14 @@ def port(tag, n, pos, neg, ac):
 
 
 def bias(tag):
-    return [f"Xb_{tag} vbn_{tag} vbsf_{tag} vatt_{tag} vlo_{tag} vdd 0 gibat_bias"]
+    g, strap = gnd("gibat_bias", tag)
+    return [f"Xb_{tag} vbn_{tag} vbsf_{tag} vatt_{tag} vlo_{tag} vdd {g} gibat_bias"] + strap
+
+
+def inst(name, nodes, cell, tag):
+    """A block copy on its own ground strap."""
+    g, strap = gnd(cell, tag)
+    return [f"{name} {nodes} vdd {g} {cell}"] + strap
 
 
 def pin(tag, name, level):
@@ -106,7 +144,7 @@ def two_port_copies():
             t = f"att{r}d{d}"
             tags.append(t)
             lines += bias(t) + pin(t, "rng", r)
-            lines += [f"Xa_{t} a_{t} b_{t} c_{t} e_{t} rng_{t} vatt_{t} vdd 0 gibat_att"]
+            lines += inst(f"Xa_{t}", f"a_{t} b_{t} c_{t} e_{t} rng_{t} vatt_{t}", "gibat_att", t)
             lines += port(t, 1, f"a_{t}", f"b_{t}", int(d == 1))
             lines += port(t, 2, f"c_{t}", f"e_{t}", int(d == 2))
         runs[f"att{r}"] = tags
@@ -118,9 +156,9 @@ def two_port_copies():
             lines += bias(t)
             for i, name in enumerate(("g3", "g2", "g1", "g0")):
                 lines += pin(t, name, (k >> (3 - i)) & 1)
-            lines += [f"Xc_{t} a_{t} b_{t} c_{t} e_{t} g3_{t} g2_{t} g1_{t} g0_{t} "
-                      f"vbn_{t} vlo_{t} vdd 0 gibat_vga",
-                      f"La_{t} a_{t} vatt_{t} 1", f"Lb_{t} b_{t} vatt_{t} 1",   # DC feeds
+            lines += inst(f"Xc_{t}", f"a_{t} b_{t} c_{t} e_{t} g3_{t} g2_{t} g1_{t} g0_{t} "
+                          f"vbn_{t} vlo_{t}", "gibat_vga", t)
+            lines += [f"La_{t} a_{t} vatt_{t} 1", f"Lb_{t} b_{t} vatt_{t} 1",   # DC feeds
                       f"Lc_{t} c_{t} vdd 1", f"Le_{t} e_{t} vdd 1"]
             lines += port(t, 1, f"a_{t}", f"b_{t}", int(d == 1))
             lines += port(t, 2, f"c_{t}", f"e_{t}", int(d == 2))
@@ -130,12 +168,13 @@ def two_port_copies():
         t = f"sf{d}"
         tags.append(t)
         lines += bias(t)
-        lines += [f"Xs_{t} a_{t} b_{t} c_{t} e_{t} vbsf_{t} vdd 0 gibat_sf",
-                  f"La_{t} a_{t} vdd 1", f"Lb_{t} b_{t} vdd 1"]
+        lines += inst(f"Xs_{t}", f"a_{t} b_{t} c_{t} e_{t} vbsf_{t}", "gibat_sf", t)
+        lines += [f"La_{t} a_{t} vdd 1", f"Lb_{t} b_{t} vdd 1"]
         lines += port(t, 1, f"a_{t}", f"b_{t}", int(d == 1))
         lines += port(t, 2, f"c_{t}", f"e_{t}", int(d == 2))
     runs["sf"] = tags
-    lines += ["Xo_tank a_tank b_tank vdd 0 gibat_out"] + port("tank", 1, "a_tank", "b_tank", 1)
+    lines += inst("Xo_tank", "a_tank b_tank", "gibat_out", "tank")
+    lines += port("tank", 1, "a_tank", "b_tank", 1)
     return lines, runs
 
 
@@ -275,7 +314,7 @@ def compression(y, wl):
         lines = blocks_head() + bias(t) + pin(t, "rng", r) + [
             f"Bs ep en v = v(env)*{tone}",
             "Rsp ep sp 50", "Rsn en sn 50", "Rref en 0 1G", "Cbp sp inp 100n", "Cbn sn inn 100n",
-            f"Xa inp inn ap an rng_{t} vatt_{t} vdd 0 gibat_att",
+        ] + inst("Xa", f"inp inn ap an rng_{t} vatt_{t}", "gibat_att", t) + [
             # the core's input at code 15 as its load, and the wire loads
             f"Rl ap an {1 / yc.real:.6g}", f"Cl ap an {yc.imag / W0:.6g}",
             f"Cwip inp 0 {wl['cw_in']:g}", f"Cwin inn 0 {wl['cw_in']:g}",
@@ -289,17 +328,18 @@ def compression(y, wl):
     lines = blocks_head() + bias(t) + [
         f"Bap ap 0 v = v(vatt_{t}) + 0.5*v(env)*{tone}",
         f"Ban an 0 v = v(vatt_{t}) - 0.5*v(env)*{tone}",
-        f"Xc ap an op on vdd vdd vdd vdd vbn_{t} vlo_{t} vdd 0 gibat_vga",
-        "Vmp op vdd 0", "Vmn on vdd 0"]
-    amps = db_steps(-40, -2, 2.0)
-    vi, g = staircase("comp_core", lines, amps, 4e-9, "v(ap,an)", "i(Vmp)-i(Vmn)")
+        "Vmp op vdd 0", "Vmn on vdd 0",
+    ] + inst("Xc", f"ap an op on vdd vdd vdd vdd vbn_{t} vlo_{t}", "gibat_vga", t)
+    # two small-signal levels, then the knee; no tank to settle
+    amps = [10 ** (x / 20) for x in (-40, -37, -20, -15, -11, -8, -5, -3, -1, 1, 3, 5)]
+    vi, g = staircase("comp_core", lines, amps, 2e-9, "v(ap,an)", "i(Vmp)-i(Vmn)")
     vsat_from("c_vsat", vi, g, "gm units at code 15: compressor at ap-an",
               "transient staircase of gibat_vga alone, driven at ap-an, outputs held at vdd")
     t = "ssf"
     lines = blocks_head() + bias(t) + [
         f"Bop op 0 v = v(vdd) + 0.5*v(env)*{tone}",
         f"Bon on 0 v = v(vdd) - 0.5*v(env)*{tone}",
-        f"Xs op on outp outn vbsf_{t} vdd 0 gibat_sf",
+    ] + inst("Xs", f"op on outp outn vbsf_{t}", "gibat_sf", t) + [
         "Rload outp outn 200", "Cload outp outn 150f",
         f"Cwop outp 0 {wl['cw_out']:g}", f"Cwon outn 0 {wl['cw_out']:g}"]
     amps = db_steps(-34, 6, 2.0)
@@ -371,6 +411,7 @@ def model_ip1db(top, pre, rng):
 
 def main():
     osdi_path = osdi()
+    STRAPS.update(ground_straps())
     wl = wire_loads()
     f, y = small_signal()
     src = "block runs of gibat_att, each port driven, rng = {} (ac at 2.4 GHz)"
