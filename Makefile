@@ -45,6 +45,8 @@ datasheet:
 	$(PYTHON) -m gibat.datasheet --build build/signoff --out doc
 
 datasheet-check:
+	mkdir -p build/datasheet/plots
+	cp doc/plots/gibat_vga_layout.png build/datasheet/plots/
 	$(PYTHON) -m gibat.datasheet --build build/signoff --out build/datasheet
 
 # long records on the model: parameters from bench model at every corner

@@ -24,7 +24,7 @@ foreach r 1 0
     alterparam p_g0 = $&b0
     * operating point again for each state
     reset
-    ac lin 5 2.2e9 2.6e9
+    ac lin 9 2.2e9 2.6e9
     * output, pins, source EMF, attenuator output
     wrdata ac_r{$r}_k{$k}.txt v(outp,outn) v(inp,inn) v(ep,en) v(xdut.ap,xdut.an)
     destroy all

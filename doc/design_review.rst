@@ -4,7 +4,7 @@ GIBAT review table
 Every finding of the plan's review (R1 to R11), of the second review of the plan
 (S1) and of the review of the first channel (H1 to H6), and the findings of this
 cut (N1, N2): the failing case, its severity, the fix or the reason for none, and
-the test or run that keeps it. Figures are from the CI check of commit 6bda8ad
+the test or run that keeps it; M1 and M2 are findings of the model's construction. Figures are from the CI check of commit 6bda8ad
 (``.ci/run`` on a clean clone, 2026-12-20; channel benches with the VGA core
 extracted) unless another run is named.
 
@@ -133,3 +133,17 @@ extracted) unless another run is named.
      - minor
      - none yet: the on/off steering devices load op differently (design note 21)
      - row core_phase_rms (RMS, locked) and the channel's phase rows. Met
+   * - M1
+     - ground-strap DC drops between blocks move the channel's gain by 0.13 dB at
+       tt; block runs on plain vss missed it (design note 40)
+     - minor
+     - bench model runs each block on its strap as spice/gibat.spice has it
+     - row model at every corner
+   * - M2
+     - the attenuator's compression is not reached by +16 dBm in either range, so
+       the model's attenuator compressors are lower bounds (design note 43)
+     - minor
+     - none needed: the channel compresses at the follower first; the bench says
+       "a lower bound" in its log, and doc/records.md says which states it sets
+     - bench model prints the model's IP1dB beside the p1db bench's in the
+       datasheet

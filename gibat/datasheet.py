@@ -566,7 +566,7 @@ def read_model(path: str) -> Tuple[Dict[str, float], List[Tuple], Dict]:
 def git(root: str, *args: str) -> str:
     try:
         return subprocess.run(["git", "-C", root, *args], check=True, capture_output=True,
-                              text=True).stdout.strip()
+                              text=True).stdout.rstrip("\n")
     except (OSError, subprocess.CalledProcessError) as exc:
         raise DatasheetError(f"git {' '.join(args)} in {root}: {exc}") from None
 

@@ -52,6 +52,28 @@ and the gate-bias resistors below; 9505 um^2.
 
 ![gibat_vga layout](doc/plots/gibat_vga_layout.png)
 
+There is no logic: the pins drive CMOS inverters inside gibat_att and gibat_vga,
+which are transistors in the netlist. So there is no logic bench, no OpenROAD flow
+and no logic fault.
+
+## Model
+
+`model/gibat.va` (Verilog-A, compiled by OpenVAF; `make model` writes
+build/gibat.osdi) is the channel as its blocks load each other: the attenuator as a
+differential two-port per range, the core as a two-port per state that moves from
+its code-0 to its code-15 admittances in proportion to k/15 as the pins read, the
+tank as G, C and L, the follower as a Thevenin source into the load, and a tanh
+compressor at the attenuator's input, the gm units' input and the follower's input.
+Each complex admittance is exact at 2.4 GHz. The pins are read as levels; the model
+is continuous-time only.
+
+Bench `model` (benches/model.py) takes every parameter from block runs at the
+corner it runs at, with the core extracted, and runs the model and the transistor
+channel through the same fixture over the 32 states at 2.4 GHz: the row `model` is
+the worst gain gap. Its log says what each parameter is and which block run gave
+it. `make records` runs the long records on the model (compression of every state,
+2.2 to 2.6 GHz sweeps, the range overlap) into `doc/records.md`, failures included.
+
 ## Results
 
 Every channel row runs on the extracted core (Magic, capacitance only) with the
@@ -81,7 +103,7 @@ not among them.
 | stability, rest-window peak (mV) | <= 1 | 0.016 | 0.019 (ff_hot) | extracted core |
 | start-up (us) | <= 5 | 1.04 | 1.35 (ss_cold) | extracted core |
 | bias loop overshoot (%) | <= 10 | 0.001 | 0.73 (ff_cold) | extracted core |
-| model agreement (dB) | <= 0.5 | not built: **pending** | | |
+| model agreement (dB) | <= 0.5 | 0.008 | 0.022 (ss_hot) | model against the extracted channel |
 | gain law, codes 2..15 (dB), project row | <= 1 | 0.19 | 0.22 (ss_hot) | extracted core |
 | vbn loop phase margin (deg), project row | >= 60 | 93.6 | 92.8 (ff_hot) | schematic (bias block alone) |
 | core phase RMS, codes 2..15 (deg), `gibat_vga.toml` | <= 4 | 1.29 | 1.53 (ff_hot) | extracted core |
@@ -109,17 +131,22 @@ CI, `make crossed`) meet every row; their table is in doc/design-notes.md.
   Its last line is the verdict, and **only SIGNOFF PASS is signed off**; SIGNOFF
   OPEN means that everything that failed is on the pending list, `signoff/pending`.
 - ngspice 45 (one thread a run), Magic and netgen (layout, extraction, LVS through
-  signoff), KLayout's Python module (the layout picture), the SKY130 kit under
-  `PDK_ROOT` (sky130A), GNU make, Python 3 with numpy and pytest (`.ci/run` puts
-  them in a virtual environment, build/venv).
+  signoff), OpenVAF (the model), KLayout's Python module (the layout picture), the
+  SKY130 kit under `PDK_ROOT` (sky130A), GNU make, git, Python 3 with numpy, pytest
+  and matplotlib (`.ci/run` puts them in a virtual environment, build/venv).
 
 ## Commands
 
 - `make`: draws the core, then every bench at tt; prints the results table.
-- `make test`: the measurement tests (pytest), then `signoff run` on every
-  configuration in `signoff/` (the channel, `gibat.toml`; the drawn core,
-  `gibat_vga.toml`). `.ci/run` installs what these use and calls it.
+- `make test`: builds the model, runs the tests (pytest), then `signoff run` on
+  every configuration in `signoff/` (the channel, `gibat.toml`; the drawn core,
+  `gibat_vga.toml`), then writes the datasheet from that run into build/datasheet.
+  `.ci/run` installs what these use and calls it.
 - `make layout`: build/gds/gibat_vga.gds from layout/gibat_vga.tcl.
+- `make model`: build/gibat.osdi from model/gibat.va.
+- `make datasheet`: doc/datasheet.md and its plots from the last `make test` run.
+- `make records`: bench model at every corner, then the long records on the model
+  into doc/records.md (about 10 CPU minutes).
 - `make corners`: every bench at every corner, while designing.
 - `make crossed`: the shortest benches at the crossed corners (signoff/crossed/).
 - `python3 doc/plots/layout_png.py`: the layout picture, after `make layout`.
@@ -153,16 +180,20 @@ it.
 - `benches/`: ngspice decks and the command benches (p1db, func, bias_loop) with
   their post scripts; `fixture.inc` is the source, load and pin drive every bench
   shares; `core.sp` is the drawn core's bench.
-- `gibat/measure.py`: the measurement code the benches print through, and
-  `gibat/ngspice.py`, which writes and runs the command benches' decks; `tests/` their
-  tests, with their inputs in `tests/cases/` (written by `tests/cases/make_cases.py`).
+- `model/gibat.va`: the Verilog-A model.
+- `gibat/measure.py`: the measurement code the benches print through;
+  `gibat/ngspice.py`, which writes and runs the command benches' decks;
+  `gibat/datasheet.py` and `gibat/records.py`, the generators of doc/datasheet.md
+  and doc/records.md. `tests/` holds their tests, with their inputs in
+  `tests/cases/` (written by the scripts there, or typed in).
 - `signoff/`: `gibat.toml` (kind models, the channel), `gibat_vga.toml` (kind
   analog, the drawn core), their locked limits, the pending list, and `crossed/`
   (the crossed corners, outside CI).
 - `tests/faults/`: the planted faults, patches applied to copies by signoff.
-- `doc/`: `design-notes.md` (failures met, cause and fix; gain budget; crossed
-  corners) and `design_review.rst` (every review finding, its fix and what keeps
-  it).
+- `doc/`: `datasheet.md` and `records.md` (generated), `design-notes.md`
+  (failures met, cause and fix; gain budget; crossed corners; how the model bench
+  works) and `design_review.rst` (every review finding, its fix and what keeps it);
+  `doc/plots/` the datasheet's plots and the layout picture.
 
 ## References
 

@@ -206,6 +206,66 @@ How the command benches work:
   devices (two 10 kohm resistors, two 3.2 pF MIMs, 0.16 pF of gates a side), and
   follows any change to that feed.
 
+## Model (model/gibat.va, bench model)
+
+39. **The model's transient stopped at its first step** ("timestep too small" on
+    outn, model channel at tt). Cause: the follower was written as a Thevenin
+    source on an inner node whose voltage held a ddt of op-on, and its output
+    admittance took a ddt of that node again: a second derivative. Either
+    imaginary part alone ran clean. Fix: the same equation expanded into Norton
+    form, i_out = Yo v_out - (Yo Av) v_in, with no nested derivative.
+40. **Model gain 0.13 dB above the transistors in every state** (bench model, tt,
+    first cut). Cause: the block runs put every block on vss, while gibat.spice
+    returns the core, the follower and the bias through 0.5 ohm straps; their DC
+    drops shift the blocks' bias against each other (all three straps shorted
+    in a scratch deck: +0.126 dB on the channel; any one alone: under 0.02 dB).
+    Fix: each block run takes its strap as gibat.spice has it; the gap fell to
+    0.008 dB.
+41. **The model's compression sweep did not start small-signal** (its two lowest
+    levels 0.16 dB apart, 4 ns levels). Cause: the tank had not settled in the
+    first level. Fix: 8 ns levels measured over their last 4 ns, as in p1db.
+42. **Records: all 32 states in one transient stopped at the first step** on one
+    copy's inner derivative node; each state alone ran clean. Fix: one state a
+    run (about 85 s a corner).
+43. **The blocks alone barely compress at the channel's 1-dB point.** The
+    attenuator in either range does not reach 1 dB by +16 dBm, and the gm units
+    reach it at about 1 V peak at ap-an, far above the 0.15 V there at the
+    channel's 1-dB point; the follower reaches it at 0.72 V at op-on. So the
+    model's compression comes from the follower's compressor. Its IP1dB lies
+    within 0.06 dB of the transistors' at tt (-9.50 against -9.44 dBm) and within
+    1.2 dB at every corner (ss_cold: -8.97 against -7.79 dBm); low range within
+    1.4 dB (bench model at the five corners, run by `make records` on c7f99d4,
+    against bench p1db of the CI run of 024d865). The attenuator's compressors are
+    lower bounds (the bench says so in its log).
+
+How bench model works: one ac deck holds every block run, each block copy with
+its own bias block and its own ground strap: the attenuator in each range and the
+core at codes 15 and 0, each with one port driven by a floating 1 V source and the
+other shorted through 1 F, metered (differential Y parameters at 2.2, 2.4 and 2.6
+GHz); gibat_out alone (G at 2.4 GHz, C and L from B and its slope); gibat_sf with
+each port driven (its Thevenin gain -y21/y22 and impedance 1/y22). Transient
+staircases of the attenuator (100 ohm source, the core's input as load), the core
+(driven at ap-an, outputs held at vdd) and the follower (driven at op-on, into the
+mixer load) give a tanh compressor each, scaled to the block's 1-dB amplitude. The
+model card goes into the run folder; the model and the transistor channel then run
+the same 32-state ac at 2.4 GHz through benches/fixture.inc, and two staircases
+give the model's IP1dB. About 2 CPU minutes a corner.
+
+## Datasheet generator
+
+44. **Mismatch bars crashed the phase-error plot** ("yerr must not contain
+    negative values"): the nominal phase can lie outside the samples' spread. Fix:
+    a line from each state's sample minimum to maximum, the nominal as a marker.
+45. **The 32-state plot came out at 106 kB.** Fix: each PNG cut to a 64-colour
+    palette (7 to 30 kB).
+46. **The phase plot jumped near 2.2 GHz**, where the maximum state's phase sits
+    near +/-180 deg. Fix: each state's phase is plotted relative to (1, 15) at each
+    frequency.
+47. **A dropped parameter line in a model log went unnoticed.** Fix: the
+    generator requires the same parameter names at every corner (tested).
+48. **A missed mismatch sample hid the stretch word** in a row's status. Fix: the
+    verdict and the stretch word are kept apart (tested).
+
 ## Gain budget (bench stages, state (1, 15), 2.4 GHz)
 
 From `signoff sim signoff/gibat.toml stages --corner tt,ss_hot` on commit d575381
