@@ -246,6 +246,7 @@ def follower_params(ys):
 # ---------------------------------------------------------------- block runs, compression
 
 T_START = 2e-9
+T_RAMP = 0.3e-9
 
 
 def x_tanh_1db():
@@ -262,13 +263,9 @@ def x_tanh_1db():
 def staircase(name, lines, amps, t_level, vin, vout):
     """A transient staircase of tone amplitudes on v(env); returns the input amplitude
     (peak) and the gain (dB) of vout/vin at each level."""
-    pts, t = ["0 0", f"{T_START:.4e} 0"], T_START
-    for a in amps:
-        pts.append(f"{t + 0.3e-9:.4e} {a:.6e}")
-        t += t_level
-        pts.append(f"{t:.4e} {a:.6e}")
+    env, t = ngspice.staircase_pwl(amps, T_START, t_level, T_RAMP)
     deck = [f"GIBAT model: {name}"] + lines + [
-        "Venv env 0 pwl(" + " ".join(pts) + ")",
+        f"Venv env 0 {env}",
         ".control", "set num_threads=1",
         f"tran {DT:g} {t:.4e} 0 {TMAX:g}", "linearize",
         f"wrdata {name}.txt {vin} {vout}", ".endc", ".end"]
@@ -383,16 +380,11 @@ def model_ip1db(top, pre, rng):
     """Input 1-dB point of the model channel at code 15, 1 dB steps."""
     levels = list(np.arange(-36.0, 6.01, 1.0) + (10.0 if rng == 0 else 0.0))
     t_level = 8e-9       # the tank settles in ~1 ns
-    pts, t = ["0 0", f"{T_START:.4e} 0"], T_START
-    for p in levels:
-        a = m.vemf_for_dbm(p)
-        pts.append(f"{t + 0.3e-9:.4e} {a:.6e}")
-        t += t_level
-        pts.append(f"{t:.4e} {a:.6e}")
+    env, t = ngspice.staircase_pwl([m.vemf_for_dbm(p) for p in levels], T_START, t_level, T_RAMP)
     name = f"model_p1db_r{rng}"
     deck = [f"GIBAT model: {name}"] + top + [
         f".include {ROOT}/benches/fixture.inc",
-        "Venv env 0 pwl(" + " ".join(pts) + ")",
+        f"Venv env 0 {env}",
         f"Bs ep en v = v(env)*sin(2*pi*{F0:g}*time)",
         f"Vrng prng 0 {{vdd*{rng}}}",
         "Vg3 pg3 0 {vdd}", "Vg2 pg2 0 {vdd}", "Vg1 pg1 0 {vdd}", "Vg0 pg0 0 {vdd}",

@@ -45,17 +45,11 @@ def stress_probes():
 
 def deck(levels_dbm, rng, probes):
     """The transient deck for one staircase of levels at code 15."""
-    pts = ["0 0", f"{T_START:.4e} 0"]
-    t = T_START
-    for p in levels_dbm:
-        a = m.vemf_for_dbm(p)
-        pts.append(f"{t + T_RAMP:.4e} {a:.6e}")
-        t += T_LEVEL
-        pts.append(f"{t:.4e} {a:.6e}")
-    t_stop = t
+    env, t_stop = ngspice.staircase_pwl([m.vemf_for_dbm(p) for p in levels_dbm],
+                                        T_START, T_LEVEL, T_RAMP)
     save = ["v(outp,outn)", "v(inp,inn)"] + ([e for e, _ in PROBES.values()] if probes else [])
     lines = ["GIBAT p1db staircase"] + ngspice.deck_head(ROOT) + [
-        "Venv env 0 pwl(" + " ".join(pts) + ")",
+        f"Venv env 0 {env}",
         f"Bs ep en v = v(env)*sin(2*pi*{F0:g}*time)",
         f"Vrng prng 0 {{vdd*{rng}}}",
         "Vg3 pg3 0 {vdd}", "Vg2 pg2 0 {vdd}", "Vg1 pg1 0 {vdd}", "Vg0 pg0 0 {vdd}",

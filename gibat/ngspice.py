@@ -3,7 +3,7 @@ from __future__ import annotations
 
 import os
 import subprocess
-from typing import List
+from typing import List, Sequence, Tuple
 
 from .measure import MeasureError
 
@@ -29,6 +29,18 @@ def deck_head(root: str) -> List[str]:
             f".include {root}/spice/gibat.spice",
             f".include {root}/benches/fixture.inc",
             "Vdd vdd 0 {vdd}"]
+
+
+def staircase_pwl(amps: Sequence[float], t_start: float, t_level: float,
+                  t_ramp: float) -> Tuple[str, float]:
+    """A tone envelope: nil until t_start, then each amplitude held t_level after a
+    t_ramp edge. Returns the pwl source value and the stop time."""
+    pts, t = ["0 0", f"{t_start:.4e} 0"], t_start
+    for a in amps:
+        pts.append(f"{t + t_ramp:.4e} {a:.6e}")
+        t += t_level
+        pts.append(f"{t:.4e} {a:.6e}")
+    return "pwl(" + " ".join(pts) + ")", t
 
 
 def check_log(text: str, where: str) -> None:

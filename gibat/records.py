@@ -14,6 +14,7 @@ from typing import Dict, List, Tuple
 import numpy as np
 
 from . import measure as m
+from .ngspice import staircase_pwl
 
 F0 = 2.4e9
 STATES = [(r, k) for r in (1, 0) for k in range(15, -1, -1)]
@@ -23,6 +24,7 @@ EDGES = (2.2e9, 2.3e9, 2.4e9, 2.5e9, 2.6e9)
 P_LEVELS = np.arange(-40.0, 16.01, 1.0)     # available power, dBm
 T_LEVEL = 8e-9                              # the tank settles in ~1 ns
 T_START = 2e-9
+T_RAMP = 0.3e-9
 DT, TMAX = 8e-12, 7.77e-12
 
 # limits of the specification's rows (at 2.4 GHz), held here against the whole band
@@ -105,12 +107,7 @@ def sweeps(folder: str, root: str, osdi: str) -> Dict[Tuple[int, int], np.ndarra
 def compression(folder: str, root: str, osdi: str) -> Dict[Tuple[int, int], float]:
     """Input 1-dB point of every state, one staircase of available power each; None
     where the staircase ends first."""
-    pts, t = ["0 0", f"{T_START:.4e} 0"], T_START
-    for p in P_LEVELS:
-        a = m.vemf_for_dbm(p)
-        pts.append(f"{t + 0.3e-9:.4e} {a:.6e}")
-        t += T_LEVEL
-        pts.append(f"{t:.4e} {a:.6e}")
+    env, t = staircase_pwl([m.vemf_for_dbm(p) for p in P_LEVELS], T_START, T_LEVEL, T_RAMP)
 
     def src(tag):
         return [f"Bs_{tag} ep_{tag} en_{tag} v = v(env)*sin(2*pi*{F0:g}*time)"]
@@ -118,7 +115,7 @@ def compression(folder: str, root: str, osdi: str) -> Dict[Tuple[int, int], floa
     # one state a run: side by side, ngspice's first step failed on some state
     for r, k in STATES:
         name = f"compression_r{r}_k{k}"
-        lines = top(folder, root) + ["Venv env 0 pwl(" + " ".join(pts) + ")"]
+        lines = top(folder, root) + [f"Venv env 0 {env}"]
         lines += copies(src, [(r, k)])
         cmd = (f"tran {DT:g} {t:.4e} 0 {TMAX:g}\nlinearize\n"
                f"wrdata {name}.txt v(x_r{r}k{k}.outp,x_r{r}k{k}.outn)")
