@@ -245,8 +245,7 @@ def follower_params(ys):
 
 # ---------------------------------------------------------------- block runs, compression
 
-T_START = 2e-9
-T_RAMP = 0.3e-9
+T_START, T_RAMP = ngspice.T_START, ngspice.T_RAMP
 
 
 def x_tanh_1db():
@@ -379,25 +378,8 @@ def states_ac(name, top, pre):
 def model_ip1db(top, pre, rng):
     """Input 1-dB point of the model channel at code 15, 1 dB steps."""
     levels = list(np.arange(-36.0, 6.01, 1.0) + (10.0 if rng == 0 else 0.0))
-    t_level = 8e-9       # the tank settles in ~1 ns
-    env, t = ngspice.staircase_pwl([m.vemf_for_dbm(p) for p in levels], T_START, t_level, T_RAMP)
-    name = f"model_p1db_r{rng}"
-    deck = [f"GIBAT model: {name}"] + top + [
-        f".include {ROOT}/benches/fixture.inc",
-        f"Venv env 0 {env}",
-        f"Bs ep en v = v(env)*sin(2*pi*{F0:g}*time)",
-        f"Vrng prng 0 {{vdd*{rng}}}",
-        "Vg3 pg3 0 {vdd}", "Vg2 pg2 0 {vdd}", "Vg1 pg1 0 {vdd}", "Vg0 pg0 0 {vdd}",
-        ".control"] + pre + ["set num_threads=1",
-        f"tran {DT:g} {t:.4e} 0 {TMAX:g}", "linearize",
-        f"wrdata {name}.txt v(outp,outn)", ".endc", ".end"]
-    ngspice.run(f"{name}.sp", "\n".join(deck) + "\n", timeout_s=1800)
-    d = m.read_table(os.path.join(run_dir(), f"{name}.txt"), 2, 100)
-    g = []
-    for i, p in enumerate(levels):
-        t1 = T_START + (i + 1) * t_level
-        g.append(m.gain_db(m.tone(d[:, 0], d[:, 1], F0, t1 - 0.5 * t_level, t1)
-                           / m.vemf_for_dbm(p)))
+    # 8 ns levels: the tank settles in ~1 ns
+    g = ngspice.channel_gains(f"model_p1db_r{rng}", top, pre, (rng, 15), levels, 8e-9, ROOT)
     return m.p1db(levels, g)
 
 

@@ -3,8 +3,9 @@ from __future__ import annotations
 
 import os
 import subprocess
-from typing import List, Sequence, Tuple
+from typing import List, Optional, Sequence, Tuple
 
+from . import measure as m
 from .measure import MeasureError
 
 # Transient grid of the RF benches: 8 ps written out (52 samples a 2.4 GHz cycle);
@@ -12,6 +13,10 @@ from .measure import MeasureError
 # landing on a pulse edge stopped ngspice with "timestep too small".
 DT = 8e-12
 TMAX = 7.77e-12
+
+# Tone staircases: start and edges between levels
+T_START = 2e-9
+T_RAMP = 0.3e-9
 
 # Words in an ngspice log that mean the run did not do what it was asked.
 FAILURE_WORDS = ("error", "aborted", "timestep too small", "singular matrix")
@@ -53,10 +58,10 @@ def check_log(text: str, where: str) -> None:
         raise MeasureError(f"ngspice: no analysis ran in {where}")
 
 
-def run(name: str, text: str, timeout_s: int = 3600) -> str:
-    """Write deck `name` into $SIGNOFF_DIR, run it there, check its log; return the
-    deck's path."""
-    run_dir = os.environ.get("SIGNOFF_DIR")
+def run(name: str, text: str, timeout_s: int = 3600, folder: Optional[str] = None) -> str:
+    """Write deck `name` into folder (default $SIGNOFF_DIR), run it there, check its
+    log; return the deck's path."""
+    run_dir = os.path.abspath(folder) if folder else os.environ.get("SIGNOFF_DIR")
     if not run_dir:
         raise MeasureError("not run by signoff: SIGNOFF_DIR is not set")
     path = os.path.join(run_dir, name)
@@ -72,3 +77,33 @@ def run(name: str, text: str, timeout_s: int = 3600) -> str:
         raise MeasureError(f"ngspice exited with {proc.returncode} on {path}; see {log}")
     check_log(body, log)
     return path
+
+
+def channel_gains(name: str, top: List[str], pre: List[str], state: Tuple[int, int],
+                  levels_dbm: Sequence[float], t_level: float, root: str,
+                  folder: Optional[str] = None, f0: float = 2.4e9) -> List[float]:
+    """Gain from the source EMF to the load of one state at each level of a tone
+    staircase, through the benches' fixture. top defines the models, vdd and gibat;
+    pre holds control lines run before the circuit is read."""
+    rng, k = state
+    env, t_stop = staircase_pwl([m.vemf_for_dbm(p) for p in levels_dbm],
+                                T_START, t_level, T_RAMP)
+    bits = [(k >> (3 - i)) & 1 for i in range(4)]
+    deck = [f"GIBAT channel staircase: {name}"] + top + [
+        f".include {root}/benches/fixture.inc",
+        f"Venv env 0 {env}",
+        f"Bs ep en v = v(env)*sin(2*pi*{f0:g}*time)",
+        f"Vrng prng 0 {{vdd*{rng}}}"] + [
+        f"Vg{3 - i} pg{3 - i} 0 {{vdd*{b}}}" for i, b in enumerate(bits)] + [
+        ".control"] + pre + ["set num_threads=1",
+        f"tran {DT:g} {t_stop:.4e} 0 {TMAX:g}", "linearize",
+        f"wrdata {name}.txt v(outp,outn)", ".endc", ".end"]
+    path = run(f"{name}.sp", "\n".join(deck) + "\n", timeout_s=1800, folder=folder)
+    d = m.read_table(os.path.splitext(path)[0] + ".txt", 2, 100)
+    gains = []
+    for i, p in enumerate(levels_dbm):
+        t1 = T_START + (i + 1) * t_level
+        gains.append(m.gain_db(m.tone(d[:, 0], d[:, 1], f0, t1 - 0.5 * t_level, t1)
+                               / m.vemf_for_dbm(p)))
+    return gains
+

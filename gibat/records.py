@@ -14,7 +14,8 @@ from typing import Dict, List, Tuple
 import numpy as np
 
 from . import measure as m
-from .ngspice import staircase_pwl
+from . import ngspice
+from .datasheet import overlap_md
 
 F0 = 2.4e9
 STATES = [(r, k) for r in (1, 0) for k in range(15, -1, -1)]
@@ -23,9 +24,6 @@ BAND = np.linspace(2.2e9, 2.6e9, 41)
 EDGES = (2.2e9, 2.3e9, 2.4e9, 2.5e9, 2.6e9)
 P_LEVELS = np.arange(-40.0, 16.01, 1.0)     # available power, dBm
 T_LEVEL = 8e-9                              # the tank settles in ~1 ns
-T_START = 2e-9
-T_RAMP = 0.3e-9
-DT, TMAX = 8e-12, 7.77e-12
 
 # limits of the specification's rows (at 2.4 GHz), held here against the whole band
 GAIN_MAX_MIN, SPAN_MIN, STEP_MAX, PHASE_RMS_MAX, IP1DB_MIN = 6.0, 20.0, 3.0, 4.0, -15.0
@@ -49,55 +47,31 @@ def fixture(root: str) -> List[str]:
     return [".subckt fixt ep en prng pg3 pg2 pg1 pg0 vdd"] + body + [".ends fixt"]
 
 
-def top(folder: str, root: str) -> List[str]:
+def model_top(folder: str) -> List[str]:
+    """The corner's supply and temperature, and the model as the top level gibat."""
     return corner_setup(folder) + [
         ".subckt gibat inp inn outp outn rng g3 g2 g1 g0 vdd vss",
         "Nm inp inn outp outn rng g3 g2 g1 g0 vdd vss gibat_m",
         ".ends gibat",
-        f".include {os.path.abspath(os.path.join(folder, 'gibat_model.inc'))}"] + fixture(root) + [
+        f".include {os.path.abspath(os.path.join(folder, 'gibat_model.inc'))}",
         "Vdd vdd 0 {vdd}"]
 
 
-def copies(source, states=STATES) -> List[str]:
-    """States side by side, each with its own source and pins."""
-    lines = []
-    for r, k in states:
-        t = f"r{r}k{k}"
-        bits = [(k >> (3 - i)) & 1 for i in range(4)]
-        lines += source(t)
-        lines += [f"Vr_{t} pr_{t} 0 {{vdd*{r}}}"]
-        lines += [f"Vg{3 - i}_{t} pg{3 - i}_{t} 0 {{vdd*{b}}}" for i, b in enumerate(bits)]
-        lines += [f"X_{t} ep_{t} en_{t} pr_{t} pg3_{t} pg2_{t} pg1_{t} pg0_{t} vdd fixt"]
-    return lines
-
-
-def run(folder: str, name: str, lines: List[str], osdi: str) -> None:
-    folder = os.path.abspath(folder)
-    deck = [f"GIBAT records: {name}"] + lines[:-1] + [
-        ".control", f"pre_osdi {osdi}", "set num_threads=1"] + lines[-1:] + [".endc", ".end"]
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as fh:
-        fh.write("\n".join(deck) + "\n")
-    log = os.path.join(folder, f"{name}.log")
-    with open(log, "w") as fh:
-        proc = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=fh,
-                              stderr=subprocess.STDOUT, timeout=3600)
-    text = open(log).read()
-    if proc.returncode != 0 or re.search(r"(?i)error|aborted|too small", text):
-        raise m.MeasureError(f"ngspice failed on {path}; see {log}")
-
-
 def sweeps(folder: str, root: str, osdi: str) -> Dict[Tuple[int, int], np.ndarray]:
-    """Gain pins-to-load of every state over 2.2 to 2.6 GHz."""
-    def src(t):
-        return [f"Vs_{t} ep_{t} en_{t} dc 0 ac 1"]
-    vecs = []
+    """Gain pins-to-load of every state over 2.2 to 2.6 GHz, all states side by side."""
+    lines, vecs = model_top(folder) + fixture(root), []
     for r, k in STATES:
         t = f"r{r}k{k}"
+        bits = [(k >> (3 - i)) & 1 for i in range(4)]
+        lines += [f"Vs_{t} ep_{t} en_{t} dc 0 ac 1", f"Vr_{t} pr_{t} 0 {{vdd*{r}}}"]
+        lines += [f"Vg{3 - i}_{t} pg{3 - i}_{t} 0 {{vdd*{b}}}" for i, b in enumerate(bits)]
+        lines += [f"X_{t} ep_{t} en_{t} pr_{t} pg3_{t} pg2_{t} pg1_{t} pg0_{t} vdd fixt"]
         vecs += [f"v(x_{t}.outp,x_{t}.outn)", f"v(x_{t}.inp,x_{t}.inn)"]
-    cmd = (f"ac lin {BAND.size} {BAND[0]:g} {BAND[-1]:g}\n"
-           f"wrdata sweeps.txt " + " ".join(vecs))
-    run(folder, "sweeps", top(folder, root) + copies(src) + [cmd], osdi)
+    deck = ["GIBAT records: sweeps"] + lines + [
+        ".control", f"pre_osdi {osdi}", "set num_threads=1",
+        f"ac lin {BAND.size} {BAND[0]:g} {BAND[-1]:g}",
+        "wrdata sweeps.txt " + " ".join(vecs), ".endc", ".end"]
+    ngspice.run("sweeps.sp", "\n".join(deck) + "\n", folder=folder)
     f, v = m.read_ac_vectors(os.path.join(folder, "sweeps.txt"), len(vecs))
     if f.size != BAND.size:
         raise m.MeasureError(f"sweeps.txt: {f.size} frequencies")
@@ -105,27 +79,13 @@ def sweeps(folder: str, root: str, osdi: str) -> Dict[Tuple[int, int], np.ndarra
 
 
 def compression(folder: str, root: str, osdi: str) -> Dict[Tuple[int, int], float]:
-    """Input 1-dB point of every state, one staircase of available power each; None
-    where the staircase ends first."""
-    env, t = staircase_pwl([m.vemf_for_dbm(p) for p in P_LEVELS], T_START, T_LEVEL, T_RAMP)
-
-    def src(tag):
-        return [f"Bs_{tag} ep_{tag} en_{tag} v = v(env)*sin(2*pi*{F0:g}*time)"]
+    """Input 1-dB point of every state; None where the staircase ends first. One state
+    a run: side by side, ngspice's first step failed on some state."""
     out = {}
-    # one state a run: side by side, ngspice's first step failed on some state
     for r, k in STATES:
-        name = f"compression_r{r}_k{k}"
-        lines = top(folder, root) + [f"Venv env 0 {env}"]
-        lines += copies(src, [(r, k)])
-        cmd = (f"tran {DT:g} {t:.4e} 0 {TMAX:g}\nlinearize\n"
-               f"wrdata {name}.txt v(x_r{r}k{k}.outp,x_r{r}k{k}.outn)")
-        run(folder, name, lines + [cmd], osdi)
-        d = m.read_table(os.path.join(folder, f"{name}.txt"), 2, 1000)
-        g = []
-        for j, p in enumerate(P_LEVELS):
-            t1 = T_START + (j + 1) * T_LEVEL
-            g.append(m.gain_db(m.tone(d[:, 0], d[:, 1], F0, t1 - 0.5 * T_LEVEL, t1)
-                               / m.vemf_for_dbm(p)))
+        g = ngspice.channel_gains(f"compression_r{r}_k{k}", model_top(folder),
+                                  [f"pre_osdi {osdi}"], (r, k), list(P_LEVELS), T_LEVEL,
+                                  root, folder=folder)
         try:
             out[(r, k)] = m.p1db(list(P_LEVELS), g)
         except m.MeasureError as exc:
@@ -133,23 +93,6 @@ def compression(folder: str, root: str, osdi: str) -> Dict[Tuple[int, int], floa
                 raise
             out[(r, k)] = None
     return out
-
-
-def overlap(h: Dict[Tuple[int, int], complex]) -> Tuple[float, List[str]]:
-    """Range offset and, for each state inside the other range's gain interval, its
-    nearest partner."""
-    g = {s: m.gain_db(v) for s, v in h.items()}
-    offset = g[(1, 15)] - g[(0, 15)]
-    rows = []
-    for r in (1, 0):
-        other = [s for s in STATES if s[0] != r and s[1] > 0]
-        lo, hi = min(g[s] for s in other), max(g[s] for s in other)
-        for k in range(15, 0, -1):
-            if lo <= g[(r, k)] <= hi:
-                near = min(other, key=lambda s: abs(g[s] - g[(r, k)]))
-                rows.append(f"| ({r}, {k}) | {g[(r, k)]:.2f} | ({near[0]}, {near[1]}) | "
-                            f"{g[near]:.2f} | {abs(g[near] - g[(r, k)]):.2f} |")
-    return offset, rows
 
 
 def verdict(ok: bool) -> str:
@@ -211,10 +154,11 @@ def main(argv=None) -> int:
                              f"{m.gain_db(m.at_frequency(f, h[s], F0)):.2f} | {g[-1]:.2f} | "
                              f"{min(g):.2f} |")
         # overlap at 2.4 GHz
-        offset, rows = overlap({s: m.at_frequency(f, h[s], F0) for s in STATES})
+        h0 = {s: m.at_frequency(f, h[s], F0) for s in STATES}
+        offset = m.gain_db(h0[(1, 15)]) - m.gain_db(h0[(0, 15)])
         ok = OFFSET_RANGE[0] <= offset <= OFFSET_RANGE[1]
         ovl_rows.append(f"| {c} | {offset:.2f} | {verdict(ok)} |")
-        ovl_tables.append((c, rows))
+        ovl_tables.append((c, overlap_md(h0)))
     n_comp_fail = sum("fail" in r for r in comp_rows)
     n_band_fail = sum("fail" in r for r in band_rows)
     out += [
@@ -256,11 +200,8 @@ def main(argv=None) -> int:
         "",
         "| corner | offset (dB) | verdict |",
         "|---|---|---|"] + ovl_rows
-    for c, rows in ovl_tables:
-        out += ["", f"States inside the other range's gain interval at {c}, with the nearest "
-                "state of the other range:", "",
-                "| state | gain (dB) | nearest | its gain (dB) | gap (dB) |",
-                "|---|---|---|---|---|"] + rows
+    for c, text in ovl_tables:
+        out += ["", f"### Overlap at {c}", "", text.rstrip("\n")]
     with open(args.out, "w") as fh:
         fh.write("\n".join(out) + "\n")
     print(f"records: {args.out}; compression failures {n_comp_fail}, band failures {n_band_fail}")
