@@ -88,7 +88,8 @@ the model row compares the model with that channel. Every figure is from one run
 the CI check (`.ci/run` on a clean clone of commit c01dc39, 2026-12-20, exit 0,
 1364 s): five corners and 30 fixed-seed mismatch samples at tt. A run on a clean
 clone of 3a59a53 (one staircase builder for the benches; exit 0, 1741 s on a busier
-machine) gave the same figures. Its tables are
+machine) and one of 3d42f0f (the records on the benches' ngspice runner; exit 0,
+1388 s) gave the same figures. Its tables are
 `build/signoff/gibat/spec/table.md` and `values.csv`. signoff's row lines read "on
 the schematic" in a configuration of kind models even where a cell is extracted;
 its notes list the blocks that were simulated from the schematic, and gibat_vga is
