@@ -11,7 +11,7 @@ from gibat import measure as m  # noqa: E402
 from gibat import ngspice  # noqa: E402
 
 CELL = "gibat_bias"
-BREAK = "XMRG"             # replica gm nfet; its gate is the loop's break point
+BREAK = r"XMRG\d*"        # replica gm fingers; their gates are the loop's break point
 HEADROOM = ("XPBG", "XNPC", "XPCG")
 F_START, F_STOP = 1e3, 10e9
 
@@ -26,8 +26,8 @@ def broken_copy(text):
     # instance: name drain gate source bulk model ...
     pat = re.compile(rf"^({BREAK}\s+\S+\s+)vbn(\s+\S+\s+\S+\s+\S+)", re.M | re.I)
     body, n = pat.subn(r"\1vbn_g\2", body)
-    if n != 1:
-        raise m.MeasureError(f"{BREAK} with its gate on vbn found {n} times, expected once")
+    if n < 1:
+        raise m.MeasureError(f"no {BREAK} with its gate on vbn")
     body = re.sub(r"^(\.ends\b)", "Vinj vbn_g vbn dc 0 ac 1\n\\1", body, count=1, flags=re.M | re.I)
     models = {}
     for dev in HEADROOM:
@@ -141,7 +141,7 @@ def main():
     print(m.fig("vbn_v", op["v(vbn)"]))
     for dev, name in zip(models, names):
         print(m.fig(f"{dev.lower()}_headroom_mv", op[name] * 1e3))
-    print(f"# loop gain -v(vbn)/v(vbn_g), injection in series with {BREAK}'s gate; "
+    print(f"# loop gain -v(vbn)/v(vbn_g), injection in series with the replica gm fingers' gates; "
           f"DC gain at {f[0]:g} Hz; headroom is |Vds| - |Vdsat| at the operating point")
     return 0
 

@@ -14,8 +14,14 @@ Vg3  pg3  0 {vdd*p_g3}
 Vg2  pg2  0 {vdd*p_g2}
 Vg1  pg1  0 {vdd*p_g1}
 Vg0  pg0  0 {vdd*p_g0}
+.options savecurrents
 .control
 set num_threads=1
+* unit currents and source nodes
+set filetype=ascii
+op
+write core_op.raw
+destroy all
 foreach k 15 14 13 12 11 10 9 8 7 6 5 4 3 2
   let b3 = floor($k/8)
   let b2 = floor(($k - 8*b3)/4)

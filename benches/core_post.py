@@ -1,5 +1,6 @@
-"""Post script of bench core: figures from the 14 code files that core.sp wrote."""
+"""Post script of bench core: figures from the files that core.sp wrote."""
 import os
+import re
 import sys
 
 sys.path.insert(0, os.getcwd())
@@ -7,6 +8,31 @@ from gibat import measure as m  # noqa: E402
 
 F0 = 2.4e9
 CODES = range(2, 16)
+ID = "i(@m.xdut.{}.msky130_fd_pr__nfet_01v8[id])"
+
+
+def need(op, key):
+    if key not in op:
+        raise m.MeasureError(f"core_op.raw: no vector {key}")
+    return op[key]
+
+
+def units(run):
+    """Each gm half's current against the replica's, and its worst source rise."""
+    op = m.read_raw_op(os.path.join(run, "core_op.raw"))
+    with open(os.path.join(run, "cells.spice"), encoding="ascii") as handle:
+        halves = m.gm_halves(handle.read())
+    rep = [k for k in op if re.fullmatch(r"i\(@m\.xdut\.xbias\.xmrg\d*\.msky130_fd_pr__nfet_01v8\[id\]\)", k)]
+    if not rep:
+        raise m.MeasureError("core_op.raw: no replica (xbias.xmrg) current")
+    i_rep = sum(abs(op[k]) for k in rep)
+    v_ref = need(op, "v(xdut.vss_vga)")
+    out = {}
+    for half, fingers in halves.items():
+        i_half = sum(abs(need(op, ID.format("xvga." + x))) for x, _ in fingers)
+        rise = max(need(op, f"v(xdut.xvga.{s})") - v_ref for _, s in fingers)
+        out[half] = (i_half / i_rep, rise)
+    return i_rep, out
 
 
 def main() -> int:
@@ -20,6 +46,19 @@ def main() -> int:
     print(m.fig("phase_rms_deg", m.phase_err_rms_deg(h.values(), h[15])))
     print(m.fig("phase_max_deg", worst))
     print(m.fig("gain_db", m.gain_db(h[15])))
+    i_rep, u = units(run)
+    ratios = {k: r for k, (r, _) in u.items()}
+    dev, at = m.worst({k: r - 1.0 for k, r in ratios.items()})
+    rise, at_rise = m.worst({k: v for k, (_, v) in u.items()})
+    print(m.fig("unit_ratio_min", min(ratios.values())))
+    print(m.fig("unit_ratio_max", max(ratios.values())))
+    print(m.fig("unit_ratio_err_pct", 100.0 * dev))
+    print(m.fig("src_rise_mv", 1e3 * rise))
+    print(f"# replica {i_rep*1e6:.2f} uA; {len(u)} gm halves; worst ratio {ratios[at]:.4f} "
+          f"({at[0]} side, {at[1]}); worst source rise at {at_rise[0]} side, {at_rise[1]}")
+    print("# gm half (gate, drain net): current / replica, source rise mV")
+    for k in sorted(u, key=lambda k: u[k][0]):
+        print(f"# {k[0]} {k[1]:<18s} {u[k][0]:.4f} {1e3*u[k][1]:7.3f}")
     print(f"# phase worst at k={where}")
     print("# code table: k gain_db phase_err_deg (v(xdut.op,xdut.on) / v(inp,inn))")
     for k in reversed(CODES):

@@ -109,6 +109,88 @@ def wrap_deg(x: float) -> float:
     return 180.0 if y == -180.0 else y
 
 
+def read_raw_op(path: str) -> Dict[str, float]:
+    """Every vector of an operating point that ngspice wrote as an ASCII raw file
+    (`set filetype=ascii`, `op`, `write FILE`), by name. Fails on a missing file, a
+    plot that is not one real point, a count that does not add up, or a value that
+    is not a finite number."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path, "r", encoding="ascii", errors="strict") as handle:
+        lines = handle.read().splitlines()
+    head: Dict[str, str] = {}
+    i = 0
+    while i < len(lines) and lines[i] != "Variables:":
+        key, _, value = lines[i].partition(":")
+        head[key.strip()] = value.strip()
+        i += 1
+    if head.get("Plotname") != "Operating Point" or head.get("Flags") != "real":
+        raise MeasureError(f"{path}: not a real operating point "
+                           f"({head.get('Plotname')!r}, {head.get('Flags')!r})")
+    try:
+        n = int(head["No. Variables"])
+        points = int(head["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no variable or point count") from None
+    if points != 1 or n < 1 or len(lines) < i + 2 * n + 2:
+        raise MeasureError(f"{path}: {points} points, {n} variables, {len(lines)} lines")
+    names = []
+    for j, line in enumerate(lines[i + 1:i + 1 + n]):
+        fields = line.split("\t")
+        if len(fields) < 3 or fields[1] != str(j):
+            raise MeasureError(f"{path}: variable line {j} unreadable: {line!r}")
+        names.append(fields[2])
+    if lines[i + 1 + n] != "Values:":
+        raise MeasureError(f"{path}: no Values section after {n} variables")
+    values = {}
+    for j, line in enumerate(lines[i + 2 + n:i + 2 + 2 * n]):
+        fields = line.split()
+        if (j == 0 and (len(fields) != 2 or fields[0] != "0")) or (j > 0 and len(fields) != 1):
+            raise MeasureError(f"{path}: value line {j} unreadable: {line!r}")
+        try:
+            v = float(fields[-1])
+        except ValueError:
+            raise MeasureError(f"{path}: value line {j} not a number: {line!r}") from None
+        if not math.isfinite(v):
+            raise MeasureError(f"{path}: {names[j]} is not finite")
+        values[names[j]] = v
+    return values
+
+
+def netlist_net(node: str) -> str:
+    """The net of an extracted node: Magic names resistor-split pieces NET__PLACE."""
+    return node.split("__")[0]
+
+
+def gm_halves(netlist: str, gates: Sequence[str] = ("gp", "gn"),
+              ground: str = "vss") -> Dict[Tuple[str, str], List[Tuple[str, str]]]:
+    """The gm halves of an extracted core: every nfet finger whose gate is on one of
+    `gates`, grouped by (gate net, drain net), each finger as (instance, source node);
+    the source is the terminal on the ground net. Fails if none is found, if a finger
+    touches ground with neither or both of its channel ends, or if halves differ in
+    their number of fingers."""
+    halves: Dict[Tuple[str, str], List[Tuple[str, str]]] = {}
+    for line in netlist.splitlines():
+        f = line.split()
+        if len(f) < 6 or not f[0].upper().startswith("X") or "nfet" not in f[5]:
+            continue
+        d, g, s = f[1], f[2], f[3]
+        if netlist_net(g) not in gates:
+            continue
+        on_gnd = [n for n in (d, s) if netlist_net(n) == ground]
+        if len(on_gnd) != 1:
+            raise MeasureError(f"{f[0]}: gm finger with {len(on_gnd)} channel ends on {ground}")
+        src = on_gnd[0]
+        drn = s if src == d else d
+        halves.setdefault((netlist_net(g), netlist_net(drn)), []).append((f[0].lower(), src.lower()))
+    if not halves:
+        raise MeasureError(f"no nfet finger with its gate on {', '.join(gates)}")
+    counts = {len(v) for v in halves.values()}
+    if len(counts) != 1:
+        raise MeasureError(f"gm halves with unequal finger counts: {sorted(counts)}")
+    return halves
+
+
 # ------------------------------------------------------------- state statistics
 
 MAX_STATE: State = (1, 15)

@@ -18,11 +18,16 @@ XMS2 su_b sg vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4
 
 * replica loop: I(MRG) = I(PBG) - I(NSK) = 5 x core
 XPBG rd pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=96 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54   ; 24 M3 fingers: 6 x core
-XMRS rd vdd rx vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   ; unit steering nfet, gate at vdd
-XMRG rx vbn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74   ; unit gm nfet
+* replica unit as the drawn units extract: one instance a 2 um finger
+XMRS1 rd vdd rx vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.33 as=0.62 pd=2.33 ps=4.62   ; steering, gate at vdd
+XMRS2 rd vdd rx vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.33 as=0.62 pd=2.33 ps=4.62
+XMRG1 rx vbn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.33 as=0.62 pd=2.33 ps=4.62   ; gm, outer finger
+XMRG2 rx vbn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.33 as=0.33 pd=2.33 ps=2.33   ; inner finger
+XMRG3 rx vbn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.33 as=0.33 pd=2.33 ps=2.33
+XMRG4 rx vbn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.33 as=0.62 pd=2.33 ps=4.62
 XPCG vbn pc rd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=48 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06   ; fold, 1 x core; L=0.15 and wide: lowest Vsg
 XNSK vbn ng vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   ; 1 x M1
-XPPC pc pc vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1.5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08   ; pc: PBG, PCG, NPC 120 mV or more above Vdsat
+XPPC pc pc vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; pc: PBG, PCG, NPC 120 mV or more above Vdsat
 XNPC pc ng vss vss sky130_fd_pr__nfet_01v8 L=4 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   ; 9 uA for PPC
 XCBN1 vbn vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30   ; 3.6 pF: dominant pole
 XCBN2 vbn vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30

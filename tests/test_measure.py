@@ -1,6 +1,8 @@
 """Tests of gibat.measure: known answers, both orders of a worst pick, bad input."""
 import math
 import os
+import shutil
+import subprocess
 
 import numpy as np
 import pytest
@@ -297,3 +299,59 @@ def test_phase_diff_sign_and_wrap():
     assert abs(m.phase_diff_deg(complex(-1, 0.01), complex(-1, -0.01))) < 1.2
     with pytest.raises(m.MeasureError):
         m.phase_diff_deg(0j, 1.0)
+
+
+# ------------------------------------------------------ operating point, gm halves
+
+def test_raw_op_from_ngspice(tmp_path):
+    # a missing simulator fails this test, never skips it
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    proc = subprocess.run(["ngspice", "-b", case("divider_op.sp")], cwd=tmp_path,
+                          capture_output=True, text=True, timeout=120)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    op = m.read_raw_op(str(tmp_path / "divider_op.raw"))
+    assert op["v(mid)"] == pytest.approx(0.75, rel=1e-9)
+    assert op["v(in)"] == pytest.approx(1.0, rel=1e-9)
+    assert abs(op["i(@r1[i])"]) == pytest.approx(0.25e-3, rel=1e-6)
+
+
+def test_raw_op_bad_input(tmp_path):
+    with pytest.raises(m.MeasureError):
+        m.read_raw_op(str(tmp_path / "none.raw"))
+    good = ("Title: t\nDate: d\nPlotname: Operating Point\nFlags: real\n"
+            "No. Variables: 2\nNo. Points: 1\nVariables:\n\t0\tv(a)\tvoltage\n"
+            "\t1\tv(b)\tvoltage\nValues:\n 0\t1.5e+00\n\t-2.0e-01\n")
+    p = tmp_path / "good.raw"
+    p.write_text(good)
+    assert m.read_raw_op(str(p)) == {"v(a)": 1.5, "v(b)": -0.2}
+    bad = {
+        "truncated": good[:good.index("\t-2.0e-01")],
+        "complex": good.replace("Flags: real", "Flags: complex"),
+        "garbled": good.replace("-2.0e-01", "-2.0e-O1"),
+        "ac plot": good.replace("Operating Point", "AC Analysis"),
+        "count": good.replace("No. Variables: 2", "No. Variables: 3"),
+    }
+    for name, text in bad.items():
+        q = tmp_path / f"{name.replace(' ', '_')}.raw"
+        q.write_text(text)
+        with pytest.raises(m.MeasureError):
+            m.read_raw_op(str(q))
+
+
+def test_gm_halves_grouped_with_their_sources():
+    with open(case("core_halves.spice")) as fh:
+        h = m.gm_halves(fh.read())
+    # X2 has drain and source swapped: its source is still the vss end
+    assert h == {("gp", "xa"): [("x1", "vss__label8xt1"), ("x2", "vss__label8xt2")],
+                 ("gn", "net_9_5_2_2"): [("x3", "vss__label8xt3"), ("x4", "vss__label8xt4")]}
+
+
+def test_gm_halves_bad_netlists():
+    with open(case("core_halves.spice")) as fh:
+        text = fh.read()
+    with pytest.raises(m.MeasureError):      # one finger lost: unequal halves
+        m.gm_halves(text.replace("X4 ", "* X4 "))
+    with pytest.raises(m.MeasureError):      # a finger with no end on vss
+        m.gm_halves(text.replace("vss__label8xt3 vss__label8xt0", "xq vss__label8xt0"))
+    with pytest.raises(m.MeasureError):      # a schematic: no finger found
+        m.gm_halves("Xu3a op on vdd gp gn s3 sb3 vss gibat_vga_unit\n")
