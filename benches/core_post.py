@@ -30,7 +30,9 @@ def units(run):
     out = {}
     for half, fingers in halves.items():
         i_half = sum(abs(need(op, ID.format("xvga." + x))) for x, _ in fingers)
-        rise = max(need(op, f"v(xdut.xvga.{s})") - v_ref for _, s in fingers)
+        # a source on the port node itself (no resistance extracted) has no rise
+        rise = max(need(op, f"v(xdut.xvga.{s})") - v_ref if s != "vss" else 0.0
+                   for _, s in fingers)
         out[half] = (i_half / i_rep, rise)
     return i_rep, out
 
