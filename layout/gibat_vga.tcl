@@ -46,12 +46,28 @@ set P2 [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 2 l 0.15 nf 2 
 set CM [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 40 l 40]
 set RB [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 9]
 
-# tracks: m2, 0.4 um, above the steering row; op and on 0.8 um clear of their
-# neighbours (side coupling adds to the tank)
-set trk {vdd 5.2 op 6.4 on 7.6 vss 8.8 s3 9.6 sb3 10.4 s2 11.2 sb2 12.0 s1 12.8 sb1 13.6 s0 14.4 sb0 15.2}
+# tracks, bottom to top: vdd bus (m2 and m3, 2 um: 6.5 mA dumped at code 0,
+# ff_hot), op and on between two vdd lines (mirror-equal neighbours), gate drive.
+# op and on on m3 alone, 0.6 um (4.1 mA; 3.25 mA each at ff_hot): with m2 as well
+# they carried 57 fF each against 41
+set VB1 5.0
+set VB2 7.0
+set WO 0.3
+set G1 1.6
+set G2 1.2
+set yop [expr {$VB2+$G2+$WO}]
+set yon [expr {$yop+2*$WO+$G1}]
+set yvh [expr {$yon+$WO+$G2+0.2}]
+set trk [list vdd [expr {($VB1+$VB2)/2}] op $yop on $yon vdh $yvh]
+set yt [expr {$yvh+1.0}]
+foreach t {s3 sb3 s2 sb2 s1 sb1 s0 sb0} {lappend trk $t $yt; set yt [expr {$yt+0.8}]}
 proc ty {name} { return [dict get $::trk $name] }
-set YGP -0.55
-set YGN 0.25
+# gate tracks 1.2 um apart (0.4 um gave 13.7 fF between gp and gn)
+set YGP -0.8
+set YGN 0.8
+# vss bus: m1, m2 and m3 under the gm row
+set SB1 -6.1
+set SB2 -2.1
 
 # array: 17 positions of two half units (p, n) at 4 um; bit at distance d from the
 # centre position. Each bit's pairs sit at +/-d and p and n swap sides past the
@@ -60,8 +76,20 @@ set bitof {0 3 2 3 1 3 2 3 D}
 set XL -2.0
 set XR 134.0
 
+proc via1v {x y1 y2} {
+    r m1 [expr {$x-0.16}] $y1 [expr {$x+0.16}] $y2
+    r m2 [expr {$x-0.16}] $y1 [expr {$x+0.16}] $y2
+    r via1 [expr {$x-0.13}] [expr {$y1+0.03}] [expr {$x+0.13}] [expr {$y2-0.03}]
+}
+
+proc via2v {x y1 y2} {
+    r m2 [expr {$x-0.2}] $y1 [expr {$x+0.2}] $y2
+    r m3 [expr {$x-0.2}] $y1 [expr {$x+0.2}] $y2
+    r via2 [expr {$x-0.14}] [expr {$y1+0.06}] [expr {$x+0.14}] [expr {$y2-0.06}]
+}
+
 proc half {x side bit} {
-    global NG NS YGP YGN
+    global NG NS YGP YGN SB2 VB1 VB2 WO
     place $NG $x 0
     place $NS [expr {$x-0.8}] 3.2
     place $NS [expr {$x+0.8}] 3.2
@@ -78,9 +106,9 @@ proc half {x side bit} {
     r li [expr {$xd+0.075}] 4.39 [expr {$xd+1.1}] 4.56
     r li [expr {$xd-0.405}] 1.84 [expr {$xd+1.1}] 2.01
     r li [expr {$xd+0.77}] 1.84 [expr {$xd+1.1}] 4.56
-    # gm sources to the vss rail
+    # gm sources strapped into the vss bus
     foreach dx {-0.96 0 0.96} {
-        r m1 [expr {$x+$dx-0.115}] -2.15 [expr {$x+$dx+0.115}] -0.9
+        r m1 [expr {$x+$dx-0.115}] [expr {$SB2-0.5}] [expr {$x+$dx+0.115}] -0.9
     }
     # x node: gm drains and steering sources on one bar
     foreach dx {-0.48 0.48} {
@@ -95,15 +123,14 @@ proc half {x side bit} {
     mcon [expr {$xs-0.935}] 3.2
     mcon [expr {$xd+0.935}] 3.2
     if {$side eq "D"} {
-        # dummy: every terminal to vss
-        r m1 [expr {$x+1.25}] -2.15 [expr {$x+1.57}] 1.75
+        # dummy: every terminal to vss, through the x bar and the gm gate strap
+        r m1 [expr {$x+1.25}] [expr {$SB2-0.5}] [expr {$x+1.57}] 1.75
         r m1 [expr {$x+1.25}] 1.45 [expr {$x+1.895}] 1.75
-        set top [ty vss]
-        r m1 [expr {$xs-1.095}] 3.0 [expr {$xs-0.775}] [expr {$top+0.2}]
-        r m1 [expr {$xd+0.775}] 1.45 [expr {$xd+1.095}] [expr {$top+0.2}]
-        r m1 [expr {$xs-0.115}] 4.0 [expr {$xs+0.115}] [expr {$top+0.2}]
-        r m1 [expr {$xd-0.115}] 4.0 [expr {$xd+0.115}] [expr {$top+0.2}]
-        foreach xv [list [expr {$xs-0.935}] [expr {$xd+0.935}] $xs $xd] { via1 $xv $top }
+        r m1 [expr {$xs-1.095}] 3.0 [expr {$xs-0.775}] 4.9
+        r m1 [expr {$xd+0.775}] 1.45 [expr {$xd+1.095}] 4.9
+        r m1 [expr {$xs-0.115}] 4.0 [expr {$xs+0.115}] 4.9
+        r m1 [expr {$xd-0.115}] 4.0 [expr {$xd+0.115}] 4.9
+        r m1 [expr {$xs-1.095}] 4.6 [expr {$xd+1.095}] 4.9
         return
     }
     r m1 [expr {$x+1.25}] -0.95 [expr {$x+1.57}] 0.95
@@ -115,10 +142,14 @@ proc half {x side bit} {
     r m1 [expr {$xd+0.775}] 3.0 [expr {$xd+1.095}] [expr {$tb+0.2}]
     via1 [expr {$xd+0.935}] $tb
     # outputs: op and on straps both reach the on track, for equal loads
-    r m1 [expr {$xs-0.115}] 4.0 [expr {$xs+0.115}] [expr {[ty on]+0.2}]
-    if {$side eq "p"} {via1 $xs [ty op]} else {via1 $xs [ty on]}
-    r m1 [expr {$xd-0.115}] 4.0 [expr {$xd+0.115}] [expr {[ty vdd]+0.2}]
-    via1 $xd [ty vdd]
+    set yn [ty on]
+    r m1 [expr {$xs-0.115}] 4.0 [expr {$xs+0.115}] [expr {$yn+$WO-0.02}]
+    if {$side eq "p"} {set yo [ty op]} else {set yo $yn}
+    via1v $xs [expr {$yo-0.28}] [expr {$yo+0.28}]
+    via2v $xs [expr {$yo-0.28}] [expr {$yo+0.28}]
+    # dump: two cuts into the vdd bus
+    r m1 [expr {$xd-0.115}] 4.0 [expr {$xd+0.115}] [expr {$VB2-0.15}]
+    via1v $xd [expr {$VB1+0.15}] [expr {$VB2-0.15}]
 }
 
 for {set p 0} {$p <= 16} {incr p} {
@@ -138,7 +169,7 @@ for {set p 0} {$p <= 16} {incr p} {
 }
 
 # steering drivers: two inverters between vlo and vdd, left of the array
-set XD0 -23.2
+set XD0 -25.6
 proc driver {x bit} {
     global N1 N2 P1 P2
     place $N1 [expr {$x-1.0}] 0
@@ -165,7 +196,7 @@ proc driver {x bit} {
     r m1 [expr {$x+1.105}] 0.9 [expr {$x+1.335}] 2.46
     r m1 [expr {$x+0.885}] 2.3 [expr {$x+1.335}] 2.46
     r m1 [expr {$x+0.885}] 2.3 [expr {$x+1.115}] 2.7
-    # sources: vlo below, vdd above (track and n-well tap)
+    # sources: vlo below, vdd above (bus and n-well tap)
     r m1 [expr {$x-1.335}] -1.45 [expr {$x-1.105}] -0.4
     r m1 [expr {$x+0.665}] -1.45 [expr {$x+0.895}] -0.9
     set tv [ty vdd]
@@ -183,38 +214,110 @@ proc driver {x bit} {
     via1 [expr {$x-0.78}] $tb
 }
 foreach j {0 1 2 3} {
-    driver [expr {-7.0 - 4.6*$j}] [expr {3 - $j}]
+    driver [expr {-9.4 - 4.6*$j}] [expr {3 - $j}]
 }
 # driver wells and rails
-r nwell -23.0 1.9 -4.4 5.95
-r nsd -22.7 5.2 -4.7 5.7
-r nsc -22.6 5.36 -4.8 5.54
-r li -22.6 5.28 -4.8 5.62
-r m1 -23.2 -1.8 -4.5 -1.4
-lbl vlo m1 -22.8 -1.6
+r nwell -25.4 1.9 -6.8 5.95
+r nsd -25.1 5.2 -7.1 5.7
+r nsc -25.0 5.36 -7.2 5.54
+r li -25.0 5.28 -7.2 5.62
+r m1 -25.6 -1.8 -6.9 -1.4
 
-# substrate tap and vss rail under the whole row
-r psd $XD0 -2.7 [expr {$XR+1.5}] -2.0
-r psc [expr {$XD0+0.15}] -2.44 [expr {$XR+1.35}] -2.26
-r li [expr {$XD0+0.1}] -2.6 [expr {$XR+1.4}] -2.1
-r mcon [expr {$XD0+0.2}] -2.435 [expr {$XR+1.3}] -2.265
-r m1 $XD0 -2.6 [expr {$XR+1.5}] -2.1
-lbl vss m1 [expr {$XR+1.0}] -2.35
+# substrate taps: p+ tap, li and m1; the contacts of the sides stop short of
+# the top and bottom rows
+proc taph {y x1 x2} {
+    r psd $x1 [expr {$y-0.35}] $x2 [expr {$y+0.35}]
+    r psc [expr {$x1+0.15}] [expr {$y-0.09}] [expr {$x2-0.15}] [expr {$y+0.09}]
+    r li [expr {$x1+0.1}] [expr {$y-0.25}] [expr {$x2-0.1}] [expr {$y+0.25}]
+    r mcon [expr {$x1+0.2}] [expr {$y-0.085}] [expr {$x2-0.2}] [expr {$y+0.085}]
+    r m1 $x1 [expr {$y-0.25}] $x2 [expr {$y+0.25}]
+}
+proc tapv {x y1 y2} {
+    r psd [expr {$x-0.35}] $y1 [expr {$x+0.35}] $y2
+    r psc [expr {$x-0.09}] [expr {$y1+0.75}] [expr {$x+0.09}] [expr {$y2-0.75}]
+    r li [expr {$x-0.25}] [expr {$y1+0.1}] [expr {$x+0.25}] [expr {$y2-0.1}]
+    r mcon [expr {$x-0.085}] [expr {$y1+0.8}] [expr {$x+0.085}] [expr {$y2-0.8}]
+    r m1 [expr {$x-0.25}] $y1 [expr {$x+0.25}] $y2
+}
+# guard rings: one round the drivers, one round the array; both tap lines
+# stand between them
+set RB1 -2.35
+set RB2 [expr {[ty sb0]+1.25}]
+set RXL -26.65
+set RXD -5.65
+set RXA -4.35
+set RXR 137.25
+taph $RB1 [expr {$RXL-0.35}] [expr {$RXR+0.35}]
+taph $RB2 [expr {$RXL-0.35}] [expr {$RXR+0.35}]
+foreach xr [list $RXL $RXD $RXA $RXR] { tapv $xr [expr {$RB1-0.35}] [expr {$RB2+0.35}] }
+
+# vss bus under the array: m1, m2 and m3, m3 open where the gate feeds cross.
+# Vias in short patches: Magic's resistance extraction lumps one via area at one
+# point, so one long via area left the bus on m1 alone
+proc vias {layer x1 x2 y1 y2} {
+    for {set x [expr {$x1+0.2}]} {$x < $x2-0.9} {set x [expr {$x+2.0}]} {
+        r $layer $x $y1 [expr {$x+0.8}] $y2
+    }
+}
+set BX1 [expr {$RXA-0.35}]
+set BX2 [expr {$RXR+0.35}]
+# m1 under 3 um: wider m1 needs 0.28 um to the straps (met1.3a)
+set SM1 [expr {$SB2-2.8}]
+r m1 $BX1 $SM1 $BX2 $SB2
+r m2 $BX1 $SB1 $BX2 $SB2
+vias via1 $BX1 $BX2 [expr {$SM1+0.2}] [expr {$SB2-0.8}]
+set xm $BX1
+foreach xg {38.0 63.0 69.0 94.0} {
+    r m3 $xm $SB1 [expr {$xg-0.8}] $SB2
+    vias via2 $xm [expr {$xg-0.8}] [expr {$SB1+0.2}] [expr {$SB2-0.2}]
+    set xm [expr {$xg+0.8}]
+}
+r m3 $xm $SB1 $BX2 $SB2
+vias via2 $xm $BX2 [expr {$SB1+0.2}] [expr {$SB2-0.2}]
+# the first label is the extracted port: the centre
+lbl vss m1 66.0 [expr {($SM1+$SB2)/2}]
+lbl vss m1 $BX1 [expr {($SM1+$SB2)/2}]
+lbl vss m1 $BX2 [expr {($SM1+$SB2)/2}]
 
 # tracks
+set XT1 [expr {$XL-0.5}]
+set XT2 [expr {$XR+1.5}]
 foreach {t y} $trk {
-    if {[string match s* $t] || $t eq "vdd"} {set x1 $XD0} else {set x1 [expr {$XL-0.5}]}
-    r m2 $x1 [expr {$y-0.2}] [expr {$XR+1.5}] [expr {$y+0.2}]
+    if {$t eq "vdd" || $t eq "op" || $t eq "on" || $t eq "vdh"} continue
+    r m2 $XD0 [expr {$y-0.2}] $XT2 [expr {$y+0.2}]
 }
 foreach y [list $YGP $YGN] {
-    r m2 [expr {$XL-0.5}] [expr {$y-0.2}] [expr {$XR+1.5}] [expr {$y+0.2}]
+    r m2 $XT1 [expr {$y-0.2}] $XT2 [expr {$y+0.2}]
 }
-lbl op m2 [expr {$XR+1.0}] [ty op]
-lbl on m2 [expr {$XR+1.0}] [ty on]
+# vdd bus, and its line above on, joined at both ends outside op and on
+set XV1 [expr {$RXA+0.95}]
+set XV2 [expr {$RXR-0.95}]
+r m2 $XD0 $VB1 $XV2 $VB2
+r m3 $XD0 $VB1 $XV2 $VB2
+vias via2 $XD0 $XV2 [expr {$VB1+0.2}] [expr {$VB2-0.2}]
+set yh [ty vdh]
+r m2 [expr {$XV1-0.2}] [expr {$yh-0.2}] [expr {$XV2+0.2}] [expr {$yh+0.2}]
+r m3 [expr {$XV1-0.2}] [expr {$yh-0.2}] [expr {$XV2+0.2}] [expr {$yh+0.2}]
+vias via2 $XV1 $XV2 [expr {$yh-0.14}] [expr {$yh+0.14}]
+foreach xv [list $XV1 $XV2] {
+    r m1 [expr {$xv-0.2}] $VB1 [expr {$xv+0.2}] [expr {$yh+0.2}]
+    via1v $xv [expr {$VB1+0.15}] [expr {$VB2-0.15}]
+    via1 $xv $yh
+}
+# op and on
+foreach t {op on} {
+    set y [ty $t]
+    r m3 $XT1 [expr {$y-$WO}] $XT2 [expr {$y+$WO}]
+}
+lbl vdd m2 66.0 [ty vdd]
 lbl vdd m2 [expr {$XD0+0.5}] [ty vdd]
+lbl vdd m2 [expr {$XV2-0.5}] [ty vdd]
+lbl op m3 [expr {$XR+1.0}] [ty op]
+lbl on m3 [expr {$XR+1.0}] [ty on]
+lbl vlo m1 [expr {$XD0+0.4}] -1.6
 
-# coupling MIMs under the array, mirrored about its centre; top plate = ap, an
-set YC -24.2
+# coupling MIMs under the bus, mirrored about the array's centre; top plate = ap, an
+set YC -27.6
 place $CM 38.0 $YC
 place $CM 94.0 $YC
 foreach {x y} [list 38.0 $YGP 94.0 $YGN] {
@@ -227,7 +330,7 @@ foreach {x n} {38.0 ap 94.0 an} {
 }
 
 # gate-bias resistors between the MIMs: top to gp/gn, bottom to vbn
-set YR -14.0
+set YR -17.5
 foreach {x y} [list 63.0 $YGP 69.0 $YGN] {
     place $RB $x $YR
     via1 $x [expr {$YR+5.5}]
