@@ -145,8 +145,8 @@ proc half {x side bit} {
     set yn [ty on]
     r m1 [expr {$xs-0.115}] 4.0 [expr {$xs+0.115}] [expr {$yn+$WO-0.02}]
     if {$side eq "p"} {set yo [ty op]} else {set yo $yn}
-    via1v $xs [expr {$yo-0.28}] [expr {$yo+0.28}]
-    via2v $xs [expr {$yo-0.28}] [expr {$yo+0.28}]
+    via1v $xs [expr {$yo-0.32}] [expr {$yo+0.32}]
+    via2v $xs [expr {$yo-0.32}] [expr {$yo+0.32}]
     # dump: two cuts into the vdd bus
     r m1 [expr {$xd-0.115}] 4.0 [expr {$xd+0.115}] [expr {$VB2-0.15}]
     via1v $xd [expr {$VB1+0.15}] [expr {$VB2-0.15}]
