@@ -227,16 +227,20 @@ r m1 -25.6 -1.8 -6.9 -1.4
 # the top and bottom rows
 proc taph {y x1 x2} {
     r psd $x1 [expr {$y-0.35}] $x2 [expr {$y+0.35}]
-    r psc [expr {$x1+0.15}] [expr {$y-0.09}] [expr {$x2-0.15}] [expr {$y+0.09}]
     r li [expr {$x1+0.1}] [expr {$y-0.25}] [expr {$x2-0.1}] [expr {$y+0.25}]
-    r mcon [expr {$x1+0.2}] [expr {$y-0.085}] [expr {$x2-0.2}] [expr {$y+0.085}]
+    for {set x [expr {$x1+0.2}]} {$x < $x2-0.9} {set x [expr {$x+4.0}]} {
+        r psc $x [expr {$y-0.09}] [expr {$x+0.6}] [expr {$y+0.09}]
+        r mcon $x [expr {$y-0.085}] [expr {$x+0.6}] [expr {$y+0.085}]
+    }
     r m1 $x1 [expr {$y-0.25}] $x2 [expr {$y+0.25}]
 }
 proc tapv {x y1 y2} {
     r psd [expr {$x-0.35}] $y1 [expr {$x+0.35}] $y2
-    r psc [expr {$x-0.09}] [expr {$y1+0.75}] [expr {$x+0.09}] [expr {$y2-0.75}]
     r li [expr {$x-0.25}] [expr {$y1+0.1}] [expr {$x+0.25}] [expr {$y2-0.1}]
-    r mcon [expr {$x-0.085}] [expr {$y1+0.8}] [expr {$x+0.085}] [expr {$y2-0.8}]
+    for {set y [expr {$y1+0.8}]} {$y < $y2-1.4} {set y [expr {$y+4.0}]} {
+        r psc [expr {$x-0.09}] $y [expr {$x+0.09}] [expr {$y+0.6}]
+        r mcon [expr {$x-0.085}] $y [expr {$x+0.085}] [expr {$y+0.6}]
+    }
     r m1 [expr {$x-0.25}] $y1 [expr {$x+0.25}] $y2
 }
 # guard rings: one round the drivers, one round the array; both tap lines

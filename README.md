@@ -48,7 +48,12 @@ Pins of `gibat` (`spice/gibat.spice`), and the ports of its blocks:
 The VGA core is drawn (`layout/gibat_vga.tcl`, Magic, from the kit's device
 generators): 17 positions of half units at 4 um pitch, each bit group's p and n
 centroids on the array's centre, dummies at both ends, the two 40 um coupling MIMs
-and the gate-bias resistors below; 9505 um^2.
+and the gate-bias resistors below. The gm sources are strapped into a vss bus on
+metals 1 to 3 under the array, a vdd bus on metals 2 and 3 above it feeds the
+off units' dumped current, op and on run on metal 3 between two vdd lines, and tap
+rings surround the array and the drivers; 11296 um^2. `signoff/gibat_vga.toml`
+extracts the core with resistance, `signoff/gibat.toml` with capacitance only
+(doc/design-notes.md, entry 49).
 
 ![gibat_vga layout](doc/plots/gibat_vga_layout.png)
 
@@ -83,7 +88,9 @@ corner, compression, start-up and the model's parameters. `doc/records.md` holds
 the long records on the model.
 
 Every channel row runs on the extracted core (Magic, capacitance only) with the
-other four blocks as schematics; core_phase_rms runs on the extracted core alone;
+other four blocks as schematics; core_phase_rms runs on the extracted core alone
+(capacitance only in this run; the redrawn core's figures with resistance are in
+doc/design-notes.md, entry 49);
 the model row compares the model with that channel. Every figure is from one run:
 the CI check (`.ci/run` on a clean clone of commit c01dc39, 2026-12-20, exit 0,
 1364 s): five corners and 30 fixed-seed mismatch samples at tt. A run on a clean
