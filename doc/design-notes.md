@@ -36,6 +36,97 @@ test deck, run while the block was designed and not kept in the project.
     op differently from an off one. Not fixed; the locked row core_phase_rms (RMS,
     4 deg) holds with 0.9 to 1.5 deg, and the channel's phase rows with 1.2 to 1.6
     deg, at every locked and crossed corner.
+49. **The core's vss rail dropped up to 50 mV** (review V1). All 30 gm halves
+    returned their current through one 0.5 um metal-1 rail labelled at one end, and
+    the core's sign-off extracted capacitance only, so nothing saw it. Extracted with
+    resistance (bench core, code 15, commit c2b5b60), the gm fingers' sources sat
+    9.0 to 33.9 mV above the vss port at tt and 13.7 to 50.2 mV at ff_hot; the core
+    drew 2.94 mA at tt against 4.1 mA extracted without resistance (0.72), and the
+    rail would carry 6.5 mA at ff_hot, 4.6 times metal 1's limit. Fix: a vss bus on
+    metals 1 to 3 under the array with each half's three source stripes strapped
+    in; a vdd bus on metals 2 and 3 over the steering row for the dumped current;
+    op and on on metal 3 alone, sized for half the gm current, between the vdd bus
+    and a second vdd line 1.2 um either side (mirror-equal neighbours; 1.6 um
+    between op and on); vss and vdd labelled at both ends and the centre (Magic's
+    resistance extraction makes the first label drawn, the centre, the port); a tap
+    ring round the array and one round the drivers, so two tap lines stand between
+    them; signoff/gibat_vga.toml extracts with resistance (signoff/gibat.toml keeps
+    capacitance only). 11296 um^2 (9505 before). DRC zero (Magic and the kit's
+    KLayout deck) and LVS match (`signoff run signoff/gibat_vga.toml --only
+    drc,lvs,pex`, this worktree at 2026-12-20).
+
+    The buses against the kit's current-density limit: `DCCURRENTDENSITY AVERAGE`
+    in `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`,
+    "Iavg_max at Tj = 90oC": 2.8 mA/um on met1 and met2, 6.8 mA/um on met3, and per
+    cut 0.36 mA (mcon), 0.29 mA (via), 0.48 mA (via2). The kit gives no 85 C figure;
+    90 C is the harder one. Currents are the plan's 6.5 mA at ff_hot (6.1 mA with
+    resistance, bench core).
+
+    | net | metal, width | limit | worst current, ff_hot |
+    |---|---|---|---|
+    | vss bus | m1 2.8 um, m2 4 um, m3 4 um (m3 open 1.6 um at the four gate feeds) | 46 mA (19 mA at the m3 openings) | 6.5 mA, 3.3 mA each side of the centre port |
+    | gm source straps | m1 0.23 um, three a half | 0.64 mA each | 0.11 mA (middle stripe) |
+    | vdd bus | m2 2 um, m3 2 um | 19 mA | 6.5 mA at code 0 |
+    | op, on | m3 0.6 um each | 4.1 mA | 3.3 mA each at code 15 |
+    | a half's output strap | 2 via1 cuts, 1 via2 cut | 0.58, 0.48 mA | 0.22 mA |
+    | a half's dump strap | 5 via1 cuts | 1.45 mA | 0.22 mA |
+    | before: vss rail | m1 0.5 um | 1.4 mA | 6.5 mA |
+    | before: op, on | m2 0.4 um | 1.1 mA | 3.3 mA |
+
+    Bench core on the core extracted with resistance: before (commit c2b5b60, its
+    configuration switched to "rc", a copy under build/) and after (this change,
+    commit 605fdcf, this worktree at 2026-12-20). Source rise: the gm fingers' source
+    terminals against the vss port at code 15, and the metal under them (where the
+    straps meet the bus), from an op run of the same extracted netlist in the
+    bench's circuit (a scratch deck, not kept). Core current: the vss strap's
+    current in that run. The phase RMS moves by under 0.1 deg; the gain rises 1.4
+    to 1.8 dB with the current restored.
+
+    | corner | phase RMS before (deg) | after | gain before (dB) | after | source rise before (mV) | after (mV) | core current before / after (mA) |
+    |---|---|---|---|---|---|---|---|
+    | tt | 1.52 | 1.52 | 11.05 | 12.64 | 9.0 to 33.9 | 2.81 to 3.67 (metal 0.24 to 0.77) | 2.94 / 3.87 |
+    | ss_cold | 1.14 | 1.09 | 8.68 | 10.13 | not read | not read | not read |
+    | ss_hot | 1.15 | 1.11 | 9.27 | 10.63 | not read | not read | not read |
+    | ff_cold | 1.56 | 1.60 | 11.21 | 13.02 | not read | not read | not read |
+    | ff_hot | 1.69 | 1.76 | 11.43 | 13.23 | 13.7 to 50.2 | 4.45 to 5.79 (metal 0.38 to 1.21) | 4.39 / 6.11 |
+
+    The vdd bus at code 0, where it carries the whole dumped current: 0.4 to 1.3 mV
+    below the vdd port at tt, 0.6 to 2.1 mV at ff_hot (metal at the dump straps).
+    Without resistance the core draws 4.06 mA at tt and 6.49 mA at ff_hot. The
+    channel (signoff/gibat.toml, capacitance only) on the redrawn core (commit
+    605fdcf), bench ac: gain_max 10.27 dB at tt, 7.78 dB at ss_hot (10.26 and 7.80
+    in the CI run of c01dc39), band minimum 8.01 and 4.91 dB (7.96 and 4.96); phase
+    RMS 1.05 and 1.25 deg. Bench core took
+    4.0 CPU minutes at tt on the redrawn core (7985 extracted resistors; 15104 with
+    the tap contacts drawn continuous, so they went into patches every 4 um), 2.5
+    on the old one (6235).
+50. **The bus stayed on metal 1 alone.** Drawn first with one via area along each
+    bus, the strap feet rose 0.09 to 1.93 mV at tt: the resistance extraction lumps
+    one contact area at one point, so m2 and m3 joined m1 in one place. Fix: vias
+    in 0.8 um patches every 2 um: 0.24 to 0.77 mV.
+51. **Metal-1 spacing next to the 4 um bus** (met1.3a, Magic's full rules: 10
+    errors, most at the dummies' gate straps, 0.175 um from the source straps where both
+    enter the bus). Metal 1 over 3 um wide needs 0.28 um to what it meets. Fix: m1
+    of the bus 2.8 um; m2 and m3 stay 4 um.
+52. **op and on on metals 2 and 3 carried 57 to 62 fF each** against 35.9 fF before
+    (0.6 um tracks 0.8 or 1.6 um apart), which would detune the tank. Fix: metal 3
+    alone, 1.6 um between op and on, 1.2 um to the vdd lines: 40.7 fF each, equal to
+    0.02 fF, op to on 6.0 fF (8.1 before), 12.6 fF to vdd each (8.2 and 1.9 before);
+    the differential load a side (ground plus twice op to on) 46.7 fF against 44.0.
+53. **Gate tracks 0.4 um apart** (review V6, 13.7 fF between gp and gn). Moved to
+    1.2 um apart over the gm row at no cost in area: 8.0 fF. The rest is where the
+    gate feeds cross each other and the strap metal; no shield between them, which
+    would add to each gate's load.
+54. **Source rise goal (under 2 mV) met on the metal, missed at the gm terminals.**
+    After entry 49 the metal under the sources rises 0.77 mV at tt and 1.21 mV at
+    ff_hot, but the fingers' source terminals sit 2.81 to 3.67 mV (tt) and 4.45 to
+    5.79 mV (ff_hot) above the vss port. The difference, about 80 ohm a finger, is the
+    diffusion between each finger's gate edge and its contact column as Magic's
+    resistance extraction models it (175 and 66 ohm in parallel from one terminal,
+    for one), the same in every finger; no bus can remove it. With it and the bus,
+    the core draws 0.95 (tt) and 0.94 (ff_hot) of its current extracted without
+    resistance.
+    Not fixed: it would need another drawing of the gm device.
 
 ## gibat_out
 
