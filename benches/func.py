@@ -17,6 +17,17 @@ T_ENV = 0.2e-9            # tone envelope edges
 T_MEAS = 4e-9             # gain window, the last 4 ns of a state's tone
 T_RANGE = 60e-9           # settling allowed after a range change
 
+# Long holds: one change each, from the DC point of its first state, the tone on
+# throughout; the time to come within TOL_DB of the second state's ac gain and stay
+T_CHANGE = 3e-9           # the tank takes the tone within 1 ns
+TOL_DB = 0.1
+HOLDS = [  # figure, from, to, hold after the change
+    ("t_settle_range_up_ns", (0, 15), (1, 15), 80e-9),    # 41 ns at ss_cold
+    ("t_settle_range_down_ns", (1, 15), (0, 15), 80e-9),  # 45 ns at ss_cold
+    ("t_settle_code_7_8_ns", (1, 7), (1, 8), 30e-9),      # 12 ns at ss_cold
+    ("t_settle_code_0_15_ns", (1, 0), (1, 15), 30e-9),    # 14 ns at ss_cold
+]
+
 WALKS = {
     "func_all": dict(states=[(1, k) for k in range(15, -1, -1)] + [(0, k) for k in range(15, -1, -1)],
                      settle=6e-9, rest=None),
@@ -98,28 +109,78 @@ def walk_deck(plan, t_stop, gated):
     return "\n".join(lines) + "\n"
 
 
+def hold_deck(name, first, second, hold):
+    a = m.vemf_for_dbm(P_TONE_DBM)
+    lines = [f"GIBAT func: {name}, one change under a 2.4 GHz tone"] + ngspice.deck_head(ROOT) + [
+        f"Venv env 0 {pwl([(0.0, 0), (T_ENV, a)])}",
+        f"Bs ep en v = v(env)*sin(2*pi*{F0:g}*time)"]
+    a_lv, b_lv = levels(first), levels(second)
+    for p in PINS:
+        v0, v1 = ("{vdd}" if lv[p] else "0" for lv in (a_lv, b_lv))
+        lines.append(f"V{p} p{p} 0 {pwl([(0.0, v0), (T_CHANGE, v0), (T_CHANGE + T_EDGE, v1)])}")
+    lines += [".control", "set num_threads=1",
+              f"tran {DT:g} {T_CHANGE + hold:.6e} 0 {TMAX:g}",
+              "linearize v(outp) v(outn) v(inp) v(inn)",
+              f"wrdata {name}.txt v(outp) v(outn) v(inp) v(inn)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_walk(path, t_stop):
+    d = m.read_table(path, 8, min_rows=1000)
+    t = d[:, 0]
+    for col in (2, 4, 6):
+        if not np.allclose(t, d[:, col]):
+            raise m.MeasureError(f"{path}: time columns differ")
+    if t[-1] < t_stop * (1 - 1e-6):
+        raise m.MeasureError(f"{path} ends at {t[-1]:g} s, before {t_stop:g} s")
+    return t, d[:, 1], d[:, 3], d[:, 5], d[:, 7]
+
+
+def ac_gain_db(run, state):
+    f, ratio = m.read_ac_ratio(os.path.join(run, f"ac_r{state[0]}_k{state[1]}.txt"))
+    return m.gain_db(m.at_frequency(f, ratio, F0))
+
+
+def long_holds(run):
+    """Each long hold's settling time, printed as a figure, or a plain line if the
+    gain does not settle within the hold."""
+    for name, first, second, hold in HOLDS:
+        ngspice.run(f"{name}.sp", hold_deck(name, first, second, hold))
+        t, outp, outn, inp, inn = read_walk(os.path.join(run, f"{name}.txt"), T_CHANGE + hold)
+        ends, g = m.gain_track(t, outp - outn, inp - inn, F0, T_CHANGE, T_CHANGE + hold)
+        err = g - ac_gain_db(run, second)
+        at = {x: float(err[np.searchsorted(ends, T_CHANGE + x * 1e-9)]) for x in (10, 30, 60)
+              if T_CHANGE + x * 1e-9 <= ends[-1]}
+        late = np.flatnonzero(ends >= T_CHANGE + 3e-9)     # past the edge itself
+        i_pk = late[int(np.argmax(np.abs(err[late])))]
+        print(f"# hold {first} -> {second}, {hold*1e9:.0f} ns: gap to ac gain "
+              + ", ".join(f"{v:+.3f} dB at {x} ns" for x, v in at.items())
+              + f"; largest from 3 ns {err[i_pk]:+.3f} dB at {(ends[i_pk] - T_CHANGE)*1e9:.1f} ns"
+              + f"; {err[-1]:+.3f} dB at the end")
+        try:
+            ts = m.settle_time(ends, err, T_CHANGE, TOL_DB, 0.2 * hold)
+        except m.NotSettled as exc:
+            print(f"# {name}: not settled within {TOL_DB:g} dB in its {hold*1e9:.0f} ns hold: {exc}")
+            continue
+        print(m.fig(name, ts * 1e9))
+
+
 def main(bench):
     walk = WALKS[bench]
     run = os.environ["SIGNOFF_DIR"]
     plan, t_stop = schedule(walk)
     measured = [st["state"] for st in plan if st["state"][1] > 0]
+    if bench == "func":
+        measured += [h[2] for h in HOLDS if h[2] not in measured]
     ngspice.run("ac_ref.sp", ac_deck(measured))
     ngspice.run("walk.sp", walk_deck(plan, t_stop, gated=walk["rest"] is not None))
-    d = m.read_table(os.path.join(run, "walk.txt"), 8, min_rows=1000)
-    t = d[:, 0]
-    for col in (2, 4, 6):
-        if not np.allclose(t, d[:, col]):
-            raise m.MeasureError("walk.txt: time columns differ")
-    if t[-1] < t_stop * (1 - 1e-6):
-        raise m.MeasureError(f"walk.txt ends at {t[-1]:g} s, before {t_stop:g} s")
-    outp, outn, inp, inn = d[:, 1], d[:, 3], d[:, 5], d[:, 7]
+    t, outp, outn, inp, inn = read_walk(os.path.join(run, "walk.txt"), t_stop)
     vout, vin = outp - outn, inp - inn
     errs, quiet = {}, {}
     for st in plan:
         rng, k = st["state"]
         if k > 0:
-            f, ratio = m.read_ac_ratio(os.path.join(run, f"ac_r{rng}_k{k}.txt"))
-            g_ac = m.gain_db(m.at_frequency(f, ratio, F0))
+            g_ac = ac_gain_db(run, (rng, k))
             t0, t1 = st["gain"]
             g_tr = m.gain_db(m.tone(t, vout, F0, t0, t1) / m.tone(t, vin, F0, t0, t1))
             errs[(rng, k)] = g_tr - g_ac
@@ -139,6 +200,10 @@ def main(bench):
         q, where = m.worst(quiet)
         print(m.fig("quiet_mv", q))
         print(f"# largest rest-window peak after rng={where[0]} k={where[1]}")
+    if bench == "func":
+        print(f"# long holds: time from the pins' edge until the gain stays within {TOL_DB:g} dB "
+              f"of its ac value, read in windows of two cycles, one cycle apart (window ends)")
+        long_holds(run)
     return 0
 
 

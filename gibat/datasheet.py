@@ -504,6 +504,26 @@ def settling(path: str) -> Tuple[float, float, float]:
     return float(hits[0].group(1)), float(hits[0].group(2)), need(figs, "gain_err_db", path)
 
 
+# bench func's long holds: figure, change
+SWITCHING = [("t_settle_range_up_ns", "range up, (0, 15) to (1, 15)"),
+             ("t_settle_range_down_ns", "range down, (1, 15) to (0, 15)"),
+             ("t_settle_code_7_8_ns", "code 7 to 8, high range"),
+             ("t_settle_code_0_15_ns", "code 0 to 15, high range")]
+
+
+def switching_times(path: str) -> List[float]:
+    """Bench func's settling times, in the order of SWITCHING; a missing one fails,
+    with the bench's own words if it printed that the gain did not settle."""
+    figs, comments = read_figures(path)
+    out = []
+    for name, _ in SWITCHING:
+        if name not in figs:
+            why = [c for c in comments if c.startswith(f"{name}:")]
+            raise DatasheetError(f"{path}: no figure {name}" + (f" ({why[0]})" if why else ""))
+        out.append(figs[name])
+    return out
+
+
 NOISE_LINE = re.compile(r"^f=(\S+) Hz .*NF=(\S+) dB$")
 
 
@@ -874,17 +894,25 @@ def build(build_dir: str, out: str, no_model: bool, command: str) -> str:
                    "recorded on the model in [records.md](records.md).\n")
 
     doc.append("\n## Switching times\n")
+    src_func = chan.source({"figure": "func.x"})
+    rows = [[c] + [f"{v:.1f}" for v in switching_times(run.spec(CHANNEL, "func", c, "command.log"))]
+            for c in corners]
+    doc.append(f"Bench func, {src_func}: one change of the pins with real edges under a -25 dBm "
+               "2.4 GHz tone, from the DC point of the first state; the time from the pins' edge "
+               "until the gain from the pins comes within 0.1 dB of the second state's ac gain and "
+               "stays there to the end of a long hold (gain read over two cycles, one cycle apart; "
+               "a window counts at its end).\n\n")
+    doc.append(md_table(["corner"] + [f"{w} (ns)" for _, w in SWITCHING], rows))
     rows = []
     fa = settling(run.spec(CHANNEL, "func_all", TYPICAL, "command.log"))
     rows.append(["func_all", TYPICAL, "32, in order", f"{fa[0]:g}", f"{fa[1]:g}", fmt(fa[2])])
     for c in corners:
         s = settling(run.spec(CHANNEL, "func", c, "command.log"))
         rows.append(["func", c, "8, rest window between", f"{s[0]:g}", f"{s[1]:g}", fmt(s[2])])
-    doc.append("The function benches step the pins with real edges under a 2.4 GHz tone and "
-               "measure each state's gain over 4 ns after a wait; the waits are what the benches "
-               "allow, and the gap says how close the gain has come to its ac value by then "
-               "(in bench func the tone restarts after each rest window, and the wait counts "
-               "from the restart). No shorter settling time is measured.\n\n")
+    doc.append("\nThe function rows measure each state over 4 ns after fixed waits (in bench func the "
+               "tone restarts after each rest window, and the wait counts from the restart). Where "
+               "a time above is longer than a wait, the row reads the gain before it has settled; "
+               "the gap column is the worst gap to the ac gain then.\n\n")
     doc.append(md_table(["bench", "corner", "states", "wait after a code change (ns)",
                          "wait after a range change (ns)", "worst gap to ac gain (dB)"], rows))
 

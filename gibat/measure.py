@@ -323,3 +323,78 @@ def fig(name: str, value: float) -> str:
     if not math.isfinite(value):
         raise MeasureError(f"{name}: not finite")
     return f"{name} = {value:.6g}"
+
+
+# ------------------------------------------------------------------- settling
+
+class NotSettled(MeasureError):
+    """A gain that does not come within its tolerance, and stay there, in the record."""
+
+
+def gain_track(t: np.ndarray, vout: np.ndarray, vin: np.ndarray, f0: float, t0: float,
+               t1: float, n_cycles: int = 2) -> Tuple[np.ndarray, np.ndarray]:
+    """Gain in dB of vout over vin at f0 in windows of n_cycles whole cycles, one
+    cycle apart, from t0 to t1. Returns each window's end time and its gain.
+
+    Both waveforms are first interpolated onto 64 points a cycle, so that every
+    window holds the same whole number of points (a window cut from an 8 ps grid
+    holds 104 or 105 points of a 2.4 GHz pair of cycles, which moved the gain by
+    0.05 dB)."""
+    t, vout, vin = (np.asarray(x, dtype=float) for x in (t, vout, vin))
+    if not (t.size == vout.size == vin.size) or t.size < 2:
+        raise MeasureError("time and waveforms differ in length, or are empty")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(vout)) and np.all(np.isfinite(vin))):
+        raise MeasureError("a waveform is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not rise")
+    if np.max(np.diff(t)) > 1.0 / (16.0 * f0):
+        raise MeasureError("fewer than 16 samples a cycle")
+    if t0 < t[0] - 1e-15 or t1 > t[-1] + 1e-15:
+        raise MeasureError(f"window {t0:g}..{t1:g} s lies outside the record {t[0]:g}..{t[-1]:g} s")
+    if n_cycles < 1:
+        raise MeasureError("a window needs at least one cycle")
+    k = 64
+    n = math.floor((t1 - t0) * f0 + 1e-6) - n_cycles + 1
+    if n < 2:
+        raise MeasureError(f"{t0:g}..{t1:g} s holds fewer than two windows")
+    tg = t0 + np.arange((n + n_cycles - 1) * k) / (k * f0)
+    rot = np.exp(-2j * math.pi * f0 * tg)
+    w = n_cycles * k
+
+    def windows(v):
+        c = np.concatenate(([0.0], np.cumsum(np.interp(tg, t, v) * rot)))
+        return (c[w::k][:n] - c[:-w:k][:n]) * 2.0 / w
+
+    hin = windows(vin)
+    if np.any(hin == 0):
+        raise MeasureError("no input tone in a window")
+    ends = t0 + (np.arange(n) + n_cycles) / f0
+    return ends, 20.0 * np.log10(np.abs(windows(vout) / hin))
+
+
+def settle_time(t: np.ndarray, err: np.ndarray, t_change: float, tol: float,
+                min_tail: float) -> float:
+    """Time from t_change until err comes within +/- tol and stays there to the end of
+    the record; that stay must last at least min_tail. t holds each point's time
+    (for a window, its end). Raises NotSettled if the record ends outside tol or
+    within tol for less than min_tail."""
+    t, err = np.asarray(t, dtype=float), np.asarray(err, dtype=float)
+    if t.size != err.size or t.size < 2:
+        raise MeasureError("times and errors differ in length, or are too few")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(err))):
+        raise MeasureError("a time or an error is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not rise")
+    if not tol > 0 or not min_tail > 0:
+        raise MeasureError("tolerance and tail must be positive")
+    if not t[0] >= t_change:
+        raise MeasureError("the record starts before the change")
+    out = np.flatnonzero(np.abs(err) > tol)
+    if out.size and out[-1] == t.size - 1:
+        raise NotSettled(f"still {err[-1]:+.3f} off at the record's end, "
+                         f"{(t[-1] - t_change) * 1e9:.1f} ns after the change (tolerance {tol:g})")
+    first = 0 if out.size == 0 else out[-1] + 1
+    if t[-1] - t[first] < min_tail:
+        raise NotSettled(f"within {tol:g} only for the last {(t[-1] - t[first]) * 1e9:.1f} ns "
+                         f"of the record, less than {min_tail * 1e9:.1f} ns")
+    return float(t[first] - t_change)

@@ -154,6 +154,26 @@ def test_settling_read_and_missing(tmp_path):
         ds.settling(str(path))
 
 
+def test_switching_times_read(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text("gain_err_db = 0.09\nt_settle_code_0_15_ns = 13.75\nt_settle_range_up_ns = 131.7\n"
+                    "t_settle_code_7_8_ns = 11.67\nt_settle_range_down_ns = 65\n")
+    # in the table's order, whatever order the bench printed them in
+    assert ds.switching_times(str(path)) == [131.7, 65.0, 11.67, 13.75]
+
+
+def test_switching_time_missing_fails_with_the_bench_words(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text("gain_err_db = 0.09\nt_settle_range_down_ns = 65\nt_settle_code_7_8_ns = 11.67\n"
+                    "t_settle_code_0_15_ns = 13.75\n# t_settle_range_up_ns: not settled within 0.1 dB "
+                    "in its 150 ns hold: still -0.120 off at the record's end\n")
+    with pytest.raises(ds.DatasheetError, match="no figure t_settle_range_up_ns.*not settled"):
+        ds.switching_times(str(path))
+    path.write_text("gain_err_db = 0.09\n")
+    with pytest.raises(ds.DatasheetError, match="no figure t_settle_range_up_ns"):
+        ds.switching_times(str(path))
+
+
 def test_fmt():
     assert [ds.fmt(v) for v in (135.955, 93.6274, 10.2555, -9.44044, 0.0156, 0.00100477)] == \
         ["136.0", "93.63", "10.26", "-9.44", "0.016", "0.001"]
@@ -270,6 +290,20 @@ def test_whole_run(tmp_path, monkeypatch):
         assert f"](plots/{png})" in text
         assert 0 < os.path.getsize(os.path.join("doc", "plots", png)) < 80_000
     assert "| (0, 7) | -7.21 | -7.25 | -0.050 |" in text         # the model's state table
+    assert "| ss_hot | 107.1 | 61.7 | 9.6 | 11.2 |" in text      # switching times
+    assert "60 ns after a range change" not in text
+
+
+def test_missing_switching_time_fails(tmp_path, capsys, monkeypatch):
+    tree = str(tmp_path / "tree")
+    b = load_make_run().make_run(tree)
+    path = os.path.join(b, "gibat", "spec", "func", "ff_cold", "command.log")
+    lines = open(path).read().splitlines(True)
+    open(path, "w").write("".join(ln for ln in lines if not ln.startswith("t_settle_range_down_ns")))
+    monkeypatch.chdir(tree)
+    assert ds.main(["--build", "build/signoff", "--out", "doc"]) == 1
+    assert "no figure t_settle_range_down_ns" in capsys.readouterr().err
+    assert not os.path.exists("doc/datasheet.md")
 
 
 def test_missing_model_folder_fails_unless_said(tmp_path, capsys, monkeypatch):

@@ -297,3 +297,94 @@ def test_phase_diff_sign_and_wrap():
     assert abs(m.phase_diff_deg(complex(-1, 0.01), complex(-1, -0.01))) < 1.2
     with pytest.raises(m.MeasureError):
         m.phase_diff_deg(0j, 1.0)
+
+
+# ------------------------------------------------------------------- settling
+
+F0 = 2.4e9
+T_CHG = 3e-9
+
+
+def hold_record(envelope, t_end=153e-9, dt=8e-12):
+    """Pins and load of a hold: the load carries 2 x envelope(t) x the pins' tone, with
+    a phase and a DC offset of its own."""
+    t = np.arange(0.0, t_end + dt / 2, dt)
+    vin = 0.05 * np.sin(2 * np.pi * F0 * t)
+    vout = 2.0 * envelope(t) * 0.05 * np.sin(2 * np.pi * F0 * t + 1.1) + 0.7
+    return t, vout, vin
+
+
+def exp_envelope(d, tau):
+    return lambda t: 1.0 + d * np.exp(-np.clip(t - T_CHG, 0.0, None) / tau)
+
+
+@pytest.mark.parametrize("d", [0.3, -0.3])
+def test_settle_time_of_a_known_exponential(d):
+    tau = 32e-9
+    t, vout, vin = hold_record(exp_envelope(d, tau))
+    ends, g = m.gain_track(t, vout, vin, F0, T_CHG, 153e-9)
+    # each window reads the envelope at its middle, over 20 log10(2) = +6.02 dB (vout
+    # over vin, not the reverse)
+    mid = ends - 1.0 / F0
+    assert np.allclose(g, 20 * np.log10(2 * exp_envelope(d, tau)(mid)), atol=0.005)
+    err = g - 6.0206
+    ts = m.settle_time(ends, err, T_CHG, 0.1, 30e-9)
+    # |20 log10(1 + d e^(-x/tau))| = 0.1 dB at x = tau ln(|d| / |10^(+-0.005) - 1|);
+    # a window reads its middle, and its end is reported: half a window later
+    edge = 10 ** (0.005 if d > 0 else -0.005) - 1
+    expect = tau * math.log(abs(d) / abs(edge)) + 1.0 / F0
+    assert expect == pytest.approx(104.6e-9 if d > 0 else 104.9e-9, abs=0.5e-9)
+    assert ts == pytest.approx(expect, abs=0.5e-9)
+
+
+def test_settle_time_of_a_step_is_exact():
+    t, vout, vin = hold_record(lambda t: np.where(t < 50e-9, 0.5, 1.0))
+    ends, g = m.gain_track(t, vout, vin, F0, T_CHG, 153e-9)
+    ts = m.settle_time(ends, g - 6.0206, T_CHG, 0.1, 30e-9)
+    # the first window wholly past 50 ns starts 113 cycles after the change and ends 2 later
+    assert ts == pytest.approx(115 / F0, abs=1e-12)
+
+
+def test_never_settles_is_not_a_number():
+    # tau 300 ns in a 150 ns hold: still 1.1 dB off at the end
+    t, vout, vin = hold_record(exp_envelope(0.3, 300e-9))
+    ends, g = m.gain_track(t, vout, vin, F0, T_CHG, 153e-9)
+    with pytest.raises(m.NotSettled, match="still"):
+        m.settle_time(ends, g - 6.0206, T_CHG, 0.1, 30e-9)
+    # settled, but 0.15 dB away from the reference
+    t, vout, vin = hold_record(lambda t: np.full_like(t, 10 ** (0.15 / 20)))
+    ends, g = m.gain_track(t, vout, vin, F0, T_CHG, 153e-9)
+    with pytest.raises(m.NotSettled):
+        m.settle_time(ends, g - 6.0206, T_CHG, 0.1, 30e-9)
+    # within tolerance only for the last 10 ns of the record
+    t, vout, vin = hold_record(lambda t: np.where(t < 143e-9, 0.5, 1.0))
+    ends, g = m.gain_track(t, vout, vin, F0, T_CHG, 153e-9)
+    with pytest.raises(m.NotSettled, match="less than"):
+        m.settle_time(ends, g - 6.0206, T_CHG, 0.1, 30e-9)
+
+
+def test_garbled_hold_fails():
+    t, vout, vin = hold_record(exp_envelope(0.3, 32e-9))
+    bad = vout.copy()
+    bad[5000] = np.nan
+    with pytest.raises(m.MeasureError, match="not finite"):
+        m.gain_track(t, bad, vin, F0, T_CHG, 153e-9)
+    with pytest.raises(m.MeasureError, match="length"):
+        m.gain_track(t, vout[:-10], vin, F0, T_CHG, 153e-9)
+    tb = t.copy()
+    tb[100], tb[101] = tb[101], tb[100]
+    with pytest.raises(m.MeasureError, match="rise"):
+        m.gain_track(tb, vout, vin, F0, T_CHG, 153e-9)
+    with pytest.raises(m.MeasureError, match="outside"):
+        m.gain_track(t[: t.size // 2], vout[: t.size // 2], vin[: t.size // 2], F0, T_CHG, 153e-9)
+    with pytest.raises(m.MeasureError, match="16 samples"):
+        m.gain_track(t[::8], vout[::8], vin[::8], F0, T_CHG, 153e-9)
+    with pytest.raises(m.MeasureError, match="no input tone"):
+        m.gain_track(t, vout, 0 * vin, F0, T_CHG, 153e-9)
+    ends = np.linspace(10e-9, 100e-9, 50)
+    with pytest.raises(m.MeasureError, match="not finite"):
+        m.settle_time(ends, np.where(ends > 50e-9, np.nan, 0.0), T_CHG, 0.1, 10e-9)
+    with pytest.raises(m.MeasureError, match="before the change"):
+        m.settle_time(ends, np.zeros(50), 20e-9, 0.1, 10e-9)
+    with pytest.raises(m.MeasureError, match="length"):
+        m.settle_time(ends, np.zeros(49), T_CHG, 0.1, 10e-9)

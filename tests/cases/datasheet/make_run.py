@@ -16,6 +16,8 @@ FREQS = [2.2e9, 2.4e9, 2.6e9]
 F_TANK, Q = 2.44e9, 4.0
 G_MAX, STEP = 10.26, 10.77       # dB
 SAMPLES = 3
+SETTLE = {"tt": (81.25, 58.3, 4.17, 4.17), "ss_hot": (107.1, 61.7, 9.6, 11.25),
+          "ff_cold": (77.9, 52.1, 3.75, 4.58)}      # long holds, ns
 POWERUP_NAMES = ["idd", "icore", "isf", "ibias", "icgm", "isu", "irep", "ihold"]
 
 
@@ -104,7 +106,9 @@ def make_run(dest, model=True):
         write(os.path.join(spec, "func", c, "command.log"),
               "# state rng=1 k=15 (measured 10.5..14.5 ns): ac 10.256 dB transient 10.246 dB gap -0.009 dB\n"
               "gain_err_db = 0.0875\n# worst gain gap at rng=0 k=15; settling allowed: "
-              "10 ns after a code change, 60 ns after a range change\nquiet_mv = 0.0156\n")
+              "10 ns after a code change, 60 ns after a range change\nquiet_mv = 0.0156\n"
+              f"t_settle_range_up_ns = {SETTLE[c][0]:g}\nt_settle_range_down_ns = {SETTLE[c][1]:g}\n"
+              f"t_settle_code_7_8_ns = {SETTLE[c][2]:g}\nt_settle_code_0_15_ns = {SETTLE[c][3]:g}\n")
         if model:
             write(os.path.join(spec, "model", c, "command.log"), model_log(dg))
     write(os.path.join(spec, "func_all", "tt", "command.log"),
