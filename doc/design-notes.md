@@ -112,6 +112,62 @@ test deck, run while the block was designed and not kept in the project.
     1.5 deg budget (no row; the channel's phase rows hold there with 1.42 and
     1.39 deg). Not fixed.
 
+49. **A range change took up to 132 ns to settle, not the 50 ns stated** (review V4;
+    entry 38 had 50 ns, from tt and to 0.2 dB). With long holds (bench
+    func, this worktree at 2026-12-20: one change from the DC point of the first
+    state, -25 dBm tone, time until the gain from the pins stays within 0.1 dB of
+    the new state's ac gain), (0, 15) to (1, 15) took 80.8 ns at tt and 131.7 ns at
+    ss_cold, still 0.28 dB low at 60 ns. Cause: the range switches' channel charge.
+    Turning 600 um of bypass nfet on and 100 um of shunt off pours about 0.5 pC
+    (entry 15) into the attenuator's nodes, which all return to vatt: vatt rose 52
+    mV in 5 ns at tt and came back in 20 ns; the gm gates follow vatt through the
+    3.2 pF coupling MIMs and recover with the gate feed's 32 ns, and the gates'
+    charge, returned through the 10 kohm feeds, moved vbn by up to 5 mV at ss_cold,
+    which the replica loop brought back over about 150 ns. A range change down pours
+    the same charge out (vatt -70 mV). Fix: a dummy nfet on vatt (source and drain
+    both on it, W = 600 - 100 = 500 um) driven in the shunt's phase through its own
+    10 kohm feed, which takes the charge back whatever the corner, since it is the
+    same device at the same gate-source voltage. Its feed sets how well the two
+    charges meet in time: a switch's channel forms only in the upper half of its
+    gate swing, so on a change up the dummy gives up its charge before the bypass
+    switches take theirs, and on a change down the other way round. At tt (scratch
+    holds of 80 to 100 ns): 5 kohm gave 35.0 / 20.4 ns up / down, 10 kohm 20.0 /
+    25.0 ns, 20 kohm 26.7 / 30.4 ns; at ss_cold 10 kohm gave 41.3 / 44.6 ns and 7.5
+    kohm 45.0 / 42.1 ns. Kept: 10 kohm, the bypass gates' own feed.
+    What is left is the doublet of the two charges' timing: vatt dips 20 to 40 mV,
+    then overshoots 10 to 16 mV, and the gain is 0.3 to 1.2 dB high 10 to 15 ns
+    after the change. Not tried: a lower-impedance vatt (cutting the disturbance
+    tenfold needs about ten times the follower's 110 uA, 1 mA more against 9.7 mA
+    drawn and 11 mA allowed) and a shorter gate feed in the core.
+
+    | corner | (0,15) to (1,15), before (ns) | after | (1,15) to (0,15), before | after | code 7 to 8, before | after | code 0 to 15, before | after |
+    |---|---|---|---|---|---|---|---|---|
+    | tt | 80.8 | 20.0 | 58.3 | 25.0 | 4.2 | 4.2 | 4.2 | 4.2 |
+    | ss_cold | 131.7 | 41.3 | 65.0 | 44.6 | 11.7 | 11.3 | 13.8 | 13.8 |
+    | ss_hot | 115.0 | 20.4 | 35.4 | 28.3 | 5.8 | 5.8 | 6.3 | 6.3 |
+    | ff_cold | 72.5 | 17.5 | 64.2 | 21.3 | 5.0 | 4.6 | 5.4 | 5.0 |
+    | ff_hot | 50.4 | 16.7 | 50.8 | 20.8 | 2.9 | 2.9 | 4.2 | 4.2 |
+
+    Before: the channel as of commit c2b5b60 (tt and ss_cold from scratch holds
+    of 200 ns through the same measurement; ss_hot, ff_cold and ff_hot from bench
+    func's hold code run alone by a scratch script, 160 ns holds); after: bench
+    func at the five corners on commit 517d1ab (holds of 80 and 30 ns). The
+    code changes are unchanged by the dummy: they settle in 4 to 14 ns, not the
+    6 ns once stated (tt only). Rows after the change (benches ac, noise, p1db,
+    powerup and func at tt and ss_cold, commit 517d1ab), against the CI run of
+    c01dc39 (the same netlist less the dummy): gain_max 10.26 / 7.82 dB, span
+    24.57 / 24.52 dB, step 1.57 / 1.57 dB, phase_rms 1.04 / 0.85 deg,
+    phase_rms_src 1.10 / 0.83 deg, IP1dB -9.44 / -7.79 dBm, NF 10.59 / 10.39 dB,
+    idd 9.73 mA, start-up 1.04 / 1.35 us, all as before to two decimals; bias
+    overshoot 0.39 % at ss_cold (0.41 %). Bench func's rows fell, since the
+    low-range states have now settled within their 60 ns wait: gain_err_db 0.021
+    / 0.051 dB (0.088 / 0.11), quiet_mv 0.0035 / 0.0031 mV (0.016 / 0.012); at
+    ss_hot, ff_cold and ff_hot 0.056, 0.040 and 0.039 dB; func_all at tt 0.032 dB
+    (0.094). Bench model at tt: 0.006 dB (0.008). The long holds cost
+    bench func about 5 CPU minutes a corner more (8.7 to 10.0 minutes a corner
+    against 4.7 to 4.9), over the 3 minutes aimed at: 232 simulated ns at about
+    1.3 CPU s a ns.
+
 ## gibat_sf (block decks)
 
 7. **First follower size short of its gain** (W=120: -3.12 dB, -3.15 dB with the
@@ -186,6 +242,16 @@ test deck, run while the block was designed and not kept in the project.
     the extracted core by whichever unit's node the match named (the bench prints
     which).
 
+50. **Gain read over two cycles jumped by 0.05 dB.** A 2.4 GHz pair of cycles cut
+    from the 8 ps grid holds 104 or 105 samples, and the DFT's count moved the
+    gain of a settled hold in a saw-tooth. Fix: the settling measurement
+    (`measure.gain_track`) interpolates onto 64 points a cycle first.
+51. **A coarser step for the long holds moved the settled gain.** With the largest
+    step at 16 ps instead of 7.77 ps (a third less CPU) the settled gain of (1, 15)
+    read 0.03 dB higher, and the settling time at tt fell from 80.8 to 68.8 ns
+    against a 0.1 dB band. Kept at 7.77 ps, so the holds cost about 1.3 CPU s a
+    simulated ns.
+
 How the command benches work:
 - p1db: for each range at code 15, a coarse staircase of tone levels (3 dB steps),
   then a fine one (0.5 dB) around the knee, each level held 8 ns and measured by
@@ -198,6 +264,13 @@ How the command benches work:
   4 ns. Settling allowed: 6 ns after a code change (func_all; 10 ns in func, whose
   tone restarts), 60 ns after a range change. func rests the tone after each state
   and reads the larger of the differential and common-mode peaks, mean removed.
+  func then runs four long holds, each its own transient from the DC point of
+  the first state with the tone on throughout: (0, 15) to (1, 15) and back,
+  80 ns each, and codes 7 to 8 and 0 to 15 in the high range, 30 ns each. The
+  gain from the pins is read over two cycles, one cycle apart; the settling time
+  runs from the pins' edge to the end of the first window after which every
+  window is within 0.1 dB of the new state's ac gain, and that stay must last a
+  fifth of the hold, or the bench says "not settled" and prints no figure.
 - bias_loop: a copy of the netlist with a voltage source in series with the
   replica gm nfet's gate (the gate side, ~20 fF, loads far less than vbn's
   3.6 pF), the DC point solved closed, and T = -v(vbn)/v(gate) from an ac run;
@@ -313,7 +386,8 @@ nodes carry 226 fF each, 62 fF of it the MIMs' bottom plates.
     at 0 %. 20 us and 100 us ramps: at most 0.06 % (scratch runs of bench powerup).
 38. **Range change settling** (review H6): 0 to 1 settles to 0.2 dB in 50 ns of the
     60 ns that the function benches allow (the gate feed's tail, 10 kohm x 3.2 pF).
-    Not changed: rows function and function_typical hold with 0.1 dB.
+    Not changed: rows function and function_typical hold with 0.1 dB. Measured
+    with long holds this was 81 ns at tt and 132 ns at ss_cold: entry 49.
 
 ## Crossed corners
 
