@@ -56,6 +56,8 @@ def main() -> int:
     print(m.fig("unit_ratio_max", max(ratios.values())))
     print(m.fig("unit_ratio_err_pct", 100.0 * dev))
     print(m.fig("src_rise_mv", 1e3 * rise))
+    rises = [v for _, v in u.values()]
+    print(m.fig("src_spread_mv", 1e3 * (max(rises) - min(rises))))
     print(f"# replica {i_rep*1e6:.2f} uA; {len(u)} gm halves; worst ratio {ratios[at]:.4f} "
           f"({at[0]} side, {at[1]}); worst source rise at {at_rise[0]} side, {at_rise[1]}")
     print("# gm half (gate, drain net): current / replica, source rise mV")

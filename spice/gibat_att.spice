@@ -46,10 +46,8 @@ XMBP ap gbpx inp vss sky130_fd_pr__nfet_01v8 L=0.15 W=300 nf=30 ad=43.5 as=46.4 
 XRGBN gbp gbnx vss sky130_fd_pr__res_high_po W=1 L=30
 XMBN an gbnx inn vss sky130_fd_pr__nfet_01v8 L=0.15 W=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28
 
-* charge balance on vatt
-* a range change pours the bypass switches' channel charge (600 um) less the
-* shunt's (100 um) into vatt, and the gm gates follow it through the coupling
-* MIMs (32 ns to recover); this dummy, the difference, takes it back
+* charge balance on vatt: takes back the range switches' channel charge
+* (600 um bypass less 100 um shunt), which the gm gates follow through the MIMs
 XRGD gsh gdx vss sky130_fd_pr__res_high_po W=1 L=30   ; 10 kohm, as the bypass gates: 5 kohm left the rise 35 ns, 20 kohm the fall 30 ns (tt)
 XMD vatt gdx vatt vss sky130_fd_pr__nfet_01v8 L=0.15 W=500 nf=50 ad=72.5 as=75.4 pd=514.5 ps=535.08   ; source and drain on vatt, shunt's phase
 
