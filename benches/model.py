@@ -9,6 +9,8 @@ import numpy as np
 
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
+from gibat import bandfit  # noqa: E402
+from gibat import compress  # noqa: E402
 from gibat import measure as m  # noqa: E402
 from gibat import ngspice  # noqa: E402
 from gibat.ngspice import DT, TMAX  # noqa: E402
@@ -16,7 +18,15 @@ from gibat.ngspice import DT, TMAX  # noqa: E402
 F0 = 2.4e9
 W0 = 2 * math.pi * F0
 STATES = [(r, k) for r in (1, 0) for k in range(15, -1, -1)]
+FIT = np.linspace(2.2e9, 2.6e9, 5)          # block runs: every coefficient fitted here
+EDGES = (2.2e9, 2.4e9, 2.6e9)               # model against transistors
+P1_STATES = [(1, 15), (1, 8), (1, 1), (0, 15), (0, 1)]
+P_REFS = [-40.0, -37.0]                     # small-signal levels of the model's staircase
+T_LEVEL = 8e-9                              # as bench p1db: the tank settles in ~1 ns
+IP1DB_HEAD = "ip1db rng k tr_dbm model_dbm gap_db"
+BAND_HEAD = "band GHz rng k gain_tr_db gain_model_db phase_tr_deg phase_model_deg"
 PARAMS = []          # (name, value, unit, what, source)
+LEFT_OUT = []        # compressors whose block sweep never reaches 1 dB
 
 
 def param(name, value, unit, what, source):
@@ -135,8 +145,24 @@ def pin(tag, name, level):
             f"Rp{name}_{tag} p{name}_{tag} {name}_{tag} 1k"]
 
 
-def two_port_copies():
-    """One copy of a block per driven port; returns deck lines and {run: (tag1, tag2)}."""
+def y_of(cur, t1, t2):
+    """Y parameters from the port currents of the copy driven at port 1 (t1) and at
+    port 2 (t2): current into the block at each port's p pin, for 1 V on the driven port."""
+    return {"y11": -cur[f"i(V1_{t1})"], "y21": -cur[f"i(V2_{t1})"],
+            "y12": -cur[f"i(V1_{t2})"], "y22": -cur[f"i(V2_{t2})"]}
+
+
+def ac_line():
+    return f"ac lin {FIT.size} {FIT[0]:g} {FIT[-1]:g}"
+
+
+def check_band(f, name):
+    if f.size != FIT.size or not np.allclose(f, FIT, rtol=1e-9):
+        raise m.MeasureError(f"{name}: frequencies {f}")
+
+
+def blocks_ac():
+    """The attenuator in each range, the follower and the tank: one copy a driven port."""
     lines, runs = [], {}
     for r in (1, 0):
         tags = []
@@ -148,21 +174,6 @@ def two_port_copies():
             lines += port(t, 1, f"a_{t}", f"b_{t}", int(d == 1))
             lines += port(t, 2, f"c_{t}", f"e_{t}", int(d == 2))
         runs[f"att{r}"] = tags
-    for k in (15, 0):
-        tags = []
-        for d in (1, 2):
-            t = f"core{k}d{d}"
-            tags.append(t)
-            lines += bias(t)
-            for i, name in enumerate(("g3", "g2", "g1", "g0")):
-                lines += pin(t, name, (k >> (3 - i)) & 1)
-            lines += inst(f"Xc_{t}", f"a_{t} b_{t} c_{t} e_{t} g3_{t} g2_{t} g1_{t} g0_{t} "
-                          f"vbn_{t} vlo_{t}", "gibat_vga", t)
-            lines += [f"La_{t} a_{t} vatt_{t} 1", f"Lb_{t} b_{t} vatt_{t} 1",   # DC feeds
-                      f"Lc_{t} c_{t} vdd 1", f"Le_{t} e_{t} vdd 1"]
-            lines += port(t, 1, f"a_{t}", f"b_{t}", int(d == 1))
-            lines += port(t, 2, f"c_{t}", f"e_{t}", int(d == 2))
-        runs[f"core{k}"] = tags
     tags = []
     for d in (1, 2):
         t = f"sf{d}"
@@ -175,94 +186,95 @@ def two_port_copies():
     runs["sf"] = tags
     lines += inst("Xo_tank", "a_tank b_tank", "gibat_out", "tank")
     lines += port("tank", 1, "a_tank", "b_tank", 1)
-    return lines, runs
-
-
-def small_signal():
-    lines, runs = two_port_copies()
-    meters = []
-    for tags in runs.values():
-        for t in tags:
-            meters += [f"i(V1_{t})", f"i(V2_{t})"]
+    meters = [f"i(V{n}_{t})" for tags in runs.values() for t in tags for n in (1, 2)]
     meters.append("i(V1_tank)")
     deck = ["GIBAT model: block runs, small signal"] + blocks_head() + lines + [
-        ".control", "set num_threads=1",
-        "ac lin 3 2.2e9 2.6e9",
-        "wrdata blocks_ac.txt " + " ".join(meters),
-        ".endc", ".end"]
+        ".control", "set num_threads=1", ac_line(),
+        "wrdata blocks_ac.txt " + " ".join(meters), ".endc", ".end"]
     ngspice.run("blocks_ac.sp", "\n".join(deck) + "\n", timeout_s=1800)
     f, vec = m.read_ac_vectors(os.path.join(run_dir(), "blocks_ac.txt"), len(meters))
-    if f.size != 3 or abs(f[1] - F0) > 1.0:
-        raise m.MeasureError(f"blocks_ac.txt: frequencies {f}")
+    check_band(f, "blocks_ac.txt")
     cur = dict(zip(meters, vec))
-    y = {}
-    for name, (t1, t2) in runs.items():
-        # current into the block at each port's p pin, for 1 V on the driven port
-        y[name] = {"y11": -cur[f"i(V1_{t1})"], "y21": -cur[f"i(V2_{t1})"],
-                   "y12": -cur[f"i(V1_{t2})"], "y22": -cur[f"i(V2_{t2})"]}
+    y = {name: y_of(cur, *tags) for name, tags in runs.items()}
     y["tank"] = -cur["i(V1_tank)"]
     return f, y
 
 
+def core_ac():
+    """The core at each of the 16 codes: two copies (one a driven port), the pins
+    stepped through the codes."""
+    lines = [".param p_g3=1 p_g2=1 p_g1=1 p_g0=1"]
+    tags = ("cored1", "cored2")
+    for d, t in enumerate(tags, 1):
+        lines += bias(t)
+        for name in ("g3", "g2", "g1", "g0"):
+            lines += pin(t, name, f"p_{name}")
+        lines += inst(f"Xc_{t}", f"a_{t} b_{t} c_{t} e_{t} g3_{t} g2_{t} g1_{t} g0_{t} "
+                      f"vbn_{t} vlo_{t}", "gibat_vga", t)
+        lines += [f"La_{t} a_{t} vatt_{t} 1", f"Lb_{t} b_{t} vatt_{t} 1",   # DC feeds
+                  f"Lc_{t} c_{t} vdd 1", f"Le_{t} e_{t} vdd 1"]
+        lines += port(t, 1, f"a_{t}", f"b_{t}", int(d == 1))
+        lines += port(t, 2, f"c_{t}", f"e_{t}", int(d == 2))
+    meters = [f"i(V{n}_{t})" for t in tags for n in (1, 2)]
+    deck = ["GIBAT model: the core at each code, small signal"] + blocks_head() + lines + [
+        ".control", "set num_threads=1",
+        "foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15",
+        "let b3 = floor($k/8)", "let b2 = floor(($k - 8*b3)/4)",
+        "let b1 = floor(($k - 8*b3 - 4*b2)/2)", "let b0 = $k - 8*b3 - 4*b2 - 2*b1",
+        "alterparam p_g3 = $&b3", "alterparam p_g2 = $&b2",
+        "alterparam p_g1 = $&b1", "alterparam p_g0 = $&b0", "reset", ac_line(),
+        "wrdata core_ac_k{$k}.txt " + " ".join(meters),
+        "destroy all", "end", ".endc", ".end"]
+    ngspice.run("core_ac.sp", "\n".join(deck) + "\n", timeout_s=1800)
+    y = {}
+    for k in range(16):
+        f, vec = m.read_ac_vectors(os.path.join(run_dir(), f"core_ac_k{k}.txt"), len(meters))
+        check_band(f, f"core_ac_k{k}.txt")
+        y[k] = y_of(dict(zip(meters, vec)), *tags)
+    return y
+
+
 def two_port_params(prefix, yset, what, source):
+    """g + j w c of each Y parameter, fitted over the band; prints the worst miss."""
+    worst, big = 0.0, max(float(np.max(np.abs(v))) for v in yset.values())
     for key in ("y11", "y12", "y21", "y22"):
-        v = yset[key][1]
-        param(f"{prefix}_{key}_g", v.real, "S", f"{what} {key}, real part at 2.4 GHz", source)
-        param(f"{prefix}_{key}_b", v.imag, "S", f"{what} {key}, imaginary part at 2.4 GHz", source)
+        g, c, miss = bandfit.gc(FIT, yset[key])
+        worst = max(worst, miss)
+        param(f"{prefix}_{key}_g", g, "S", f"{what} {key}, conductance", source)
+        param(f"{prefix}_{key}_c", c, "F", f"{what} {key}, susceptance over w", source)
+    print(f"# fit {prefix}: worst miss {worst:.3g} S over {FIT[0] / 1e9:g} to {FIT[-1] / 1e9:g} GHz "
+          f"({100 * worst / big:.2f} % of its largest |y|)")
 
 
-def tank_params(f, yt):
-    """G at 2.4 GHz; C and L from B at 2.4 GHz and its slope over 2.2 to 2.6 GHz."""
-    w = 2 * math.pi * f
-    b = yt.imag
-    a = np.array([[w[1], -1 / w[1]], [w[2] - w[0], -(1 / w[2] - 1 / w[0])]])
-    c, inv_l = np.linalg.solve(a, np.array([b[1], b[2] - b[0]]))
-    if c <= 0 or inv_l <= 0:
-        raise m.MeasureError(f"tank fit gives C = {c:g} F, 1/L = {inv_l:g} 1/H")
-    src = "block run of gibat_out alone (ac, 2.2/2.4/2.6 GHz)"
-    param("t_g", yt[1].real, "S", "tank conductance, differential, at 2.4 GHz", src)
-    param("t_c", c, "F", "tank capacitance, differential (B and its slope at 2.4 GHz)", src)
-    param("t_l", 1 / inv_l, "H", "tank inductance, differential", src)
-    f_res = 1 / (2 * math.pi * math.sqrt(c / inv_l))
-    print(f"# tank resonance {f_res / 1e9:.3f} GHz, "
-          f"R = {1 / yt[1].real:.1f} ohm differential at 2.4 GHz")
+def tank_params(yt):
+    g, c, l, r, miss = bandfit.tank(FIT, yt)
+    src = (f"block run of gibat_out alone (ac, {FIT.size} points over "
+           f"{FIT[0] / 1e9:g} to {FIT[-1] / 1e9:g} GHz)")
+    param("t_g", g, "S", "tank conductance across op-on (the de-Q resistors)", src)
+    param("t_c", c, "F", "tank capacitance across op-on", src)
+    param("t_l", l, "H", "tank inductance, differential", src)
+    param("t_r", r, "ohm", "inductor's series resistance, differential", src)
+    f_res = 1 / (2 * math.pi * math.sqrt(c * l))
+    print(f"# tank: resonance {f_res / 1e9:.3f} GHz (lossless), conductance "
+          + ", ".join(f"{y.real * 1e3:.3f} mS at {f / 1e9:g} GHz" for f, y in zip(FIT, yt))
+          + f"; fit miss {miss:.3g} S")
 
 
 def follower_params(ys):
-    y11, y12, y21, y22 = (ys[k][1] for k in ("y11", "y12", "y21", "y22"))
-    av, zo = -y21 / y22, 1 / y22
-    src = "block runs of gibat_sf, each port driven (ac at 2.4 GHz)"
-    for key, v in (("y11", y11), ("y12", y12)):
-        param(f"s_{key}_g", v.real, "S", f"follower {key}, real part", src)
-        param(f"s_{key}_b", v.imag, "S", f"follower {key}, imaginary part", src)
-    param("s_av_re", av.real, "", "follower open-circuit gain -y21/y22, real part", src)
-    param("s_av_im", av.imag, "", "follower open-circuit gain, imaginary part", src)
-    param("s_zo_re", zo.real, "ohm", "follower output impedance 1/y22, real part", src)
-    param("s_zo_im", zo.imag, "ohm", "follower output impedance, imaginary part", src)
-    print(f"# follower: open-circuit gain {m.gain_db(av):.2f} dB, {m.phase_deg(av):.1f} deg; "
-          f"Zo = {zo.real:.1f} {zo.imag:+.1f}j ohm")
+    two_port_params("s", ys, "follower:", "block runs of gibat_sf, each port driven "
+                    f"(ac, {FIT.size} points over the band)")
+    i0 = int(np.argmin(np.abs(FIT - F0)))
+    av, zo = -ys["y21"][i0] / ys["y22"][i0], 1 / ys["y22"][i0]
+    print(f"# follower at 2.4 GHz: open-circuit gain {m.gain_db(av):.2f} dB, "
+          f"{m.phase_deg(av):.1f} deg; Zo = {zo.real:.1f} {zo.imag:+.1f}j ohm")
 
 
 # ---------------------------------------------------------------- block runs, compression
 
-T_START, T_RAMP = ngspice.T_START, ngspice.T_RAMP
-
-
-def x_tanh_1db():
-    """Amplitude, relative to vsat, at which tanh's fundamental gain is 1 dB down."""
-    th = np.linspace(0, 2 * math.pi, 4096, endpoint=False)
-    lo, hi = 1e-3, 5.0
-    for _ in range(60):
-        a = 0.5 * (lo + hi)
-        gain = 2 * np.mean(np.tanh(a * np.sin(th)) * np.sin(th)) / a
-        lo, hi = (a, hi) if gain > 10 ** (-1 / 20) else (lo, a)
-    return lo
-
-
 def staircase(name, lines, amps, t_level, vin, vout):
-    """A transient staircase of tone amplitudes on v(env); returns the input amplitude
-    (peak) and the gain (dB) of vout/vin at each level."""
-    env, t = ngspice.staircase_pwl(amps, T_START, t_level, T_RAMP)
+    """A transient staircase of tone amplitudes on v(env); returns the input level
+    (dBV of peak amplitude) and the gain (dB) of vout/vin at each level."""
+    env, t = ngspice.staircase_pwl(amps, ngspice.T_START, t_level, ngspice.T_RAMP)
     deck = [f"GIBAT model: {name}"] + lines + [
         f"Venv env 0 {env}",
         ".control", "set num_threads=1",
@@ -270,41 +282,69 @@ def staircase(name, lines, amps, t_level, vin, vout):
         f"wrdata {name}.txt {vin} {vout}", ".endc", ".end"]
     ngspice.run(f"{name}.sp", "\n".join(deck) + "\n", timeout_s=1800)
     d = m.read_table(os.path.join(run_dir(), f"{name}.txt"), 4, 100)
-    vi, g = [], []
+    lv, g = [], []
     for i in range(len(amps)):
-        t1 = T_START + (i + 1) * t_level
+        t1 = ngspice.T_START + (i + 1) * t_level
         t0 = t1 - 0.6 * t_level
         a_in = m.tone(d[:, 0], d[:, 1], F0, t0, t1)
         a_out = m.tone(d[:, 2], d[:, 3], F0, t0, t1)
-        vi.append(abs(a_in))
+        lv.append(20 * math.log10(abs(a_in)))
         g.append(m.gain_db(a_out / a_in))
-    return np.array(vi), np.array(g)
+    print(f"# {name}: " + ", ".join(f"{10 ** (a / 20):.3g} V {x:.2f} dB" for a, x in zip(lv, g)))
+    return np.array(lv), np.array(g)
 
 
-def db_steps(lo, hi, step):
+def dbv(lo, hi, step):
     return [10 ** (x / 20) for x in np.arange(lo, hi + 1e-9, step)]
 
 
-def vsat_from(name, vi, g, what, src):
-    """vsat of a tanh compressor with the same 1-dB input amplitude."""
-    lv = 20 * np.log10(vi)
+def compressor(prefix, lv, g, what, src, expands=False):
+    """Rapp's compressor at the block's 1 and 3 dB points; left out (vs = 0) when the
+    sweep never compresses by 1 dB. With expands, a block that never compresses but
+    whose gain rises by 1.5 dB or more gets an expander instead."""
+    def none_of(kind, names, why):
+        for n, v, u in names:
+            param(f"{prefix}_{n}", v, u, f"{what}: {kind} unused ({why})", src)
     try:
-        p1 = m.p1db(lv, g)
-        note = ""
-    except m.MeasureError as exc:
-        if "never compresses" not in str(exc):
-            raise
-        p1 = lv[-1]
-        note = " (no 1 dB compression up to the top level: a lower bound)"
-    vs = 10 ** (p1 / 20) / x_tanh_1db()
-    param(name, vs, "V", f"{what}; 1 dB at {10 ** (p1 / 20):.3g} V peak{note}", src)
-    print(f"# {name}: " + ", ".join(f"{a:.3g} V {x:.2f} dB" for a, x in zip(vi, g)))
+        compress.drops(lv, g, want=(1.0,))
+    except compress.NotReached as exc:
+        param(f"{prefix}_vs", 0, "V", f"{what}: compressor left out, {exc} dBV", src)
+        param(f"{prefix}_p", 2, "", f"{what}: compressor unused (left out)", src)
+        LEFT_OUT.append(f"{prefix} ({what}): {exc} dBV")
+        rise = float(np.max(g) - np.mean(g[:2]))
+        if not expands:
+            return
+        if rise < 1.5:
+            none_of("expander", (("ve", 0, "V"), ("q", 2, ""), ("e", 1, "")),
+                    f"its gain rises {rise:.2f} dB at most")
+            return
+        mid = 0.5 * (1.0 + rise)
+        pts = compress.rises(lv, g, (1.0, mid))
+        a1, a2 = 10 ** (pts[1.0] / 20), 10 ** (pts[mid] / 20)
+        ve, q, miss = compress.fit_expander(a1, a2, mid, rise)
+        note = "" if abs(miss) < 0.01 else f"; held at q = {q:g}, off by {miss:+.2f} dB at +{mid:.2f} dB"
+        param(f"{prefix}_ve", ve, "V", f"{what}: expander level; +1 dB at {a1:.3g} V peak, "
+              f"+{mid:.2f} dB at {a2:.3g} V{note}", src)
+        param(f"{prefix}_q", q, "", f"{what}: expander sharpness", src)
+        param(f"{prefix}_e", 10 ** (rise / 20), "", f"{what}: expander ceiling, the sweep's "
+              f"largest rise ({rise:.2f} dB)", src)
+        print(f"# {prefix}: gain rises {rise:.2f} dB and never falls 1 dB: an expander, "
+              "not a compressor")
+        return
+    pts = compress.drops(lv, g)        # a sweep that reaches 1 dB but not 3 dB fails here
+    a1, a3 = 10 ** (pts[1.0] / 20), 10 ** (pts[3.0] / 20)
+    vs, p, miss = compress.fit(a1, a3)
+    note = "" if abs(miss) < 0.01 else f"; knee held at p = {p:g}, its 3-dB point off by {miss:+.2f} dB"
+    param(f"{prefix}_vs", vs, "V", f"{what}: compressor level; 1 dB at {a1:.3g} V peak, 3 dB at {a3:.3g} V{note}", src)
+    param(f"{prefix}_p", p, "", f"{what}: compressor knee", src)
+    if expands:
+        none_of("expander", (("ve", 0, "V"), ("q", 2, ""), ("e", 1, "")), "it compresses")
 
 
-def compression(y, wl):
-    """Compression points of the attenuator (each range), the gm units and the follower."""
+def compression(yc15, wl):
+    """The attenuator in each range, the gm units and the follower, each alone."""
     tone = f"sin(2*pi*{F0:g}*time)"
-    yc = y["core15"]["y11"][1]
+    yc = complex(yc15["y11"][int(np.argmin(np.abs(FIT - F0)))])
     for r in (1, 0):
         t = f"satt{r}"
         lines = blocks_head() + bias(t) + pin(t, "rng", r) + [
@@ -315,22 +355,24 @@ def compression(y, wl):
             f"Rl ap an {1 / yc.real:.6g}", f"Cl ap an {yc.imag / W0:.6g}",
             f"Cwip inp 0 {wl['cw_in']:g}", f"Cwin inn 0 {wl['cw_in']:g}",
             f"Cwap ap 0 {wl['cw_ap']:g}", f"Cwan an 0 {wl['cw_ap']:g}"]
-        amps = [m.vemf_for_dbm(p) for p in np.arange(-20.0, 16.01, 2.0)]
-        vi, g = staircase(f"comp_att{r}", lines, amps, 3e-9, "v(inp,inn)", "v(ap,an)")
-        vsat_from(f"a{r}_vsat", vi, g, f"attenuator, range {r}: compressor at the pins",
-                  "transient staircase of gibat_att alone from the 100 ohm source, "
-                  "loaded by the core's code-15 input admittance")
+        amps = [m.vemf_for_dbm(p) for p in [-20.0, -17.0] + list(np.arange(-10.0, 26.01, 1.0))]
+        lv, g = staircase(f"comp_att{r}", lines, amps, 3e-9, "v(inp,inn)", "v(ap,an)")
+        compressor(f"a{r}", lv, g, f"attenuator, range {r}, at the pins",
+                   "transient staircase of gibat_att alone from the 100 ohm source "
+                   "(-20 to +26 dBm), loaded by the core's code-15 input admittance",
+                   expands=True)
     t = "score"
     lines = blocks_head() + bias(t) + [
         f"Bap ap 0 v = v(vatt_{t}) + 0.5*v(env)*{tone}",
         f"Ban an 0 v = v(vatt_{t}) - 0.5*v(env)*{tone}",
         "Vmp op vdd 0", "Vmn on vdd 0",
     ] + inst("Xc", f"ap an op on vdd vdd vdd vdd vbn_{t} vlo_{t}", "gibat_vga", t)
-    # two small-signal levels, then the knee; no tank to settle
-    amps = [10 ** (x / 20) for x in (-40, -37, -20, -15, -11, -8, -5, -3, -1, 1, 3, 5)]
-    vi, g = staircase("comp_core", lines, amps, 2e-9, "v(ap,an)", "i(Vmp)-i(Vmn)")
-    vsat_from("c_vsat", vi, g, "gm units at code 15: compressor at ap-an",
-              "transient staircase of gibat_vga alone, driven at ap-an, outputs held at vdd")
+    # two small-signal levels, then 1 dB steps over the knee; no tank to settle
+    lv, g = staircase("comp_core", lines, dbv(-40, -37, 3) + dbv(-5, 8, 1), 2e-9,
+                      "v(ap,an)", "i(Vmp)-i(Vmn)")
+    compressor("c", lv, g, "gm units, at ap-an",
+               "transient staircase of gibat_vga alone at code 15, driven at ap-an, "
+               "outputs held at vdd")
     t = "ssf"
     lines = blocks_head() + bias(t) + [
         f"Bop op 0 v = v(vdd) + 0.5*v(env)*{tone}",
@@ -338,10 +380,10 @@ def compression(y, wl):
     ] + inst("Xs", f"op on outp outn vbsf_{t}", "gibat_sf", t) + [
         "Rload outp outn 200", "Cload outp outn 150f",
         f"Cwop outp 0 {wl['cw_out']:g}", f"Cwon outn 0 {wl['cw_out']:g}"]
-    amps = db_steps(-34, 6, 2.0)
-    vi, g = staircase("comp_sf", lines, amps, 3e-9, "v(op,on)", "v(outp,outn)")
-    vsat_from("s_vsat", vi, g, "follower: compressor at op-on",
-              "transient staircase of gibat_sf alone driven at op-on, into the mixer load")
+    lv, g = staircase("comp_sf", lines, dbv(-34, -31, 3) + dbv(-12, 8, 1), 3e-9,
+                      "v(op,on)", "v(outp,outn)")
+    compressor("s", lv, g, "follower, at op-on",
+               "transient staircase of gibat_sf alone driven at op-on, into the mixer load")
 
 
 # ---------------------------------------------------------------- the two channels
@@ -351,8 +393,8 @@ def model_card():
 
 
 def states_ac(name, top, pre):
-    """The 32-state ac at 2.4 GHz through the shared fixture."""
-    deck = [f"GIBAT model: {name}, 32 states at 2.4 GHz"] + top + [
+    """The 32-state ac at 2.2, 2.4 and 2.6 GHz through the shared fixture."""
+    deck = [f"GIBAT model: {name}, 32 states at 2.2, 2.4 and 2.6 GHz"] + top + [
         f".include {ROOT}/benches/fixture.inc",
         ".param p_rng=1 p_g3=1 p_g2=1 p_g1=1 p_g0=1",
         "Vs ep en dc 0 ac 1", "Vrng prng 0 {vdd*p_rng}",
@@ -364,39 +406,75 @@ def states_ac(name, top, pre):
         "let b1 = floor(($k - 8*b3 - 4*b2)/2)", "let b0 = $k - 8*b3 - 4*b2 - 2*b1",
         "alterparam p_rng = $r", "alterparam p_g3 = $&b3", "alterparam p_g2 = $&b2",
         "alterparam p_g1 = $&b1", "alterparam p_g0 = $&b0", "reset",
-        "ac lin 1 2.4e9 2.4e9",
+        f"ac lin 3 {EDGES[0]:g} {EDGES[-1]:g}",
         f"wrdata {name}_r{{$r}}_k{{$k}}.txt v(outp,outn) v(inp,inn)",
         "destroy all", "end", "end", ".endc", ".end"]
     ngspice.run(f"{name}.sp", "\n".join(deck) + "\n", timeout_s=3600)
     h = {}
     for r, k in STATES:
         f, (vo, vi) = m.read_ac_vectors(os.path.join(run_dir(), f"{name}_r{r}_k{k}.txt"), 2)
-        h[(r, k)] = m.at_frequency(f, m.ratio(vo, vi), F0)
+        hr = m.ratio(vo, vi)
+        h[(r, k)] = {fe: m.at_frequency(f, hr, fe) for fe in EDGES}
     return h
 
 
-def model_ip1db(top, pre, rng):
-    """Input 1-dB point of the model channel at code 15, 1 dB steps."""
-    levels = list(np.arange(-36.0, 6.01, 1.0) + (10.0 if rng == 0 else 0.0))
-    # 8 ns levels: the tank settles in ~1 ns
-    g = ngspice.channel_gains(f"model_p1db_r{rng}", top, pre, (rng, 15), levels, 8e-9, ROOT)
-    return m.p1db(levels, g)
+def model_ip1db(top, pre, state):
+    """The model's input 1-dB point of one state, 0.5 dB steps."""
+    levels = P_REFS + list(np.arange(-24.0, 28.01, 0.5))
+    r, k = state
+    g = ngspice.channel_gains(f"model_p1db_r{r}_k{k}", top, pre, state, levels, T_LEVEL, ROOT)
+    p1 = m.p1db(levels, g)
+    print(f"# model staircase ({r}, {k}): " + ", ".join(
+        f"{p:.1f} dBm {x:.2f} dB" for p, x in zip(levels, g) if abs(p - p1) <= 3))
+    return p1
+
+
+def tr_ip1db(top, state, knee):
+    """The transistors' input 1-dB point of one state: two small-signal levels, then
+    two levels 0.75 dB either side of the model's knee, moved out in 1.5 dB steps until
+    they hold the 1-dB point."""
+    r, k = state
+    refs = [knee - 20.0, knee - 17.0]
+    drop, offsets = {}, [-0.75, 0.75]
+    for attempt in range(4):
+        levels = refs + [knee + o for o in offsets]
+        g = ngspice.channel_gains(f"tr_p1db_r{r}_k{k}_{attempt}", top, [], state, levels,
+                                  T_LEVEL, ROOT)
+        if abs(g[0] - g[1]) > 0.1:
+            raise m.MeasureError(f"({r}, {k}): the small-signal levels differ by {g[0] - g[1]:.2f} dB")
+        g0 = 0.5 * (g[0] + g[1])
+        drop.update({o: g0 - x for o, x in zip(offsets, g[2:])})
+        seen = sorted(drop)
+        if drop[seen[0]] >= 1.0:
+            offsets = [seen[0] - 3.0, seen[0] - 1.5]
+        elif max(drop.values()) < 1.0:
+            offsets = [seen[-1] + 1.5, seen[-1] + 3.0]
+        else:
+            lv = refs + [knee + o for o in seen]
+            p1 = m.p1db(lv, [0.0, 0.0] + [-drop[o] for o in seen])
+            print(f"# transistor staircase ({r}, {k}): " + ", ".join(
+                f"{knee + o:.1f} dBm -{drop[o]:.2f} dB" for o in seen))
+            return p1
+    raise m.MeasureError(f"({r}, {k}): no 1-dB point within {knee + seen[0]:.1f} to "
+                         f"{knee + seen[-1]:.1f} dBm on transistors")
 
 
 def main():
     osdi_path = osdi()
     STRAPS.update(ground_straps())
     wl = wire_loads()
-    f, y = small_signal()
-    src = "block runs of gibat_att, each port driven, rng = {} (ac at 2.4 GHz)"
+    f, y = blocks_ac()
+    yc = core_ac()
+    src = "block runs of gibat_att, each port driven, rng = {} (ac, 5 points over the band)"
     two_port_params("a1", y["att1"], "attenuator, high range:", src.format(1))
     two_port_params("a0", y["att0"], "attenuator, low range:", src.format(0))
-    src = "block runs of gibat_vga, each port driven, code {} (ac at 2.4 GHz)"
-    two_port_params("c15", y["core15"], "core, code 15:", src.format(15))
-    two_port_params("c0", y["core0"], "core, code 0:", src.format(0))
-    tank_params(f, y["tank"])
+    for k in range(16):
+        two_port_params(f"c{k}", yc[k], f"core, code {k}:",
+                        f"block runs of gibat_vga at code {k}, each port driven "
+                        f"(ac, 5 points over the band)")
+    tank_params(y["tank"])
     follower_params(y["sf"])
-    compression(y, wl)
+    compression(yc[15], wl)
     with open(os.path.join(run_dir(), "gibat_model.inc"), "w") as fh:
         fh.write("* model card from this corner's block runs, written by benches/model.py\n")
         fh.write(model_card() + "\n")
@@ -406,30 +484,69 @@ def main():
     model_top = [header, vdd, ".subckt gibat inp inn outp outn rng g3 g2 g1 g0 vdd vss",
                  "Nm inp inn outp outn rng g3 g2 g1 g0 vdd vss gibat_m",
                  ".ends gibat", ".include gibat_model.inc"]
+    tr_top = [header, netlist, vdd, f".include {ROOT}/spice/gibat.spice"]
     hm = states_ac("model_ac", model_top, pre)
-    ht = states_ac("tr_ac", [header, netlist, vdd, f".include {ROOT}/spice/gibat.spice"], [])
-    gap = {s: m.gain_db(hm[s]) - m.gain_db(ht[s]) for s in STATES}
-    dph = {s: m.phase_diff_deg(hm[s], ht[s]) for s in STATES}
-    g_worst, g_where = max((abs(v), s) for s, v in gap.items())
-    p_worst, p_where = max((abs(v), s) for s, v in dph.items())
-    p1_hi = model_ip1db(model_top, pre, 1)
-    p1_lo = model_ip1db(model_top, pre, 0)
+    ht = states_ac("tr_ac", tr_top, [])
+
+    def gaps(fe, codes=range(16)):
+        st = [s for s in STATES if s[1] in codes]
+        g = {s: m.gain_db(hm[s][fe]) - m.gain_db(ht[s][fe]) for s in st}
+        p = {s: m.phase_diff_deg(hm[s][fe], ht[s][fe]) for s in st}
+        return m.worst(g), m.worst(p)
+    (g_worst, g_where), (p_worst, p_where) = gaps(F0)
+    band = [(fe,) + gaps(fe) for fe in EDGES if fe != F0]
+    b_worst, b_where, b_f = max((x[1][0], x[1][1], x[0]) for x in band)
+    # phase: code 0 passes only the off units' leak, outside every row's 20 dB; apart
+    band_p = [(fe,) + gaps(fe, range(1, 16)) for fe in EDGES if fe != F0]
+    bp_worst, bp_where, bp_f = max((x[2][0], x[2][1], x[0]) for x in band_p)
+    bp0_worst = max(gaps(fe, (0,))[1][0] for fe in EDGES if fe != F0)
+
+    p1 = {}
+    for s in P1_STATES:
+        pm = model_ip1db(model_top, pre, s)
+        p1[s] = (pm, tr_ip1db(tr_top, s, pm))
+    p1_worst, p1_where = m.worst({s: a - b for s, (a, b) in p1.items()})
+
     print("\n".join([
         m.fig("gain_err_db", g_worst),
         m.fig("phase_err_deg", p_worst),
-        m.fig("ip1db_model_dbm", p1_hi),
-        m.fig("ip1db_low_model_dbm", p1_lo),
-    ]))
-    print(f"# gain gap worst at rng={g_where[0]} k={g_where[1]}; "
+        m.fig("band_err_db", b_worst),
+        m.fig("band_phase_err_deg", bp_worst),
+        m.fig("band_phase_err_k0_deg", bp0_worst),
+        m.fig("ip1db_err_db", p1_worst),
+        m.fig("ip1db_model_dbm", p1[(1, 15)][0]),
+        m.fig("ip1db_low_model_dbm", p1[(0, 15)][0])] + [
+        line for (r, k), (a, b) in p1.items() for line in (
+            m.fig(f"ip1db_r{r}k{k}_model_dbm", a), m.fig(f"ip1db_r{r}k{k}_tr_dbm", b))]))
+    print(f"# 2.4 GHz: gain gap worst at rng={g_where[0]} k={g_where[1]}; "
           f"phase gap worst at rng={p_where[0]} k={p_where[1]}")
+    print(f"# band edges: gain gap worst at rng={b_where[0]} k={b_where[1]}, {b_f / 1e9:g} GHz; "
+          f"phase gap worst at rng={bp_where[0]} k={bp_where[1]}, {bp_f / 1e9:g} GHz (codes 1 to 15; "
+          "code 0 apart, band_phase_err_k0_deg)")
+    print(f"# IP1dB gap worst at rng={p1_where[0]} k={p1_where[1]}")
     print("# model channel: blocks from this corner's runs; transistor channel: "
           "spice/gibat.spice on this corner's netlist")
+    print("# IP1dB from the 100 ohm source, one staircase a state, 8 ns levels measured "
+          "over their last 4 ns: the model's in 0.5 dB steps, the transistors' at two "
+          "small-signal levels and 0.75 dB either side of the model's knee (moved out in "
+          "1.5 dB steps if the 1-dB point lies beyond)")
+    for line in LEFT_OUT:
+        print(f"# compressor left out: {line}")
     for name, value, unit, what, source in PARAMS:
         print(f"# param {name} = {value:.6g} {unit}: {what}; from {source}")
+    print(f"# {IP1DB_HEAD}")
+    for (r, k), (a, b) in p1.items():
+        print(f"# ip1db {r} {k:2d} {b:8.2f} {a:8.2f} {a - b:+7.2f}")
+    print(f"# {BAND_HEAD}")
+    for fe in EDGES:
+        for s in STATES:
+            print(f"# band {fe / 1e9:.1f} {s[0]} {s[1]:2d} {m.gain_db(ht[s][fe]):8.3f} "
+                  f"{m.gain_db(hm[s][fe]):8.3f} {m.phase_deg(ht[s][fe]):9.3f} "
+                  f"{m.phase_deg(hm[s][fe]):9.3f}")
     print("# rng k gain_tr_db gain_model_db phase_tr_deg phase_model_deg")
     for s in STATES:
-        print(f"# {s[0]} {s[1]:2d} {m.gain_db(ht[s]):8.3f} {m.gain_db(hm[s]):8.3f} "
-              f"{m.phase_deg(ht[s]):9.3f} {m.phase_deg(hm[s]):9.3f}")
+        print(f"# {s[0]} {s[1]:2d} {m.gain_db(ht[s][F0]):8.3f} {m.gain_db(hm[s][F0]):8.3f} "
+              f"{m.phase_deg(ht[s][F0]):9.3f} {m.phase_deg(hm[s][F0]):9.3f}")
     return 0
 
 

@@ -1,13 +1,23 @@
-// GIBAT behavioural model: the five blocks as two-ports at f0, with smooth compressors
+// GIBAT behavioural model: the five blocks as they load each other, fitted over 2.2 to 2.6 GHz
 `include "disciplines.vams"
 `include "constants.vams"
 
-// y = g + j b at f0, applied to signal x
-`define Y(g, b, x) ((g)*(x) + (b)/w0*ddt(x))
+// admittance g + j w c applied to signal x
+`define Y(g, c, x) ((g)*(x) + (c)*ddt(x))
 // pin read as a level
 `define LVL(x) (0.5*(1 + tanh((V(x, vss) - 0.5*V(vdd, vss))/vpin)))
-// smooth compressor, small-signal gain 1
-`define SAT(x, vs) ((vs)*tanh((x)/(vs)))
+// compressor, small-signal gain 1: Rapp's shape, vs its level, p its knee; vs = 0: none
+`define SAT(x, vs, p) ((vs) > 0 ? (x)/pow(1 + pow((x)*(x)/((vs)*(vs)) + 1e-30, p), 0.5/(p)) : (x))
+// expander, small-signal gain 1, rising to e: ve its level, q its sharpness; ve = 0: none
+`define EXPD(x, ve, q, e) ((ve) > 0 ? (x)*(1 + ((e) - 1)*pow((x)*(x)/((ve)*(ve)) + 1e-30, q)/(1 + pow((x)*(x)/((ve)*(ve)) + 1e-30, q))) : (x))
+// weight of code (b3 b2 b1 b0): 1 at that code, 0 at every other
+`define W(b3, b2, b1, b0) (((b3) ? l3 : 1 - l3)*((b2) ? l2 : 1 - l2)*((b1) ? l1 : 1 - l1)*((b0) ? l0 : 1 - l0))
+// the core's two-port at the pins' code: each code's own, weighted
+`define CODE(w, p11g, p11c, p12g, p12c, p21g, p21c, p22g, p22c) \
+    y11g = y11g + (w)*(p11g); y11c = y11c + (w)*(p11c); \
+    y12g = y12g + (w)*(p12g); y12c = y12c + (w)*(p12c); \
+    y21g = y21g + (w)*(p21g); y21c = y21c + (w)*(p21c); \
+    y22g = y22g + (w)*(p22g); y22c = y22c + (w)*(p22c);
 
 module gibat(inp, inn, outp, outn, rng, g3, g2, g1, g0, vdd, vss);
     inout inp, inn, outp, outn, vdd, vss;
@@ -15,44 +25,56 @@ module gibat(inp, inn, outp, outn, rng, g3, g2, g1, g0, vdd, vss);
     electrical inp, inn, outp, outn, rng, g3, g2, g1, g0, vdd, vss;
     electrical ap, an, op, on;
 
-    parameter real f0 = 2.4e9;
     parameter real vpin = 0.05 from (0:inf);      // pin threshold width (V)
     parameter real rdc = 1e6 from (0:inf);        // DC reference of floating nodes
 
-    // attenuator, high range (bypass): differential two-port
-    parameter real a1_y11_g = 0, a1_y11_b = 0, a1_y12_g = 0, a1_y12_b = 0;
-    parameter real a1_y21_g = 0, a1_y21_b = 0, a1_y22_g = 0, a1_y22_b = 0;
-    parameter real a1_vsat = 10 from (0:inf);     // input-referred, differential peak
+    // attenuator, high range (bypass): differential two-port, y = g + j w c
+    parameter real a1_y11_g = 0, a1_y11_c = 0, a1_y12_g = 0, a1_y12_c = 0;
+    parameter real a1_y21_g = 0, a1_y21_c = 0, a1_y22_g = 0, a1_y22_c = 0;
+    parameter real a1_vs = 0 from [0:inf), a1_p = 2 from [0.5:20];   // at the pins
+    parameter real a1_ve = 0 from [0:inf), a1_q = 2 from [0.5:20], a1_e = 1 from [1:inf);
     // attenuator, low range
-    parameter real a0_y11_g = 0, a0_y11_b = 0, a0_y12_g = 0, a0_y12_b = 0;
-    parameter real a0_y21_g = 0, a0_y21_b = 0, a0_y22_g = 0, a0_y22_b = 0;
-    parameter real a0_vsat = 10 from (0:inf);
+    parameter real a0_y11_g = 0, a0_y11_c = 0, a0_y12_g = 0, a0_y12_c = 0;
+    parameter real a0_y21_g = 0, a0_y21_c = 0, a0_y22_g = 0, a0_y22_c = 0;
+    parameter real a0_vs = 0 from [0:inf), a0_p = 2 from [0.5:20];
+    parameter real a0_ve = 0 from [0:inf), a0_q = 2 from [0.5:20], a0_e = 1 from [1:inf);
 
-    // core at code 15 and code 0: y(k) = y0 + (k/15) (y15 - y0)
-    parameter real c15_y11_g = 0, c15_y11_b = 0, c15_y12_g = 0, c15_y12_b = 0;
-    parameter real c15_y21_g = 0, c15_y21_b = 0, c15_y22_g = 0, c15_y22_b = 0;
-    parameter real c0_y11_g = 0, c0_y11_b = 0, c0_y12_g = 0, c0_y12_b = 0;
-    parameter real c0_y21_g = 0, c0_y21_b = 0, c0_y22_g = 0, c0_y22_b = 0;
-    parameter real c_vsat = 10 from (0:inf);      // gm units, at ap-an
+    // core at each code k: two-port ap-an to op-on
+    parameter real c0_y11_g = 0, c0_y11_c = 0, c0_y12_g = 0, c0_y12_c = 0, c0_y21_g = 0, c0_y21_c = 0, c0_y22_g = 0, c0_y22_c = 0;
+    parameter real c1_y11_g = 0, c1_y11_c = 0, c1_y12_g = 0, c1_y12_c = 0, c1_y21_g = 0, c1_y21_c = 0, c1_y22_g = 0, c1_y22_c = 0;
+    parameter real c2_y11_g = 0, c2_y11_c = 0, c2_y12_g = 0, c2_y12_c = 0, c2_y21_g = 0, c2_y21_c = 0, c2_y22_g = 0, c2_y22_c = 0;
+    parameter real c3_y11_g = 0, c3_y11_c = 0, c3_y12_g = 0, c3_y12_c = 0, c3_y21_g = 0, c3_y21_c = 0, c3_y22_g = 0, c3_y22_c = 0;
+    parameter real c4_y11_g = 0, c4_y11_c = 0, c4_y12_g = 0, c4_y12_c = 0, c4_y21_g = 0, c4_y21_c = 0, c4_y22_g = 0, c4_y22_c = 0;
+    parameter real c5_y11_g = 0, c5_y11_c = 0, c5_y12_g = 0, c5_y12_c = 0, c5_y21_g = 0, c5_y21_c = 0, c5_y22_g = 0, c5_y22_c = 0;
+    parameter real c6_y11_g = 0, c6_y11_c = 0, c6_y12_g = 0, c6_y12_c = 0, c6_y21_g = 0, c6_y21_c = 0, c6_y22_g = 0, c6_y22_c = 0;
+    parameter real c7_y11_g = 0, c7_y11_c = 0, c7_y12_g = 0, c7_y12_c = 0, c7_y21_g = 0, c7_y21_c = 0, c7_y22_g = 0, c7_y22_c = 0;
+    parameter real c8_y11_g = 0, c8_y11_c = 0, c8_y12_g = 0, c8_y12_c = 0, c8_y21_g = 0, c8_y21_c = 0, c8_y22_g = 0, c8_y22_c = 0;
+    parameter real c9_y11_g = 0, c9_y11_c = 0, c9_y12_g = 0, c9_y12_c = 0, c9_y21_g = 0, c9_y21_c = 0, c9_y22_g = 0, c9_y22_c = 0;
+    parameter real c10_y11_g = 0, c10_y11_c = 0, c10_y12_g = 0, c10_y12_c = 0, c10_y21_g = 0, c10_y21_c = 0, c10_y22_g = 0, c10_y22_c = 0;
+    parameter real c11_y11_g = 0, c11_y11_c = 0, c11_y12_g = 0, c11_y12_c = 0, c11_y21_g = 0, c11_y21_c = 0, c11_y22_g = 0, c11_y22_c = 0;
+    parameter real c12_y11_g = 0, c12_y11_c = 0, c12_y12_g = 0, c12_y12_c = 0, c12_y21_g = 0, c12_y21_c = 0, c12_y22_g = 0, c12_y22_c = 0;
+    parameter real c13_y11_g = 0, c13_y11_c = 0, c13_y12_g = 0, c13_y12_c = 0, c13_y21_g = 0, c13_y21_c = 0, c13_y22_g = 0, c13_y22_c = 0;
+    parameter real c14_y11_g = 0, c14_y11_c = 0, c14_y12_g = 0, c14_y12_c = 0, c14_y21_g = 0, c14_y21_c = 0, c14_y22_g = 0, c14_y22_c = 0;
+    parameter real c15_y11_g = 0, c15_y11_c = 0, c15_y12_g = 0, c15_y12_c = 0, c15_y21_g = 0, c15_y21_c = 0, c15_y22_g = 0, c15_y22_c = 0;
+    parameter real c_vs = 0 from [0:inf), c_p = 2 from [0.5:20];     // gm units, at ap-an
 
-    // tank, differential: G || C || L (L centre-tapped to vdd)
-    parameter real t_g = 1e-3, t_c = 1e-12 from [0:inf), t_l = 4e-9 from (0:inf);
+    // tank, differential: G || C || (L + R), L centre-tapped to vdd
+    parameter real t_g = 1e-3 from [0:inf), t_c = 1e-12 from [0:inf);
+    parameter real t_l = 8e-9 from (0:inf), t_r = 15 from [0:inf);
 
-    // follower: input admittance and Thevenin source
-    parameter real s_y11_g = 0, s_y11_b = 0, s_y12_g = 0, s_y12_b = 0;
-    parameter real s_av_re = 0.7, s_av_im = 0;
-    parameter real s_zo_re = 50 from (0:inf), s_zo_im = 0;
-    parameter real s_vsat = 10 from (0:inf);      // at op-on
+    // follower: two-port op-on to outp-outn (Thevenin source: Av = -y21/y22, Zo = 1/y22)
+    parameter real s_y11_g = 0, s_y11_c = 0, s_y12_g = 0, s_y12_c = 0;
+    parameter real s_y21_g = 0, s_y21_c = 0, s_y22_g = 0.02, s_y22_c = 0;
+    parameter real s_vs = 0 from [0:inf), s_p = 2 from [0.5:20];     // at op-on
 
     // wire loads, each side to vss
     parameter real cw_in = 0 from [0:inf), cw_ap = 0 from [0:inf);
     parameter real cw_op = 0 from [0:inf), cw_out = 0 from [0:inf);
 
-    real w0, r, k, w, v1, v2, v3, v4, vs, v1c, v2c, v3c, zz, yo_g, yo_b, ya_g, ya_b;
-    real y11g, y11b, y12g, y12b, y21g, y21b, y22g, y22b;
+    real r, l3, l2, l1, l0, v1, v2, v3, v4, v1h, v1l, v2c, v3c;
+    real y11g, y11c, y12g, y12c, y21g, y21c, y22g, y22c;
 
     analog begin
-        w0 = 2*`M_PI*f0;
         v1 = V(inp, inn);
         v2 = V(ap, an);
         v3 = V(op, on);
@@ -60,44 +82,50 @@ module gibat(inp, inn, outp, outn, rng, g3, g2, g1, g0, vdd, vss);
 
         // state from the pins
         r = `LVL(rng);
-        k = 8*`LVL(g3) + 4*`LVL(g2) + 2*`LVL(g1) + `LVL(g0);
-        w = k/15;
+        l3 = `LVL(g3);
+        l2 = `LVL(g2);
+        l1 = `LVL(g1);
+        l0 = `LVL(g0);
 
-        // attenuator: range-weighted two-port, compressed forward transfer
-        vs = r*a1_vsat + (1 - r)*a0_vsat;
-        v1c = `SAT(v1, vs);
-        I(inp, inn) <+ r*(`Y(a1_y11_g, a1_y11_b, v1) + `Y(a1_y12_g, a1_y12_b, v2))
-                     + (1 - r)*(`Y(a0_y11_g, a0_y11_b, v1) + `Y(a0_y12_g, a0_y12_b, v2));
-        I(ap, an) <+ r*(`Y(a1_y21_g, a1_y21_b, v1c) + `Y(a1_y22_g, a1_y22_b, v2))
-                   + (1 - r)*(`Y(a0_y21_g, a0_y21_b, v1c) + `Y(a0_y22_g, a0_y22_b, v2));
+        // attenuator: each range's two-port, its forward transfer compressed or expanded
+        v1h = `SAT(`EXPD(v1, a1_ve, a1_q, a1_e), a1_vs, a1_p);
+        v1l = `SAT(`EXPD(v1, a0_ve, a0_q, a0_e), a0_vs, a0_p);
+        I(inp, inn) <+ r*(`Y(a1_y11_g, a1_y11_c, v1) + `Y(a1_y12_g, a1_y12_c, v2))
+                     + (1 - r)*(`Y(a0_y11_g, a0_y11_c, v1) + `Y(a0_y12_g, a0_y12_c, v2));
+        I(ap, an) <+ r*(`Y(a1_y21_g, a1_y21_c, v1h) + `Y(a1_y22_g, a1_y22_c, v2))
+                   + (1 - r)*(`Y(a0_y21_g, a0_y21_c, v1l) + `Y(a0_y22_g, a0_y22_c, v2));
 
-        // core: units on in proportion to k
-        y11g = c0_y11_g + w*(c15_y11_g - c0_y11_g);
-        y11b = c0_y11_b + w*(c15_y11_b - c0_y11_b);
-        y12g = c0_y12_g + w*(c15_y12_g - c0_y12_g);
-        y12b = c0_y12_b + w*(c15_y12_b - c0_y12_b);
-        y21g = c0_y21_g + w*(c15_y21_g - c0_y21_g);
-        y21b = c0_y21_b + w*(c15_y21_b - c0_y21_b);
-        y22g = c0_y22_g + w*(c15_y22_g - c0_y22_g);
-        y22b = c0_y22_b + w*(c15_y22_b - c0_y22_b);
-        v2c = `SAT(v2, c_vsat);
-        I(ap, an) <+ `Y(y11g, y11b, v2) + `Y(y12g, y12b, v3);
-        I(op, on) <+ `Y(y21g, y21b, v2c) + `Y(y22g, y22b, v3);
+        // core: the two-port of the code on the pins
+        y11g = 0; y11c = 0; y12g = 0; y12c = 0; y21g = 0; y21c = 0; y22g = 0; y22c = 0;
+        `CODE(`W(0,0,0,0), c0_y11_g, c0_y11_c, c0_y12_g, c0_y12_c, c0_y21_g, c0_y21_c, c0_y22_g, c0_y22_c)
+        `CODE(`W(0,0,0,1), c1_y11_g, c1_y11_c, c1_y12_g, c1_y12_c, c1_y21_g, c1_y21_c, c1_y22_g, c1_y22_c)
+        `CODE(`W(0,0,1,0), c2_y11_g, c2_y11_c, c2_y12_g, c2_y12_c, c2_y21_g, c2_y21_c, c2_y22_g, c2_y22_c)
+        `CODE(`W(0,0,1,1), c3_y11_g, c3_y11_c, c3_y12_g, c3_y12_c, c3_y21_g, c3_y21_c, c3_y22_g, c3_y22_c)
+        `CODE(`W(0,1,0,0), c4_y11_g, c4_y11_c, c4_y12_g, c4_y12_c, c4_y21_g, c4_y21_c, c4_y22_g, c4_y22_c)
+        `CODE(`W(0,1,0,1), c5_y11_g, c5_y11_c, c5_y12_g, c5_y12_c, c5_y21_g, c5_y21_c, c5_y22_g, c5_y22_c)
+        `CODE(`W(0,1,1,0), c6_y11_g, c6_y11_c, c6_y12_g, c6_y12_c, c6_y21_g, c6_y21_c, c6_y22_g, c6_y22_c)
+        `CODE(`W(0,1,1,1), c7_y11_g, c7_y11_c, c7_y12_g, c7_y12_c, c7_y21_g, c7_y21_c, c7_y22_g, c7_y22_c)
+        `CODE(`W(1,0,0,0), c8_y11_g, c8_y11_c, c8_y12_g, c8_y12_c, c8_y21_g, c8_y21_c, c8_y22_g, c8_y22_c)
+        `CODE(`W(1,0,0,1), c9_y11_g, c9_y11_c, c9_y12_g, c9_y12_c, c9_y21_g, c9_y21_c, c9_y22_g, c9_y22_c)
+        `CODE(`W(1,0,1,0), c10_y11_g, c10_y11_c, c10_y12_g, c10_y12_c, c10_y21_g, c10_y21_c, c10_y22_g, c10_y22_c)
+        `CODE(`W(1,0,1,1), c11_y11_g, c11_y11_c, c11_y12_g, c11_y12_c, c11_y21_g, c11_y21_c, c11_y22_g, c11_y22_c)
+        `CODE(`W(1,1,0,0), c12_y11_g, c12_y11_c, c12_y12_g, c12_y12_c, c12_y21_g, c12_y21_c, c12_y22_g, c12_y22_c)
+        `CODE(`W(1,1,0,1), c13_y11_g, c13_y11_c, c13_y12_g, c13_y12_c, c13_y21_g, c13_y21_c, c13_y22_g, c13_y22_c)
+        `CODE(`W(1,1,1,0), c14_y11_g, c14_y11_c, c14_y12_g, c14_y12_c, c14_y21_g, c14_y21_c, c14_y22_g, c14_y22_c)
+        `CODE(`W(1,1,1,1), c15_y11_g, c15_y11_c, c15_y12_g, c15_y12_c, c15_y21_g, c15_y21_c, c15_y22_g, c15_y22_c)
+        v2c = `SAT(v2, c_vs, c_p);
+        I(ap, an) <+ `Y(y11g, y11c, v2) + `Y(y12g, y12c, v3);
+        I(op, on) <+ `Y(y21g, y21c, v2c) + `Y(y22g, y22c, v3);
 
-        // tank
+        // tank: G and C across, each inductor half L/2 + R/2 to vdd
         I(op, on) <+ t_g*v3 + t_c*ddt(v3);
-        V(op, vdd) <+ 0.5*t_l*ddt(I(op, vdd));
-        V(on, vdd) <+ 0.5*t_l*ddt(I(on, vdd));
+        V(op, vdd) <+ 0.5*t_l*ddt(I(op, vdd)) + 0.5*t_r*I(op, vdd);
+        V(on, vdd) <+ 0.5*t_l*ddt(I(on, vdd)) + 0.5*t_r*I(on, vdd);
 
-        // follower: i_out = (v_out - Av v_in)/Zo = Yo v_out - (Yo Av) v_in
-        v3c = `SAT(v3, s_vsat);
-        I(op, on) <+ `Y(s_y11_g, s_y11_b, v3) + `Y(s_y12_g, s_y12_b, v4);
-        zz = s_zo_re*s_zo_re + s_zo_im*s_zo_im;
-        yo_g = s_zo_re/zz;
-        yo_b = -s_zo_im/zz;
-        ya_g = yo_g*s_av_re - yo_b*s_av_im;
-        ya_b = yo_g*s_av_im + yo_b*s_av_re;
-        I(outp, outn) <+ `Y(yo_g, yo_b, v4) - `Y(ya_g, ya_b, v3c);
+        // follower, in Norton form: i_out = y22 v_out + y21 v_in
+        v3c = `SAT(v3, s_vs, s_p);
+        I(op, on) <+ `Y(s_y11_g, s_y11_c, v3) + `Y(s_y12_g, s_y12_c, v4);
+        I(outp, outn) <+ `Y(s_y21_g, s_y21_c, v3c) + `Y(s_y22_g, s_y22_c, v4);
 
         // wire loads
         I(inp, vss) <+ cw_in*ddt(V(inp, vss));

@@ -1,0 +1,111 @@
+"""Compression points of a sweep, and the two-parameter compressor fitted at them."""
+import math
+
+import numpy as np
+import pytest
+
+from gibat import compress as c
+from gibat.measure import MeasureError
+
+
+def sweep(vs, p, lo=-40.0, hi=10.0, step=0.25):
+    """Levels (dBV of amplitude) and gains (dB) of a known compressor."""
+    lv = np.arange(lo, hi + 1e-9, step)
+    return lv, np.array([c.rapp_gain_db(10 ** (x / 20), vs, p) for x in lv])
+
+
+def test_hard_clip_points():
+    # a hard clip at 1 V: fundamental 1 dB down at 1.26 V and 3 dB down at 1.69 V
+    # (2/pi (asin(1/A) + sqrt(1 - 1/A^2)/A))
+    def clip_db(a):
+        return 20 * math.log10(2 / math.pi * (math.asin(1 / a) + math.sqrt(1 - 1 / a ** 2) / a))
+    for d, a in ((1.0, 1.258), (3.0, 1.686)):
+        assert clip_db(a) == pytest.approx(-d, abs=0.01)
+        assert c.rapp_gain_db(a, 1.0, c.P_MAX) == pytest.approx(-d, abs=0.03)
+
+
+def test_drops_of_a_known_curve():
+    lv, g = sweep(0.5, 2.0)
+    got = c.drops(lv, g + 7.0)              # a gain offset changes nothing
+    # vs = 0.5, p = 2: 1 dB at 0.5 x 1.0014 V, 3 dB at 0.5 x 1.5522 V
+    assert 10 ** (got[1.0] / 20) == pytest.approx(0.5007, rel=0.01)
+    assert 10 ** (got[3.0] / 20) == pytest.approx(0.7761, rel=0.01)
+
+
+@pytest.mark.parametrize("vs,p", [(0.3, 0.8), (1.2, 2.0), (0.05, 6.0)])
+def test_fit_recovers_the_compressor(vs, p):
+    lv, g = sweep(vs, p, lo=20 * math.log10(vs) - 40, hi=20 * math.log10(vs) + 12)
+    pts = c.drops(lv, g)
+    fvs, fp, miss = c.fit(10 ** (pts[1.0] / 20), 10 ** (pts[3.0] / 20))
+    assert fvs == pytest.approx(vs, rel=0.02)
+    assert fp == pytest.approx(p, rel=0.05)
+    assert abs(miss) < 1e-6
+
+
+def test_fit_tanh_points():
+    # tanh(x): 1 dB at 0.7127, 3 dB at 1.3705; the fitted shape meets both
+    vs, p, miss = c.fit(0.7127, 1.3705)
+    assert c.rapp_gain_db(0.7127, vs, p) == pytest.approx(-1.0, abs=0.01)
+    assert c.rapp_gain_db(1.3705, vs, p) == pytest.approx(-3.0, abs=0.01)
+    assert abs(miss) < 1e-6
+
+
+def test_sharper_than_a_clip_is_held_and_said():
+    vs, p, miss = c.fit(1.0, 1.2)            # a clip cannot go from 1 to 3 dB in 1.6 dB
+    assert p == c.P_MAX
+    # the clip's 3-dB point, 1.34 x its 1-dB point, lies 0.96 dB above the asked 1.2
+    assert miss == pytest.approx(20 * math.log10(1.341 / 1.2), abs=0.02)
+
+
+def test_never_reaching_1db_is_reported_not_fitted():
+    lv = np.arange(-20.0, 16.01, 2.0)
+    g = -0.55 - 0.005 * np.maximum(lv, 0)     # 0.08 dB at the top
+    with pytest.raises(c.NotReached, match="never compresses by 1 dB"):
+        c.drops(lv, g)
+
+
+def test_reaching_1_but_not_3db_is_reported():
+    lv, g = sweep(1.0, 2.0, hi=1.5)           # 1 dB at 0.01 dBV, 3 dB beyond the top
+    with pytest.raises(c.NotReached, match="by 3 dB"):
+        c.drops(lv, g)
+
+
+@pytest.mark.parametrize("bad", ["short", "falling", "nan", "compressed"])
+def test_garbled_sweeps_fail(bad):
+    lv, g = sweep(1.0, 2.0)
+    if bad == "short":
+        lv, g = lv[:3], g[:3]
+    elif bad == "falling":
+        lv = lv[::-1]
+    elif bad == "nan":
+        g = g.copy()
+        g[5] = float("nan")
+    else:
+        lv, g = lv[-30:], g[-30:]
+    with pytest.raises(MeasureError):
+        c.drops(lv, g)
+
+
+def test_fit_refuses_unordered_points():
+    with pytest.raises(MeasureError):
+        c.fit(1.0, 0.9)
+
+
+def test_expander_recovered():
+    # an attenuator whose gain rises toward +3.7 dB: ve = 3 V, q = 2
+    e_db, ve, q = 3.7, 3.0, 2.0
+    e = 10 ** (e_db / 20)
+    lv = np.arange(-20.0, 22.01, 0.25)
+    g = np.array([c.expander_gain_db(10 ** (x / 20), ve, q, e) for x in lv]) - 11.3
+    assert g[-1] + 11.3 == pytest.approx(e_db, abs=0.1)    # near its ceiling at the top
+    with pytest.raises(c.NotReached):
+        c.drops(lv, g, want=(1.0,))                        # it never compresses
+    pts = c.rises(lv, g, (1.0, 2.35))
+    fve, fq, miss = c.fit_expander(10 ** (pts[1.0] / 20), 10 ** (pts[2.35] / 20), 2.35, e_db)
+    assert fve == pytest.approx(ve, rel=0.02) and fq == pytest.approx(q, rel=0.05)
+    assert abs(miss) < 1e-6
+
+
+def test_expander_refuses_a_ceiling_under_its_points():
+    with pytest.raises(MeasureError):
+        c.fit_expander(1.0, 2.0, 3.0, 2.5)
