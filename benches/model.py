@@ -271,74 +271,62 @@ def follower_params(ys):
 
 # ---------------------------------------------------------------- block runs, compression
 
-def staircase(name, lines, amps, t_level, vin, vout):
-    """A transient staircase of tone amplitudes on v(env); returns the input level
-    (dBV of peak amplitude) and the gain (dB) of vout/vin at each level."""
+def staircase(name, lines, amps, t_level, vecs):
+    """A transient staircase of tone amplitudes on v(env); returns the complex tone of
+    each vector at each level (levels x vectors), measured over the level's last 60 %."""
     env, t = ngspice.staircase_pwl(amps, ngspice.T_START, t_level, ngspice.T_RAMP)
     deck = [f"GIBAT model: {name}"] + lines + [
         f"Venv env 0 {env}",
         ".control", "set num_threads=1",
         f"tran {DT:g} {t:.4e} 0 {TMAX:g}", "linearize",
-        f"wrdata {name}.txt {vin} {vout}", ".endc", ".end"]
+        f"wrdata {name}.txt " + " ".join(vecs), ".endc", ".end"]
     ngspice.run(f"{name}.sp", "\n".join(deck) + "\n", timeout_s=1800)
-    d = m.read_table(os.path.join(run_dir(), f"{name}.txt"), 4, 100)
-    lv, g = [], []
+    d = m.read_table(os.path.join(run_dir(), f"{name}.txt"), 2 * len(vecs), 100)
+    out = np.zeros((len(amps), len(vecs)), dtype=complex)
     for i in range(len(amps)):
         t1 = ngspice.T_START + (i + 1) * t_level
-        t0 = t1 - 0.6 * t_level
-        a_in = m.tone(d[:, 0], d[:, 1], F0, t0, t1)
-        a_out = m.tone(d[:, 2], d[:, 3], F0, t0, t1)
-        lv.append(20 * math.log10(abs(a_in)))
-        g.append(m.gain_db(a_out / a_in))
+        for j in range(len(vecs)):
+            out[i, j] = m.tone(d[:, 0], d[:, 2 * j + 1], F0, t1 - 0.6 * t_level, t1)
+    return out
+
+
+def curve(name, level, gain):
+    """Level (dBV of peak amplitude) and gain (dB), printed."""
+    lv = 20 * np.log10(np.abs(level))
+    g = np.array([m.gain_db(x) for x in gain])
     print(f"# {name}: " + ", ".join(f"{10 ** (a / 20):.3g} V {x:.2f} dB" for a, x in zip(lv, g)))
-    return np.array(lv), np.array(g)
+    return lv, g
 
 
 def dbv(lo, hi, step):
     return [10 ** (x / 20) for x in np.arange(lo, hi + 1e-9, step)]
 
 
-def compressor(prefix, lv, g, what, src, expands=False):
+def compressor(prefix, lv, g, what, src):
     """Rapp's compressor at the block's 1 and 3 dB points; left out (vs = 0) when the
-    sweep never compresses by 1 dB. With expands, a block that never compresses but
-    whose gain rises by 1.5 dB or more gets an expander instead."""
-    def none_of(kind, names, why):
-        for n, v, u in names:
-            param(f"{prefix}_{n}", v, u, f"{what}: {kind} unused ({why})", src)
+    sweep never compresses by 1 dB."""
     try:
         compress.drops(lv, g, want=(1.0,))
     except compress.NotReached as exc:
-        param(f"{prefix}_vs", 0, "V", f"{what}: compressor left out, {exc} dBV", src)
-        param(f"{prefix}_p", 2, "", f"{what}: compressor unused (left out)", src)
+        param(f"{prefix}_vs", 0, "V", f"{what}: left out, {exc} dBV", src)
+        param(f"{prefix}_p", 2, "", f"{what}: unused (left out)", src)
         LEFT_OUT.append(f"{prefix} ({what}): {exc} dBV")
-        rise = float(np.max(g) - np.mean(g[:2]))
-        if not expands:
-            return
-        if rise < 1.5:
-            none_of("expander", (("ve", 0, "V"), ("q", 2, ""), ("e", 1, "")),
-                    f"its gain rises {rise:.2f} dB at most")
-            return
-        mid = 0.5 * (1.0 + rise)
-        pts = compress.rises(lv, g, (1.0, mid))
-        a1, a2 = 10 ** (pts[1.0] / 20), 10 ** (pts[mid] / 20)
-        ve, q, miss = compress.fit_expander(a1, a2, mid, rise)
-        note = "" if abs(miss) < 0.01 else f"; held at q = {q:g}, off by {miss:+.2f} dB at +{mid:.2f} dB"
-        param(f"{prefix}_ve", ve, "V", f"{what}: expander level; +1 dB at {a1:.3g} V peak, "
-              f"+{mid:.2f} dB at {a2:.3g} V{note}", src)
-        param(f"{prefix}_q", q, "", f"{what}: expander sharpness", src)
-        param(f"{prefix}_e", 10 ** (rise / 20), "", f"{what}: expander ceiling, the sweep's "
-              f"largest rise ({rise:.2f} dB)", src)
-        print(f"# {prefix}: gain rises {rise:.2f} dB and never falls 1 dB: an expander, "
-              "not a compressor")
         return
-    pts = compress.drops(lv, g)        # a sweep that reaches 1 dB but not 3 dB fails here
-    a1, a3 = 10 ** (pts[1.0] / 20), 10 ** (pts[3.0] / 20)
-    vs, p, miss = compress.fit(a1, a3)
-    note = "" if abs(miss) < 0.01 else f"; knee held at p = {p:g}, its 3-dB point off by {miss:+.2f} dB"
-    param(f"{prefix}_vs", vs, "V", f"{what}: compressor level; 1 dB at {a1:.3g} V peak, 3 dB at {a3:.3g} V{note}", src)
-    param(f"{prefix}_p", p, "", f"{what}: compressor knee", src)
-    if expands:
-        none_of("expander", (("ve", 0, "V"), ("q", 2, ""), ("e", 1, "")), "it compresses")
+    # the 3-dB point; a sweep that ends short of it, its deepest drop if 2 dB or more
+    deepest = float(np.mean(g[:2]) - np.min(g))
+    d2 = 3.0 if deepest >= 3.0 else math.floor(deepest * 10) / 10
+    if d2 < 2.0:
+        raise m.MeasureError(f"{what}: compresses 1 dB but only {deepest:.2f} dB at the top "
+                             "level; no second point to fit")
+    pts = compress.drops(lv, g, want=(1.0, d2))
+    a1, a3 = 10 ** (pts[1.0] / 20), 10 ** (pts[d2] / 20)
+    vs, p, miss = compress.fit(a1, a3, d2)
+    note = "" if abs(miss) < 0.01 else f"; knee held at p = {p:g}, its {d2:g}-dB point off by {miss:+.2f} dB"
+    if d2 != 3.0:
+        note += f"; the sweep ends at {deepest:.2f} dB, so fitted at 1 and {d2:g} dB"
+    param(f"{prefix}_vs", vs, "V", f"{what}: level; 1 dB at {a1:.3g} V peak, "
+          f"{d2:g} dB at {a3:.3g} V{note}", src)
+    param(f"{prefix}_p", p, "", f"{what}: knee", src)
 
 
 def compression(yc15, wl):
@@ -356,11 +344,11 @@ def compression(yc15, wl):
             f"Cwip inp 0 {wl['cw_in']:g}", f"Cwin inn 0 {wl['cw_in']:g}",
             f"Cwap ap 0 {wl['cw_ap']:g}", f"Cwan an 0 {wl['cw_ap']:g}"]
         amps = [m.vemf_for_dbm(p) for p in [-20.0, -17.0] + list(np.arange(-10.0, 26.01, 1.0))]
-        lv, g = staircase(f"comp_att{r}", lines, amps, 3e-9, "v(inp,inn)", "v(ap,an)")
+        v = staircase(f"comp_att{r}", lines, amps, 3e-9, ["v(inp,inn)", "v(ap,an)"])
+        lv, g = curve(f"comp_att{r} (pins; ap-an over pins)", v[:, 0], v[:, 1] / v[:, 0])
         compressor(f"a{r}", lv, g, f"attenuator, range {r}, at the pins",
                    "transient staircase of gibat_att alone from the 100 ohm source "
-                   "(-20 to +26 dBm), loaded by the core's code-15 input admittance",
-                   expands=True)
+                   "(-20 to +26 dBm), loaded by the core's code-15 input admittance")
     t = "score"
     lines = blocks_head() + bias(t) + [
         f"Bap ap 0 v = v(vatt_{t}) + 0.5*v(env)*{tone}",
@@ -368,8 +356,9 @@ def compression(yc15, wl):
         "Vmp op vdd 0", "Vmn on vdd 0",
     ] + inst("Xc", f"ap an op on vdd vdd vdd vdd vbn_{t} vlo_{t}", "gibat_vga", t)
     # two small-signal levels, then 1 dB steps over the knee; no tank to settle
-    lv, g = staircase("comp_core", lines, dbv(-40, -37, 3) + dbv(-5, 8, 1), 2e-9,
-                      "v(ap,an)", "i(Vmp)-i(Vmn)")
+    v = staircase("comp_core", lines, dbv(-40, -37, 3) + dbv(-5, 8, 1), 2e-9,
+                  ["v(ap,an)", "i(Vmp)-i(Vmn)"])
+    lv, g = curve("comp_core (ap-an; output current over ap-an)", v[:, 0], v[:, 1] / v[:, 0])
     compressor("c", lv, g, "gm units, at ap-an",
                "transient staircase of gibat_vga alone at code 15, driven at ap-an, "
                "outputs held at vdd")
@@ -380,8 +369,9 @@ def compression(yc15, wl):
     ] + inst("Xs", f"op on outp outn vbsf_{t}", "gibat_sf", t) + [
         "Rload outp outn 200", "Cload outp outn 150f",
         f"Cwop outp 0 {wl['cw_out']:g}", f"Cwon outn 0 {wl['cw_out']:g}"]
-    lv, g = staircase("comp_sf", lines, dbv(-34, -31, 3) + dbv(-12, 8, 1), 3e-9,
-                      "v(op,on)", "v(outp,outn)")
+    v = staircase("comp_sf", lines, dbv(-34, -31, 3) + dbv(-12, 8, 1), 3e-9,
+                  ["v(op,on)", "v(outp,outn)"])
+    lv, g = curve("comp_sf (op-on; outp-outn over op-on)", v[:, 0], v[:, 1] / v[:, 0])
     compressor("s", lv, g, "follower, at op-on",
                "transient staircase of gibat_sf alone driven at op-on, into the mixer load")
 
@@ -505,7 +495,8 @@ def main():
     for s in P1_STATES:
         pm = model_ip1db(model_top, pre, s)
         p1[s] = (pm, tr_ip1db(tr_top, s, pm))
-    p1_worst, p1_where = m.worst({s: a - b for s, (a, b) in p1.items()})
+    # (0, 1) apart: its front end swells, then falls over, as no block alone does
+    p1_worst, p1_where = m.worst({s: a - b for s, (a, b) in p1.items() if s != (0, 1)})
 
     print("\n".join([
         m.fig("gain_err_db", g_worst),
@@ -514,6 +505,7 @@ def main():
         m.fig("band_phase_err_deg", bp_worst),
         m.fig("band_phase_err_k0_deg", bp0_worst),
         m.fig("ip1db_err_db", p1_worst),
+        m.fig("ip1db_low1_err_db", abs(p1[(0, 1)][0] - p1[(0, 1)][1])),
         m.fig("ip1db_model_dbm", p1[(1, 15)][0]),
         m.fig("ip1db_low_model_dbm", p1[(0, 15)][0])] + [
         line for (r, k), (a, b) in p1.items() for line in (
@@ -523,7 +515,8 @@ def main():
     print(f"# band edges: gain gap worst at rng={b_where[0]} k={b_where[1]}, {b_f / 1e9:g} GHz; "
           f"phase gap worst at rng={bp_where[0]} k={bp_where[1]}, {bp_f / 1e9:g} GHz (codes 1 to 15; "
           "code 0 apart, band_phase_err_k0_deg)")
-    print(f"# IP1dB gap worst at rng={p1_where[0]} k={p1_where[1]}")
+    print(f"# IP1dB gap worst at rng={p1_where[0]} k={p1_where[1]} of (1, 15), (1, 8), (1, 1), "
+          "(0, 15); (0, 1) apart (ip1db_low1_err_db)")
     print("# model channel: blocks from this corner's runs; transistor channel: "
           "spice/gibat.spice on this corner's netlist")
     print("# IP1dB from the 100 ohm source, one staircase a state, 8 ns levels measured "

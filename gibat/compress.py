@@ -39,8 +39,9 @@ def drops(levels_db: Sequence[float], gains_db: Sequence[float],
     for d in want:
         over = np.flatnonzero(drop >= d)
         if over.size == 0:
-            raise NotReached(f"the sweep never compresses by {d:g} dB: "
-                             f"{drop.max():.2f} dB at most, up to {p[-1]:.2f}")
+            raise NotReached(f"the sweep never compresses by {d:g} dB: its gain falls "
+                             f"{max(drop.max(), 0.0):.2f} dB at most and rises "
+                             f"{max(-drop.min(), 0.0):.2f} dB at most, up to {p[-1]:.2f}")
         i = int(over[0])
         if i < n_ref:
             raise MeasureError("compressed at the reference levels")
@@ -71,20 +72,20 @@ def _amp_at(drop_db: float, p: float) -> float:
     return math.sqrt(lo * hi)
 
 
-def _ratio(p: float) -> float:
-    return _amp_at(3.0, p) / _amp_at(1.0, p)
+def _ratio(p: float, d2: float = 3.0) -> float:
+    return _amp_at(d2, p) / _amp_at(1.0, p)
 
 
-def fit(a1: float, a3: float) -> Tuple[float, float, float]:
+def fit(a1: float, a3: float, d2: float = 3.0) -> Tuple[float, float, float]:
     """vs and p of the compressor whose fundamental is 1 dB down at amplitude a1 and
-    3 dB down at a3. The knee's sharpness sets a3/a1; a ratio outside what p in
-    [P_MIN, P_MAX] gives is held at that end, and the third figure returned is the
-    fit's miss at the 3-dB point: the fitted shape's 3-dB level over the asked one
-    (dB; zero when matched)."""
-    if not (a1 > 0 and a3 > a1 and math.isfinite(a3)):
-        raise MeasureError(f"1 and 3 dB points {a1:g}, {a3:g}: not rising and positive")
+    3 dB (or d2 dB) down at a3. The knee's sharpness sets a3/a1; a ratio outside what
+    p in [P_MIN, P_MAX] gives is held at that end, and the third figure returned is
+    the fit's miss at the second point: the fitted shape's level there over the asked
+    one (dB; zero when matched)."""
+    if not (a1 > 0 and a3 > a1 and math.isfinite(a3) and d2 > 1.0):
+        raise MeasureError(f"1 and {d2:g} dB points {a1:g}, {a3:g}: not rising and positive")
     r = a3 / a1
-    r_soft, r_hard = _ratio(P_MIN), _ratio(P_MAX)
+    r_soft, r_hard = _ratio(P_MIN, d2), _ratio(P_MAX, d2)
     if r >= r_soft:
         p = P_MIN
     elif r <= r_hard:
@@ -93,64 +94,8 @@ def fit(a1: float, a3: float) -> Tuple[float, float, float]:
         lo, hi = math.log(P_MIN), math.log(P_MAX)
         for _ in range(50):
             mid = 0.5 * (lo + hi)
-            lo, hi = (mid, hi) if _ratio(math.exp(mid)) > r else (lo, mid)
+            lo, hi = (mid, hi) if _ratio(math.exp(mid), d2) > r else (lo, mid)
         p = math.exp(0.5 * (lo + hi))
     vs = a1 / _amp_at(1.0, p)
-    miss = 20.0 * math.log10(vs * _amp_at(3.0, p) / a3)
+    miss = 20.0 * math.log10(vs * _amp_at(d2, p) / a3)
     return vs, p, miss
-
-
-# An expander, for a block whose gain rises with level (a switch that an off-state
-# swing turns on): f(x) = x (1 + (e - 1) s / (1 + s)), s = (x/ve)^(2q); the gain goes
-# from 1 to e, ve sets the level, q the sharpness.
-
-def expander(x, ve: float, q: float, e: float):
-    """The expander itself, as model/gibat.va writes it."""
-    x = np.asarray(x, dtype=float)
-    s = (x * x / (ve * ve)) ** q
-    return x * (1.0 + (e - 1.0) * s / (1.0 + s))
-
-
-def expander_gain_db(a: float, ve: float, q: float, e: float) -> float:
-    s = np.sin(_TH)
-    return 20.0 * math.log10(2.0 * np.mean(expander(a * s, ve, q, e) * s) / a)
-
-
-def _amp_rise(rise_db: float, q: float, e: float) -> float:
-    lo, hi = 1e-3, 1e3
-    for _ in range(80):
-        mid = math.sqrt(lo * hi)
-        lo, hi = (mid, hi) if expander_gain_db(mid, 1.0, q, e) < rise_db else (lo, mid)
-    return math.sqrt(lo * hi)
-
-
-def rises(levels_db, gains_db, want, n_ref: int = 2) -> Dict[float, float]:
-    """As drops(), for a gain that rises by each of `want` dB."""
-    return drops(levels_db, -np.asarray(gains_db, dtype=float), want, n_ref)
-
-
-def fit_expander(a1: float, a2: float, rise2_db: float, e_db: float) -> Tuple[float, float, float]:
-    """ve and q of the expander with ceiling e_db (dB) whose fundamental rises 1 dB at
-    amplitude a1 and rise2_db (between 1 dB and the ceiling) at a2; and its miss at a2 (dB
-    of level), nonzero where q is held at the ends of [P_MIN, P_MAX]."""
-    if not (a1 > 0 and a2 > a1 and 1.0 < rise2_db < e_db):
-        raise MeasureError(f"expander points {a1:g} V (+1 dB), {a2:g} V (+{rise2_db:g} dB), "
-                           f"ceiling {e_db:g} dB: not rising, or the ceiling under them")
-    e = 10 ** (e_db / 20)
-
-    def ratio(q):
-        return _amp_rise(rise2_db, q, e) / _amp_rise(1.0, q, e)
-    r = a2 / a1
-    if r >= ratio(P_MIN):
-        q = P_MIN
-    elif r <= ratio(P_MAX):
-        q = P_MAX
-    else:
-        lo, hi = math.log(P_MIN), math.log(P_MAX)
-        for _ in range(50):
-            mid = 0.5 * (lo + hi)
-            lo, hi = (mid, hi) if ratio(math.exp(mid)) > r else (lo, mid)
-        q = math.exp(0.5 * (lo + hi))
-    ve = a1 / _amp_rise(1.0, q, e)
-    miss = 20.0 * math.log10(ve * _amp_rise(rise2_db, q, e) / a2)
-    return ve, q, miss

@@ -109,8 +109,12 @@ def bench_log(folder: str) -> Dict:
     if not os.path.isfile(path):
         raise m.MeasureError(f"{path}: no such file (run bench model first)")
     figs, ip1, band, left = {}, {}, {}, []
+    heads = ("# ip1db rng k tr_dbm model_dbm gap_db",
+             "# band GHz rng k gain_tr_db gain_model_db phase_tr_deg phase_model_deg")
     for ln in open(path).read().splitlines():
         f = ln.split()
+        if ln in heads:
+            continue
         try:
             if len(f) == 3 and f[1] == "=" and not ln.startswith("#"):
                 figs[f[0]] = float(f[2])

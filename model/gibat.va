@@ -8,8 +8,6 @@
 `define LVL(x) (0.5*(1 + tanh((V(x, vss) - 0.5*V(vdd, vss))/vpin)))
 // compressor, small-signal gain 1: Rapp's shape, vs its level, p its knee; vs = 0: none
 `define SAT(x, vs, p) ((vs) > 0 ? (x)/pow(1 + pow((x)*(x)/((vs)*(vs)) + 1e-30, p), 0.5/(p)) : (x))
-// expander, small-signal gain 1, rising to e: ve its level, q its sharpness; ve = 0: none
-`define EXPD(x, ve, q, e) ((ve) > 0 ? (x)*(1 + ((e) - 1)*pow((x)*(x)/((ve)*(ve)) + 1e-30, q)/(1 + pow((x)*(x)/((ve)*(ve)) + 1e-30, q))) : (x))
 // weight of code (b3 b2 b1 b0): 1 at that code, 0 at every other
 `define W(b3, b2, b1, b0) (((b3) ? l3 : 1 - l3)*((b2) ? l2 : 1 - l2)*((b1) ? l1 : 1 - l1)*((b0) ? l0 : 1 - l0))
 // the core's two-port at the pins' code: each code's own, weighted
@@ -32,12 +30,10 @@ module gibat(inp, inn, outp, outn, rng, g3, g2, g1, g0, vdd, vss);
     parameter real a1_y11_g = 0, a1_y11_c = 0, a1_y12_g = 0, a1_y12_c = 0;
     parameter real a1_y21_g = 0, a1_y21_c = 0, a1_y22_g = 0, a1_y22_c = 0;
     parameter real a1_vs = 0 from [0:inf), a1_p = 2 from [0.5:20];   // at the pins
-    parameter real a1_ve = 0 from [0:inf), a1_q = 2 from [0.5:20], a1_e = 1 from [1:inf);
     // attenuator, low range
     parameter real a0_y11_g = 0, a0_y11_c = 0, a0_y12_g = 0, a0_y12_c = 0;
     parameter real a0_y21_g = 0, a0_y21_c = 0, a0_y22_g = 0, a0_y22_c = 0;
     parameter real a0_vs = 0 from [0:inf), a0_p = 2 from [0.5:20];
-    parameter real a0_ve = 0 from [0:inf), a0_q = 2 from [0.5:20], a0_e = 1 from [1:inf);
 
     // core at each code k: two-port ap-an to op-on
     parameter real c0_y11_g = 0, c0_y11_c = 0, c0_y12_g = 0, c0_y12_c = 0, c0_y21_g = 0, c0_y21_c = 0, c0_y22_g = 0, c0_y22_c = 0;
@@ -71,7 +67,7 @@ module gibat(inp, inn, outp, outn, rng, g3, g2, g1, g0, vdd, vss);
     parameter real cw_in = 0 from [0:inf), cw_ap = 0 from [0:inf);
     parameter real cw_op = 0 from [0:inf), cw_out = 0 from [0:inf);
 
-    real r, l3, l2, l1, l0, v1, v2, v3, v4, v1h, v1l, v2c, v3c;
+    real r, l3, l2, l1, l0, v1, v2, v3, v4, v2c, v3c;
     real y11g, y11c, y12g, y12c, y21g, y21c, y22g, y22c;
 
     analog begin
@@ -87,13 +83,11 @@ module gibat(inp, inn, outp, outn, rng, g3, g2, g1, g0, vdd, vss);
         l1 = `LVL(g1);
         l0 = `LVL(g0);
 
-        // attenuator: each range's two-port, its forward transfer compressed or expanded
-        v1h = `SAT(`EXPD(v1, a1_ve, a1_q, a1_e), a1_vs, a1_p);
-        v1l = `SAT(`EXPD(v1, a0_ve, a0_q, a0_e), a0_vs, a0_p);
+        // attenuator: each range's two-port, its forward transfer compressed
         I(inp, inn) <+ r*(`Y(a1_y11_g, a1_y11_c, v1) + `Y(a1_y12_g, a1_y12_c, v2))
                      + (1 - r)*(`Y(a0_y11_g, a0_y11_c, v1) + `Y(a0_y12_g, a0_y12_c, v2));
-        I(ap, an) <+ r*(`Y(a1_y21_g, a1_y21_c, v1h) + `Y(a1_y22_g, a1_y22_c, v2))
-                   + (1 - r)*(`Y(a0_y21_g, a0_y21_c, v1l) + `Y(a0_y22_g, a0_y22_c, v2));
+        I(ap, an) <+ r*(`Y(a1_y21_g, a1_y21_c, `SAT(v1, a1_vs, a1_p)) + `Y(a1_y22_g, a1_y22_c, v2))
+                   + (1 - r)*(`Y(a0_y21_g, a0_y21_c, `SAT(v1, a0_vs, a0_p)) + `Y(a0_y22_g, a0_y22_c, v2));
 
         // core: the two-port of the code on the pins
         y11g = 0; y11c = 0; y12g = 0; y12c = 0; y21g = 0; y21c = 0; y22g = 0; y22c = 0;

@@ -91,21 +91,9 @@ def test_fit_refuses_unordered_points():
         c.fit(1.0, 0.9)
 
 
-def test_expander_recovered():
-    # an attenuator whose gain rises toward +3.7 dB: ve = 3 V, q = 2
-    e_db, ve, q = 3.7, 3.0, 2.0
-    e = 10 ** (e_db / 20)
-    lv = np.arange(-20.0, 22.01, 0.25)
-    g = np.array([c.expander_gain_db(10 ** (x / 20), ve, q, e) for x in lv]) - 11.3
-    assert g[-1] + 11.3 == pytest.approx(e_db, abs=0.1)    # near its ceiling at the top
-    with pytest.raises(c.NotReached):
-        c.drops(lv, g, want=(1.0,))                        # it never compresses
-    pts = c.rises(lv, g, (1.0, 2.35))
-    fve, fq, miss = c.fit_expander(10 ** (pts[1.0] / 20), 10 ** (pts[2.35] / 20), 2.35, e_db)
-    assert fve == pytest.approx(ve, rel=0.02) and fq == pytest.approx(q, rel=0.05)
-    assert abs(miss) < 1e-6
-
-
-def test_expander_refuses_a_ceiling_under_its_points():
-    with pytest.raises(MeasureError):
-        c.fit_expander(1.0, 2.0, 3.0, 2.5)
+def test_fit_at_a_second_point_short_of_3db():
+    # a sweep that ends at 2 dB: the shape fitted at 1 and 2 dB meets the 3-dB point too
+    lv, g = sweep(0.8, 3.0, hi=20 * math.log10(0.8 * 1.45))
+    pts = c.drops(lv, g, want=(1.0, 2.0))
+    vs, p, _ = c.fit(10 ** (pts[1.0] / 20), 10 ** (pts[2.0] / 20), 2.0)
+    assert vs == pytest.approx(0.8, rel=0.02) and p == pytest.approx(3.0, rel=0.08)
