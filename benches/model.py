@@ -412,7 +412,9 @@ def model_ip1db(top, pre, state):
     """The model's input 1-dB point of one state, 0.5 dB steps."""
     levels = P_REFS + list(np.arange(-24.0, 28.01, 0.5))
     r, k = state
-    g = ngspice.channel_gains(f"model_p1db_r{r}_k{k}", top, pre, state, levels, T_LEVEL, ROOT)
+    # gear: trapezoidal stopped at the first step at ff_cold, (0, 15) (design notes, 57)
+    g = ngspice.channel_gains(f"model_p1db_r{r}_k{k}", top, pre + ["option method=gear"], state,
+                              levels, T_LEVEL, ROOT)
     p1 = m.p1db(levels, g)
     print(f"# model staircase ({r}, {k}): " + ", ".join(
         f"{p:.1f} dBm {x:.2f} dB" for p, x in zip(levels, g) if abs(p - p1) <= 3))

@@ -87,8 +87,8 @@ def compression(folder: str, root: str, osdi: str) -> Dict[Tuple[int, int], floa
         if k == 0:
             continue
         g = ngspice.channel_gains(f"compression_r{r}_k{k}", model_top(folder),
-                                  [f"pre_osdi {osdi}"], (r, k), list(P_LEVELS), T_LEVEL,
-                                  root, folder=folder)
+                                  [f"pre_osdi {osdi}", "option method=gear"], (r, k),
+                                  list(P_LEVELS), T_LEVEL, root, folder=folder)
         try:
             out[(r, k)] = m.p1db(list(P_LEVELS), g)
         except m.MeasureError as exc:

@@ -238,18 +238,90 @@ How the command benches work:
     against bench p1db of the CI run of 024d865). The attenuator's compressors are
     lower bounds (the bench says so in its log).
 
-How bench model works: one ac deck holds every block run, each block copy with
-its own bias block and its own ground strap: the attenuator in each range and the
-core at codes 15 and 0, each with one port driven by a floating 1 V source and the
-other shorted through 1 F, metered (differential Y parameters at 2.2, 2.4 and 2.6
-GHz); gibat_out alone (G at 2.4 GHz, C and L from B and its slope); gibat_sf with
-each port driven (its Thevenin gain -y21/y22 and impedance 1/y22). Transient
-staircases of the attenuator (100 ohm source, the core's input as load), the core
-(driven at ap-an, outputs held at vdd) and the follower (driven at op-on, into the
-mixer load) give a tanh compressor each, scaled to the block's 1-dB amplitude. The
-model card goes into the run folder; the model and the transistor channel then run
-the same 32-state ac at 2.4 GHz through benches/fixture.inc, and two staircases
-give the model's IP1dB. About 2 CPU minutes a corner.
+49. **The model off 2.4 GHz** (review V2). At ss_hot, 2.2 GHz, state (1, 1) was
+    0.70 dB off the transistors, and the records carried (1, 15) at 8.24 dB against
+    7.57 dB. Cause: each complex admittance was exact at 2.4 GHz only, and the tank's
+    conductance was held constant, while the inductor's series loss makes it fall
+    with frequency (2.28, 2.09, 1.94 mS at 2.2, 2.4, 2.6 GHz at tt). Fix: every
+    block's Y parameters are g + j w c fitted by least squares over five points from
+    2.2 to 2.6 GHz (worst miss 0.6 % of a block's largest |y|), and the tank is G || C
+    || (L + R) fitted over the same points (tt: 1.066 mS, 0.446 pF, 8.00 nH,
+    15.08 ohm; miss 0.6 uS). Worst gain gap over the 32 states at 2.2 and 2.6 GHz:
+    0.068 dB at tt (bench model, this worktree on 2026-12-20, model against the
+    extracted channel); five corners below.
+50. **The core interpolated between codes 0 and 15.** Each code is now its own
+    two-port from its own block run (one deck steps the pins through the 16 codes);
+    the model weighs the 16 by the pins' levels, so a code takes exactly its own.
+51. **Compressors off per code** (review V3: the records gave (1, 1) 4.0 dBm against
+    7.97 dBm on transistors). Causes: the attenuator's compressor was fitted to a
+    sweep that never reached 1 dB, and tanh, fitted at the 1-dB point alone, is
+    softer past it than the blocks. Fix: Rapp's two-parameter shape fitted at each
+    block's 1 and 3 dB points (gibat/compress.py); a sweep that never compresses by
+    1 dB leaves its compressor out and the bench says so. The attenuator's sweep now
+    runs to +26 dBm: the high range compresses (1 dB at 3.77 V peak at the pins at
+    tt), the low range never does, its gain only rises (next entry), so its
+    compressor is left out at every corner where that holds. IP1dB gaps at tt, model
+    minus transistors: (1, 15) +0.43, (1, 8) +0.54, (1, 1) -0.23, (0, 15) +0.38,
+    (0, 1) -0.88 dB.
+52. **State (0, 1) swells, then falls over.** On transistors its gain rises 2.0 dB
+    by 18 dBm and then drops 6 dB within 1.5 dB of level (tt). The attenuator alone in
+    its low range rises 3.7 dB by +26 dBm (the off bypass switches conduct once a pin
+    swings below ground); the attenuator driving the core (a scratch run at code 1,
+    8 ns levels) rises 3.2 dB and falls 1 dB below small signal at 20.8 dBm (at code
+    15 with 2.5 ns levels, about 23 dBm), while the channel falls at about 19.7 dBm:
+    the fall is a slow large-signal effect of the joined front end (common mode from
+    the one-sided switch conduction into the pseudo-differential units), which no
+    differential two-port of one block carries. Three attempts: (a) the low range's
+    compressor left out (adopted): model 18.80 against 19.68 dBm; (b) an expander
+    fitted to the low range's rise: 20.96 against 19.48 dBm; (c) the attenuator's
+    and the units' curves from one run of the two joined (2.5 ns levels, from the
+    source EMF): 21.34 against 19.54 dBm, and (1, 1) fell to -0.99 dB, since the
+    units compress more at code 15 than at code 1 (next entry). The transistors'
+    figure itself moves with the staircase's levels (19.48 to 19.93 dBm at tt), as
+    it is interpolated across the fall. So (0, 1) has its own row, model_ip1db_low1,
+    and model_ip1db holds the other four states.
+53. **The gm units compress less at code 1 than at code 15** at the same swing on
+    ap-an: the channel's (1, 1) is 0.92 dB down at 7.7 dBm, about 1.14 V peak on
+    ap-an (the source EMF times the small-signal ratio to ap-an), where the core
+    alone at code 15 is 1.2 dB down. Not fixed: the model carries one units' compressor, from
+    code 15, which sets the channel's 1-dB point only at low codes (the follower sets
+    it from code ~6 up); (1, 1) comes out 0.2 dB early at tt.
+54. **The tank fit found no inductor.** A linearised start, (Y - G - j w C)(R + j w L)
+    = 1 solved for R, L, GR, GL + CR and CL, has the solution R = L = 0, GR = -1. Fix:
+    start from B = w C - 1/(w L) and then G and R from the real part, then
+    Gauss-Newton; columns scaled (gibat/bandfit.py, tested on a known tank).
+55. **Code 0's phase at the band edges** is 2.0 deg off at 2.2 and 2.6 GHz (the off
+    units' leak, which g + j w c does not follow); every other state within 0.05 deg.
+    Not fixed: code 0 is never within 20 dB of maximum, so no row reads it; bench
+    model prints it apart (band_phase_err_k0_deg).
+56. **Bench model's cost.** With three levels 1 dB apart about the model's knee, the
+    five transistor staircases took 6 of the bench's 8.9 CPU minutes at tt (the (0, 1)
+    staircase twice, the knee lying past its levels). Now two levels 0.75 dB either
+    side of the knee, moved out in 1.5 dB steps only where the 1-dB point lies
+    beyond: 8.0 CPU minutes at tt on a busy machine, (0, 1) still twice.
+
+How bench model works: one ac deck holds the attenuator in each range, the
+follower and the tank, each block copy with its own bias block and its own ground
+strap, each port driven in turn by a floating 1 V source and the other shorted
+through 1 F, metered (differential Y parameters at five points from 2.2 to 2.6
+GHz); a second deck holds the core twice (one copy a driven port) and steps its
+pins through the 16 codes. Every Y parameter is fitted as g + j w c over the five
+points, the tank as G || C || (L + R), and the follower's as a Thevenin source (the
+log prints its gain -y21/y22 and impedance 1/y22). Transient staircases of the
+attenuator in each range (from the 100 ohm source to +26 dBm, the core's code-15
+input as load), the core at code 15 (driven at ap-an, outputs held at vdd) and the
+follower (driven at op-on, into the mixer load) give each a Rapp compressor at its 1
+and 3 dB points, or none where the sweep never falls 1 dB. The model card goes into
+the run folder; the model and the transistor channel then run the same 32-state ac
+at 2.2, 2.4 and 2.6 GHz through benches/fixture.inc (rows model at 2.4 GHz and
+model_band at the edges), and one staircase a state gives the IP1dB of (1, 15),
+(1, 8), (1, 1), (0, 15) and (0, 1): the model's in 0.5 dB steps, then the
+transistors' at two small-signal levels and two levels 0.75 dB either side of the
+model's knee, 8 ns each, measured over their last 4 ns, moved out in 1.5 dB steps
+until they hold the 1-dB point (rows model_ip1db and model_ip1db_low1). The log
+prints every parameter with the block run it came from, the compressors left out,
+both channels' gain and phase of every state at the three frequencies, and both
+IP1dB figures; `make records` reads the transistors' figures there.
 
 ## Datasheet generator
 
