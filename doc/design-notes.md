@@ -299,6 +299,12 @@ How the command benches work:
     staircase twice, the knee lying past its levels). Now two levels 0.75 dB either
     side of the knee, moved out in 1.5 dB steps only where the 1-dB point lies
     beyond: 8.0 CPU minutes at tt on a busy machine, (0, 1) still twice.
+57. **The model's staircase stopped at its first step** at ff_cold, state (0, 15)
+    ("timestep too small" on the model's inner implicit equation, 0.6 ps into the
+    run; the other 24 model staircases of the five corners ran). Trapezoidal
+    integration only: with gear, or reltol 1e-3, the same deck ran (gmin 1e-10 did
+    not help). Fix: the model's staircases (bench model and the records) run by gear;
+    the transistors' keep the trapezoidal rule of bench p1db.
 
 How bench model works: one ac deck holds the attenuator in each range, the
 follower and the tank, each block copy with its own bias block and its own ground
