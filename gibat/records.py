@@ -230,10 +230,11 @@ def main(argv=None) -> int:
         "",
         "As bench model found it at each corner: the worst gain gap over the 32 states at "
         "2.4 GHz (row `model`, limit 0.5 dB), at 2.2 and 2.6 GHz (row `model_band`, 0.5 dB), "
-        "and the worst IP1dB gap over the five benched states (row `model_ip1db`, 1 dB), "
-        "model minus transistors.",
+        "the worst IP1dB gap over (1, 15), (1, 8), (1, 1) and (0, 15) (row `model_ip1db`, "
+        "1 dB), and each benched state's IP1dB gap, model minus transistors ((0, 1) is row "
+        "`model_ip1db_low1`, 1 dB). Rows missed stand in signoff/pending.",
         "",
-        "| corner | gain gap, 2.4 GHz (dB) | gain gap, 2.2 and 2.6 GHz (dB) | IP1dB gap, worst (dB) | IP1dB gap by state (dB) |",
+        "| corner | gain gap, 2.4 GHz (dB) | gain gap, 2.2 and 2.6 GHz (dB) | IP1dB gap, worst of four (dB) | IP1dB gap by state (dB) |",
         "|---|---|---|---|---|"] + sum_rows + [
         "",
         "## Compression of every state",

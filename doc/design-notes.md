@@ -306,6 +306,30 @@ How the command benches work:
     not help). Fix: the model's staircases (bench model and the records) run by gear;
     the transistors' keep the trapezoidal rule of bench p1db.
 
+58. **Rows model_ip1db and model_ip1db_low1 missed** (bench model at the five
+    corners on commit bbedf2a, run of 2026-12-20 by `signoff sim signoff/gibat.toml
+    model -j 2`; model against the extracted channel). model_ip1db: 1.22 dB at
+    ss_cold and 1.20 dB at ff_cold, both at (1, 8), where the transistors' knee is
+    soft at ss_cold (0.25 dB of drop per dB of level below 1 dB) and the model's
+    moves 5.4 dB from (1, 15) to (1, 8) at every corner while the transistors' moves
+    4.8 (ff_cold) to 6.0 dB (ss_cold); cause not found. model_ip1db_low1: 2.59 dB at
+    ss_hot and 4.53 dB at ff_hot: the gm units alone compress softly from a low
+    swing at the hot corners (ff_hot: 1 dB at 0.63 V, 3 dB at 1.54 V peak on ap-an),
+    so the model's (0, 1) falls 1 dB while the transistors' front end still swells
+    (entry 52). Both rows stand in signoff/pending. The other rows: model and
+    model_band met at every corner.
+
+| corner | gain gap 2.4 GHz (dB) | gain gap 2.2, 2.6 GHz (dB) | phase gap 2.2, 2.6 GHz, k >= 1 (deg) | IP1dB (1, 15) model / transistors (gap), dBm | (1, 8) | (1, 1) | (0, 15) | (0, 1) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.005 | 0.068 | 0.05 | -9.09 / -9.51 (+0.41) | -3.77 / -4.29 (+0.52) | 7.73 / 7.96 (-0.23) | 1.84 / 1.48 (+0.36) | 18.80 / 19.68 (-0.88) |
+| ss_cold | 0.011 | 0.108 | 0.09 | -8.36 / -7.81 (-0.55) | -3.01 / -1.79 (-1.22) | 9.22 / 9.43 (-0.21) | 2.58 / 3.30 (-0.71) | 20.40 / 19.64 (+0.76) |
+| ss_hot | 0.013 | 0.099 | 0.10 | -9.41 / -9.52 (+0.11) | -4.24 / -4.15 (-0.09) | 4.00 / 4.27 (-0.27) | 1.22 / 1.25 (-0.03) | 14.65 / 17.23 (-2.59) |
+| ff_cold | 0.007 | 0.042 | 0.09 | -7.23 / -7.87 (+0.64) | -1.84 / -3.04 (+1.20) | 10.64 / 11.06 (-0.42) | 4.14 / 3.51 (+0.63) | 22.33 / 21.58 (+0.75) |
+| ff_hot | 0.008 | 0.044 | 0.11 | -7.55 / -7.93 (+0.38) | -2.66 / -3.08 (+0.41) | 3.95 / 4.36 (-0.40) | 3.24 / 2.89 (+0.35) | 14.84 / 19.37 (-4.53) |
+
+Bench model took 40 CPU minutes for the five corners (23.5 min wall on 2 cores, a
+machine shared with other runs): 8 a corner.
+
 How bench model works: one ac deck holds the attenuator in each range, the
 follower and the tank, each block copy with its own bias block and its own ground
 strap, each port driven in turn by a floating 1 V source and the other shorted
