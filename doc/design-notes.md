@@ -328,7 +328,10 @@ How the command benches work:
 | ff_hot | 0.008 | 0.044 | 0.11 | -7.55 / -7.93 (+0.38) | -2.66 / -3.08 (+0.41) | 3.95 / 4.36 (-0.40) | 3.24 / 2.89 (+0.35) | 14.84 / 19.37 (-4.53) |
 
 Bench model took 40 CPU minutes for the five corners (23.5 min wall on 2 cores, a
-machine shared with other runs): 8 a corner.
+machine shared with other runs): 8 a corner. Planted fault 1 (g1 and g2 crossed),
+checked at tt on a patched copy of commit bbedf2a (`signoff sim ... model --corner
+tt`, 9.1 CPU minutes): row model 6.00 dB, model_band 6.07 dB, both missed as they
+should be.
 
 How bench model works: one ac deck holds the attenuator in each range, the
 follower and the tank, each block copy with its own bias block and its own ground
