@@ -2,9 +2,10 @@ GIBAT review table
 ==================
 
 Every finding of the plan's review (R1 to R11), of the second review of the plan
-(S1) and of the review of the first channel (H1 to H6), and the findings of this
-cut (N1, N2): the failing case, its severity, the fix or the reason for none, and
-the test or run that keeps it; M1 and M2 are findings of the model's construction. Figures are from the CI check of commit 6bda8ad
+(S1), of the review of the first channel (H1 to H6) and of the review of the
+drawn core (V1 to V7), and the findings met while building (N1, N2; M1 and M2 of
+the model's construction): the failing case, its severity, the fix or the reason
+for none, and the test or run that keeps it. Figures are from the CI check of commit 6bda8ad
 (``.ci/run`` on a clean clone, 2026-12-20; channel benches with the VGA core
 extracted) unless another run is named.
 
@@ -55,7 +56,8 @@ extracted) unless another run is named.
      - model double-counts follower and tank
      - serious
      - follower as a Thevenin source, tank normalised at 2.4 GHz
-     - row model: the model is not built (pending)
+     - row model at every corner; rows model_band and model_ip1db (the model
+       over the band and in compression, V2 and V3)
    * - R8
      - CI did not fit
      - serious
@@ -118,9 +120,8 @@ extracted) unless another run is named.
    * - H6
      - a range change settles in 50 ns of the 60 ns allowed
      - minor
-     - none: rows function and function_typical hold with 0.1 dB; a faster
-       change needs a low-impedance vatt driver (design note 38)
-     - rows function, function_typical
+     - superseded by V4: the 50 ns came from tt and a 0.2 dB band
+     - see V4
    * - N1
      - span under mismatch 20.79 dB on the extracted core (bit mismatch stretched
        the k = 4 to 3 step past 3 dB at the 20 dB line)
@@ -147,3 +148,62 @@ extracted) unless another run is named.
        "a lower bound" in its log, and doc/records.md says which states it sets
      - bench model prints the model's IP1dB beside the p1db bench's in the
        datasheet
+   * - V1
+     - the core's vss rail: one 0.5 um metal-1 rail labelled at one end; with
+       resistance extracted the gm sources rose 9 to 34 mV at tt, the units ran at
+       0.66 to 0.89 of the replica's current, gain_max and nf missed at the slow
+       corners
+     - serious
+     - vss bus on metals 1 to 3 with every source strapped, vdd bus on metals 2
+       and 3, labels at both ends and the centre, tap rings (design notes 49 to 51);
+       the replica copies each drawn finger's extracted source diffusion (note 58)
+     - row unit_current in ``gibat_vga.toml``, extracted with resistance (bench
+       core prints each half against the replica); ``make rc`` for the channel's
+       gain_max and nf on the resistive core (design notes). Met
+   * - V2
+     - the model off 2.4 GHz: 0.70 dB off at 2.2 GHz, ss_hot, (1, 1)
+     - serious
+     - every block as g + j w c over the band, the inductor's series loss, the
+       core at each of its 16 codes (design notes)
+     - row model_band (32 states at 2.2 and 2.6 GHz, every corner)
+   * - V3
+     - the model's compression per code: (1, 1) at 4.0 dBm against 7.97 dBm
+     - serious
+     - compressors from block runs fitted at their 1 and 3 dB points, or left
+       out and said to be (design notes)
+     - rows model_ip1db and model_ip1db_low1 (five states against the
+       transistors); see signoff/pending
+   * - V4
+     - a range change took 126 ns at ss_cold to settle within 0.1 dB, not the
+       50 ns stated; code changes 10 to 14 ns at ss_cold, not 6
+     - serious against the datasheet
+     - a dummy nfet on vatt in the shunt's phase takes back the range switches'
+       channel charge: 17 to 45 ns at every corner (design note 55)
+     - bench func's long holds print the four settling times at every corner;
+       the datasheet states them per corner
+   * - V5
+     - replica tracking: unit to replica current 0.87 to 1.13 at crossed process
+       corners (the schematic replica was one W = 8, nf = 4 device)
+     - minor
+     - replica written finger by finger as the units extract (note 58)
+     - row unit_current at the five corners; ``make crossed`` at the 20
+       crossings (design notes)
+   * - V6
+     - layout details: op beside vdd and on beside vss (6.3 fF imbalance); no
+       guard ring; gp and gn 0.4 um apart (13.7 fF); XPPC's junction areas 17 %
+       under the rule; bit 0's halves centred only as a pair
+     - minor
+     - op and on on metal 3 between two vdd lines (equal to 0.02 fF); tap rings
+       round the array and the drivers; gp and gn 1.2 um apart (8.0 fF); XPPC's
+       areas to the rule; bit 0 unchanged (one unit a side cannot straddle the
+       centre) and stated in the README (design notes 52, 53)
+     - LVS and DRC in ``gibat_vga.toml``; core_phase_rms
+   * - V7
+     - common mode: a resonance at 5 to 7 GHz (input common mode to output +14
+       to +16.7 dB at 6.3 GHz, vdd up to +9.8 dB); vdd to the output's common mode
+       +0.51 dB at 2.4 GHz in (0, 15) at ss_cold
+     - minor
+     - none in this cut: stable (common-mode mu' at least 1.06 in the review's
+       runs); the pseudo-differential chain has full common-mode gain by design,
+       and the load it drives is differential
+     - row stability (rest windows read the common-mode peak). Open

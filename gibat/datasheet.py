@@ -780,7 +780,7 @@ def build(build_dir: str, out: str, no_model: bool, command: str) -> str:
     plots = os.path.join(out, "plots")
     if not os.path.isfile(os.path.join(plots, LAYOUT_PNG)):
         raise DatasheetError(f"{os.path.join(plots, LAYOUT_PNG)}: no such file (the core's layout picture)")
-    model_dir = run.spec(CHANNEL, "model")
+    model_dir = run.spec(CHANNEL, "model_p1db")
     if no_model and os.path.exists(model_dir):
         raise DatasheetError(f"--no-model, but the run has {model_dir}")
     if not no_model and not os.path.isdir(model_dir):
@@ -991,7 +991,7 @@ def build(build_dir: str, out: str, no_model: bool, command: str) -> str:
 def model_md(run: Run, chan: Config, corners: List[str], p1: Dict) -> str:
     rows, params, tt = [], {}, None
     for c in corners:
-        path = run.spec(CHANNEL, "model", c, "command.log")
+        path = run.spec(CHANNEL, "model_p1db", c, "command.log")
         figs, params[c], table = read_model(path)
         if [p[0] for p in params[c]] != [p[0] for p in params[corners[0]]]:
             raise DatasheetError(f"{path}: parameters differ from those at {corners[0]}")

@@ -232,7 +232,7 @@ def test_missing_ac_state_fails(tmp_path):
 
 def model_log(tmp_path):
     b = load_make_run().make_run(str(tmp_path / "tree"))
-    return os.path.join(b, "gibat", "spec", "model", "tt", "command.log")
+    return os.path.join(b, "gibat", "spec", "model_p1db", "tt", "command.log")
 
 
 def test_model_log_read(tmp_path):
@@ -266,7 +266,7 @@ def test_model_log_garbled_line_fails(tmp_path, old, new):
 def test_model_parameter_missing_at_one_corner_fails(tmp_path, capsys, monkeypatch):
     tree = str(tmp_path / "tree")
     b = load_make_run().make_run(tree)
-    path = os.path.join(b, "gibat", "spec", "model", "ss_hot", "command.log")
+    path = os.path.join(b, "gibat", "spec", "model_p1db", "ss_hot", "command.log")
     lines = open(path).read().splitlines(True)
     open(path, "w").write("".join(ln for ln in lines if not ln.startswith("# param att_step")))
     monkeypatch.chdir(tree)

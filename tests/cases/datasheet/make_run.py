@@ -110,7 +110,7 @@ def make_run(dest, model=True):
               f"t_settle_range_up_ns = {SETTLE[c][0]:g}\nt_settle_range_down_ns = {SETTLE[c][1]:g}\n"
               f"t_settle_code_7_8_ns = {SETTLE[c][2]:g}\nt_settle_code_0_15_ns = {SETTLE[c][3]:g}\n")
         if model:
-            write(os.path.join(spec, "model", c, "command.log"), model_log(dg))
+            write(os.path.join(spec, "model_p1db", c, "command.log"), model_log(dg))
     write(os.path.join(spec, "func_all", "tt", "command.log"),
           "gain_err_db = 0.0943\n# worst gain gap at rng=0 k=15; settling allowed: "
           "6 ns after a code change, 60 ns after a range change\n")
