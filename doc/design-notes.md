@@ -402,7 +402,7 @@ How the command benches work:
     against bench p1db of the CI run of 024d865). The attenuator's compressors are
     lower bounds (the bench says so in its log).
 
-49. **The model off 2.4 GHz** (review V2). At ss_hot, 2.2 GHz, state (1, 1) was
+58. **The model off 2.4 GHz** (review V2). At ss_hot, 2.2 GHz, state (1, 1) was
     0.70 dB off the transistors, and the records carried (1, 15) at 8.24 dB against
     7.57 dB. Cause: each complex admittance was exact at 2.4 GHz only, and the tank's
     conductance was held constant, while the inductor's series loss makes it fall
@@ -413,10 +413,10 @@ How the command benches work:
     15.08 ohm; miss 0.6 uS). Worst gain gap over the 32 states at 2.2 and 2.6 GHz:
     0.068 dB at tt (bench model, this worktree on 2026-12-20, model against the
     extracted channel); five corners below.
-50. **The core interpolated between codes 0 and 15.** Each code is now its own
+59. **The core interpolated between codes 0 and 15.** Each code is now its own
     two-port from its own block run (one deck steps the pins through the 16 codes);
     the model weighs the 16 by the pins' levels, so a code takes exactly its own.
-51. **Compressors off per code** (review V3: the records gave (1, 1) 4.0 dBm against
+60. **Compressors off per code** (review V3: the records gave (1, 1) 4.0 dBm against
     7.97 dBm on transistors). Causes: the attenuator's compressor was fitted to a
     sweep that never reached 1 dB, and tanh, fitted at the 1-dB point alone, is
     softer past it than the blocks. Fix: Rapp's two-parameter shape fitted at each
@@ -427,7 +427,7 @@ How the command benches work:
     compressor is left out at every corner where that holds. IP1dB gaps at tt, model
     minus transistors: (1, 15) +0.43, (1, 8) +0.54, (1, 1) -0.23, (0, 15) +0.38,
     (0, 1) -0.88 dB.
-52. **State (0, 1) swells, then falls over.** On transistors its gain rises 2.0 dB
+61. **State (0, 1) swells, then falls over.** On transistors its gain rises 2.0 dB
     by 18 dBm and then drops 6 dB within 1.5 dB of level (tt). The attenuator alone in
     its low range rises 3.7 dB by +26 dBm (the off bypass switches conduct once a pin
     swings below ground); the attenuator driving the core (a scratch run at code 1,
@@ -444,33 +444,33 @@ How the command benches work:
     figure itself moves with the staircase's levels (19.48 to 19.93 dBm at tt), as
     it is interpolated across the fall. So (0, 1) has its own row, model_ip1db_low1,
     and model_ip1db holds the other four states.
-53. **The gm units compress less at code 1 than at code 15** at the same swing on
+62. **The gm units compress less at code 1 than at code 15** at the same swing on
     ap-an: the channel's (1, 1) is 0.92 dB down at 7.7 dBm, about 1.14 V peak on
     ap-an (the source EMF times the small-signal ratio to ap-an), where the core
     alone at code 15 is 1.2 dB down. Not fixed: the model carries one units' compressor, from
     code 15, which sets the channel's 1-dB point only at low codes (the follower sets
     it from code ~6 up); (1, 1) comes out 0.2 dB early at tt.
-54. **The tank fit found no inductor.** A linearised start, (Y - G - j w C)(R + j w L)
+63. **The tank fit found no inductor.** A linearised start, (Y - G - j w C)(R + j w L)
     = 1 solved for R, L, GR, GL + CR and CL, has the solution R = L = 0, GR = -1. Fix:
     start from B = w C - 1/(w L) and then G and R from the real part, then
     Gauss-Newton; columns scaled (gibat/bandfit.py, tested on a known tank).
-55. **Code 0's phase at the band edges** is 2.0 deg off at 2.2 and 2.6 GHz (the off
+64. **Code 0's phase at the band edges** is 2.0 deg off at 2.2 and 2.6 GHz (the off
     units' leak, which g + j w c does not follow); every other state within 0.05 deg.
     Not fixed: code 0 is never within 20 dB of maximum, so no row reads it; bench
     model prints it apart (band_phase_err_k0_deg).
-56. **Bench model's cost.** With three levels 1 dB apart about the model's knee, the
+65. **Bench model's cost.** With three levels 1 dB apart about the model's knee, the
     five transistor staircases took 6 of the bench's 8.9 CPU minutes at tt (the (0, 1)
     staircase twice, the knee lying past its levels). Now two levels 0.75 dB either
     side of the knee, moved out in 1.5 dB steps only where the 1-dB point lies
     beyond: 8.0 CPU minutes at tt on a busy machine, (0, 1) still twice.
-57. **The model's staircase stopped at its first step** at ff_cold, state (0, 15)
+66. **The model's staircase stopped at its first step** at ff_cold, state (0, 15)
     ("timestep too small" on the model's inner implicit equation, 0.6 ps into the
     run; the other 24 model staircases of the five corners ran). Trapezoidal
     integration only: with gear, or reltol 1e-3, the same deck ran (gmin 1e-10 did
     not help). Fix: the model's staircases (bench model and the records) run by gear;
     the transistors' keep the trapezoidal rule of bench p1db.
 
-58. **Rows model_ip1db and model_ip1db_low1 missed** (bench model at the five
+67. **Rows model_ip1db and model_ip1db_low1 missed** (bench model at the five
     corners on commit bbedf2a, run of 2026-12-20 by `signoff sim signoff/gibat.toml
     model -j 2`; model against the extracted channel). model_ip1db: 1.22 dB at
     ss_cold and 1.20 dB at ff_cold, both at (1, 8), where the transistors' knee is
@@ -480,7 +480,7 @@ How the command benches work:
     ss_hot and 4.53 dB at ff_hot: the gm units alone compress softly from a low
     swing at the hot corners (ff_hot: 1 dB at 0.63 V, 3 dB at 1.54 V peak on ap-an),
     so the model's (0, 1) falls 1 dB while the transistors' front end still swells
-    (entry 52). Both rows stand in signoff/pending. The other rows: model and
+    (entry 61). Both rows stand in signoff/pending. The other rows: model and
     model_band met at every corner.
 
 | corner | gain gap 2.4 GHz (dB) | gain gap 2.2, 2.6 GHz (dB) | phase gap 2.2, 2.6 GHz, k >= 1 (deg) | IP1dB (1, 15) model / transistors (gap), dBm | (1, 8) | (1, 1) | (0, 15) | (0, 1) |
