@@ -865,8 +865,9 @@ def build(build_dir: str, out: str, no_model: bool, command: str) -> str:
     doc.append(
         "All at 2.4 GHz. The source column says what each row simulates, from the "
         "configurations: 'extracted core' is the whole channel with the drawn core extracted "
-        "(capacitance only) and the other blocks as schematics; 'alone' names a block "
-        "simulated by itself. The worst corner is the one with the least margin; the "
+        "(capacitance only) and the other blocks as schematics; 'extracted core alone' is "
+        "the drawn core extracted with resistance in the channel's circuit (signoff/"
+        f"{CORE}.toml); 'alone' names a block simulated by itself. The worst corner is the one with the least margin; the "
         f"mismatch column is the fixed-seed run at {TYPICAL}.\n\n")
     doc.append(md_table(["row", "limit", TYPICAL, "worst corner", "mismatch", "source", "status",
                          "signoff rows"], res))

@@ -46,14 +46,18 @@ Pins of `gibat` (`spice/gibat.spice`), and the ports of its blocks:
 | `gibat_bias` | `vbn vbsf vatt vlo vdd vss` | at tt: vbn 0.81 V, vbsf 0.90 V, vatt 0.35 V, vlo 0.45 V; no DC load on any; 0.52 mA |
 
 The VGA core is drawn (`layout/gibat_vga.tcl`, Magic, from the kit's device
-generators): 17 positions of half units at 4 um pitch, each bit group's p and n
-centroids on the array's centre, dummies at both ends, the two 40 um coupling MIMs
-and the gate-bias resistors below. The gm sources are strapped into a vss bus on
-metals 1 to 3 under the array, a vdd bus on metals 2 and 3 above it feeds the
-off units' dumped current, op and on run on metal 3 between two vdd lines, and tap
-rings surround the array and the drivers; 11296 um^2. `signoff/gibat_vga.toml`
-extracts the core with resistance, `signoff/gibat.toml` with capacitance only
-(doc/design-notes.md, entry 49).
+generators): 17 positions of half units at 4 um pitch, dummies at both ends. Bits 3,
+2 and 1 are common-centroid on each side (each bit's p and n units symmetric about
+the array's centre); bit 0 has one unit a side, so its two halves sit either side of
+the centre and are centred only as a pair. The gm sources are strapped into a vss
+bus on metals 1 to 3 under the array, a vdd bus on metals 2 and 3 above it takes the
+off units' dumped current, op and on run on metal 3 between two vdd lines (equal
+neighbours), vss and vdd are labelled at both ends and the centre, and tap rings
+surround the array and the drivers; the two 40 um coupling MIMs and the gate-bias
+resistors sit below; 11296 um^2. `signoff/gibat_vga.toml` extracts the core with
+resistance; the channel's configuration, `signoff/gibat.toml`, with capacitance only,
+since resistance made its ac bench seven times slower (`make rc` runs the channel's
+ac and noise with it; doc/design-notes.md, entries 49 to 54 and 68).
 
 ![gibat_vga layout](doc/plots/gibat_vga_layout.png)
 
@@ -65,19 +69,30 @@ and no logic fault.
 
 `model/gibat.va` (Verilog-A, compiled by OpenVAF; `make model` writes
 build/gibat.osdi) is the channel as its blocks load each other: the attenuator as a
-differential two-port per range, the core as a two-port per state that moves from
-its code-0 to its code-15 admittances in proportion to k/15 as the pins read, the
-tank as G, C and L, the follower as a Thevenin source into the load, and a tanh
-compressor at the attenuator's input, the gm units' input and the follower's input.
-Each complex admittance is exact at 2.4 GHz. The pins are read as levels; the model
-is continuous-time only.
+differential two-port per range, the core as its own two-port at each of the 16
+codes (weighed by the pins' levels), the tank as G || C || (L in series with its
+loss R), the follower as a Thevenin source into the load, and two-parameter (Rapp)
+compressors fitted at each block's 1-dB and 3-dB points: the attenuator's high range,
+the gm units (from code 15) and the follower. A block whose sweep never compresses
+by 1 dB (the attenuator's low range, whose gain only rises) has no compressor, and
+the bench's log says so. Every admittance is g + j w c fitted over 2.2 to 2.6 GHz.
+The pins are read as levels; the model is continuous-time only.
 
-Bench `model` (benches/model.py) takes every parameter from block runs at the
-corner it runs at, with the core extracted, and runs the model and the transistor
-channel through the same fixture over the 32 states at 2.4 GHz: the row `model` is
-the worst gain gap. Its log says what each parameter is and which block run gave
-it. `make records` runs the long records on the model (compression of every state,
-2.2 to 2.6 GHz sweeps, the range overlap) into `doc/records.md`, failures included.
+Bench `model` (`benches/model.py ac`) takes every small-signal parameter from
+block runs at the corner it runs at, with the core extracted, and runs the model and
+the transistor channel through the same fixture over the 32 states at 2.2, 2.4 and
+2.6 GHz: the locked row `model` is the worst gain gap at 2.4 GHz, the project row
+`model_band` the worst at 2.2 and 2.6 GHz. Bench `model_p1db` (`benches/model.py
+p1db`) makes the same block runs and the blocks' compression staircases, then the
+input 1-dB point of states (1, 15), (1, 8), (1, 1), (0, 15) and (0, 1) on both
+channels, one tone staircase a state: rows `model_ip1db` (the first four) and
+`model_ip1db_low1` ((0, 1), whose front end first swells and then falls over on
+transistors). The two benches are apart so that planted fault 1 reruns only the
+small-signal one. Each log says what each parameter is and which block run gave it.
+`make records` runs bench model_p1db at every corner, then the long records on the
+model (compression of every state, 2.2 to 2.6 GHz sweeps, the range overlap) into
+`doc/records.md`, failures included, with the transistors' figures from the same
+bench beside the model's where both exist.
 
 ## Results
 
@@ -163,8 +178,10 @@ CI, `make crossed`) meet every row; their table is in doc/design-notes.md.
 - `make layout`: build/gds/gibat_vga.gds from layout/gibat_vga.tcl.
 - `make model`: build/gibat.osdi from model/gibat.va.
 - `make datasheet`: doc/datasheet.md and its plots from the last `make test` run.
-- `make records`: bench model at every corner, then the long records on the model
-  into doc/records.md (about 10 CPU minutes).
+- `make records`: bench model_p1db at every corner, then the long records on the
+  model into doc/records.md (about 40 CPU minutes).
+- `make rc`: the channel's benches ac and noise at every corner with the core
+  extracted with resistance (build/signoff/gibat.rc).
 - `make corners`: every bench at every corner, while designing.
 - `make crossed`: the shortest benches at the crossed corners (signoff/crossed/).
 - `python3 doc/plots/layout_png.py`: the layout picture, after `make layout`.
@@ -202,6 +219,8 @@ no row reads it.
 - `model/gibat.va`: the Verilog-A model.
 - `gibat/measure.py`: the measurement code the benches print through;
   `gibat/ngspice.py`, which writes and runs the command benches' decks;
+  `gibat/bandfit.py` and `gibat/compress.py`, the model's fits over the band and of
+  its compressors;
   `gibat/datasheet.py` and `gibat/records.py`, the generators of doc/datasheet.md
   and doc/records.md. `tests/` holds their tests, with their inputs in
   `tests/cases/` (written by the scripts there, or typed in).

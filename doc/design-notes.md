@@ -318,6 +318,33 @@ test deck, run while the block was designed and not kept in the project.
 34. **Start-up time** grew by the hold's release delay: 1.04 us at tt, 1.39 us worst
     crossed (limit 5).
 
+68. **Unit current 5 % under the replica's** on the core extracted with resistance
+    (bench core, tt, after entry 49; review V5). Two causes. (a) The replica was one
+    W = 8, nf = 4 device while the drawn units extract finger by finger (w = 2): the
+    kit's corner shift differs with w, 0.87 to 1.13 of the replica's current at the
+    crossed process corners on the capacitance-only extraction. Fix: XMRG and XMRS
+    written as the units extract, one instance a 2 um finger with the generator's
+    junction areas: 0.997 at sf_cold_lo and 1.000 at fs_cold_lo_rchi (bench core,
+    capacitance only, scratch run on commit eb802f3's parent). (b) Each drawn gm
+    finger has about 76 ohm of source diffusion between its gate edge and its
+    contact column in Magic's resistance extraction (entry 54), which no bus
+    removes: the units ran at 0.947 to 0.953 of the replica at tt. Fix: the replica
+    fingers carry the same source resistance through the kit's own nrs (0.07 of the
+    model's default plus 76/488 ohm a square): 0.978 to 0.985 at tt. The rest is the
+    bus's 0.2 to 1.2 mV. Bench core prints each half's current against the replica
+    and row unit_current (signoff/gibat_vga.toml) holds the worst gap within 3 %:
+    1.9 to 2.4 % at the five corners and 1.1 to 3.0 % at the 20 crossings (2.997 %
+    at ss_hot_rclo and ss_hot_rlch); the source spread along the array is 0.35 to
+    0.80 mV (goal 2 mV), the rise at the terminals 2.4 to 5.8 mV, nearly all of it
+    each finger's own diffusion (bench core at the five corners and `make crossed`'s
+    core bench at the 20 crossings, commit eb83bcb, 2026-12-20, extracted core with
+    resistance). On the channel's capacitance-only extraction, which has no such
+    diffusion, the units run 3.0 % (tt) and 2.4 % (ss_hot) above the replica (the
+    same bench on a scratch copy of the configuration with "c"), so the channel's CI
+    figures carry that much more core current than the drawn core (`make rc` gives
+    the channel on the resistive core, below). XPPC's junction areas
+    were also set to the rule (17 % under it before; review V6).
+
 ## Benches
 
 14. **ngspice stopped with "timestep too small"** in the func and func_all
