@@ -34,11 +34,15 @@ test: model pytest signoff datasheet-check
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, each into its own log, printed when all end
 signoff: layout
-	@set -e; for c in $(CONFIGS); do \
-	  echo "== signoff run $$c"; \
-	  signoff run $$c -j $(JOBS); \
-	done
+	@mkdir -p build/logs; pids=""; \
+	for c in $(CONFIGS); do \
+	  signoff run $$c -j $(JOBS) > build/logs/$$(basename $$c .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	fail=0; for p in $$pids; do wait $$p || fail=1; done; \
+	for c in $(CONFIGS); do echo "== signoff run $$c"; cat build/logs/$$(basename $$c .toml).log; done; \
+	exit $$fail
 
 # the datasheet from the last whole sign-off run (make test)
 datasheet:
