@@ -53,7 +53,7 @@ test deck, run while the block was designed and not kept in the project.
     them; signoff/gibat_vga.toml extracts with resistance (signoff/gibat.toml keeps
     capacitance only). 11296 um^2 (9505 before). DRC zero (Magic and the kit's
     KLayout deck) and LVS match (`signoff run signoff/gibat_vga.toml --only
-    drc,lvs,pex`, this worktree at 2026-12-20).
+    drc,lvs,pex`, a run of 2026-12-20 while designing).
 
     The buses against the kit's current-density limit: `DCCURRENTDENSITY AVERAGE`
     in `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`,
@@ -75,7 +75,7 @@ test deck, run while the block was designed and not kept in the project.
 
     Bench core on the core extracted with resistance: before (commit c2b5b60, its
     configuration switched to "rc", a copy under build/) and after (this change,
-    commit 605fdcf, this worktree at 2026-12-20). Source rise: the gm fingers' source
+    commit 605fdcf, run of 2026-12-20). Source rise: the gm fingers' source
     terminals against the vss port at code 15, and the metal under them (where the
     straps meet the bus), from an op run of the same extracted netlist in the
     bench's circuit (a scratch deck, not kept). Core current: the vss strap's
@@ -127,6 +127,23 @@ test deck, run while the block was designed and not kept in the project.
     the core draws 0.95 (tt) and 0.94 (ff_hot) of its current extracted without
     resistance.
     Not fixed: it would need another drawing of the gm device.
+
+69. **The channel on the resistive core** (`make rc` on commit 506851a, 2026-12-20:
+    benches ac and noise at the five corners, the core extracted with resistance,
+    the other blocks as schematics; 94 CPU minutes, against about 5 with the
+    capacitance-only core, which is why signoff/gibat.toml keeps "c"). Every row
+    that these benches give holds. gain_max is 0.4 to 0.6 dB and NF 0.5 to 1.0 dB
+    worse than on the capacitance-only core: the extracted resistance of the gm
+    fingers' diffusion and gates, which the capacitance-only extraction does not
+    carry (entries 54 and 68).
+
+    | corner | gain_max dB (>= 6) | span dB | step dB | phase RMS deg | from source deg | nf dB (<= 13) | band min dB |
+    |---|---|---|---|---|---|---|---|
+    | tt | 9.76 | 24.60 | 1.57 | 1.25 | 1.27 | 11.59 | 7.53 |
+    | ss_cold | 7.79 | 24.54 | 1.57 | 1.05 | 0.92 | 11.04 | 5.06 |
+    | ss_hot | 7.58 | 24.22 | 1.93 | 1.43 | 0.90 | 12.70 | 4.71 |
+    | ff_cold | 10.29 | 25.11 | 1.72 | 1.29 | 1.36 | 10.46 | 7.63 |
+    | ff_hot | 9.88 | 24.52 | 1.57 | 1.43 | 1.56 | 11.97 | 7.17 |
 
 ## gibat_out
 
@@ -205,7 +222,7 @@ test deck, run while the block was designed and not kept in the project.
 
 55. **A range change took up to 132 ns to settle, not the 50 ns stated** (review V4;
     entry 38 had 50 ns, from tt and to 0.2 dB). With long holds (bench
-    func, this worktree at 2026-12-20: one change from the DC point of the first
+    func, runs of 2026-12-20 while designing: one change from the DC point of the first
     state, -25 dBm tone, time until the gain from the pins stays within 0.1 dB of
     the new state's ac gain), (0, 15) to (1, 15) took 80.8 ns at tt and 131.7 ns at
     ss_cold, still 0.28 dB low at 60 ns. Cause: the range switches' channel charge.
@@ -438,7 +455,7 @@ How the command benches work:
     2.2 to 2.6 GHz (worst miss 0.6 % of a block's largest |y|), and the tank is G || C
     || (L + R) fitted over the same points (tt: 1.066 mS, 0.446 pF, 8.00 nH,
     15.08 ohm; miss 0.6 uS). Worst gain gap over the 32 states at 2.2 and 2.6 GHz:
-    0.068 dB at tt (bench model, this worktree on 2026-12-20, model against the
+    0.068 dB at tt (bench model, a run of 2026-12-20 while designing, model against the
     extracted channel); five corners below.
 59. **The core interpolated between codes 0 and 15.** Each code is now its own
     two-port from its own block run (one deck steps the pins through the 16 codes);
