@@ -524,6 +524,58 @@ checked at tt on a patched copy of commit bbedf2a (`signoff sim ... model --corn
 tt`, 9.1 CPU minutes): row model 6.00 dB, model_band 6.07 dB, both missed as they
 should be.
 
+69. **The core's compression per code: a recorded attempt, not adopted** (bench
+    model_p1db, this worktree on 2026-12-21, on commit 506851a with the attempt
+    applied; model against the extracted channel). Tried: the core's compression in
+    two parts, each a Rapp shape at its 1-dB and 3-dB points: the gm units from a
+    staircase at code 1 with the outputs held at vdd (in place of code 15), and a
+    second compressor on the units' current into op-on (the steering devices and the
+    tank), from a staircase of the core at code 15 into gibat_out and gibat_sf with
+    the mixer load, the units' part taken out. What the block runs show: (a) with
+    the outputs held, the units compress alike at code 1 and code 15 (tt: 1 dB at
+    1.02 against 0.997 V peak on ap-an, 3 dB at 1.67 against 1.63 V; ff_hot: 1 dB at
+    0.657 against 0.63 V): every gm device conducts at every code and the code only
+    steers its current, so the units carry no code dependence, and the 0.2 dB of
+    entry 62 lies elsewhere in the channel (that entry took the swing on ap-an as
+    the source EMF times the small-signal ratio, not measured); (b) the output side
+    compresses 1 dB at 9.5 mA peak, about 2.0 V peak on op-on (tt; 9.9 to 13.4 mA
+    over the corners), some 9 dB above the follower's 1-dB point (0.725 V), where it
+    takes 0.2 dB. So the model's knees at (1, 15) and (1, 8) moved 0.01 dB at tt,
+    and (1, 1) and (0, 1) moved +0.20 and +0.15 dB (the code-1 units' level). Gaps, model minus
+    transistors (dB):
+
+| corner | run | (1, 15) | (1, 8) | (1, 1) | (0, 15) | (0, 1) |
+|---|---|---|---|---|---|---|
+| tt | before, bbedf2a (entry 67) | +0.41 | +0.52 | -0.23 | +0.36 | -0.88 |
+| tt | before, 506851a | +0.42 | +0.55 | -0.10 | +0.38 | -1.11 |
+| tt | attempt | +0.41 | +0.54 | +0.10 | +0.37 | -0.96 |
+| ss_cold | before, bbedf2a | -0.55 | -1.22 | -0.21 | -0.71 | +0.76 |
+| ss_cold | attempt | -0.33 | -0.93 | -0.07 | -0.50 | +0.11 |
+| ss_hot | before, bbedf2a | +0.11 | -0.09 | -0.27 | -0.03 | -2.59 |
+| ss_hot | attempt | +0.15 | -0.08 | -0.29 | +0.01 | -3.31 |
+| ff_cold | before, bbedf2a | +0.64 | +1.20 | -0.42 | +0.63 | +0.75 |
+| ff_cold | attempt | +0.63 | +1.17 | -0.17 | +0.62 | +1.22 |
+| ff_hot | before, bbedf2a | +0.38 | +0.41 | -0.40 | +0.35 | -4.53 |
+| ff_hot | attempt | +0.41 | +0.47 | -0.16 | +0.38 | -4.37 |
+
+    Bench model_p1db was run on 506851a itself at tt only; the moves at ss_cold
+    against entry 67 (0.14 to 0.65 dB) are larger than any the attempt made at tt,
+    and the commits since bbedf2a changed the bias block and the attenuator, so they
+    are not the attempt's alone. Outcome: model_ip1db is still missed at ff_cold
+    ((1, 8), +1.17 dB) and model_ip1db_low1 at ff_cold (+1.22 dB), ss_hot (-3.31 dB)
+    and ff_hot (-4.37 dB), worse at the first two, so the model, bench model and
+    gibat/compress.py stay as they were. Cost: the second core staircase took 1.9
+    (tt) to 3.1 (ff_cold) CPU minutes a corner with 5 ns levels from -14 dBV (4.7
+    minutes with 8 ns levels from -22 dBV, the first tt run); bench model_p1db took
+    10.3 CPU minutes at tt against 8.7 without it (a machine shared with other
+    runs), more than the 1.5 minutes the CI check has room for. At ss_hot the output
+    part fell only 1.48 dB by the sweep's top (0 dBV on ap-an) and the bench
+    stopped; rerun with two more levels to +6 dBV, where it reached 2.18 dB (fitted
+    at 1 and 2.1 dB; ss_cold's at 1 and 2 dB, its sweep ending at 2.07 dB). Left:
+    the (1, 8) gap at ff_cold comes neither from the units' code dependence
+    nor from the core's output side; the (0, 1) gap at the hot corners is the joined
+    front end's (entry 61), not the units' code.
+
 How bench model works: one ac deck holds the attenuator in each range, the
 follower and the tank, each block copy with its own bias block and its own ground
 strap, each port driven in turn by a floating 1 V source and the other shorted
