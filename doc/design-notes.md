@@ -541,8 +541,8 @@ should be.
     compresses 1 dB at 9.5 mA peak, about 2.0 V peak on op-on (tt; 9.9 to 13.4 mA
     over the corners), some 9 dB above the follower's 1-dB point (0.725 V), where it
     takes 0.2 dB. So the model's knees at (1, 15) and (1, 8) moved 0.01 dB at tt,
-    and (1, 1) and (0, 1) moved +0.20 and +0.15 dB (the code-1 units' level). Gaps, model minus
-    transistors (dB):
+    and (1, 1) and (0, 1) moved +0.20 and +0.15 dB (the code-1 units' level). Gaps,
+    model minus transistors (dB):
 
 | corner | run | (1, 15) | (1, 8) | (1, 1) | (0, 15) | (0, 1) |
 |---|---|---|---|---|---|---|
@@ -572,9 +572,9 @@ should be.
     part fell only 1.48 dB by the sweep's top (0 dBV on ap-an) and the bench
     stopped; rerun with two more levels to +6 dBV, where it reached 2.18 dB (fitted
     at 1 and 2.1 dB; ss_cold's at 1 and 2 dB, its sweep ending at 2.07 dB). Left:
-    the (1, 8) gap at ff_cold comes neither from the units' code dependence
-    nor from the core's output side; the (0, 1) gap at the hot corners is the joined
-    front end's (entry 61), not the units' code.
+    the (1, 8) gap at ff_cold comes neither from the units' code dependence nor from
+    the core's output side; the (0, 1) gap at the hot corners is the joined front
+    end's (entry 61), not the units' code.
 
 How bench model works: one ac deck holds the attenuator in each range, the
 follower and the tank, each block copy with its own bias block and its own ground
