@@ -156,7 +156,7 @@ extracted) unless another run is named.
      - serious
      - vss bus on metals 1 to 3 with every source strapped, vdd bus on metals 2
        and 3, labels at both ends and the centre, tap rings (design notes 49 to 51);
-       the replica copies each drawn finger's extracted source diffusion (note 58)
+       the replica copies each drawn finger's extracted source diffusion (design note 68)
      - row unit_current in ``gibat_vga.toml``, extracted with resistance (bench
        core prints each half against the replica); ``make rc`` for the channel's
        gain_max and nf on the resistive core (design notes). Met
@@ -185,7 +185,7 @@ extracted) unless another run is named.
      - replica tracking: unit to replica current 0.87 to 1.13 at crossed process
        corners (the schematic replica was one W = 8, nf = 4 device)
      - minor
-     - replica written finger by finger as the units extract (note 58)
+     - replica written finger by finger as the units extract (design note 68)
      - row unit_current at the five corners; ``make crossed`` at the 20
        crossings (design notes)
    * - V6

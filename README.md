@@ -57,7 +57,7 @@ surround the array and the drivers; the two 40 um coupling MIMs and the gate-bia
 resistors sit below; 11296 um^2. `signoff/gibat_vga.toml` extracts the core with
 resistance; the channel's configuration, `signoff/gibat.toml`, with capacitance only,
 since resistance made its ac bench seven times slower (`make rc` runs the channel's
-ac and noise with it; doc/design-notes.md, entries 49 to 54 and 68).
+ac and noise with it; doc/design-notes.md, entries 49 to 54, 68 and 70).
 
 ![gibat_vga layout](doc/plots/gibat_vga_layout.png)
 

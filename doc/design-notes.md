@@ -128,7 +128,7 @@ test deck, run while the block was designed and not kept in the project.
     resistance.
     Not fixed: it would need another drawing of the gm device.
 
-69. **The channel on the resistive core** (`make rc` on commit 506851a, 2026-12-20:
+70. **The channel on the resistive core** (`make rc` on commit 506851a, 2026-12-20:
     benches ac and noise at the five corners, the core extracted with resistance,
     the other blocks as schematics; 94 CPU minutes, against about 5 with the
     capacitance-only core, which is why signoff/gibat.toml keeps "c"). Every row
@@ -542,7 +542,7 @@ tt`, 9.1 CPU minutes): row model 6.00 dB, model_band 6.07 dB, both missed as the
 should be.
 
 69. **The core's compression per code: a recorded attempt, not adopted** (bench
-    model_p1db, this worktree on 2026-12-21, on commit 506851a with the attempt
+    model_p1db, runs of 2026-12-21 while designing, on commit 506851a with the attempt
     applied; model against the extracted channel). Tried: the core's compression in
     two parts, each a Rapp shape at its 1-dB and 3-dB points: the gm units from a
     staircase at code 1 with the outputs held at vdd (in place of code 15), and a
