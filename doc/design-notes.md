@@ -132,10 +132,14 @@ test deck, run while the block was designed and not kept in the project.
     benches ac and noise at the five corners, the core extracted with resistance,
     the other blocks as schematics; 94 CPU minutes, against about 5 with the
     capacitance-only core, which is why signoff/gibat.toml keeps "c"). Every row
-    that these benches give holds. gain_max is 0.4 to 0.6 dB and NF 0.5 to 1.0 dB
-    worse than on the capacitance-only core: the extracted resistance of the gm
-    fingers' diffusion and gates, which the capacitance-only extraction does not
-    carry (entries 54 and 68).
+    that these benches give holds. Against the capacitance-only core of the CI run
+    of commit 506851a (the same circuit), gain_max is 0.62 to 0.79 dB lower and NF
+    0.92 to 1.28 dB higher: the resistive extraction carries the gm fingers'
+    diffusion and gate resistance (entries 54 and 68), and on the capacitance-only
+    core the units also run 2.4 to 3.0 % above the replica. So the CI's channel
+    figures are that much optimistic; the margins that matter are those of this
+    table: gain_max 1.58 dB and NF 0.30 dB at ss_hot. The cause of the NF rise was
+    not split between the gates' and the sources' resistance.
 
     | corner | gain_max dB (>= 6) | span dB | step dB | phase RMS deg | from source deg | nf dB (<= 13) | band min dB |
     |---|---|---|---|---|---|---|---|
