@@ -103,15 +103,13 @@ corner, compression, start-up and the model's parameters. `doc/records.md` holds
 the long records on the model.
 
 Every channel row runs on the extracted core (Magic, capacitance only) with the
-other four blocks as schematics; core_phase_rms runs on the extracted core alone
-(capacitance only in this run; the redrawn core's figures with resistance are in
-doc/design-notes.md, entry 49);
-the model row compares the model with that channel. Every figure is from one run:
-the CI check (`.ci/run` on a clean clone of commit c01dc39, 2026-12-20, exit 0,
-1364 s): five corners and 30 fixed-seed mismatch samples at tt. A run on a clean
-clone of 3a59a53 (one staircase builder for the benches; exit 0, 1741 s on a busier
-machine) and one of 3d42f0f (the records on the benches' ngspice runner; exit 0,
-1388 s) gave the same figures. Its tables are
+other four blocks as schematics; the core's own rows (core_phase_rms, unit_current)
+run on the core extracted with resistance in the channel's circuit; the model rows
+compare the model with the channel. Every figure is from one run: the CI check
+(`.ci/run` on a clean clone of commit 3e4de03, 2026-12-21, exit 0, WALL_S s on 8
+cores): five corners and 30 fixed-seed mismatch samples at tt. A run on a clean clone
+of 506851a, whose circuit and benches are the same, gave the same figures (2354 s,
+with two cores busy with other runs). Its tables are
 `build/signoff/gibat/spec/table.md` and `values.csv`. signoff's row lines read "on
 the schematic" in a configuration of kind models even where a cell is extracted;
 its notes list the blocks that were simulated from the schematic, and gibat_vga is
@@ -119,43 +117,64 @@ not among them.
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| maximum gain, high range (dB) | >= 6 | 10.26 | 7.80 (ss_hot) | extracted core |
-| span (dB) | >= 20 | 24.57 | 24.20 (ss_hot); 24.30 (mismatch) | extracted core |
-| largest step (dB) | <= 3 | 1.57 | 1.92 (ss_hot); 1.92 (mismatch) | extracted core |
-| RMS phase error, from the pins (deg) | <= 4 (stretch 2) | 1.04 | 1.23 (ff_hot); 1.16 (mismatch) | extracted core |
-| RMS phase error, from the source EMF (deg), project row | <= 4 | 1.10 | 1.38 (ff_hot); 1.17 (mismatch) | extracted core |
-| input 1-dB compression (dBm) | >= -15 | -9.44 | -9.45 (ss_hot) | extracted core |
-| noise figure (dB) | <= 13 (stretch 9) | 10.59 | 12.00 (ss_hot) | extracted core |
-| supply current (mA) | <= 11 at tt | 9.73 | (tt only) | extracted core |
-| function, all 32 states (dB) | <= 0.5 at tt | 0.09 | (tt only) | extracted core |
-| function, 8 states (dB) | <= 0.5 | 0.09 | 0.11 (ss_cold) | extracted core |
-| stability, rest-window peak (mV) | <= 1 | 0.016 | 0.019 (ff_hot) | extracted core |
-| start-up (us) | <= 5 | 1.04 | 1.35 (ss_cold) | extracted core |
+| maximum gain, high range (dB) | >= 6 | 10.45 | 8.20 (ss_hot) | extracted core |
+| span (dB) | >= 20 | 24.56 | 24.19 (ss_hot); 24.16 (mismatch) | extracted core |
+| largest step (dB) | <= 3 | 1.57 | 1.92 (ss_hot); 1.98 (mismatch) | extracted core |
+| RMS phase error, from the pins (deg) | <= 4 (stretch 2) | 1.05 | 1.24 (ff_hot); 1.20 (mismatch) | extracted core |
+| RMS phase error, from the source EMF (deg), project row | <= 4 | 1.10 | 1.38 (ff_hot); 1.16 (mismatch) | extracted core |
+| input 1-dB compression (dBm) | >= -15 | -9.66 | -9.90 (ss_hot) | extracted core |
+| noise figure (dB) | <= 13 (stretch 9) | 10.50 | 11.78 (ss_hot) | extracted core |
+| supply current (mA) | <= 11 at tt | 9.87 | (tt only) | extracted core |
+| function, all 32 states (dB) | <= 0.5 at tt | 0.033 | (tt only) | extracted core |
+| function, 8 states (dB) | <= 0.5 | 0.020 | 0.059 (ss_hot) | extracted core |
+| stability, rest-window peak (mV) | <= 1 | 0.0038 | 0.0058 (ff_cold) | extracted core |
+| start-up (us) | <= 5 | 1.04 | 1.36 (ss_cold) | extracted core |
 | bias loop overshoot (%) | <= 10 | 0.001 | 0.73 (ff_cold) | extracted core |
-| model agreement (dB) | <= 0.5 | 0.008 | 0.022 (ss_hot) | model against the extracted channel |
-| gain law, codes 2..15 (dB), project row | <= 1 | 0.19 | 0.22 (ss_hot) | extracted core |
-| vbn loop phase margin (deg), project row | >= 60 | 93.6 | 92.8 (ff_hot) | schematic (bias block alone) |
-| core phase RMS, codes 2..15 (deg), `gibat_vga.toml` | <= 4 | 1.29 | 1.53 (ff_hot) | extracted core |
+| model agreement, 32 states at 2.4 GHz (dB) | <= 0.5 | 0.004 | 0.011 (ss_cold) | model against the extracted channel |
+| model agreement at 2.2 and 2.6 GHz (dB), project row | <= 0.5 | 0.060 | 0.097 (ss_cold) | model against the extracted channel |
+| model IP1dB gap, (1, 15), (1, 8), (1, 1), (0, 15) (dB), project row | <= 1 | 0.55 | **1.23 (ff_cold), missed, pending** | model against the extracted channel |
+| model IP1dB gap, (0, 1) (dB), project row | <= 1 | **1.11, missed** | **4.55 (ff_hot), missed, pending** | model against the extracted channel |
+| gain law, codes 2..15 (dB), project row | <= 1 | 0.20 | 0.23 (ss_hot) | extracted core |
+| vbn loop phase margin (deg), project row | >= 60 | 94.0 | 93.2 (ff_hot) | schematic (bias block alone) |
+| core phase RMS, codes 2..15 (deg), `gibat_vga.toml` | <= 4 | 1.52 | 1.76 (ff_hot) | extracted core alone, with resistance |
+| unit current against the replica (%), `gibat_vga.toml`, project row | <= 3 | 2.15 | 2.38 (ff_hot) | extracted core alone, with resistance |
 
-`signoff run signoff/gibat.toml` ends SIGNOFF PASS (every row met at every corner,
-three planted faults caught: with g1 and g2 crossed the model row reads 6.0 dB at
-every corner); `signoff run signoff/gibat_vga.toml` ends SIGNOFF PASS: DRC zero, LVS match,
-the core row met at five corners, planted layout fault caught. The pending list is
-empty. The stretch noise figure (9 dB) is missed at every corner (9.16 to 12.00
-dB); the stretch phase row is met.
+`signoff run signoff/gibat.toml` ends **SIGNOFF OPEN**, not signed off: every
+locked row is met at every corner and the three planted faults are caught (with g1
+and g2 crossed the model row reads 6.0 dB), but the two project rows on the model's
+compression are missed and stand in `signoff/pending` with their best figures
+(doc/design-notes.md, entries 61, 67 and 69). `signoff run signoff/gibat_vga.toml`
+ends SIGNOFF PASS: DRC zero, LVS match, both core rows met at five corners with the
+core's resistance extracted, planted layout fault caught. The stretch noise figure
+(9 dB) is missed at every corner (9.19 to 11.78 dB); the stretch phase row is met.
 
-Unlocked figures of the same run: the least maximum-state gain over 2.2 to 2.6 GHz
-is 7.96 dB at tt and 4.96 dB at ss_hot (2.6 GHz), so the slow corners fall under 6
-dB at the band's top edge (doc/records.md records it on the model); the
-attenuator's low range sits within -1.38 to +0.99 deg of bypass; S11 is -10.5 dB or
-better in every state; low-range compression +1.3 to +3.5 dBm; follower current
-2.20 to 3.14 mA. The model's IP1dB lies within 0.06 dB of the transistors' at tt
-and within 1.2 dB at every corner (datasheet, Model): bench model prints the
-model's, and bench p1db the transistors', since benches share no results. Switching
-times that the function rows allow: 6 ns after a code change (10 ns with the tone
-restarting), 60 ns after a range change (doc/design-notes.md, entry 38). The
+The channel rows above run on the capacitance-only core, which is optimistic: with
+the core's resistance extracted (`make rc` on 506851a, doc/design-notes.md entry
+70) the maximum gain is 9.76 dB at tt and 7.58 dB at ss_hot (0.62 to 0.79 dB lower)
+and the noise figure 11.59 dB at tt and 12.70 dB at ss_hot (0.92 to 1.28 dB
+higher); every row of benches ac and noise still holds, the noise figure by 0.30 dB.
+
+Unlocked figures of the CI run: the least maximum-state gain over 2.2 to 2.6 GHz is
+8.19 dB at tt and 5.35 dB at ss_hot (2.6 GHz), so the slow corners fall under 6 dB
+at the band's top edge; the attenuator's low range sits within -1.30 to +1.07 deg
+of bypass; S11 is -10.55 dB or better in every state; low-range compression +0.82
+to +3.59 dBm; follower current 2.20 to 3.14 mA. Switching times from bench func's
+long holds (time from the pins' edge until the gain stays within 0.1 dB of its ac
+value, -25 dBm tone):
+
+| corner | range 0 to 1, code 15 (ns) | range 1 to 0 (ns) | code 7 to 8 (ns) | code 0 to 15 (ns) |
+|---|---|---|---|---|
+| tt | 19.6 | 25.0 | 4.6 | 4.6 |
+| ss_cold | 40.8 | 44.2 | 12.1 | 14.6 |
+| ss_hot | 19.6 | 27.9 | 6.2 | 6.7 |
+| ff_cold | 17.9 | 27.9 | 5.0 | 5.4 |
+| ff_hot | 16.7 | 21.2 | 2.9 | 4.2 |
+
+A dummy switch on vatt takes back the range switches' channel charge, which had
+held a range change to 126 ns at ss_cold (doc/design-notes.md, entry 55). The
 crossed corners (20 crossings of process, supply, temperature and passives, outside
-CI, `make crossed`) meet every row; their table is in doc/design-notes.md.
+CI, `make crossed`) met every row on the circuit before this change; the core's
+unit current holds within 3.0 % at all 20 (entry 68).
 
 ## Tools the project needs
 
