@@ -62,9 +62,10 @@ extracted) unless another run is named.
      - CI did not fit
      - serious
      - coarse-then-fine p1db, mismatch at 2.4 GHz only
-     - CI wall and CPU time in the README: about 130 CPU minutes, 1364 s wall on
-       8 cores (CI check of c01dc39, with bench model and planted fault 1), against
-       the plan's 50; the extracted core tripled the transients' time. Open
+     - CI wall and CPU time in the README: about 225 CPU minutes, 1883 s wall for
+       ``make test`` on 8 cores (CI check of 3e4de03, with the long holds of bench
+       func and the model's compression bench), against the plan's 50 and the
+       30-minute aim; the extracted core tripled the transients' time. Open
    * - R9
      - low range lagged ~5 deg from the pins
      - serious

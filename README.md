@@ -106,8 +106,8 @@ Every channel row runs on the extracted core (Magic, capacitance only) with the
 other four blocks as schematics; the core's own rows (core_phase_rms, unit_current)
 run on the core extracted with resistance in the channel's circuit; the model rows
 compare the model with the channel. Every figure is from one run: the CI check
-(`.ci/run` on a clean clone of commit 3e4de03, 2026-12-21, exit 0, WALL_S s on 8
-cores): five corners and 30 fixed-seed mismatch samples at tt. A run on a clean clone
+(`.ci/run` on a clean clone of commit 3e4de03, 2026-12-21, exit 0, 1883 s for
+`make test` on 8 cores): five corners and 30 fixed-seed mismatch samples at tt. A run on a clean clone
 of 506851a, whose circuit and benches are the same, gave the same figures (2354 s,
 with two cores busy with other runs). Its tables are
 `build/signoff/gibat/spec/table.md` and `values.csv`. signoff's row lines read "on
@@ -205,27 +205,31 @@ unit current holds within 3.0 % at all 20 (entry 68).
 - `make crossed`: the shortest benches at the crossed corners (signoff/crossed/).
 - `python3 doc/plots/layout_png.py`: the layout picture, after `make layout`.
 
-## CPU time (the CI check of c01dc39 on an 8-core machine, -j 8)
+## CPU time (the CI check of 3e4de03 on an 8-core machine, -j 8)
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| ac (32 states, 2.2 to 2.6 GHz) | 5 corners + 30 mismatch samples | about 23 |
+| ac (32 states, 2.2 to 2.6 GHz) | 5 corners + 30 mismatch samples | about 31 |
 | noise | 5 | about 0.3 |
-| powerup | 5 | about 1.1 |
+| powerup | 5 | about 1.2 |
 | bias_loop | 5 | about 0.1 |
-| p1db (coarse then fine, both ranges) | 5 | about 44 |
-| func (8 states with rest windows) | 5 | about 26 |
-| func_all (32 states) | 1 (tt) | about 8 |
-| model (block runs, model and transistor channel) | 5 | about 9 |
-| faults (3: bench model, then bench ac twice, at five corners each) and the drawn core's check | | about 18 (6 min wall) |
-| whole check | | about 130 (1364 s wall for `make test`) |
+| p1db (coarse then fine, both ranges) | 5 | about 45 |
+| func (8 states with rest windows, four long holds) | 5 | about 55 |
+| func_all (32 states) | 1 (tt) | about 9 |
+| model (block runs, 32 states at three frequencies) | 5 | about 8 |
+| model_p1db (block compression, IP1dB of five states on both channels) | 5 | about 46 |
+| core (gibat_vga.toml, resistive extraction, KLU) | 5 | about 11 |
+| faults (3: bench model, then bench ac twice, at five corners each; the layout fault's LVS) | | about 17 (4.6 min wall) |
+| whole check | | about 225 (1883 s wall for `make test`) |
 
-The wall time is the one `.ci/run` printed. Per-bench minutes are the spans of each
-run folder's files (first to last written), added up: one thread a run, so about
-its CPU time. The extracted core tripled the transients' time against the
-schematic's: the plan's 50 CPU minutes is missed (doc/design_review.rst, R8); on 2
-cores the check would take about an hour. The bench stages runs with `make` only:
-no row reads it.
+The wall time is the one `.ci/run` printed; the two configurations run side by side.
+Per-bench minutes are the spans of each run folder's files (first to last written),
+added up: one thread a run, so about its CPU time. The check misses its 30-minute
+aim by about 1.5 minutes and the plan's 50 CPU minutes by far (doc/design_review.rst,
+R8): the long holds of bench func and bench model_p1db's transistor staircases added
+about 75 CPU minutes to the check of c01dc39, and bench model_p1db, scheduled last,
+runs alone at the end. On 2 cores the check would take about two hours. The bench
+stages runs with `make` only: no row reads it.
 
 ## Layout of the repository
 
