@@ -418,6 +418,21 @@ How the command benches work:
   devices (two 10 kohm resistors, two 3.2 pF MIMs, 0.16 pF of gates a side), and
   follows any change to that feed.
 
+71. **The CI check over its 30 minutes.** With the long holds in bench func and
+    the model's IP1dB comparison, the first whole check took 2354 s (CI run of
+    506851a, two cores busy with other runs). Causes: the long holds cost about
+    5 CPU minutes a corner (entry 55); the transistor staircases of five states about
+    5; planted fault 1 reran the whole bench model at five corners; bench core on
+    the resistive extraction took 7 to 11 minutes a corner. Fixes: bench model split
+    into its small-signal part (`model`, which fault 1 reruns: about 1.6 CPU minutes
+    a corner) and its compression part (`model_p1db`); bench core on KLU (six times
+    faster, the same figures to 1e-9; the channel's transients gained only 12 % from
+    it, a scratch deck, so they keep the default solver); the two configurations run
+    side by side. Left: 1883 s for `make test` (CI run of 3e4de03), about 225 CPU
+    minutes; bench model_p1db is scheduled last and runs alone for its final 10
+    minutes. Not tried: shorter long holds (ss_cold's 45 ns leaves little room in
+    80 ns).
+
 ## Model (model/gibat.va, bench model)
 
 39. **The model's transient stopped at its first step** ("timestep too small" on
