@@ -54,8 +54,9 @@ datasheet-check:
 	$(PYTHON) -m gibat.datasheet --build build/signoff --out build/datasheet
 
 # long records on the model: parameters from bench model_p1db at every corner
+# (a missed row does not stop it; records.py fails on any missing or short log)
 records: layout model
-	signoff sim signoff/gibat.toml model_p1db -j $(JOBS) --out build/records
+	-signoff sim signoff/gibat.toml model_p1db -j $(JOBS) --out build/records
 	$(PYTHON) -m gibat.records --runs build/records/spec/model_p1db --osdi build/gibat.osdi --out doc/records.md --jobs $(JOBS)
 
 corners: layout
