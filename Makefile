@@ -4,11 +4,13 @@ PYTHON ?= python3
 JOBS   ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise stages p1db powerup bias_loop func_all func model model_p1db
+BENCHES := ac noise stages p1db powerup bias_loop func_all func switching model model_p1db
 CROSSED := sf_cold_lo,sf_cold_hi,sf_hot_lo,sf_hot_hi,fs_cold_lo,fs_cold_hi,fs_hot_lo,fs_hot_hi,ff_hot_lo,ss_cold_hi,ss_cold_rclo,ss_hot_rclo,ff_cold_rchi,ff_hot_rchi,ss_cold_rhcl,ss_hot_rlch,ff_cold_rhcl,ff_hot_rlch,sf_cold_lo_rchi,fs_cold_lo_rchi
+# the five sign-off corners and the crossing where a range change was slowest
+SWITCHING_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot,sf_cold_lo_rchi
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tt test pytest signoff corners crossed rc layout model records datasheet datasheet-check clean
+.PHONY: all tt test pytest signoff corners crossed rc switching layout model records datasheet datasheet-check clean
 
 all: tt
 
@@ -67,6 +69,11 @@ corners: layout
 rc: layout
 	signoff sim signoff/gibat.toml ac noise -D core_parasitics=rc --samples 0 -j $(JOBS) --out build/signoff/gibat.rc
 	@cat build/signoff/gibat.rc/spec/table.md
+
+# the long holds (range and code changes) at SWITCHING_CORNERS, into doc/switching.md
+switching: layout
+	-signoff sim signoff/crossed/gibat_crossed.toml switching --corner $(SWITCHING_CORNERS) --samples 0 -j $(JOBS) --out build/signoff/gibat.switching
+	$(PYTHON) -m gibat.switching --runs build/signoff/gibat.switching/spec/switching --out doc/switching.md
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-"""Benches func and func_all: the channel stepped through its states by the pins."""
+"""Benches func, func_all and switching: the channel stepped through its states by the pins."""
 import os
 import sys
 
@@ -170,8 +170,6 @@ def main(bench):
     run = os.environ["SIGNOFF_DIR"]
     plan, t_stop = schedule(walk)
     measured = [st["state"] for st in plan if st["state"][1] > 0]
-    if bench == "func":
-        measured += [h[2] for h in HOLDS if h[2] not in measured]
     ngspice.run("ac_ref.sp", ac_deck(measured))
     ngspice.run("walk.sp", walk_deck(plan, t_stop, gated=walk["rest"] is not None))
     t, outp, outn, inp, inn = read_walk(os.path.join(run, "walk.txt"), t_stop)
@@ -200,14 +198,25 @@ def main(bench):
         q, where = m.worst(quiet)
         print(m.fig("quiet_mv", q))
         print(f"# largest rest-window peak after rng={where[0]} k={where[1]}")
-    if bench == "func":
-        print(f"# long holds: time from the pins' edge until the gain stays within {TOL_DB:g} dB "
-              f"of its ac value, read in windows of two cycles, one cycle apart (window ends)")
-        long_holds(run)
+    return 0
+
+
+def switching():
+    """The long holds alone (make switching): an ac reference of each end state, then
+    one transient a change."""
+    run = os.environ["SIGNOFF_DIR"]
+    ends = []
+    for h in HOLDS:
+        if h[2] not in ends:
+            ends.append(h[2])
+    ngspice.run("ac_ref.sp", ac_deck(ends))
+    print(f"# long holds: time from the pins' edge until the gain stays within {TOL_DB:g} dB "
+          f"of its ac value, read in windows of two cycles, one cycle apart (window ends)")
+    long_holds(run)
     return 0
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in WALKS:
-        sys.exit("usage: func.py func|func_all")
-    sys.exit(main(sys.argv[1]))
+    if len(sys.argv) != 2 or sys.argv[1] not in list(WALKS) + ["switching"]:
+        sys.exit("usage: func.py func|func_all|switching")
+    sys.exit(switching() if sys.argv[1] == "switching" else main(sys.argv[1]))

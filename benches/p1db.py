@@ -81,21 +81,48 @@ def run(levels, rng, tag, probes=False):
     return np.array(gains), data, windows
 
 
-# coarse staircases: the low range compresses ~10 dB higher (its attenuator is ahead)
-COARSE = {1: list(np.arange(-27.0, 3.01, 3.0)), 0: list(np.arange(-18.0, 12.01, 3.0))}
+# Search by count: two small-signal levels, a coarse staircase in 3 dB steps that
+# starts near the knee (the low range compresses ~10 dB higher: its attenuator is
+# ahead), then 0.5 dB steps about the coarse estimate, moved out while they miss it.
+REF = {1: [-30.0, -27.0], 0: [-21.0, -18.0]}
+COARSE = {1: [-15.0, -12.0, -9.0, -6.0, -3.0], 0: [-6.0, -3.0, 0.0, 3.0, 6.0]}
+FINE_STEP = 0.5
+FINE_SIDE = 2          # fine levels either side of the estimate
+FINE_TRIES = 3         # fine staircases at most
+
+
+def estimate(levels, gains):
+    """First 1-dB crossing, interpolated between the levels of a coarse staircase."""
+    drop = np.mean(gains[:2]) - np.asarray(gains)
+    over = np.flatnonzero(drop >= 1.0)
+    if over.size == 0:
+        return None
+    i = int(over[0])
+    if i < 2:
+        raise m.MeasureError("compressed at the small-signal levels")
+    x = (1.0 - drop[i - 1]) / (drop[i] - drop[i - 1])
+    return levels[i - 1] + x * (levels[i] - levels[i - 1])
 
 
 def sweep(rng, tag, probes=False):
-    coarse = COARSE[rng]
+    coarse = REF[rng] + COARSE[rng]
     g, _, _ = run(coarse, rng, tag + "_coarse")
-    drop = g[:2].mean() - g
-    over = np.flatnonzero(drop >= 1.0)
-    if over.size == 0:
+    est = estimate(coarse, g)
+    if est is None:
         raise m.MeasureError(f"rng={rng}: no 1 dB compression up to {coarse[-1]} dBm")
-    i = int(over[0])
-    lo = coarse[max(i - 1, 2)] - 1.0
-    fine = coarse[:2] + list(np.arange(lo, coarse[i] + 0.01, 0.5))
-    g, data, windows = run(fine, rng, tag + "_fine", probes)
+    centre = FINE_STEP * round(est / FINE_STEP)
+    for n in range(FINE_TRIES):
+        fine = REF[rng] + [centre + FINE_STEP * j for j in range(-FINE_SIDE, FINE_SIDE + 1)]
+        g, data, windows = run(fine, rng, f"{tag}_fine{n}", probes)
+        drop = g[:2].mean() - g
+        if drop[2] >= 1.0:
+            centre -= 2 * FINE_STEP * FINE_SIDE
+        elif drop[-1] < 1.0:
+            centre += 2 * FINE_STEP * FINE_SIDE
+        else:
+            break
+    else:
+        raise m.MeasureError(f"rng={rng}: {FINE_TRIES} fine staircases missed the 1-dB point")
     p1 = m.p1db(fine, g)
     stress = {}
     if probes:
