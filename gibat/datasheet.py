@@ -770,87 +770,44 @@ def figures_md(names: List[str], table: Dict) -> str:
                     [[c] + [fmt(figs[n]) for n in names] for c, figs in table.items()])
 
 
-def build(build_dir: str, out: str, no_model: bool, command: str) -> str:
-    run = Run(build_dir, out)
-    chan, core = Config(run.root, CHANNEL), Config(run.root, CORE)
-    corners = chan.corner_names()
-    plots = os.path.join(out, "plots")
-    if not os.path.isfile(os.path.join(plots, LAYOUT_PNG)):
-        raise DatasheetError(f"{os.path.join(plots, LAYOUT_PNG)}: no such file (the core's layout picture)")
-    model_dir = run.spec(CHANNEL, "model_p1db")
-    if no_model and os.path.exists(model_dir):
-        raise DatasheetError(f"--no-model, but the run has {model_dir}")
-    if not no_model and not os.path.isdir(model_dir):
-        raise DatasheetError(f"{model_dir}: no such folder: the model bench did not run "
-                             f"(--no-model writes the datasheet with the model row 'not run')")
+class Sheet:
+    """What every section reads: the run, its two configurations and the plots folder."""
 
-    src_ac = chan.source({"figure": "ac.x"})
-    res = summarise(chan, read_values(run.spec(CHANNEL, "values.csv")), no_model)
-    res += summarise(core, read_values(run.spec(CORE, "values.csv")), no_model)
+    def __init__(self, build_dir: str, out: str, no_model: bool):
+        self.run = Run(build_dir, out)
+        self.chan, self.core = Config(self.run.root, CHANNEL), Config(self.run.root, CORE)
+        self.corners = self.chan.corner_names()
+        self.out, self.no_model = out, no_model
+        self.plots = os.path.join(out, "plots")
+        if not os.path.isfile(os.path.join(self.plots, LAYOUT_PNG)):
+            raise DatasheetError(f"{os.path.join(self.plots, LAYOUT_PNG)}: no such file "
+                                 "(the core's layout picture)")
+        model_dir = self.run.spec(CHANNEL, "model_p1db")
+        if no_model and os.path.exists(model_dir):
+            raise DatasheetError(f"--no-model, but the run has {model_dir}")
+        if not no_model and not os.path.isdir(model_dir):
+            raise DatasheetError(f"{model_dir}: no such folder: the model bench did not run "
+                                 f"(--no-model writes the datasheet with the model row 'not run')")
+        self.ac = {c: read_states(self.run.spec(CHANNEL, "ac", c)) for c in self.corners}
+        self.src_ac = self.chan.source({"figure": "ac.x"})
 
-    # ac at every corner and the mismatch samples
-    ac = {c: read_states(run.spec(CHANNEL, "ac", c)) for c in corners}
-    f, h_f, hs_f = ac[TYPICAL]
-    h, hs = at(f, h_f), at(f, hs_f)
-    nsamp = next((s["samples"] for s in chan.specs if s.get("samples")
-                  and s["figure"].startswith("ac.")), 0)
-    sample_dirs = sorted((d for d in os.listdir(run.spec(CHANNEL, "ac"))
-                          if re.fullmatch(rf"{TYPICAL}_sample_\d+", d)),
-                         key=lambda d: int(d.rsplit("_", 1)[1]))
-    if len(sample_dirs) != nsamp:
-        raise DatasheetError(f"ac: {len(sample_dirs)} mismatch samples, expected {nsamp}")
-    spread = None
-    if sample_dirs:
-        errs = {s: [] for s in STATES if s[1]}
-        for d in sample_dirs:
-            fs_, hh, _ = read_states(run.spec(CHANNEL, "ac", d))
-            hx = at(fs_, hh)
-            for s in errs:
-                errs[s].append(m.phase_diff_deg(hx[s], hx[m.MAX_STATE]))
-        spread = {s: (min(v), max(v)) for s, v in errs.items()}
+    def plot(self, name: str) -> str:
+        return os.path.join(self.plots, name)
 
-    # plots
-    names = {}
-    names["states"] = "states_tt.png"
-    plot_states(os.path.join(plots, names["states"]), f, h_f)
-    names["band"] = "band_corners.png"
-    plot_band(os.path.join(plots, names["band"]), {c: (ac[c][0], ac[c][1][m.MAX_STATE]) for c in corners})
-    names["phase"] = "phase_error_tt.png"
-    plot_phase_error(os.path.join(plots, names["phase"]), h, spread)
-    p1log = run.spec(CHANNEL, "p1db", TYPICAL, "command.log")
-    p1figs, _ = read_figures(p1log)
-    names["p1db"] = "compression_tt.png"
-    plot_compression(os.path.join(plots, names["p1db"]), p1db_sweeps(p1log),
-                     {"high": need(p1figs, "ip1db_dbm", p1log), "low": need(p1figs, "ip1db_low_dbm", p1log)})
-    temps = [c["temp"] for c in chan.corners]
-    ends = [c["name"] for c in chan.corners if c["temp"] in (min(temps), max(temps))]
-    pnames = powerup_names()
-    pu = {}
-    for c in ends:
-        d = m.read_table(run.spec(CHANNEL, "powerup", c, "powerup.txt"), 2 * len(pnames), min_rows=100)
-        pf, _ = read_figures(run.spec(CHANNEL, "powerup", c, "post.log"))
-        pu[c] = (d[:, 0], {n: d[:, 2 * i + 1] for i, n in enumerate(pnames)},
-                 need(pf, "t_start_us", "powerup post.log"))
-    names["startup"] = "startup.png"
-    plot_startup(os.path.join(plots, names["startup"]), pu)
 
-    # document
-    doc: List[str] = []
-    doc.append("# GIBAT datasheet\n")
-    doc.append(
-        f"Generated by `{command}` from the CI sign-off run of commit {run.commit} "
-        f"(`signoff run` on `signoff/{CHANNEL}.toml` and `signoff/{CORE}.toml`; report written "
-        f"{run.date}; verdicts: {CHANNEL} {run.verdict(CHANNEL)}, {CORE} {run.verdict(CORE)}). "
-        "Every figure is read from that run's folder; regenerate rather than edit."
-        + (f" The tree had uncommitted changes in: {', '.join(run.changed)}." if run.changed else "")
-        + (" The model bench did not run: its row reads not run." if no_model else "") + "\n")
-    doc.append("## The design\n")
-    doc.append(DESIGN)
-    doc.append(DIAGRAM)
-    doc.append("## Pins\n")
-    doc.append(PINS)
-    doc.append("## Operating conditions\n")
+def head_md(sh: Sheet, command: str) -> str:
+    run, chan = sh.run, sh.chan
+    doc = ["# GIBAT datasheet\n",
+           f"Generated by `{command}` from the CI sign-off run of commit {run.commit} "
+           f"(`signoff run` on `signoff/{CHANNEL}.toml` and `signoff/{CORE}.toml`; report written "
+           f"{run.date}; verdicts: {CHANNEL} {run.verdict(CHANNEL)}, {CORE} {run.verdict(CORE)}). "
+           "Every figure is read from that run's folder, or from a record that names its own run; "
+           "regenerate rather than edit."
+           + (f" The tree had uncommitted changes in: {', '.join(run.changed)}." if run.changed else "")
+           + (" The model bench did not run: its row reads not run." if sh.no_model else "") + "\n",
+           "## The design\n", DESIGN, DIAGRAM, "## Pins\n", PINS, "## Operating conditions\n"]
     vdds = [c["vdd"] for c in chan.corners]
+    temps = [c["temp"] for c in chan.corners]
     procs = sorted({c["process"] for c in chan.corners}, key=lambda p: ["tt", "ss", "ff"].index(p)
                    if p in ("tt", "ss", "ff") else 9)
     doc.append(f"Supply {min(vdds):g} to {max(vdds):g} V, {min(temps):g} to {max(temps):g} C, "
@@ -858,128 +815,187 @@ def build(build_dir: str, out: str, no_model: bool, command: str) -> str:
     doc.append(md_table(["corner", "process", "vdd (V)", "temp (C)", "resistors", "capacitors"],
                         [[c["name"], c["process"], f"{c['vdd']:g}", f"{c['temp']:g}",
                           c.get("res", "typical"), c.get("cap", "typical")] for c in chan.corners]))
-    doc.append("\n## Results\n")
-    doc.append(
-        "All at 2.4 GHz. The source column says what each row simulates, from the "
-        "configurations: 'extracted core' is the whole channel with the drawn core extracted "
-        "(capacitance only) and the other blocks as schematics; 'extracted core alone' is "
-        "the drawn core extracted with resistance in the channel's circuit (signoff/"
-        f"{CORE}.toml); 'alone' names a block simulated by itself. The worst corner is the one with the least margin; the "
-        f"mismatch column is the fixed-seed run at {TYPICAL}.\n\n")
-    doc.append(md_table(["row", "limit", TYPICAL, "worst corner", "mismatch", "source", "status",
-                         "signoff rows"], res))
+    return "\n".join(doc)
 
-    # states
-    doc.append(f"\n## Gain states at {TYPICAL}\n")
-    doc.append(f"Bench ac at {TYPICAL}, {src_ac}, 2.4 GHz, sorted by gain. Gain and phase are "
-               "those of the voltage from the input pins to the load; phase error is relative to "
-               "state (1, 15); the source-EMF columns include the input match. Code 0 is off.\n\n")
-    doc.append(state_table(h, hs))
-    doc.append(f"\n![gain and phase of the 32 states](plots/{names['states']})\n\n"
-               f"`plots/{names['states']}`: the 32 states over the ac sweep at {TYPICAL} "
-               "(phase of the off states left out).\n")
-    doc.append(f"\n![phase error](plots/{names['phase']})\n\n"
-               f"`plots/{names['phase']}`: phase error of codes 1 to 15 at {TYPICAL}"
-               + (f", bars spanning the {len(sample_dirs)} mismatch samples" if spread else "")
-               + "; shaded: the 20 dB below maximum that the phase rows cover.\n")
 
-    doc.append("\n## Overlap of the two ranges\n")
-    doc.append(f"Bench ac at {TYPICAL}, 2.4 GHz. ")
-    doc.append(overlap_md(h))
-    records = os.path.join(out, "records.md")
-    if os.path.isfile(records):
+def results_md(sh: Sheet) -> str:
+    run = sh.run
+    res = summarise(sh.chan, read_values(run.spec(CHANNEL, "values.csv")), sh.no_model)
+    res += summarise(sh.core, read_values(run.spec(CORE, "values.csv")), sh.no_model)
+    return ("\n## Results\n\n"
+            "All at 2.4 GHz. The source column says what each row simulates, from the "
+            "configurations: 'extracted core' is the whole channel with the drawn core extracted "
+            "(capacitance only) and the other blocks as schematics; 'extracted core alone' is "
+            "the drawn core extracted with resistance in the channel's circuit (signoff/"
+            f"{CORE}.toml); 'alone' names a block simulated by itself. The worst corner is the one "
+            f"with the least margin; the mismatch column is the fixed-seed run at {TYPICAL}.\n\n"
+            + md_table(["row", "limit", TYPICAL, "worst corner", "mismatch", "source", "status",
+                        "signoff rows"], res))
+
+
+def phase_spread(sh: Sheet) -> Tuple[Optional[Dict], int]:
+    """Each state's phase error over the mismatch samples: (least, most), and their count."""
+    nsamp = next((s["samples"] for s in sh.chan.specs if s.get("samples")
+                  and s["figure"].startswith("ac.")), 0)
+    folder = sh.run.spec(CHANNEL, "ac")
+    dirs = sorted((d for d in os.listdir(folder) if re.fullmatch(rf"{TYPICAL}_sample_\d+", d)),
+                  key=lambda d: int(d.rsplit("_", 1)[1]))
+    if len(dirs) != nsamp:
+        raise DatasheetError(f"ac: {len(dirs)} mismatch samples, expected {nsamp}")
+    if not dirs:
+        return None, 0
+    errs = {s: [] for s in STATES if s[1]}
+    for d in dirs:
+        fs_, hh, _ = read_states(os.path.join(folder, d))
+        hx = at(fs_, hh)
+        for s in errs:
+            errs[s].append(m.phase_diff_deg(hx[s], hx[m.MAX_STATE]))
+    return {s: (min(v), max(v)) for s, v in errs.items()}, len(dirs)
+
+
+def states_md(sh: Sheet) -> str:
+    f, h_f, hs_f = sh.ac[TYPICAL]
+    h, hs = at(f, h_f), at(f, hs_f)
+    spread, nsamp = phase_spread(sh)
+    plot_states(sh.plot("states_tt.png"), f, h_f)
+    plot_phase_error(sh.plot("phase_error_tt.png"), h, spread)
+    doc = [f"\n## Gain states at {TYPICAL}\n",
+           f"Bench ac at {TYPICAL}, {sh.src_ac}, 2.4 GHz, sorted by gain. Gain and phase are "
+           "those of the voltage from the input pins to the load; phase error is relative to "
+           "state (1, 15); the source-EMF columns include the input match. Code 0 is off.\n\n",
+           state_table(h, hs),
+           "\n![gain and phase of the 32 states](plots/states_tt.png)\n\n"
+           f"`plots/states_tt.png`: the 32 states over the ac sweep at {TYPICAL} "
+           "(phase of the off states left out).\n",
+           "\n![phase error](plots/phase_error_tt.png)\n\n"
+           f"`plots/phase_error_tt.png`: phase error of codes 1 to 15 at {TYPICAL}"
+           + (f", bars spanning the {nsamp} mismatch samples" if spread else "")
+           + "; shaded: the 20 dB below maximum that the phase rows cover.\n",
+           "\n## Overlap of the two ranges\n", f"Bench ac at {TYPICAL}, 2.4 GHz. " + overlap_md(h)]
+    if os.path.isfile(os.path.join(sh.run.root, "doc", "records.md")):
         doc.append("\nThe overlap at every corner and the compression of all 32 states are "
                    "recorded on the model in [records.md](records.md).\n")
+    return "\n".join(doc)
 
-    doc.append("\n## Switching times\n")
-    src_func = chan.source({"figure": "func.x"})
-    doc.append("The long holds of bench switching, outside the check (`make switching`), "
-               f"{src_func}: one change of the pins under a -25 dBm tone, timed until the gain "
-               "stays within 0.1 dB of the new state's ac gain.\n\n")
-    doc.append(record_tables(os.path.join(run.root, "doc", "switching.md")))
+
+def switching_md(sh: Sheet) -> str:
+    chan, run = sh.chan, sh.run
+    doc = ["\n## Switching times\n",
+           "The long holds of bench switching, outside the check (`make switching`), "
+           f"{chan.source({'figure': 'func.x'})}: one change of the pins under a -25 dBm tone, "
+           "timed until the gain stays within 0.1 dB of the new state's ac gain.\n\n",
+           record_tables(os.path.join(run.root, "doc", "switching.md"))]
     rows = []
     fa = settling(run.spec(CHANNEL, "func_all", TYPICAL, "command.log"))
     rows.append(["func_all", TYPICAL, "32, in order", f"{fa[0]:g}", f"{fa[1]:g}", fmt(fa[2])])
-    for c in corners:
+    for c in sh.corners:
         s = settling(run.spec(CHANNEL, "func", c, "command.log"))
         rows.append(["func", c, "8, rest window between", f"{s[0]:g}", f"{s[1]:g}", fmt(s[2])])
-    doc.append("\nThe function rows measure each state over 4 ns after fixed waits (in bench func the "
-               "tone restarts after each rest window, and the wait counts from the restart). Where "
-               "a time above is longer than a wait, the row reads the gain before it has settled; "
-               "the gap column is the worst gap to the ac gain then.\n\n")
+    doc.append("\nThe function rows of the check measure each state over 4 ns after fixed waits "
+               "(in bench func the tone restarts after each rest window, and the wait counts from "
+               "the restart). Where a time above is longer than a wait, the row reads the gain "
+               "before it has settled; the gap column is the worst gap to the ac gain then.\n\n")
     doc.append(md_table(["bench", "corner", "states", "wait after a code change (ns)",
                          "wait after a range change (ns)", "worst gap to ac gain (dB)"], rows))
+    return "\n".join(doc)
 
-    doc.append("\n## Band edges at every corner\n")
+
+def band_md(sh: Sheet) -> str:
     rows = []
-    for c in corners:
-        fc, hc, _ = ac[c]
+    for c in sh.corners:
+        fc, hc, _ = sh.ac[c]
         v = hc[m.MAX_STATE]
         bmin, fmin = m.band_min_db(fc, v, *BAND)
         rows.append([c] + [f"{m.gain_db(m.at_frequency(fc, v, x)):.2f}" for x in (BAND[0], F0, BAND[1])]
                     + [f"{bmin:.2f} at {fmin / 1e9:.2f} GHz"])
-    doc.append(f"State (1, 15), bench ac, {src_ac}; no row binds off 2.4 GHz.\n\n")
-    doc.append(md_table(["corner", "2.2 GHz (dB)", "2.4 GHz (dB)", "2.6 GHz (dB)",
-                         "band minimum (dB)"], rows))
-    doc.append(f"\n![band](plots/{names['band']})\n\n`plots/{names['band']}`: gain of the "
-               "maximum state over the band at every corner.\n")
-    an, at_ = figures_by_corner(run, "ac", "post.log", corners)
-    doc.append(f"\nEverything bench ac prints at every corner ({src_ac}): the rows' figures, the "
-               "least maximum-state gain over the band, the attenuator's low-range phase against "
-               "bypass (from the pins to its output) and the worst input reflection over the 32 "
-               "states.\n\n")
-    doc.append(figures_md(an, at_))
+    plot_band(sh.plot("band_corners.png"), {c: (sh.ac[c][0], sh.ac[c][1][m.MAX_STATE]) for c in sh.corners})
+    an, at_ = figures_by_corner(sh.run, "ac", "post.log", sh.corners)
+    return "\n".join([
+        "\n## Band edges at every corner\n",
+        f"State (1, 15), bench ac, {sh.src_ac}; no row binds off 2.4 GHz.\n\n",
+        md_table(["corner", "2.2 GHz (dB)", "2.4 GHz (dB)", "2.6 GHz (dB)", "band minimum (dB)"], rows),
+        "\n![band](plots/band_corners.png)\n\n`plots/band_corners.png`: gain of the "
+        "maximum state over the band at every corner.\n",
+        f"\nEverything bench ac prints at every corner ({sh.src_ac}): the rows' figures, the "
+        "least maximum-state gain over the band, the attenuator's low-range phase against "
+        "bypass (from the pins to its output) and the worst input reflection over the 32 "
+        "states.\n\n", figures_md(an, at_)])
 
-    doc.append("\n## Compression and device stress\n")
-    pn, pt = figures_by_corner(run, "p1db", "command.log", corners)
-    doc.append(f"Bench p1db, {chan.source({'figure': 'p1db.x'})}: available input power at the "
-               "1-dB point of state (1, 15) (`ip1db_dbm`) and of state (0, 15) (`ip1db_low_dbm`), "
-               "and the largest voltages across the steering devices and the followers at the "
-               "first level past the 1-dB point (V).\n\n")
-    doc.append(figures_md(pn, pt))
-    doc.append(f"\n![compression](plots/{names['p1db']})\n\n`plots/{names['p1db']}`: the fine "
-               f"sweeps of both ranges at {TYPICAL}, gain from the source EMF.\n")
 
-    doc.append("\n## Noise\n")
-    rows = []
-    for c in corners:
-        nb = noise_band(run.spec(CHANNEL, "noise", c, "post.log"))
+def compression_md(sh: Sheet) -> Tuple[str, Dict]:
+    p1log = sh.run.spec(CHANNEL, "p1db", TYPICAL, "command.log")
+    p1figs, _ = read_figures(p1log)
+    plot_compression(sh.plot("compression_tt.png"), p1db_sweeps(p1log),
+                     {"high": need(p1figs, "ip1db_dbm", p1log), "low": need(p1figs, "ip1db_low_dbm", p1log)})
+    pn, pt = figures_by_corner(sh.run, "p1db", "command.log", sh.corners)
+    text = "\n".join([
+        "\n## Compression and device stress\n",
+        f"Bench p1db, {sh.chan.source({'figure': 'p1db.x'})}: available input power at the "
+        "1-dB point of state (1, 15) (`ip1db_dbm`) and of state (0, 15) (`ip1db_low_dbm`), "
+        "and the largest voltages across the steering devices and the followers at the "
+        "first level past the 1-dB point (V).\n\n", figures_md(pn, pt),
+        "\n![compression](plots/compression_tt.png)\n\n`plots/compression_tt.png`: the fine "
+        f"staircases of both ranges at {TYPICAL}, gain from the source EMF.\n"])
+    return text, pt
+
+
+def noise_md(sh: Sheet) -> str:
+    rows, head = [], None
+    for c in sh.corners:
+        nb = noise_band(sh.run.spec(CHANNEL, "noise", c, "post.log"))
         fr = sorted(nb)
-        rows.append([c] + [fmt(nb[x]) for x in fr])
-        if c == TYPICAL:
-            head = ["corner"] + [f"NF at {x / 1e9:.2f} GHz (dB)" for x in fr]
-        elif sorted(nb) != fr:
+        if head is None:
+            head, first = ["corner"] + [f"NF at {x / 1e9:.2f} GHz (dB)" for x in fr], fr
+        elif fr != first:
             raise DatasheetError(f"noise {c}: frequencies differ")
-    doc.append(f"Bench noise, state (1, 15), source at 290 K, {chan.source({'figure': 'noise.x'})}.\n\n")
-    doc.append(md_table(head, rows))
+        rows.append([c] + [fmt(nb[x]) for x in fr])
+    return "\n".join(["\n## Noise\n",
+                      f"Bench noise, state (1, 15), source at 290 K, {sh.chan.source({'figure': 'noise.x'})}.\n\n",
+                      md_table(head, rows)])
 
-    doc.append("\n## Start-up and bias\n")
-    un, ut = figures_by_corner(run, "powerup", "post.log", corners)
-    doc.append(f"Bench powerup, {chan.source({'figure': 'powerup.x'})}: settled currents (mA, "
-               "uA), start-up time (us) and the bias loops' overshoot (%); `isf_ma` is per "
-               "follower.\n\n")
-    doc.append(figures_md(un, ut))
-    bn, bt = figures_by_corner(run, "bias_loop", "command.log", corners)
-    doc.append(f"\nBench bias_loop, {chan.source({'figure': 'bias_loop.x'})}: the loop that sets "
-               "vbn, broken at its gate.\n\n")
-    doc.append(figures_md(bn, bt))
-    doc.append(f"\n![start-up](plots/{names['startup']})\n\n`plots/{names['startup']}`: supply "
-               f"and bias-core current after the supply ramp at both temperature ends "
-               f"({', '.join(ends)}).\n")
 
-    doc.append("\n## Model\n")
-    if no_model:
-        doc.append("The model bench did not run in this run: no figure.\n")
-    else:
-        doc.append(model_md(run, chan, corners, pt))
+def startup_md(sh: Sheet) -> str:
+    temps = [c["temp"] for c in sh.chan.corners]
+    ends = [c["name"] for c in sh.chan.corners if c["temp"] in (min(temps), max(temps))]
+    pnames = powerup_names()
+    pu = {}
+    for c in ends:
+        d = m.read_table(sh.run.spec(CHANNEL, "powerup", c, "powerup.txt"), 2 * len(pnames), min_rows=100)
+        pf, _ = read_figures(sh.run.spec(CHANNEL, "powerup", c, "post.log"))
+        pu[c] = (d[:, 0], {n: d[:, 2 * i + 1] for i, n in enumerate(pnames)},
+                 need(pf, "t_start_us", "powerup post.log"))
+    plot_startup(sh.plot("startup.png"), pu)
+    un, ut = figures_by_corner(sh.run, "powerup", "post.log", sh.corners)
+    bn, bt = figures_by_corner(sh.run, "bias_loop", "command.log", sh.corners)
+    return "\n".join([
+        "\n## Start-up and bias\n",
+        f"Bench powerup, {sh.chan.source({'figure': 'powerup.x'})}: settled currents (mA, "
+        "uA), start-up time (us) and the bias loops' overshoot (%); `isf_ma` is per follower.\n\n",
+        figures_md(un, ut),
+        f"\nBench bias_loop, {sh.chan.source({'figure': 'bias_loop.x'})}: the loop that sets "
+        "vbn, broken at its gate.\n\n", figures_md(bn, bt),
+        "\n![start-up](plots/startup.png)\n\n`plots/startup.png`: supply and bias-core current "
+        f"after the supply ramp at both temperature ends ({', '.join(ends)}).\n"])
 
-    doc.append("\n## Layout\n")
-    doc.append(f"The VGA core is drawn in Magic from the kit's device generators "
-               f"(`layout/gibat_vga.tcl`), checked by `signoff run signoff/{CORE}.toml` "
-               f"(verdict {run.verdict(CORE)} in this run).\n\n"
-               f"![gibat_vga layout](plots/{LAYOUT_PNG})\n\n`plots/{LAYOUT_PNG}`: the core's "
-               "layout (generated by `doc/plots/layout_png.py`, not by this command).\n")
-    return re.sub(r"\n{3,}", "\n\n", "\n".join(x.rstrip("\n") + "\n" for x in doc))
+
+def layout_md(sh: Sheet) -> str:
+    return ("\n## Layout\n\n"
+            f"The VGA core is drawn in Magic from the kit's device generators "
+            f"(`layout/gibat_vga.tcl`), checked by `signoff run signoff/{CORE}.toml` "
+            f"(verdict {sh.run.verdict(CORE)} in this run).\n\n"
+            f"![gibat_vga layout](plots/{LAYOUT_PNG})\n\n`plots/{LAYOUT_PNG}`: the core's "
+            "layout (generated by `doc/plots/layout_png.py`, not by this command).\n")
+
+
+def build(build_dir: str, out: str, no_model: bool, command: str) -> str:
+    sh = Sheet(build_dir, out, no_model)
+    parts = [head_md(sh, command), results_md(sh), states_md(sh), switching_md(sh), band_md(sh)]
+    text, p1 = compression_md(sh)
+    parts += [text, noise_md(sh), startup_md(sh), "\n## Model\n"]
+    parts.append("The model bench did not run in this run: no figure.\n" if no_model
+                 else model_md(sh.run, sh.chan, sh.corners, p1))
+    parts.append(layout_md(sh))
+    return re.sub(r"\n{3,}", "\n\n", "\n".join(x.rstrip("\n") + "\n" for x in parts))
 
 
 def model_md(run: Run, chan: Config, corners: List[str], p1: Dict) -> str:
