@@ -98,8 +98,13 @@ def record(runs: str, config: str, command: str) -> str:
                      [[w, f"{v:.1f}", c] for (_, w), (v, c) in zip(SWITCHING, worst(times))])]
     crossed = [c for c in order if c not in BASE]
     text.append("The corners run are the five sign-off corners"
-                + (f" and the crossings {', '.join(crossed)}" if crossed else "")
+                + (f" and the crossing{'s' if len(crossed) > 1 else ''} {', '.join(crossed)}"
+                   if crossed else "")
                 + "; the other crossings of signoff/crossed/ were not run by this bench.\n")
+    changed = [ln[3:] for ln in git(root, "status", "--porcelain", "--untracked-files=no").splitlines()
+               if ln[3:] and not ln[3:].startswith("doc/")]
+    if changed:
+        text.append(f"The tree had uncommitted changes in: {', '.join(changed)}.\n")
     return "\n".join(text)
 
 

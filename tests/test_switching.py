@@ -97,7 +97,7 @@ def test_record_names_corners_and_worst(tmp_path):
     assert rows[1].startswith("| ss_cold | ss | 1.62 | -40 | high/high | 40.8 |")
     assert rows[2].startswith("| sf_cold_lo_rchi | sf | 1.62 | -40 | high/high |")
     assert "| range 1 to 0, code 15 | 47.5 | sf_cold_lo_rchi |" in lines
-    assert "crossings sf_cold_lo_rchi" in text
+    assert "crossing sf_cold_lo_rchi;" in text
     # the datasheet reads it back
     out = tmp_path / "switching.md"
     out.write_text(text)
