@@ -14,7 +14,6 @@ F0 = 2.4e9
 P_TONE_DBM = -25.0
 T_EDGE = 100e-12          # pin edges
 T_ENV = 0.2e-9            # tone envelope edges
-T_MEAS = 4e-9             # gain window, the last 4 ns of a state's tone
 T_RANGE = 60e-9           # settling allowed after a range change
 
 # Long holds: one change each, from the DC point of its first state, the tone on
@@ -30,9 +29,9 @@ HOLDS = [  # figure, from, to, hold after the change
 
 WALKS = {
     "func_all": dict(states=[(1, k) for k in range(15, -1, -1)] + [(0, k) for k in range(15, -1, -1)],
-                     settle=6e-9, rest=None),
+                     settle=5e-9, meas=3e-9, rest=None),    # code changes settle in 4.6 ns at tt
     "func": dict(states=[(1, 15), (1, 8), (1, 7), (1, 1), (0, 15), (0, 8), (0, 7), (0, 1)],
-                 settle=10e-9, rest=(6e-9, 8e-9)),   # ring-down, then the quiet window
+                 settle=10e-9, meas=4e-9, rest=(6e-9, 8e-9)),   # ring-down, then the quiet window
 }
 PINS = ("rng", "g3", "g2", "g1", "g0")
 
@@ -50,7 +49,7 @@ def schedule(walk):
         if prev is not None and prev[0] != s[0]:
             settle = T_RANGE
         t_tone_on = t + (0.5e-9 if walk["rest"] else 0.0)
-        t_gain = (t_tone_on + settle, t_tone_on + settle + T_MEAS)
+        t_gain = (t_tone_on + settle, t_tone_on + settle + walk["meas"])
         t_end = t_gain[1]
         rest = None
         if walk["rest"]:
@@ -193,7 +192,8 @@ def main(bench):
     err, where = m.worst(errs)
     print(m.fig("gain_err_db", err))
     print(f"# worst gain gap at rng={where[0]} k={where[1]}; settling allowed: "
-          f"{walk['settle']*1e9:.0f} ns after a code change, {T_RANGE*1e9:.0f} ns after a range change")
+          f"{walk['settle']*1e9:.0f} ns after a code change, {T_RANGE*1e9:.0f} ns after a range change; "
+          f"gain window {walk['meas']*1e9:.0f} ns")
     if quiet:
         q, where = m.worst(quiet)
         print(m.fig("quiet_mv", q))

@@ -492,16 +492,17 @@ def p1db_sweeps(path: str) -> Dict[str, Tuple[np.ndarray, np.ndarray]]:
 
 
 SETTLE = re.compile(r"settling allowed: (\d+(?:\.\d+)?) ns after a code change, "
-                    r"(\d+(?:\.\d+)?) ns after a range change")
+                    r"(\d+(?:\.\d+)?) ns after a range change; gain window (\d+(?:\.\d+)?) ns$")
 
 
-def settling(path: str) -> Tuple[float, float, float]:
+def settling(path: str) -> Tuple[float, float, float, float]:
     figs, comments = read_figures(path)
     hits = [SETTLE.search(c) for c in comments]
     hits = [x for x in hits if x]
     if len(hits) != 1:
         raise DatasheetError(f"{path}: {len(hits)} settling lines, expected 1")
-    return float(hits[0].group(1)), float(hits[0].group(2)), need(figs, "gain_err_db", path)
+    return (float(hits[0].group(1)), float(hits[0].group(2)), float(hits[0].group(3)),
+            need(figs, "gain_err_db", path))
 
 
 def record_tables(path: str) -> str:
@@ -887,16 +888,16 @@ def switching_md(sh: Sheet) -> str:
            record_tables(os.path.join(run.root, "doc", "switching.md"))]
     rows = []
     fa = settling(run.spec(CHANNEL, "func_all", TYPICAL, "command.log"))
-    rows.append(["func_all", TYPICAL, "32, in order", f"{fa[0]:g}", f"{fa[1]:g}", fmt(fa[2])])
+    rows.append(["func_all", TYPICAL, "32, in order", f"{fa[0]:g}", f"{fa[1]:g}", f"{fa[2]:g}", fmt(fa[3])])
     for c in sh.corners:
         s = settling(run.spec(CHANNEL, "func", c, "command.log"))
-        rows.append(["func", c, "8, rest window between", f"{s[0]:g}", f"{s[1]:g}", fmt(s[2])])
-    doc.append("\nThe function rows of the check measure each state over 4 ns after fixed waits "
+        rows.append(["func", c, "8, rest window between", f"{s[0]:g}", f"{s[1]:g}", f"{s[2]:g}", fmt(s[3])])
+    doc.append("\nThe function rows of the check measure each state over a short window after fixed waits "
                "(in bench func the tone restarts after each rest window, and the wait counts from "
                "the restart). Where a time above is longer than a wait, the row reads the gain "
                "before it has settled; the gap column is the worst gap to the ac gain then.\n\n")
     doc.append(md_table(["bench", "corner", "states", "wait after a code change (ns)",
-                         "wait after a range change (ns)", "worst gap to ac gain (dB)"], rows))
+                         "wait after a range change (ns)", "gain window (ns)", "worst gap to ac gain (dB)"], rows))
     return "\n".join(doc)
 
 

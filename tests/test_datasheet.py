@@ -147,8 +147,8 @@ def test_garbled_sweep_point_fails(tmp_path):
 def test_settling_read_and_missing(tmp_path):
     path = tmp_path / "command.log"
     path.write_text("gain_err_db = 0.09\n# worst gain gap at rng=0 k=15; settling allowed: "
-                    "6 ns after a code change, 60 ns after a range change\n")
-    assert ds.settling(str(path)) == (6.0, 60.0, 0.09)
+                    "5 ns after a code change, 60 ns after a range change; gain window 3 ns\n")
+    assert ds.settling(str(path)) == (5.0, 60.0, 3.0, 0.09)
     path.write_text("gain_err_db = 0.09\n")
     with pytest.raises(ds.DatasheetError, match="settling"):
         ds.settling(str(path))

@@ -106,12 +106,12 @@ def make_run(dest, model=True):
         write(os.path.join(spec, "func", c, "command.log"),
               "# state rng=1 k=15 (measured 10.5..14.5 ns): ac 10.256 dB transient 10.246 dB gap -0.009 dB\n"
               "gain_err_db = 0.0875\n# worst gain gap at rng=0 k=15; settling allowed: "
-              "10 ns after a code change, 60 ns after a range change\nquiet_mv = 0.0156\n")
+              "10 ns after a code change, 60 ns after a range change; gain window 4 ns\nquiet_mv = 0.0156\n")
         if model:
             write(os.path.join(spec, "model_p1db", c, "command.log"), model_log(dg))
     write(os.path.join(spec, "func_all", "tt", "command.log"),
           "gain_err_db = 0.0943\n# worst gain gap at rng=0 k=15; settling allowed: "
-          "6 ns after a code change, 60 ns after a range change\n")
+          "5 ns after a code change, 60 ns after a range change; gain window 3 ns\n")
     for n in range(1, SAMPLES + 1):
         dphi = {(r, k): float(rng_.normal(0, 0.3)) for r in (1, 0) for k in range(16)}
         for r in (1, 0):
