@@ -1,4 +1,4 @@
-"""Bench bias_loop: the vbn replica loop's gain, broken at the replica gm nfet's gate."""
+"""Bench bias_loop: the vbn replica loop's gain, broken at the replica's drain (rd)."""
 import os
 import re
 import sys
@@ -11,34 +11,29 @@ from gibat import measure as m  # noqa: E402
 from gibat import ngspice  # noqa: E402
 
 CELL = "gibat_bias"
-BREAK = r"XMRG\d*"        # replica gm fingers; their gates are the loop's break point
 HEADROOM = ("XPBG", "XNPC", "XPCG")
 F_START, F_STOP = 1e3, 10e9
 
 
-def broken_copy(text):
-    """The netlist with a source in series with BREAK's gate, and the models of HEADROOM.
-    Voltage injection holds here: the gate side (~20 fF) loads far less than vbn (3.6 pF)."""
+def headroom_models(text):
+    """The model of each HEADROOM device in the bias block."""
     sub = re.search(rf"^\.subckt\s+{CELL}\b.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
     if not sub:
         raise m.MeasureError(f"no subcircuit {CELL} in the netlist")
-    body = sub.group(0)
-    # instance: name drain gate source bulk model ...
-    pat = re.compile(rf"^({BREAK}\s+\S+\s+)vbn(\s+\S+\s+\S+\s+\S+)", re.M | re.I)
-    body, n = pat.subn(r"\1vbn_g\2", body)
-    if n < 1:
-        raise m.MeasureError(f"no {BREAK} with its gate on vbn")
-    body = re.sub(r"^(\.ends\b)", "Vinj vbn_g vbn dc 0 ac 1\n\\1", body, count=1, flags=re.M | re.I)
     models = {}
     for dev in HEADROOM:
-        mm = re.search(rf"^{dev}\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)", body, re.M | re.I)
+        mm = re.search(rf"^{dev}\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)", sub.group(0), re.M | re.I)
         if not mm:
             raise m.MeasureError(f"no device {dev} in {CELL}")
         models[dev] = mm.group(1).lower()
-    return text[:sub.start()] + body + text[sub.end():], models
+    return models
 
 
-def deck(cells, models):
+def deck(netlist, models):
+    """The bias block and the core (whose array holds the replica half), the rd wire
+    cut by a meter, and an ac current into the bias side. Current injection holds here:
+    rd's core side is the replica's steering drain (a cascode, megohms), its bias side
+    the fold's source (about 1/gm, under a kilohm)."""
     try:
         header = os.environ["SIGNOFF_HEADER"]
     except KeyError:
@@ -52,26 +47,24 @@ def deck(cells, models):
     lines = [
         "GIBAT bias_loop: vbn loop gain",
         f".include {header}",
-        f".include {cells}",
+        f".include {netlist}",
         "Vdd vdd 0 {vdd}",
-        "Xb vbn vbsf vatt vlo vdd 0 gibat_bias",
+        "Xb vbn vbsf vatt vlo rdb vdd 0 gibat_bias",
+        "* the core at code 15, inputs at vatt and outputs at vdd as the attenuator and",
+        "* the tank hold them",
+        "Xc vatt vatt vdd vdd vdd vdd vdd vdd vbn vlo rdc vdd 0 gibat_vga",
         "* wire loads, as in gibat.spice",
-        "Cwv vbn 0 20f", "Cws vbsf 0 20f", "Cwa vatt 0 20f",
-        "* vbn's load: the VGA gate feed, 10 kohm into 3.2 pF a side, ap/an at vatt",
-        "XRbp vbn gp 0 sky130_fd_pr__res_high_po W=0.35 L=9",
-        "XRbn vbn gn 0 sky130_fd_pr__res_high_po W=0.35 L=9",
-        "XCcp vatt gp sky130_fd_pr__cap_mim_m3_1 W=40 L=40",
-        "XCcn vatt gn sky130_fd_pr__cap_mim_m3_1 W=40 L=40",
-        "* 15 gm gates a side, ~0.16 pF",
-        "XCgp gp 0 sky130_fd_pr__cap_mim_m3_1 W=9 L=9",
-        "XCgn gn 0 sky130_fd_pr__cap_mim_m3_1 W=9 L=9",
+        "Cwv vbn 0 20f", "Cwr rdb 0 20f", "Cws vbsf 0 20f", "Cwa vatt 0 20f",
+        "* the break: rd's current out of the core metered, 1 A (ac) into the bias side",
+        "Vm rdc rdb dc 0",
+        "Iinj 0 rdb dc 0 ac 1",
         ".control",
         "set num_threads=1",
         "op",
         *lets,
         "print v(vbn) v(xb.hold) " + " ".join(names),
         f"ac dec 40 {F_START:g} {F_STOP:g}",
-        "wrdata bias_loop.txt v(vbn) v(xb.vbn_g)",
+        "wrdata bias_loop.txt i(vm)",
         ".endc",
         ".end",
     ]
@@ -114,24 +107,22 @@ def main():
     if not run:
         raise m.MeasureError("not run by signoff: SIGNOFF_DIR is not set")
     try:
-        with open(os.environ["SIGNOFF_NETLIST"]) as fh:
-            text = fh.read()
+        netlist = os.environ["SIGNOFF_NETLIST"]
     except KeyError:
         raise m.MeasureError("not run by signoff: SIGNOFF_NETLIST is not set") from None
-    cells, models = broken_copy(text)
-    cells_path = os.path.join(run, "bias_loop_cells.spice")
-    with open(cells_path, "w") as fh:
-        fh.write(cells)
-    text, names = deck(cells_path, models)
+    with open(netlist) as fh:
+        models = headroom_models(fh.read())
+    text, names = deck(netlist, models)
     path = ngspice.run("bias_loop.sp", text, timeout_s=600)
     with open(os.path.splitext(path)[0] + ".log") as fh:
         op = op_values(fh.read(), names)
     if op["v(xb.hold)"] > 0.2:
         raise m.MeasureError(f"vbn clamp not released at the operating point: hold {op['v(xb.hold)']:.3f} V")
-    f, (vbn, vg) = m.read_ac_vectors(os.path.join(run, "bias_loop.txt"), 2)
+    f, (iy,) = m.read_ac_vectors(os.path.join(run, "bias_loop.txt"), 1)
     if f[0] > F_START * 1.01 or f[-1] < F_STOP * 0.99:
         raise m.MeasureError(f"ac sweep covers {f[0]:g} to {f[-1]:g} Hz")
-    t = -m.ratio(vbn, vg)
+    # the current into the bias side is what the core returns plus the 1 A injected
+    t = -m.ratio(iy, iy + 1.0)
     ugf, pm, gm, t0 = margins(f, t)
     print(m.fig("pm_deg", pm))
     print(m.fig("ugf_mhz", ugf / 1e6))
@@ -141,8 +132,9 @@ def main():
     print(m.fig("vbn_v", op["v(vbn)"]))
     for dev, name in zip(models, names):
         print(m.fig(f"{dev.lower()}_headroom_mv", op[name] * 1e3))
-    print(f"# loop gain -v(vbn)/v(vbn_g), injection in series with the replica gm fingers' gates; "
-          f"DC gain at {f[0]:g} Hz; headroom is |Vds| - |Vdsat| at the operating point")
+    print("# loop gain -i(core)/i(bias side), 1 A (ac) injected into rd on the bias side, the "
+          f"core's replica half drawn; DC gain at {f[0]:g} Hz; headroom is |Vds| - |Vdsat| at "
+          "the operating point")
     return 0
 
 

@@ -1,4 +1,4 @@
-GIBAT core: phase of v(op,on) over codes 15 to 2, in the channel at rng = 1
+GIBAT core: phase of v(op,on) over codes 15 to 2, in the channel at rng = 1; the channel's gain
 * the blocks around the core, which this configuration does not list
 .include spice/gibat_att.spice
 .include spice/gibat_out.spice
@@ -34,7 +34,7 @@ foreach k 15 14 13 12 11 10 9 8 7 6 5 4 3 2
   alterparam p_g0 = $&b0
   reset
   ac lin 3 2.3e9 2.5e9
-  wrdata core_k{$k}.txt v(xdut.op,xdut.on) v(inp,inn)
+  wrdata core_k{$k}.txt v(xdut.op,xdut.on) v(inp,inn) v(outp,outn)
   destroy all
 end
 .endc

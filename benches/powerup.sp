@@ -13,8 +13,7 @@ Vg0  pg0  0 pwl(0 0 1u {vdd})
 set num_threads=1
 save i(vdd) v(xdut.vss_vga) v(xdut.vss_sf) v(xdut.vss_bias) v(xdut.xbias.ns)
 + v(xdut.xbias.su_a) v(xdut.xbias.su_b)
-+ @m.xdut.xbias.xmrg1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmrg2.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xbias.xmrg3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmrg4.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xbias.xpbg.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xpcg.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xbias.xncl.msky130_fd_pr__nfet_01v8[id]
 tran 2n 12u 0 10n uic
 linearize
@@ -27,9 +26,9 @@ let ibias = v(xdut.vss_bias)/0.5
 let icgm  = v(xdut.xbias.ns)/3.7k
 * start-up device, 1.02 kohm sense
 let isu   = v(xdut.xbias.su_a, xdut.xbias.su_b)/1.02k
-* replica loop; vbn clamp
-let irep  = @m.xdut.xbias.xmrg1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbias.xmrg2.msky130_fd_pr__nfet_01v8[id]
-+ + @m.xdut.xbias.xmrg3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbias.xmrg4.msky130_fd_pr__nfet_01v8[id]
+* replica half (drawn in the core): what rd passes on, PBG's current less the fold's
+let irep  = @m.xdut.xbias.xpcg.msky130_fd_pr__pfet_01v8[id] - @m.xdut.xbias.xpbg.msky130_fd_pr__pfet_01v8[id]
+* vbn clamp
 let ihold = @m.xdut.xbias.xncl.msky130_fd_pr__nfet_01v8[id]
 wrdata powerup.txt idd icore isf ibias icgm isu irep ihold
 .endc

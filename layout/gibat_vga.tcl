@@ -62,19 +62,24 @@ set trk [list vdd [expr {($VB1+$VB2)/2}] op $yop on $yon vdh $yvh]
 set yt [expr {$yvh+1.0}]
 foreach t {s3 sb3 s2 sb2 s1 sb1 s0 sb0} {lappend trk $t $yt; set yt [expr {$yt+0.8}]}
 proc ty {name} { return [dict get $::trk $name] }
-# gate tracks 1.2 um apart (0.4 um gave 13.7 fF between gp and gn)
-set YGP -0.8
-set YGN 0.8
+# gate tracks 1.2 um apart (0.4 um gave 13.7 fF between gp and gn). The upper one
+# couples more to every x node (the x bar is above it), so they cross over once,
+# beside the replica: west of XX gp runs low and gn high, east of it the reverse,
+# and each bit's p halves see gp as near and as far as its n halves see gn
+set YLO -0.8
+set YHI 0.8
 # vss bus: m1, m2 and m3 under the gm row
 set SB1 -6.1
 set SB2 -2.1
 
-# array: 17 positions of two half units (p, n) at 4 um; bit at distance d from the
-# centre position. Each bit's pairs sit at +/-d and p and n swap sides past the
-# centre, so every bit's p and n centroids are the array's centre (bit 0: +/-2 um)
+# array: 35 half units at 4 um, the bias block's replica half in the middle (XC);
+# bit at distance d from it. Each bit's halves sit at +/-d and p and n swap sides
+# past the centre, so every bit's p and n centroids are the replica's (bit 0: +/-4 um)
 set bitof {0 3 2 3 1 3 2 3 D}
+set XC 68.0
+set XX [expr {$XC-1.85}]
 set XL -2.0
-set XR 134.0
+set XR [expr {2*$XC+2.0}]
 
 proc via1v {x y1 y2} {
     r m1 [expr {$x-0.16}] $y1 [expr {$x+0.16}] $y2
@@ -88,8 +93,13 @@ proc via2v {x y1 y2} {
     r via2 [expr {$x-0.14}] [expr {$y1+0.06}] [expr {$x+0.14}] [expr {$y2-0.06}]
 }
 
+# a half's gate track
+proc ygate {x side} {
+    if {($side eq "p") == ($x < $::XX)} {return $::YLO} else {return $::YHI}
+}
+
 proc half {x side bit} {
-    global NG NS YGP YGN SB2 VB1 VB2 WO
+    global NG NS YLO YHI SB2 VB1 VB2 WO
     place $NG $x 0
     place $NS [expr {$x-0.8}] 3.2
     place $NS [expr {$x+0.8}] 3.2
@@ -134,7 +144,28 @@ proc half {x side bit} {
         return
     }
     r m1 [expr {$x+1.25}] -0.95 [expr {$x+1.57}] 0.95
-    if {$side eq "p"} {via1 [expr {$x+1.41}] $YGP} else {via1 [expr {$x+1.41}] $YGN}
+    if {$side eq "R"} {
+        # replica: gm gate on vbn (m3 from below, between the gate tracks); the
+        # signal steering gate at vdd, its drain up to the rd track; the dump
+        # device off, gate on its source, drain on the vdd bus as in a unit
+        set ym [expr {($YLO+$YHI)/2}]
+        via1 [expr {$x+1.41}] $ym
+        via2 [expr {$x+1.41}] $ym
+        r m1 [expr {$xs-1.095}] 3.0 [expr {$xs-0.775}] [expr {$VB2-0.15}]
+        via1v [expr {$xs-0.935}] [expr {$VB1+0.15}] [expr {$VB2-0.15}]
+        # rd: straight up across the tracks (0.06 fF each; along sb0 it took 5.6 fF)
+        set yr [expr {[ty sb0]+0.8}]
+        r m1 [expr {$xs-0.115}] 4.0 [expr {$xs+0.115}] [expr {$yr+0.16}]
+        via1 $xs $yr
+        r m2 [expr {$xs-0.16}] $yr [expr {$xs+0.16}] [expr {$yr+1.6}]
+        lbl rd m2 $xs [expr {$yr+1.4}]
+        r m1 [expr {$x+1.25}] 1.45 [expr {$x+1.895}] 1.75
+        r m1 [expr {$xd+0.775}] 1.45 [expr {$xd+1.095}] 3.4
+        r m1 [expr {$xd-0.115}] 4.0 [expr {$xd+0.115}] [expr {$VB2-0.15}]
+        via1v $xd [expr {$VB1+0.15}] [expr {$VB2-0.15}]
+        return
+    }
+    via1 [expr {$x+1.41}] [ygate $x $side]
     set ts [ty s$bit]
     set tb [ty sb$bit]
     r m1 [expr {$xs-1.095}] 3.0 [expr {$xs-0.775}] [expr {$ts+0.2}]
@@ -152,19 +183,20 @@ proc half {x side bit} {
     via1v $xd [expr {$VB1+0.15}] [expr {$VB2-0.15}]
 }
 
-for {set p 0} {$p <= 16} {incr p} {
-    set bit [lindex $bitof [expr {abs($p-8)}]]
-    set xa [expr {8.0*$p}]
-    set xb [expr {8.0*$p+4.0}]
-    if {$bit eq "D"} {
-        half $xa D D
-        half $xb D D
-    } elseif {$p <= 8} {
-        half $xa p $bit
-        half $xb n $bit
+for {set h 0} {$h <= 34} {incr h} {
+    set x [expr {4.0*$h}]
+    set m [expr {min($h, 34-$h)}]
+    set bit [lindex $bitof [expr {8-$m/2}]]
+    if {$h == 17} {
+        half $x R R
+    } elseif {$bit eq "D"} {
+        half $x D D
+    } elseif {$h == 18} {
+        half $x n 0
+    } elseif {$m % 2 == 0} {
+        half $x p $bit
     } else {
-        half $xa n $bit
-        half $xb p $bit
+        half $x n $bit
     }
 }
 
@@ -246,11 +278,11 @@ proc tapv {x y1 y2} {
 # guard rings: one round the drivers, one round the array; both tap lines
 # stand between them
 set RB1 -2.35
-set RB2 [expr {[ty sb0]+1.25}]
+set RB2 [expr {[ty sb0]+1.65}]
 set RXL -26.65
 set RXD -5.65
 set RXA -4.35
-set RXR 137.25
+set RXR [expr {$XR+3.25}]
 taph $RB1 [expr {$RXL-0.35}] [expr {$RXR+0.35}]
 taph $RB2 [expr {$RXL-0.35}] [expr {$RXR+0.35}]
 foreach xr [list $RXL $RXD $RXA $RXR] { tapv $xr [expr {$RB1-0.35}] [expr {$RB2+0.35}] }
@@ -271,7 +303,8 @@ r m1 $BX1 $SM1 $BX2 $SB2
 r m2 $BX1 $SB1 $BX2 $SB2
 vias via1 $BX1 $BX2 [expr {$SM1+0.2}] [expr {$SB2-0.8}]
 set xm $BX1
-foreach xg {38.0 63.0 69.0 94.0} {
+# m3 open at the gate feeds and at vbn's
+foreach xg [list [expr {$XC-28}] [expr {$XC-5}] $XC [expr {$XC+5}] [expr {$XC+28}]] {
     r m3 $xm $SB1 [expr {$xg-0.8}] $SB2
     vias via2 $xm [expr {$xg-0.8}] [expr {$SB1+0.2}] [expr {$SB2-0.2}]
     set xm [expr {$xg+0.8}]
@@ -279,7 +312,7 @@ foreach xg {38.0 63.0 69.0 94.0} {
 r m3 $xm $SB1 $BX2 $SB2
 vias via2 $xm $BX2 [expr {$SB1+0.2}] [expr {$SB2-0.2}]
 # the first label is the extracted port: the centre
-lbl vss m1 66.0 [expr {($SM1+$SB2)/2}]
+lbl vss m1 $XC [expr {($SM1+$SB2)/2}]
 lbl vss m1 $BX1 [expr {($SM1+$SB2)/2}]
 lbl vss m1 $BX2 [expr {($SM1+$SB2)/2}]
 
@@ -290,9 +323,16 @@ foreach {t y} $trk {
     if {$t eq "vdd" || $t eq "op" || $t eq "on" || $t eq "vdh"} continue
     r m2 $XD0 [expr {$y-0.2}] $XT2 [expr {$y+0.2}]
 }
-foreach y [list $YGP $YGN] {
-    r m2 $XT1 [expr {$y-0.2}] $XT2 [expr {$y+0.2}]
-}
+# gate tracks and their crossover: gn on m2 down at XX, gp over it on m3
+r m2 $XT1 [expr {$YLO-0.2}] [expr {$XX-0.35}] [expr {$YLO+0.2}]
+r m2 [expr {$XX+0.65}] [expr {$YHI-0.2}] $XT2 [expr {$YHI+0.2}]
+r m2 $XT1 [expr {$YHI-0.2}] [expr {$XX+0.2}] [expr {$YHI+0.2}]
+r m2 [expr {$XX-0.2}] [expr {$YLO-0.2}] [expr {$XX+0.2}] [expr {$YHI+0.2}]
+r m2 [expr {$XX-0.2}] [expr {$YLO-0.2}] $XT2 [expr {$YLO+0.2}]
+via2 [expr {$XX-0.55}] $YLO
+via2 [expr {$XX+0.85}] $YHI
+r m3 [expr {$XX-0.75}] [expr {$YLO-0.2}] [expr {$XX-0.35}] [expr {$YHI+0.2}]
+r m3 [expr {$XX-0.75}] [expr {$YHI-0.2}] [expr {$XX+1.05}] [expr {$YHI+0.2}]
 # vdd bus, and its line above on, joined at both ends outside op and on
 set XV1 [expr {$RXA+0.95}]
 set XV2 [expr {$RXR-0.95}]
@@ -313,7 +353,7 @@ foreach t {op on} {
     set y [ty $t]
     r m3 $XT1 [expr {$y-$WO}] $XT2 [expr {$y+$WO}]
 }
-lbl vdd m2 66.0 [ty vdd]
+lbl vdd m2 $XC [ty vdd]
 lbl vdd m2 [expr {$XD0+0.5}] [ty vdd]
 lbl vdd m2 [expr {$XV2-0.5}] [ty vdd]
 lbl op m3 [expr {$XR+1.0}] [ty op]
@@ -322,20 +362,22 @@ lbl vlo m1 [expr {$XD0+0.4}] -1.6
 
 # coupling MIMs under the bus, mirrored about the array's centre; top plate = ap, an
 set YC -27.6
-place $CM 38.0 $YC
-place $CM 94.0 $YC
-foreach {x y} [list 38.0 $YGP 94.0 $YGN] {
+set XM1 [expr {$XC-28}]
+set XM2 [expr {$XC+28}]
+place $CM $XM1 $YC
+place $CM $XM2 $YC
+foreach {x y} [list $XM1 $YLO $XM2 $YLO] {
     via2 $x $y
     r m3 [expr {$x-0.2}] [expr {$YC+19.0}] [expr {$x+0.2}] $y
 }
-foreach {x n} {38.0 ap 94.0 an} {
+foreach {x n} [list $XM1 ap $XM2 an] {
     r m4 [expr {$x-1.0}] [expr {$YC-1.0}] [expr {$x+1.0}] [expr {$YC+1.0}]
     lbl $n m4 $x $YC
 }
 
 # gate-bias resistors between the MIMs: top to gp/gn, bottom to vbn
 set YR -17.5
-foreach {x y} [list 63.0 $YGP 69.0 $YGN] {
+foreach {x y} [list [expr {$XC-5}] $YLO [expr {$XC+5}] $YLO] {
     place $RB $x $YR
     via1 $x [expr {$YR+5.5}]
     via2 $x [expr {$YR+5.5}]
@@ -343,8 +385,16 @@ foreach {x y} [list 63.0 $YGP 69.0 $YGN] {
     via2 $x $y
     r m1 [expr {$x-0.125}] [expr {$YR-7.6}] [expr {$x+0.125}] [expr {$YR-5.0}]
 }
-r m1 62.8 [expr {$YR-7.8}] 69.2 [expr {$YR-7.4}]
-lbl vbn m1 66.0 [expr {$YR-7.6}]
+r m1 [expr {$XC-5.2}] [expr {$YR-7.8}] [expr {$XC+5.2}] [expr {$YR-7.4}]
+lbl vbn m1 $XC [expr {$YR-7.6}]
+# vbn up to the replica's gm gate: m3 through the bus's opening on the centre line,
+# then across under the gate tracks
+set YJ -1.5
+via1 $XC [expr {$YR-7.6}]
+via2 $XC [expr {$YR-7.6}]
+r m3 [expr {$XC-0.2}] [expr {$YR-7.6}] [expr {$XC+0.2}] [expr {$YJ+0.2}]
+r m3 [expr {$XC-0.2}] [expr {$YJ-0.2}] [expr {$XC+1.61}] [expr {$YJ+0.2}]
+r m3 [expr {$XC+1.21}] [expr {$YJ-0.2}] [expr {$XC+1.61}] [expr {($YLO+$YHI)/2}]
 
 select top cell
 drc on

@@ -1,10 +1,10 @@
 * gibat: 2.4 GHz receive-channel VGA, top level
 .subckt gibat inp inn outp outn rng g3 g2 g1 g0 vdd vss
 Xatt  inp inn ap an rng vatt vdd vss                     gibat_att
-Xvga  ap an op on g3 g2 g1 g0 vbn vlo vdd vss_vga         gibat_vga
+Xvga  ap an op on g3 g2 g1 g0 vbn vlo rd vdd vss_vga      gibat_vga
 Xout  op on vdd vss                                       gibat_out
 Xsf   op on outp outn vbsf vdd vss_sf                     gibat_sf
-Xbias vbn vbsf vatt vlo vdd vss_bias                      gibat_bias
+Xbias vbn vbsf vatt vlo rd vdd vss_bias                   gibat_bias
 
 * wire loads, RF runs between blocks (estimated)
 Cw_inp  inp  vss 30f
@@ -17,6 +17,7 @@ Cw_outp outp vss 20f
 Cw_outn outn vss 20f
 * wire loads, bias and control (estimated); vlo and g3..g0 end in the drawn core
 Cw_vbn  vbn  vss 20f
+Cw_rd   rd   vss 20f
 Cw_vbsf vbsf vss 20f
 Cw_vatt vatt vss 20f
 Cw_rng  rng  vss 10f

@@ -1,5 +1,5 @@
 * gibat_bias: constant-gm core, vbn replica loop, flat branch, vatt and vlo
-.subckt gibat_bias vbn vbsf vatt vlo vdd vss
+.subckt gibat_bias vbn vbsf vatt vlo rd vdd vss
 
 * constant-gm core, 28 uA a branch
 XM1 ng ng vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   ; a unit's 2 um fingers; L=1: DIBL moved L=0.15 by -17/+16 % over vdd
@@ -16,16 +16,9 @@ XMS1 pg sg su_a vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.
 XRSU su_a su_b sky130_fd_pr__res_generic_po W=1 L=20   ; sense, 1.02 kohm
 XMS2 su_b sg vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* replica loop: I(MRG) = I(PBG) - I(NSK) = 5 x core
+* replica loop: the replica unit half is drawn in gibat_vga's array (port rd);
+* its current I(PBG) - I(NSK) = 5 x core
 XPBG rd pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=96 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54   ; 24 M3 fingers: 6 x core
-* replica unit as the drawn units extract: one instance a 2 um finger; nrs adds
-* the ~76 ohm of source diffusion that extraction gives each drawn gm finger
-XMRS1 rd vdd rx vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.33 as=0.62 pd=2.33 ps=4.62   ; steering, gate at vdd
-XMRS2 rd vdd rx vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.33 as=0.62 pd=2.33 ps=4.62
-XMRG1 rx vbn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.33 as=0.62 pd=2.33 ps=4.62 nrs=0.23   ; gm, outer finger; nrs 0.07 kit + 76/488
-XMRG2 rx vbn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.33 as=0.33 pd=2.33 ps=2.33 nrs=0.23   ; inner finger
-XMRG3 rx vbn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.33 as=0.33 pd=2.33 ps=2.33 nrs=0.23
-XMRG4 rx vbn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.33 as=0.62 pd=2.33 ps=4.62 nrs=0.23
 XPCG vbn pc rd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=48 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06   ; fold, 1 x core; L=0.15 and wide: lowest Vsg
 XNSK vbn ng vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   ; 1 x M1
 XPPC pc pc vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; pc: PBG, PCG, NPC 120 mV or more above Vdsat
