@@ -129,9 +129,18 @@ def port(tag, n, pos, neg, ac):
     return [f"V{n}_{tag} {pos} y{n}_{tag} dc 0 ac {ac}", f"C{n}_{tag} y{n}_{tag} {neg} 1"]
 
 
-def bias(tag):
+def bias(tag, core=False):
+    """A bias copy. Its replica half is drawn in gibat_vga: a copy with a core copy
+    takes the core's (port rd); one without takes a schematic half on its own, which
+    only closes the loop (vbn feeds nothing there)."""
     g, strap = gnd("gibat_bias", tag)
-    return [f"Xb_{tag} vbn_{tag} vbsf_{tag} vatt_{tag} vlo_{tag} vdd {g} gibat_bias"] + strap
+    lines = [f"Xb_{tag} vbn_{tag} vbsf_{tag} vatt_{tag} vlo_{tag} rd_{tag} vdd {g} gibat_bias"] + strap
+    if not core:
+        lines += [f"XMrs_{tag} rd_{tag} vdd xr_{tag} 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 "
+                  "ad=0.58 as=1.16 pd=4.58 ps=9.16",
+                  f"XMrg_{tag} xr_{tag} vbn_{tag} 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 "
+                  "ad=1.16 as=1.74 pd=9.16 ps=13.74"]
+    return lines
 
 
 def inst(name, nodes, cell, tag):
@@ -206,11 +215,11 @@ def core_ac():
     lines = [".param p_g3=1 p_g2=1 p_g1=1 p_g0=1"]
     tags = ("cored1", "cored2")
     for d, t in enumerate(tags, 1):
-        lines += bias(t)
+        lines += bias(t, core=True)
         for name in ("g3", "g2", "g1", "g0"):
             lines += pin(t, name, f"p_{name}")
         lines += inst(f"Xc_{t}", f"a_{t} b_{t} c_{t} e_{t} g3_{t} g2_{t} g1_{t} g0_{t} "
-                      f"vbn_{t} vlo_{t}", "gibat_vga", t)
+                      f"vbn_{t} vlo_{t} rd_{t}", "gibat_vga", t)
         lines += [f"La_{t} a_{t} vatt_{t} 1", f"Lb_{t} b_{t} vatt_{t} 1",   # DC feeds
                   f"Lc_{t} c_{t} vdd 1", f"Le_{t} e_{t} vdd 1"]
         lines += port(t, 1, f"a_{t}", f"b_{t}", int(d == 1))
@@ -350,11 +359,11 @@ def compression(yc15, wl):
                    "transient staircase of gibat_att alone from the 100 ohm source "
                    "(-20 to +26 dBm), loaded by the core's code-15 input admittance")
     t = "score"
-    lines = blocks_head() + bias(t) + [
+    lines = blocks_head() + bias(t, core=True) + [
         f"Bap ap 0 v = v(vatt_{t}) + 0.5*v(env)*{tone}",
         f"Ban an 0 v = v(vatt_{t}) - 0.5*v(env)*{tone}",
         "Vmp op vdd 0", "Vmn on vdd 0",
-    ] + inst("Xc", f"ap an op on vdd vdd vdd vdd vbn_{t} vlo_{t}", "gibat_vga", t)
+    ] + inst("Xc", f"ap an op on vdd vdd vdd vdd vbn_{t} vlo_{t} rd_{t}", "gibat_vga", t)
     # two small-signal levels, then 1 dB steps over the knee; no tank to settle
     v = staircase("comp_core", lines, dbv(-40, -37, 3) + dbv(-5, 8, 1), 2e-9,
                   ["v(ap,an)", "i(Vmp)-i(Vmn)"])

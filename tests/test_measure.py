@@ -346,6 +346,16 @@ def test_gm_halves_grouped_with_their_sources():
                  ("gn", "net_9_5_2_2"): [("x3", "vss__label8xt3"), ("x4", "vss__label8xt4")]}
 
 
+def test_gm_halves_replica_apart():
+    with open(case("core_halves.spice")) as fh:
+        text = fh.read()
+    # the replica's fingers (gate on vbn) are not gm halves, and are found on their own;
+    # its steering finger (gate at vdd) is neither
+    assert ("vbn", "xrep_rx") not in m.gm_halves(text)
+    assert m.gm_halves(text, gates=("vbn",)) == {
+        ("vbn", "xrep_rx"): [("x7", "vss__label4xt332"), ("x8", "vss__label4xt338")]}
+
+
 def test_gm_halves_bad_netlists():
     with open(case("core_halves.spice")) as fh:
         text = fh.read()
