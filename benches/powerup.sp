@@ -27,7 +27,7 @@ let icgm  = v(xdut.xbias.ns)/3.7k
 * start-up device, 1.02 kohm sense
 let isu   = v(xdut.xbias.su_a, xdut.xbias.su_b)/1.02k
 * replica half (drawn in the core): what rd passes on, PBG's current less the fold's
-let irep  = @m.xdut.xbias.xpcg.msky130_fd_pr__pfet_01v8[id] - @m.xdut.xbias.xpbg.msky130_fd_pr__pfet_01v8[id]
+let irep  = @m.xdut.xbias.xpbg.msky130_fd_pr__pfet_01v8[id] - @m.xdut.xbias.xpcg.msky130_fd_pr__pfet_01v8[id]
 * vbn clamp
 let ihold = @m.xdut.xbias.xncl.msky130_fd_pr__nfet_01v8[id]
 wrdata powerup.txt idd icore isf ibias icgm isu irep ihold

@@ -48,7 +48,8 @@ def main() -> int:
     print(m.fig("ihold_ua", settled["ihold"] * 1e6))
     print(m.fig("irep_ua", settled["irep"] * 1e6))
     print(m.fig("icore_peak_pct", core_peak))
-    print(f"# isf_ma is per follower; overshoot worst in {which}")
+    print(f"# isf_ma is per follower; icore_ma is the drawn core's ground, its replica half "
+          f"included (irep_ua: XPBG's current less XPCG's, what rd passes on); overshoot worst in {which}")
     print(f"# overshoot: constant-gm core {over['icgm']:.2f} %, replica stack {over['irep']:.2f} %; "
           f"VGA core peak {core_peak:.2f} % above its settled current")
     return 0
