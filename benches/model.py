@@ -125,8 +125,11 @@ def spice_number(text):
 # ---------------------------------------------------------------- block runs, small signal
 
 def port(tag, n, pos, neg, ac):
-    """A floating port: 1 V (ac) or a short (ac 0) through a DC block, metered."""
-    return [f"V{n}_{tag} {pos} y{n}_{tag} dc 0 ac {ac}", f"C{n}_{tag} y{n}_{tag} {neg} 1"]
+    """A floating port: 1 V (ac) or a short (ac 0) through a DC block, metered. The
+    block is 1 uF (66 uohm at 2.4 GHz): with 1 F the port current came from two node
+    voltages equal to 1e-13 V and read noise (+/-3 % of y21 at code 3, whose outputs
+    float 14 mV in common mode)."""
+    return [f"V{n}_{tag} {pos} y{n}_{tag} dc 0 ac {ac}", f"C{n}_{tag} y{n}_{tag} {neg} 1u"]
 
 
 def bias(tag, core=False):
