@@ -968,7 +968,7 @@ def build(build_dir: str, out: str, no_model: bool, command: str) -> str:
     doc.append(figures_md(un, ut))
     bn, bt = figures_by_corner(run, "bias_loop", "command.log", corners)
     doc.append(f"\nBench bias_loop, {chan.source({'figure': 'bias_loop.x'})}: the loop that sets "
-               "vbn, broken at its gate.\n\n")
+               "vbn, broken in the rd wire between the bias block and the replica half in the core.\n\n")
     doc.append(figures_md(bn, bt))
     doc.append(f"\n![start-up](plots/{names['startup']})\n\n`plots/{names['startup']}`: supply "
                f"and bias-core current after the supply ramp at both temperature ends "

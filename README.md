@@ -40,24 +40,26 @@ Pins of `gibat` (`spice/gibat.spice`), and the ports of its blocks:
 | block | ports | what they carry |
 |---|---|---|
 | `gibat_att` | `inp inn ap an rng vatt vdd vss` | pins in; `ap an` out to the core; `vatt` sets every signal node's DC |
-| `gibat_vga` | `ap an op on g3 g2 g1 g0 vbn vlo vdd vss` | `op on` steering outputs into the tank (DC at vdd); `vbn` gm gate bias; `vlo` the steering drivers' low rail |
+| `gibat_vga` | `ap an op on g3 g2 g1 g0 vbn vlo rd vdd vss` | `op on` steering outputs into the tank (DC at vdd); `vbn` gm gate bias; `vlo` the steering drivers' low rail; `rd` the drain of the bias block's replica half, drawn in the array |
 | `gibat_out` | `op on vdd vss` | tank nodes; inductor centre tap at vdd |
 | `gibat_sf` | `op on outp outn vbsf vdd vss` | gates on the tank, sources to the mixer; `vbsf` sets the sinks |
-| `gibat_bias` | `vbn vbsf vatt vlo vdd vss` | at tt: vbn 0.81 V, vbsf 0.90 V, vatt 0.35 V, vlo 0.45 V; no DC load on any; 0.52 mA |
+| `gibat_bias` | `vbn vbsf vatt vlo rd vdd vss` | at tt: vbn 0.81 V, vbsf 0.90 V, vatt 0.35 V, vlo 0.45 V; no DC load on any; `rd` held at 1.36 V, where the replica's 136 uA comes in; 0.39 mA besides |
 
 The VGA core is drawn (`layout/gibat_vga.tcl`, Magic, from the kit's device
-generators): 17 positions of half units at 4 um pitch, dummies at both ends. Bits 3,
-2 and 1 are common-centroid on each side (each bit's p and n units symmetric about
-the array's centre); bit 0 has one unit a side, so its two halves sit either side of
-the centre and are centred only as a pair. The gm sources are strapped into a vss
+generators): 35 half units at 4 um pitch, the bias block's replica half in the
+centre and two dummy halves at each end. Bits 3, 2 and 1 are common-centroid on each
+side (each bit's p and n units symmetric about the replica); bit 0 has one unit a
+side, so its two halves sit either side of the replica and are centred only as a
+pair. The gate tracks cross over once, beside the replica, so that each bit's p
+halves see gp as its n halves see gn. The gm sources are strapped into a vss
 bus on metals 1 to 3 under the array, a vdd bus on metals 2 and 3 above it takes the
 off units' dumped current, op and on run on metal 3 between two vdd lines (equal
 neighbours), vss and vdd are labelled at both ends and the centre, and tap rings
 surround the array and the drivers; the two 40 um coupling MIMs and the gate-bias
-resistors sit below; 11296 um^2. `signoff/gibat_vga.toml` extracts the core with
+resistors sit below; 11684 um^2. `signoff/gibat_vga.toml` extracts the core with
 resistance; the channel's configuration, `signoff/gibat.toml`, with capacitance only,
 since resistance made its ac bench seven times slower (`make rc` runs the channel's
-ac and noise with it; doc/design-notes.md, entries 49 to 54, 68 and 70).
+ac and noise with it; doc/design-notes.md, entries 49 to 54, 68, 70 and 72 to 76).
 
 ![gibat_vga layout](doc/plots/gibat_vga_layout.png)
 
@@ -148,11 +150,29 @@ ends SIGNOFF PASS: DRC zero, LVS match, both core rows met at five corners with 
 core's resistance extracted, planted layout fault caught. The stretch noise figure
 (9 dB) is missed at every corner (9.19 to 11.78 dB); the stretch phase row is met.
 
-The channel rows above run on the capacitance-only core, which is optimistic: with
-the core's resistance extracted (`make rc` on 506851a, doc/design-notes.md entry
-70) the maximum gain is 9.76 dB at tt and 7.58 dB at ss_hot (0.62 to 0.79 dB lower)
-and the noise figure 11.59 dB at tt and 12.70 dB at ss_hot (0.92 to 1.28 dB
-higher); every row of benches ac and noise still holds, the noise figure by 0.30 dB.
+The channel rows above run on the capacitance-only core. With the core's
+resistance extracted (`make rc` on 506851a, doc/design-notes.md entry 70) the
+maximum gain is 9.76 dB at tt and 7.58 dB at ss_hot (0.62 to 0.79 dB lower) and the
+noise figure 11.59 dB at tt and 12.70 dB at ss_hot (0.92 to 1.28 dB higher); every
+row of benches ac and noise still holds, the noise figure by 0.30 dB. Those figures
+are conservative: Magic's resistance extraction adds each finger's source and drain
+diffusion, about 100 ohm a 2 um finger, to the kit's model, which holds it already
+(34 ohm a side); with that duplicate removed ss_hot reads 8.14 dB and 12.48 dB
+(entry 73).
+
+Since that run the bias block's replica half is drawn in the core's array (entries 72
+to 76) and signoff/gibat_vga.toml also holds the gain and noise rows on the
+resistive core. `signoff run signoff/gibat_vga.toml` on commit 841daed (2026-12-21,
+while designing) ends SIGNOFF PASS, with figures from the core extracted with
+resistance: unit current 1.42 % at tt, 2.09 % worst (ff_hot), 0.90 to 2.20 % at the
+21 crossings (`make crossed`); core phase RMS 1.51 deg at tt, 1.77 worst (ff_hot);
+maximum gain 9.89 dB at tt, 7.69 worst (ss_hot); noise figure 11.57 dB at tt, 12.66
+worst (ss_hot). Benches ac, powerup and bias_loop of signoff/gibat.toml at the five
+corners on the same commit: maximum gain 10.37 dB at tt and 8.13 at ss_hot, supply
+current 9.81 mA at tt, bias overshoot 0.71 % worst, vbn loop phase margin 92.6 deg
+worst (its break is now in the rd wire, with the core in the bench); bench p1db at
+tt on 355fd9e, -9.58 dBm; bench model at tt on 355fd9e, 0.004 dB. The other channel
+benches, and these at the other corners, were not rerun.
 
 Unlocked figures of the CI run: the least maximum-state gain over 2.2 to 2.6 GHz is
 8.19 dB at tt and 5.35 dB at ss_hot (2.6 GHz), so the slow corners fall under 6 dB

@@ -149,6 +149,91 @@ test deck, run while the block was designed and not kept in the project.
     | ff_cold | 10.29 | 25.11 | 1.72 | 1.29 | 1.36 | 10.46 | 7.63 |
     | ff_hot | 9.88 | 24.52 | 1.57 | 1.43 | 1.56 | 11.97 | 7.17 |
 
+72. **The replica half drawn in the array** (review W3: the bias block's schematic
+    replica, nrs = 0.23, was fitted to the resistive extraction's diffusion chain,
+    entry 73; on the signed-off extraction row unit_current read 3.17 % at ss, 1.98 V,
+    85 C, res and cap low, a crossing in neither list; bench core on commit 3b668d3,
+    a run of 2026-12-21 while designing). Fix: the replica is a half unit drawn in the
+    array's centre (layout/gibat_vga.tcl, `half ... R`; spice/gibat_vga.spice,
+    gibat_vga_rep): its gm device is the units' (W = 8, nf = 4, the kit's default nrs),
+    its signal steering device has its gate at vdd and its drain on a new port rd, and
+    its dump device is off (gate on its source, drain on the vdd bus as in a unit), so
+    the two extract alike and share the array's gradient. The array is now 35 halves
+    at 4 um: the replica at x = 68 um, bit 0's p half at -4 um and n half at +4 um from
+    it (+/-2 um before), the other bits mirrored about it as before, two dummy halves
+    at each end; everything centred on the old centre moved to the replica's (MIMs at
+    +/-28 um, gate-bias resistors at +/-5 um, the vss and vdd centre labels). vbn
+    reaches the replica's gm gate on metal 3 from the bias resistors' bar, through a
+    fifth opening in the bus's metal 3 on the centre line; rd leaves straight up
+    across the drive tracks (0.06 fF to each) to a metal-2 stub above the top tap
+    line, which moved up 0.4 um. gibat_bias loses XMRS and XMRG and takes rd as a
+    port; spice/gibat.spice joins it (with an estimated 20 fF wire load). 11684 um^2
+    (11296 before). DRC zero (Magic's full rules and the kit's KLayout deck), LVS
+    match (`signoff run signoff/gibat_vga.toml`, commit 841daed, 2026-12-21: SIGNOFF
+    PASS with the planted layout fault caught). Failure met on the way: rd first ran
+    on a metal-2 track beside sb0 out to the east end and coupled 5.6 fF to it; a
+    bit-0 code edge (1.35 V) would have put 7.6 fC into the loop. As drawn: 0.47 fF.
+
+73. **The resistive extraction counts each device's source and drain resistance
+    twice** (review W2). The kit's nfet_01v8 (models_fet.spice in the kit's combined
+    library) holds the diffusion in the model: rsh = 89.1 nf/w + 443.5 ohm/sq with nrs
+    = nrd = 0.14/w squares by default, 34 ohm a side for a w = 2 um finger. Magic's
+    resistance extraction (`extresist`, as signoff runs it) adds its own chain from
+    each gate edge to the contacts, about 100 ohm a 2 um finger (entry 54 read 80 ohm
+    on the sources). So every figure on the core extracted with resistance
+    (signoff/gibat_vga.toml, `make rc`, entry 70) is conservative: with the chain
+    removed the review found gain_max at ss_hot 8.14 dB against 7.58, and NF 12.48 dB
+    against 12.70 (the core of commit 3b668d3). Not rerun on the redrawn core. The
+    extraction is left as it is; a drawn device is compared only with another drawn
+    one (the replica, entry 72), never with a schematic device fitted to the chain.
+    The binding gain and noise rows are now also held on the resistive core, in
+    signoff/gibat_vga.toml (rows gain_max_rc and nf_rc, benches core and core_noise;
+    the channel on the extracted core with the other blocks as schematics; NF from
+    .noise on the default solver with the source halves at 290 K, 1.2 CPU minutes a
+    corner each):
+
+    | corner | gain_max_rc dB (>= 6) | nf_rc dB (<= 13) | gain_max dB, entry 70 | nf dB, entry 70 |
+    |---|---|---|---|---|
+    | tt | 9.89 | 11.57 | 9.76 | 11.59 |
+    | ss_cold | 7.91 | 11.01 | 7.79 | 11.04 |
+    | ss_hot | 7.69 | 12.66 | 7.58 | 12.70 |
+    | ff_cold | 10.46 | 10.44 | 10.29 | 10.46 |
+    | ff_hot | 10.05 | 11.94 | 9.88 | 11.97 |
+
+    (`signoff run signoff/gibat_vga.toml`, commit 841daed, 2026-12-21.) The gain
+    rises 0.11 to 0.17 dB: the units no longer run under a replica that carried the
+    chain (entry 75). At the 21 crossings gain_max_rc reads 7.76 dB at least
+    (sf_cold_lo_rchi; bench core, commit 9b324a4, same layout); nf_rc was not run at
+    the crossings.
+
+74. **The gate tracks coupled unequally to the x nodes** (review W6: a p half's x
+    node 0.39 fF to gp and 0.17 fF to gn, an n half's 0.47 fF to gn and 0.09 fF to
+    gp; over 15 halves a side 5.89 against 7.06 fF on the own gate). Cause: the upper
+    track couples more to every x node, whichever gate it carries; the x metal (the
+    drain stripes' bar to the steering sources) lies above both tracks. Tried first,
+    not kept: both tracks 0.1 to 0.3 um lower, and the drain stripes' metal run as far
+    below the device as above; the upper track's excess stayed 0.055 to 0.08 fF a half.
+    Fix: the tracks cross over once, beside the replica (gn down on metal 2, gp over
+    it on metal 3): west of it gp runs low, east of it high. Each bit's p halves then
+    see gp as near and as far as its n halves see gn, and both gate feeds (MIM and
+    bias resistor) meet their tracks on the low side. From the extracted core
+    (`signoff extract`, capacitance between nets summed over the resistive pieces):
+
+    | coupling (fF) | before (3b668d3) | after |
+    |---|---|---|
+    | x node to own gate, sum of the 15 p halves | 5.89 | 6.44 |
+    | x node to own gate, sum of the 15 n halves | 7.06 | 6.43 |
+    | x node to the other gate, p halves | 2.51 | 1.97 |
+    | x node to the other gate, n halves | 1.35 | 1.96 |
+    | gp, gn to everything | 225.6, 224.6 | 225.9, 226.0 |
+    | gp to gn | 8.01 | 8.04 |
+    | op, on to everything | 40.73, 40.75 | 41.23, 41.26 |
+    | an x node to everything (mean) | 3.58 | 3.58 |
+
+    A half alone still sees 0.39 and 0.47 fF on its own gate, one west and one east;
+    the balance is per bit and per side. Core phase RMS 1.51 deg at tt (1.52 before),
+    1.77 at ff_hot (1.76).
+
 ## gibat_out
 
 2. **De-Q resistor left at a placeholder size.** W=1 L=1 res_high_po is 704 ohm,
@@ -366,6 +451,60 @@ test deck, run while the block was designed and not kept in the project.
     the channel on the resistive core, below). XPPC's junction areas
     were also set to the rule (17 % under it before; review V6).
 
+75. **Unit current against the drawn replica** (entry 72). Row unit_current
+    (signoff/gibat_vga.toml, at most 3 %), bench core, the core extracted with
+    resistance. Before: the schematic replica of entry 68 (units under it); after:
+    the drawn one (units over it):
+
+    | corner | before % | after % | after, units / replica |
+    |---|---|---|---|
+    | tt | 2.15 | 1.42 | 1.0068 to 1.0142 |
+    | ss_cold | 1.9 to 2.4 | 0.98 | 1.0037 to 1.0098 |
+    | ss_hot | 1.9 to 2.4 | 1.00 | 1.0036 to 1.0100 |
+    | ff_cold | 1.9 to 2.4 | 2.03 | 1.0115 to 1.0203 |
+    | ff_hot | 2.38 | 2.09 | 1.0118 to 1.0209 |
+    | 20 crossings | 1.1 to 3.0 | 0.90 (ss_cold_rclo) to 2.20 (ff_hot_rchi) | 1.0010 to 1.0220 |
+    | ss_hot_hi_rclo | 3.17, missed | 0.95 | 1.0008 to 1.0095 |
+
+    Before: tt and ff_hot from the CI run of 3e4de03, the other corners and the
+    crossings from entry 68 (commit eb83bcb), ss_hot_hi_rclo and a second tt (2.151 %)
+    from bench core on 3b668d3 (2026-12-21); then the units ran 0.968 to 0.985 of the
+    replica. After: `signoff run signoff/gibat_vga.toml` on 841daed and `make
+    crossed`'s core bench on 9b324a4 (the same layout), 2026-12-21. The crossing ss_hot_hi_rclo (ss, 1.98 V, 85 C, res and
+    cap low) is now in both files in signoff/crossed/ and in the Makefile's list.
+    What is left is systematic: the replica's drain rd sits at 1.36 V at tt, the
+    units' at the tank's 1.78 V, so its x node is 26 mV lower (0.799 against 0.825 V)
+    and its gm fingers, at L = 0.15, draw 0.7 % less (2 % at the ff corners, where the
+    gm device's drain conductance is larger); on it rides the bus's spread (source
+    rise 3.41 to 3.99 mV along the array, the replica's 3.30 mV at the centre port).
+    The replica loop: phase margin 92.6 to 94.2 deg at the five corners (93.1 at
+    ss_hot_hi_rclo), overshoot at power-up 0.71 % worst (ff_cold), start-up 1.36 us
+    worst (ss_cold), replica current 87 (ss_cold) to 207 uA (ff_hot) (benches
+    bias_loop and powerup on 841daed). On the channel's capacitance-only core the
+    units no longer run 3 % over the replica (entry 68): idd 9.81 mA at tt (9.87 in
+    the CI run of 3e4de03), gain_max 10.37 dB at tt and 8.13 dB at ss_hot (10.45 and
+    8.20) (bench ac, 841daed); IP1dB -9.58 dBm at tt (-9.66) (bench p1db, 355fd9e).
+
+76. **Benches that read the replica.** Bench core takes the replica's current from
+    its drawn fingers (the nfets whose gate is on vbn, `measure.gm_halves(..., gates=
+    ("vbn",))`) and prints the channel's gain at (1, 15); bench core_noise is new.
+    Bench powerup reads it as XPBG's current less XPCG's (KCL at rd; extracted devices
+    are renumbered, so the drawn fingers cannot be probed by name there); a first cut
+    took the pfets' [id] as negative and failed on a negative replica current. Bench
+    bias_loop lists gibat_bias and gibat_vga and breaks the loop in the rd wire with a
+    current injected into the bias side (the core side is the replica's cascode
+    drain, megohms; the bias side the fold's source, under a kilohm), so vbn now sees
+    the core's real gate feed and no stand-in. Bench model's block runs: each bias copy
+    that has a core copy takes that core's rd; the others (attenuator and follower
+    runs, whose vbn feeds nothing) close their loop on a two-line schematic replica in
+    benches/model.py. Failure met: with the replica drawn, bench model's gap at tt rose
+    from 0.004 to 0.056 dB, all of it at code 3, whose block-run y21 jumped +/-3 %
+    from one frequency to the next. Cause: the ports' 1 F DC blocks; the core copy's
+    outputs float 14 mV in common mode at code 3 (0.15 mV at code 2), and the port
+    current came out of two node voltages equal to 1e-13 V. Fix: 1 uF blocks (66 uohm
+    at 2.4 GHz): 0.004 dB, band 0.067 dB (bench model, tt, 355fd9e); planted fault 1
+    still reads 5.99 dB there.
+
 ## Benches
 
 14. **ngspice stopped with "timestep too small"** in the func and func_all
@@ -410,13 +549,10 @@ How the command benches work:
   runs from the pins' edge to the end of the first window after which every
   window is within 0.1 dB of the new state's ac gain, and that stay must last a
   fifth of the hold, or the bench says "not settled" and prints no figure.
-- bias_loop: a copy of the netlist with a voltage source in series with the
-  replica gm nfet's gate (the gate side, ~20 fF, loads far less than vbn's
-  3.6 pF), the DC point solved closed, and T = -v(vbn)/v(gate) from an ac run;
-  it prints the phase margin, the unity-gain frequency and the fold's headroom.
-  It lists gibat_bias only, so it stands in for the core's gate feed with kit
-  devices (two 10 kohm resistors, two 3.2 pF MIMs, 0.16 pF of gates a side), and
-  follows any change to that feed.
+- bias_loop: the bias block and the core (whose array holds the replica half),
+  the rd wire cut by a meter and 1 A (ac) injected into its bias side, the DC point
+  solved closed, and T = -i(core)/i(bias side) from an ac run (entry 76); it prints
+  the phase margin, the unity-gain frequency and the fold's headroom.
 
 71. **The CI check over its 30 minutes.** With the long holds in bench func and
     the model's IP1dB comparison, the first whole check took 2354 s (CI run of
