@@ -974,7 +974,8 @@ def startup_md(sh: Sheet) -> str:
         "uA), start-up time (us) and the bias loops' overshoot (%); `isf_ma` is per follower.\n\n",
         figures_md(un, ut),
         f"\nBench bias_loop, {sh.chan.source({'figure': 'bias_loop.x'})}: the loop that sets "
-        "vbn, broken at its gate.\n\n", figures_md(bn, bt),
+        "vbn, broken in the rd wire between the bias block and the replica half in the core.\n\n",
+        figures_md(bn, bt),
         "\n![start-up](plots/startup.png)\n\n`plots/startup.png`: supply and bias-core current "
         f"after the supply ramp at both temperature ends ({', '.join(ends)}).\n"])
 
