@@ -8,7 +8,7 @@ BENCHES := ac noise stages p1db powerup bias_loop func_all func model model_p1db
 CROSSED := sf_cold_lo,sf_cold_hi,sf_hot_lo,sf_hot_hi,fs_cold_lo,fs_cold_hi,fs_hot_lo,fs_hot_hi,ff_hot_lo,ss_cold_hi,ss_cold_rclo,ss_hot_rclo,ff_cold_rchi,ff_hot_rchi,ss_cold_rhcl,ss_hot_rlch,ff_cold_rhcl,ff_hot_rlch,sf_cold_lo_rchi,fs_cold_lo_rchi
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tt test pytest signoff corners crossed rc layout model records datasheet datasheet-check clean
+.PHONY: all tt test pytest signoff corners crossed rc stress layout model records datasheet datasheet-check clean
 
 all: tt
 
@@ -67,6 +67,14 @@ corners: layout
 rc: layout
 	signoff sim signoff/gibat.toml ac noise -D core_parasitics=rc --samples 0 -j $(JOBS) --out build/signoff/gibat.rc
 	@cat build/signoff/gibat.rc/spec/table.md
+
+# device stress against the kit's ratings (no row reads bench stress) at tt and its
+# worst corners (ss_cold: high range; ss_hot: the low range's operating input), and
+# its record doc/stress.md
+STRESS_CORNERS := tt,ss_cold,ss_hot
+stress: layout
+	signoff sim signoff/gibat.toml stress --corner $(STRESS_CORNERS) --samples 0 -j $(JOBS) --out build/signoff/gibat.stress
+	$(PYTHON) -m gibat.stressdoc --run build/signoff/gibat.stress --out doc/stress.md
 
 clean:
 	rm -rf build

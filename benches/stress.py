@@ -21,10 +21,10 @@ T_MEAS = 3e-9        # peaks over the last 7 cycles of a level
 T_RAMP = 0.5e-9
 RELTOL = "1e-3"      # peaks within 2 mV of reltol 1e-4 at 0.7 of its CPU (tt, (1, 15))
 
-# Coarse staircases (available dBm, 4 dB apart); each range's limits lie inside at tt
+# Coarse staircases, available dBm: every crossing lies inside at the five corners
 COARSE = {1: [-2.0, 2.0, 6.0, 10.0], 0: [4.0, 8.0, 12.0, 16.0, 20.0]}
 # 15: the tank, followers and steering pairs swing most; 1: fourteen off steering
-# gates (vlo) under the tank's swing, the units' least compression
+# gates (vlo) under the tank's swing, and the low range's latest compression
 CODES = (15, 1)
 N_FINE = 3           # fine levels a coarse bracket, its lower end first: 4/3 dB apart
 NEAR_DB = 1.0        # a state within this of a range's lowest coarse crossing is refined too
@@ -34,6 +34,7 @@ SETTLE_DB = 0.1      # a figure from either half of the window agrees within thi
 KIT_V = 1.95         # 1.8V NMOS FET, 1.8V PMOS FET: V_DS, V_GS 0 to (-)1.95 V
 KIT_JF = 0.3         # 1.8V NMOS FET: V_BS up to +0.3 V
 KIT_MIM = 5.0        # MiM Capacitor: |Vc0 - Vc1| 0 to 5.0 V
+KIT_JF_PFET = 0.1    # 1.8V PMOS FET: V_BS down to -0.1 V (reported beside the figures)
 # absolute: forward conduction at the junction's built-in potential (the kit's models:
 # nfet_01v8 and pfet_01v8 pbs; parasitic_diode_ps2dn pb, the lowest of the wells');
 # reverse, the lower spec limits of BVNE and BVPE (Diodes, E-test table)
@@ -44,11 +45,8 @@ LIMITS = {"op": "maxin", "abs": "absmax"}
 CPU = [0]
 
 
-def ratings(vdd):
-    # the specification's 1.98 V supply lies over the kit's 1.95 V: a device across the
-    # supply is held to the supply there
-    v = max(KIT_V, vdd)
-    return st.Ratings(mos_v=v, mos_v_abs=v, jf=KIT_JF, jf_abs=PB, jr_abs=BV,
+def ratings():
+    return st.Ratings(mos_v=KIT_V, mos_v_abs=KIT_V, jf=KIT_JF, jf_abs=PB, jr_abs=BV,
                       mim=KIT_MIM, mim_abs=KIT_MIM)
 
 
@@ -88,11 +86,13 @@ def staircase(ctx, rng, code, levels, tag):
     tabs = {w: st.level_peaks(ctx["qs"], ctx["nodes"], t, v, [(e - a, e - b) for e in ends])
             for w, (a, b) in {"full": (T_MEAS, 0.0), "h1": (T_MEAS, T_MEAS / 2),
                               "h2": (T_MEAS / 2, 0.0)}.items()}
-    return {"levels": list(levels), **tabs}
+    # at rest: the DC point, before the tone starts
+    rest = st.level_peaks(ctx["qs"], ctx["nodes"], t, v, [(T_START - 1.5e-9, T_START)])[0]
+    return {"levels": list(levels), "rest": rest, **tabs}
 
 
-def first(levels, tab, qs, which):
-    c = st.limit_crossings(levels, tab, qs, which)
+def first(levels, tab, qs, which, skip):
+    c = st.limit_crossings(levels, tab, qs, which, skip)
     return c[0] if c else (math.inf, None)
 
 
@@ -124,8 +124,11 @@ def search(ctx, rng):
     then fine ones in the brackets of every code near the lowest."""
     qs = ctx["qs"]
     coarse = {k: staircase(ctx, rng, k, COARSE[rng], "coarse") for k in CODES}
-    best = {k: {L: first(coarse[k]["levels"], coarse[k]["full"], qs, L) for L in LIMITS}
-            for k in CODES}
+    # over a limit with no input (only where the supply itself is over the kit's
+    # figure): reported, but no input level is within it, so it sets no figure
+    skip = {k: {L: st.over_at_rest(coarse[k]["rest"], qs, L) for L in LIMITS} for k in CODES}
+    best = {k: {L: first(coarse[k]["levels"], coarse[k]["full"], qs, L, skip[k][L])
+                for L in LIMITS} for k in CODES}
     final, refined = {}, {}
     while True:
         want = {}
@@ -152,7 +155,7 @@ def search(ctx, rng):
                 fine |= {round(lo + n * (hi - lo) / N_FINE, 6) for n in range(N_FINE)}
             refined[k] = staircase(ctx, rng, k, sorted(fine), "fine")
             prof = merged(coarse[k], refined[k])
-            final[k] = {L: first(prof["levels"], prof["full"], qs, L) for L in LIMITS}
+            final[k] = {L: first(prof["levels"], prof["full"], qs, L, skip[k][L]) for L in LIMITS}
             for L in LIMITS:
                 if math.isinf(final[k][L][0]) and math.isfinite(best[k][L][0]):
                     raise m.MeasureError(f"state ({rng}, {k}): the fine staircase never crosses "
@@ -163,12 +166,14 @@ def search(ctx, rng):
             i = coarse[k]["levels"].index(lead)
             ctx["history_mv"] = max(ctx.get("history_mv", 0.0), 1e3 * float(
                 np.max(np.abs(refined[k]["full"][0] - coarse[k]["full"][i]))))
-    out = {"coarse": best, "final": final}
+    out = {"coarse": best, "final": final, "skip": skip,
+           "rest": {k: coarse[k]["rest"] for k in CODES},
+           "prof": {k: final[k]["prof"] if k in final else coarse[k] for k in CODES}}
     for L in LIMITS:
         k = min(final, key=lambda c: (final[c][L][0], -c))
         c, j = final[k][L]
         prof = final[k]["prof"]
-        halves = [first(prof["levels"], prof[w], qs, L)[0] for w in ("h1", "h2")]
+        halves = [first(prof["levels"], prof[w], qs, L, skip[k][L])[0] for w in ("h1", "h2")]
         if not all(math.isfinite(h) for h in halves):
             raise m.MeasureError(f"range {rng}, {L}: a half window never crosses")
         settle = abs(halves[0] - halves[1])
@@ -191,13 +196,28 @@ def commit():
     return sha + (" with uncommitted changes" if dirty else "")
 
 
+def pfet_crossing(ctx, res):
+    """Lowest level, over a range's states, at which a pfet's source or drain junction
+    passes the kit's 0.1 V for pfet_01v8; (inf, None) if none does."""
+    qs, best = ctx["qs"], (math.inf, None, None)
+    pj = [j for j, q in enumerate(qs) if q.kind == "jf"
+          and ctx["devs"][q.device].kind == "pmos" and q.what.endswith(("source junction", "drain junction"))]
+    for k, prof in res["prof"].items():
+        for j in pj:
+            try:
+                c = st.first_crossing(prof["levels"], prof["full"][:, j], KIT_JF_PFET + st.RESOLUTION)
+            except m.MeasureError:     # over at the staircase's lowest level
+                c = -math.inf
+            best = min(best, (c, j, k), key=lambda x: x[0])
+    return best
+
+
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     netlist = open(os.environ["SIGNOFF_NETLIST"]).read()
     devs = st.channel_devices(netlist, open(os.path.join(ROOT, "spice", "gibat.spice")).read(),
                               open(os.path.join(ROOT, "benches", "fixture.inc")).read())
-    r = ratings(vdd)
-    qs = st.quantities(devs, r)
+    qs = st.quantities(devs, ratings())
     ctx = {"qs": qs, "nodes": st.probe_nodes(qs), "devs": {d.name: d for d in devs}}
     results = {rng: search(ctx, rng) for rng in (1, 0)}
 
@@ -212,18 +232,38 @@ def main():
         c, j, k, prof = res["op"]
         vals = np.array([st.value_at(prof["levels"], prof["full"][:, i], c)
                          for i in range(len(qs))])
-        for kind, (v, i) in st.worst_of_kind(qs, vals).items():
+        # the largest of each kind that the input moves; those over with no input apart
+        rest = res["skip"][k]["op"]
+        rated = [i for i in range(len(qs)) if i not in rest]
+        for kind, (v, i) in st.worst_of_kind([qs[i] for i in rated], vals[rated]).items():
             print(m.fig(f"maxin_{tag}_{kind}_v", v))
-            print(f"# maxin_{tag}_{kind}_v: {st.KIND_WORDS[kind]}, {describe(ctx, i)}")
+            print(f"# maxin_{tag}_{kind}_v: {st.KIND_WORDS[kind]}, {describe(ctx, rated[i])}")
+        print(m.fig(f"maxin_{tag}_atrest_n", len(rest)))
+        if rest:
+            i = max(rest, key=lambda x: (vals[x], qs[x].device))
+            print(m.fig(f"maxin_{tag}_atrest_v", vals[i]))
+            print(f"# maxin_{tag}_atrest_v: over its limit with no input ({len(rest)} quantities, "
+                  f"the supply's doing), largest at maxin: {describe(ctx, i)}, "
+                  f"{res['rest'][k][i]:.4f} V with no input")
+        pc, pj, pk = pfet_crossing(ctx, res)
+        if pc == -math.inf:
+            print(f"# pfetjf_{tag}_dbm: state ({rng}, {pk}), {describe(ctx, pj)} is over the kit's "
+                  f"{KIT_JF_PFET:g} V for pfet_01v8 at the lowest level, {COARSE[rng][0]:g} dBm")
+        elif math.isfinite(pc):
+            print(m.fig(f"pfetjf_{tag}_dbm", pc))
+            print(f"# pfetjf_{tag}_dbm: state ({rng}, {pk}), {describe(ctx, pj)} passes the "
+                  f"kit's {KIT_JF_PFET:g} V for pfet_01v8")
+        else:
+            print(f"# pfetjf_{tag}_dbm: no pfet junction passes {KIT_JF_PFET:g} V up to "
+                  f"{COARSE[rng][-1]:g} dBm")
 
     print(f"# corner {os.environ.get('SIGNOFF_CORNER')}, vdd {vdd:g} V, "
           f"{os.environ.get('SIGNOFF_TEMP')} C; commit {commit()}; the core extracted, "
           f"{'drawn' if '.subckt gibat_vga_unit' not in netlist.lower() else 'schematic'}")
-    print(f"# ratings: |gs|, |gd|, |ds| {r.mos_v:g} V (kit {KIT_V:g} V"
-          f"{'' if r.mos_v == KIT_V else ', held to the supply here'}); junctions "
-          f"{KIT_JF:g} V forward; MIM {KIT_MIM:g} V. Absolute: forward to the built-in "
-          f"potential ({', '.join(f'{a} {b:g} V' for a, b in PB.items())}), reverse to "
-          f"breakdown ({', '.join(f'{a} {b:g} V' for a, b in BV.items())}), the others as operating")
+    print(f"# ratings: |gs|, |gd|, |ds| {KIT_V:g} V; junctions {KIT_JF:g} V forward; MIM "
+          f"{KIT_MIM:g} V. Absolute: forward to the built-in potential "
+          f"({', '.join(f'{a} {b:g} V' for a, b in PB.items())}), reverse to breakdown "
+          f"({', '.join(f'{a} {b:g} V' for a, b in BV.items())}), the others as operating")
     for rng, res in results.items():
         tag = RANGES[rng]
         for L, word in LIMITS.items():

@@ -352,20 +352,33 @@ def value_at(levels_dbm: Sequence[float], values: Sequence[float], p_dbm: float)
     return float(np.interp(vemf_for_dbm(p_dbm), a, q))
 
 
+def over_at_rest(rest: Sequence[float], qs: Sequence[Quantity], which: str) -> set:
+    """Indices of the quantities already over their limit (by more than RESOLUTION) with
+    no input: rest holds each quantity's peak before the tone starts."""
+    if which not in ("op", "abs"):
+        raise MeasureError(f"no limit '{which}'")
+    if len(rest) != len(qs):
+        raise MeasureError("one value a quantity")
+    return {j for j, q in enumerate(qs)
+            if rest[j] > (q.op_limit if which == "op" else q.abs_limit) + RESOLUTION}
+
+
 def limit_crossings(levels_dbm: Sequence[float], table: np.ndarray, qs: Sequence[Quantity],
-                    which: str) -> List[Tuple[float, int]]:
+                    which: str, skip: Iterable[int] = ()) -> List[Tuple[float, int]]:
     """Crossing level of every quantity over its operating ('op') or absolute ('abs')
     limit (by more than RESOLUTION), lowest first: (dBm, quantity index); quantities
-    never over are left out. table holds one row a level, one column a quantity."""
+    never over, and those in skip, are left out. table holds one row a level, one
+    column a quantity."""
     if which not in ("op", "abs"):
         raise MeasureError(f"no limit '{which}'")
     t = np.asarray(table, dtype=float)
     if t.ndim != 2 or t.shape != (len(levels_dbm), len(qs)):
         raise MeasureError("table is not one row a level and one column a quantity")
     out = []
+    skip = set(skip)
     for j, q in enumerate(qs):
         lim = q.op_limit if which == "op" else q.abs_limit
-        if math.isinf(lim):
+        if math.isinf(lim) or j in skip:
             continue
         c = first_crossing(levels_dbm, t[:, j], lim + RESOLUTION)
         if math.isfinite(c):

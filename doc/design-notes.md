@@ -650,6 +650,102 @@ IP1dB figures; `make records` reads the transistors' figures there.
 48. **A missed mismatch sample hid the stretch word** in a row's status. Fix: the
     verdict and the stretch word are kept apart (tested).
 
+## Stress bench (bench stress)
+
+Bench stress (`benches/stress.py`; measurement in `gibat/stress.py`; record
+`doc/stress.md`, written by `gibat/stressdoc.py`; `make stress`) gives each range's
+largest operating input and absolute maximum input (review W5). It takes every kit
+device of the channel from signoff's netlist (the core as extracted) and the top
+level, and follows over tone staircases at 2.4 GHz, from the benches' 100 ohm source:
+each junction's forward and reverse bias (an nfet's source and drain to its body, a
+pfet's to its n-well, each n-well to the substrate, the followers' isolated p-wells
+to their deep n-well at vdd and that well to the substrate; the pins' diffusions are
+the bypass switches' sources), each nfet_01v8's and pfet_01v8's gate-to-source,
+gate-to-drain and drain-to-source voltage (magnitudes, source and drain as
+netlisted, since the channel's ends swap), and the voltage across each MIM. It runs
+both ranges at codes 15 and 1: code 15 swings the tank, the followers and the
+steering pairs most, code 1 holds fourteen off steering gates at vlo under the tank
+and is the state of W5's 1-dB point. Each level is held 8 ns and read over its last
+3 ns; coarse staircases 4 dB apart, then fine ones 4/3 dB apart in the bracket of
+each crossing, for every code within 1 dB of its range's lowest. A limit's crossing
+is interpolated in source amplitude between the last level under and the first over.
+The largest operating input is where the first quantity crosses its operating
+limit; the absolute maximum, its absolute limit.
+
+| quantity | operating limit | absolute limit | source |
+|---|---|---|---|
+| gate to source, gate to drain, drain to source | 1.95 V | 1.95 V | SkyWater SKY130 PDK documentation, Device Details, "1.8V NMOS FET" and "1.8V PMOS FET": operating voltages where the SPICE models are valid, V_DS and V_GS 0 to 1.95 V (pfet, to -1.95 V); gate to drain as gate to source. The kit gives no higher (absolute) figure for these devices |
+| junction, forward | 0.3 V | the built-in potential: 0.729 V (n+ to p-well), 0.6587 V (p+ to n-well), 0.5348 V (wells) | operating: "1.8V NMOS FET", V_BS up to +0.3 V; absolute: the kit's SPICE models, pbs of sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8, pb of sky130_fd_pr__model__parasitic__diode_ps2dn (the lowest of the wells' diodes), where the junction conducts fully |
+| junction, reverse | none | 9.5 V (n+), 9.0 V (p+, wells) | Device Details, "Diodes", e-test table: lower spec limits of BVNE and BVPE |
+| across a MIM | 5.0 V | 5.0 V | Device Details, "MiM Capacitor": V_c0 - V_c1 0 to 5.0 V |
+
+The kit's pfet_01v8 range (V_BS down to -0.1 V) allows only 0.1 V forward; the
+figures hold every junction to 0.3 V, as the review asked, and the bench prints
+beside them where a pfet junction first passes 0.1 V. The simulator runs at reltol
+1e-3 in this bench: on (1, 15) at tt (12 ns levels, -18 to +12 dBm) every kind's
+largest peak came within 2 mV of reltol 1e-4 and the drain-to-source crossing read
+5.16 dBm in both, for 0.7 of the CPU time. A limit counts as crossed when a peak
+passes it by more than 1 mV, the peaks' resolution.
+
+Settled levels: with 24 ns levels (tt, state (0, 1), a scratch deck) the binding
+junction read 0.486 V at +12 dBm from 6 ns into the level to its end, and at +15 dBm
+0.767, 0.763 and 0.762 to 0.764 V over windows ending 6, 8 and 12 to 24 ns in. Each
+run reads every figure again from each half of its window and fails if the two
+differ by more than 0.1 dB, and compares each fine staircase's first level with the
+same level of the coarse one (history). With 16 ns levels at ss_cold and ss_hot the
+figures moved by at most 0.03 dB (a scratch copy of the bench, runs of 2026-12-21:
+2.29, 9.20, 12.75 dBm at ss_cold and 4.58, 9.06, 13.38 dBm at ss_hot).
+
+Results at five corners (runs of 2026-12-21 while designing, the core extracted:
+ss_cold and ss_hot with the bench of commit 9dbca9b, tt and the ff corners with its
+next form, the rest rule of entry 72, which changes nothing where the supply is
+within 1.95 V; `make stress` keeps tt, ss_cold and ss_hot in doc/stress.md):
+
+| corner | largest operating input, high range (dBm) | absolute maximum, high (dBm) | largest operating input, low range (dBm) | absolute maximum, low (dBm) | CPU (min) |
+|---|---|---|---|---|---|
+| tt | 5.12 | 5.12 | 9.76 | 14.52 | 6.4 |
+| ss_cold | 2.30 | 2.30 | 9.20 | 12.74 | 5.7 |
+| ss_hot | 4.58 | 4.58 | 9.06 | 13.36 | 6.4 |
+| ff_cold | 5.83 | 5.83 | 10.55 | 15.09 | 5.8 |
+| ff_hot | 5.05 | 5.05 | 10.45 | 14.15 | 5.7 |
+
+In the high range the steering nfets of state (1, 15) set both figures: the tank's
+swing above vdd puts their drain-to-source voltage (op or on to the x node) at
+1.95 V. In the low range the bypass switches' sources on the pins reach 0.3 V forward
+at +9.1 to +10.6 dBm and their built-in potential at +14.5 (tt) and +15.1 dBm
+(ff_cold); at ss_cold, ss_hot and ff_hot the steering nfets of (0, 15) reach 1.95 V
+first (12.74, 13.36 and 14.15 dBm) and set the absolute maximum. The worst corner was found by running all five: ss_cold for the high
+range and the low range's absolute maximum, ss_hot for the low range's largest
+operating input (0.14 dB under ss_cold's). The steering drivers' pfets, whose drains
+drive the steering gates s3..s0, pass the kit's 0.1 V pfet figure in the high range
+at -0.03 dBm (ff_cold) to 1.8 dBm (tt), below the largest operating input: the tank's
+swing kicks s3 up to 0.14 V over vdd at 5 dBm (tt). This is reported, not judged.
+
+72. **At ff (1.98 V) the supply alone puts devices over the kit's 1.95 V.** The
+    first cut held devices to the supply at those corners; the drivers' first
+    pfets (gate on the pin, drain on sb) then read 1.981 V at the lowest level,
+    -2 dBm, state (1, 1), kicked 3 mV over vdd by the x nodes through the dump gates,
+    and both ff corners stopped with no figure. Cause: the specification's supply
+    (to 1.98 V) lies 30 mV over the kit's figure, and any kick adds to it. Fix: the
+    kit's 1.95 V at every corner; a quantity already over its limit at rest (the DC
+    point before the tone) sets no figure, and the bench prints how many there are
+    and the largest of them at the largest operating input (15 quantities at
+    1.9805 V, ff_cold). Open: the supply range against the kit's figure lies outside
+    this bench.
+73. **Levels over about +16 dBm do not settle in the low range.** At +18 dBm (tt,
+    (0, 1), 24 ns levels) the bypass switches' gate-to-source rose from 1.86 to
+    2.16 V over the level and was still rising, and the pins' junction fell from
+    0.95 to 0.82 V: rectified junction current lifts vatt, whose sink takes about
+    110 uA. The figures would move with the hold there, as W5 found for (0, 1)'s
+    1-dB point. Every crossing at the five corners lies at or under +15.1 dBm, where
+    the peaks settle; the halves check stops the bench if one ever lands higher.
+74. **The bench's CPU over the aim.** 5.7 to 6.4 CPU minutes a corner against the
+    aim of 5 (limit 10): in the low range codes 15 and 1 cross within 0.02 dB at the
+    same pins' junction, so both are refined (four fine staircases a corner). Not
+    changed: refining one code only would leave the other's figure to the coarse
+    staircase's interpolation.
+
+
 ## Gain budget (bench stages, state (1, 15), 2.4 GHz)
 
 From `signoff sim signoff/gibat.toml stages --corner tt,ss_hot` on commit d575381
