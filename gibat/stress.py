@@ -107,8 +107,8 @@ def _instance(fields: List[str]) -> Tuple[List[str], str]:
 
 def device_kind(model: str) -> Optional[str]:
     """'nmos', 'pmos' or 'mim' for the kit devices of this design; None for a kit
-    resistor, which has no junction or oxide to rate here. Fails on any other kit
-    device, which this measurement would otherwise miss."""
+    resistor, which has no junction or oxide to rate here; '?' for a name that is not
+    the kit's. Fails on any other kit device, which this measurement would miss."""
     if not model.startswith("sky130_fd_pr__"):
         return "?"
     base = model[len("sky130_fd_pr__"):]

@@ -718,8 +718,9 @@ first (12.74, 13.36 and 14.15 dBm) and set the absolute maximum. The worst corne
 range and the low range's absolute maximum, ss_hot for the low range's largest
 operating input (0.14 dB under ss_cold's). The steering drivers' pfets, whose drains
 drive the steering gates s3..s0, pass the kit's 0.1 V pfet figure in the high range
-at -0.03 dBm (ff_cold) to 1.8 dBm (tt), below the largest operating input: the tank's
-swing kicks s3 up to 0.14 V over vdd at 5 dBm (tt). This is reported, not judged.
+at -0.03 dBm (ff_cold) to 4.75 dBm (ss_hot), below the largest operating input at
+every corner but ss_hot: the tank's swing kicks s3 up to 0.14 V over vdd at 5 dBm
+(tt). This is reported, not judged.
 
 72. **At ff (1.98 V) the supply alone puts devices over the kit's 1.95 V.** The
     first cut held devices to the supply at those corners; the drivers' first
@@ -739,11 +740,12 @@ swing kicks s3 up to 0.14 V over vdd at 5 dBm (tt). This is reported, not judged
     110 uA. The figures would move with the hold there, as W5 found for (0, 1)'s
     1-dB point. Every crossing at the five corners lies at or under +15.1 dBm, where
     the peaks settle; the halves check stops the bench if one ever lands higher.
-74. **The bench's CPU over the aim.** 5.7 to 6.4 CPU minutes a corner against the
-    aim of 5 (limit 10): in the low range codes 15 and 1 cross within 0.02 dB at the
-    same pins' junction, so both are refined (four fine staircases a corner). Not
-    changed: refining one code only would leave the other's figure to the coarse
-    staircase's interpolation.
+74. **The bench's CPU over the aim.** 5.7 to 6.4 CPU minutes a corner while the
+    machine was busy (4.3, 4.3 and 6.0 in `make stress` on c1632c5 at tt, ss_cold
+    and ss_hot) against the aim of 5 (limit 10): in the low range codes 15 and 1
+    cross within 0.04 dB at the same pins' junction, so both are refined (seven
+    staircases a corner). Not changed: refining one code only would leave the
+    other's figure to the coarse staircase's interpolation.
 
 
 ## Gain budget (bench stages, state (1, 15), 2.4 GHz)
