@@ -10,7 +10,7 @@ CROSSED := sf_cold_lo,sf_cold_hi,sf_hot_lo,sf_hot_hi,fs_cold_lo,fs_cold_hi,fs_ho
 SWITCHING_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot,sf_cold_lo_rchi
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tt test pytest signoff corners crossed rc switching layout model records datasheet datasheet-check clean
+.PHONY: all tt test pytest signoff corners crossed rc switching stress layout model records datasheet datasheet-check clean
 
 all: tt
 
@@ -74,6 +74,14 @@ rc: layout
 switching: layout
 	-signoff sim signoff/crossed/gibat_crossed.toml switching --corner $(SWITCHING_CORNERS) --samples 0 -j $(JOBS) --out build/signoff/gibat.switching
 	$(PYTHON) -m gibat.switching --runs build/signoff/gibat.switching/spec/switching --out doc/switching.md
+
+# device stress against the kit's ratings (no row reads bench stress) at tt and its
+# worst corners (ss_cold: high range; ss_hot: the low range's operating input), and
+# its record doc/stress.md
+STRESS_CORNERS := tt,ss_cold,ss_hot
+stress: layout
+	signoff sim signoff/gibat.toml stress --corner $(STRESS_CORNERS) --samples 0 -j $(JOBS) --out build/signoff/gibat.stress
+	$(PYTHON) -m gibat.stressdoc --run build/signoff/gibat.stress --out doc/stress.md
 
 clean:
 	rm -rf build
