@@ -189,7 +189,8 @@ def commit():
     try:
         sha = subprocess.run(["git", "-C", ROOT, "rev-parse", "--short", "HEAD"],
                              capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "-C", ROOT, "diff", "--quiet", "HEAD", "--"],
+        # the records in doc/ are outputs, not inputs
+        dirty = subprocess.run(["git", "-C", ROOT, "diff", "--quiet", "HEAD", "--", ".", ":!doc"],
                                capture_output=True).returncode != 0
     except (OSError, subprocess.CalledProcessError):
         return "unknown"
