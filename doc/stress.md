@@ -18,27 +18,27 @@ Ratings and their sources: doc/design-notes.md, section "Stress bench".
 
 | run | corner | source | largest operating input, high range (dBm) | absolute maximum, high range (dBm) | largest operating input, low range (dBm) | absolute maximum, low range (dBm) |
 |---|---|---|---|---|---|---|
-| bench stress, commit c1632c5 | tt | extracted core | 5.12 | 5.12 | 9.76 | 14.52 |
-| bench stress, commit c1632c5 | ss_cold | extracted core | 2.30 | 2.30 | 9.20 | 12.74 |
-| bench stress, commit c1632c5 | ss_hot | extracted core | 4.58 | 4.58 | 9.06 | 13.36 |
+| bench stress, commit d12288d | tt | extracted core | 5.16 | 5.16 | 9.76 | 14.52 |
+| bench stress, commit d12288d | ss_cold | extracted core | 2.32 | 2.32 | 9.20 | 12.75 |
+| bench stress, commit d12288d | ss_hot | extracted core | 4.60 | 4.60 | 9.06 | 13.36 |
 
-Least over the corners run: maxin_high 2.30 dBm (ss_cold); absmax_high 2.30 dBm (ss_cold); maxin_low 9.06 dBm (ss_hot); absmax_low 12.74 dBm (ss_cold).
+Least over the corners run: maxin_high 2.32 dBm (ss_cold); absmax_high 2.32 dBm (ss_cold); maxin_low 9.06 dBm (ss_hot); absmax_low 12.75 dBm (ss_cold).
 
 What sets each figure (the device as the netlist names it; the core's inner
 nets are named by extraction):
 
 | corner | figure | state | device and quantity | limit (V) |
 |---|---|---|---|---|
-| tt | maxin_high | (1, 15) | xdut.xvga.x53 drain to source (nfet_01v8 d=xdut.xvga.net_86_575_2_2 g=xdut.xvga.s3 s=xdut.on b=xdut.vss_vga) | 1.95 |
-| tt | absmax_high | (1, 15) | xdut.xvga.x53 drain to source (nfet_01v8 d=xdut.xvga.net_86_575_2_2 g=xdut.xvga.s3 s=xdut.on b=xdut.vss_vga) | 1.95 |
-| tt | maxin_low | (0, 15) | xdut.xatt.xmbn source junction (nfet_01v8 d=xdut.an g=xdut.xatt.gbnx s=inn b=0) | 0.3 |
+| tt | maxin_high | (1, 15) | xdut.xvga.x135 drain to source (nfet_01v8 d=xdut.xvga.net_10_575_2_2 g=xdut.xvga.s3 s=xdut.on b=xdut.vss_vga) | 1.95 |
+| tt | absmax_high | (1, 15) | xdut.xvga.x135 drain to source (nfet_01v8 d=xdut.xvga.net_10_575_2_2 g=xdut.xvga.s3 s=xdut.on b=xdut.vss_vga) | 1.95 |
+| tt | maxin_low | (0, 15) | xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0) | 0.3 |
 | tt | absmax_low | (0, 15) | xdut.xatt.xmbn source junction (nfet_01v8 d=xdut.an g=xdut.xatt.gbnx s=inn b=0) | 0.729 |
-| ss_cold | maxin_high | (1, 15) | xdut.xvga.x126 drain to source (nfet_01v8 d=xdut.xvga.net_58_575_2_2 g=xdut.xvga.s3 s=xdut.on b=xdut.vss_vga) | 1.95 |
-| ss_cold | absmax_high | (1, 15) | xdut.xvga.x126 drain to source (nfet_01v8 d=xdut.xvga.net_58_575_2_2 g=xdut.xvga.s3 s=xdut.on b=xdut.vss_vga) | 1.95 |
-| ss_cold | maxin_low | (0, 15) | xdut.xatt.xmbn source junction (nfet_01v8 d=xdut.an g=xdut.xatt.gbnx s=inn b=0) | 0.3 |
-| ss_cold | absmax_low | (0, 15) | xdut.xvga.x126 drain to source (nfet_01v8 d=xdut.xvga.net_58_575_2_2 g=xdut.xvga.s3 s=xdut.on b=xdut.vss_vga) | 1.95 |
-| ss_hot | maxin_high | (1, 15) | xdut.xvga.x126 drain to source (nfet_01v8 d=xdut.xvga.net_58_575_2_2 g=xdut.xvga.s3 s=xdut.on b=xdut.vss_vga) | 1.95 |
-| ss_hot | absmax_high | (1, 15) | xdut.xvga.x126 drain to source (nfet_01v8 d=xdut.xvga.net_58_575_2_2 g=xdut.xvga.s3 s=xdut.on b=xdut.vss_vga) | 1.95 |
+| ss_cold | maxin_high | (1, 15) | xdut.xvga.x172 drain to source (nfet_01v8 d=xdut.xvga.net_106_575_2_2 g=xdut.xvga.s3 s=xdut.on b=xdut.vss_vga) | 1.95 |
+| ss_cold | absmax_high | (1, 15) | xdut.xvga.x172 drain to source (nfet_01v8 d=xdut.xvga.net_106_575_2_2 g=xdut.xvga.s3 s=xdut.on b=xdut.vss_vga) | 1.95 |
+| ss_cold | maxin_low | (0, 15) | xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0) | 0.3 |
+| ss_cold | absmax_low | (0, 15) | xdut.xvga.x19 drain to source (nfet_01v8 d=xdut.xvga.net_6_575_2_2 g=xdut.xvga.s3 s=xdut.op b=xdut.vss_vga) | 1.95 |
+| ss_hot | maxin_high | (1, 15) | xdut.xvga.x172 drain to source (nfet_01v8 d=xdut.xvga.net_106_575_2_2 g=xdut.xvga.s3 s=xdut.on b=xdut.vss_vga) | 1.95 |
+| ss_hot | absmax_high | (1, 15) | xdut.xvga.x172 drain to source (nfet_01v8 d=xdut.xvga.net_106_575_2_2 g=xdut.xvga.s3 s=xdut.on b=xdut.vss_vga) | 1.95 |
 | ss_hot | maxin_low | (0, 15) | xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0) | 0.3 |
 | ss_hot | absmax_low | (0, 15) | xdut.xvga.x19 drain to source (nfet_01v8 d=xdut.xvga.net_6_575_2_2 g=xdut.xvga.s3 s=xdut.op b=xdut.vss_vga) | 1.95 |
 
@@ -46,49 +46,49 @@ Largest quantity of each kind at the largest operating input (V):
 
 | corner | range | junction forward | junction reverse | gate to source | gate to drain | drain to source | across a MIM |
 |---|---|---|---|---|---|---|---|
-| tt | high | 0.143 | 2.956 | 1.800 | 1.800 | 1.951 | 2.601 |
-| tt | low | 0.301 | 2.500 | 1.800 | 1.800 | 1.800 | 1.786 |
-| ss_cold | high | 0.107 | 2.769 | 1.620 | 1.620 | 1.951 | 1.982 |
-| ss_cold | low | 0.301 | 2.365 | 1.620 | 1.620 | 1.620 | 1.606 |
-| ss_hot | high | 0.100 | 2.825 | 1.620 | 1.620 | 1.951 | 2.152 |
-| ss_hot | low | 0.301 | 2.343 | 1.620 | 1.620 | 1.620 | 1.605 |
+| tt | high | 0.143 | 2.957 | 1.800 | 1.800 | 1.951 | 2.601 |
+| tt | low | 0.301 | 2.498 | 1.800 | 1.800 | 1.800 | 1.786 |
+| ss_cold | high | 0.107 | 2.769 | 1.620 | 1.620 | 1.951 | 1.979 |
+| ss_cold | low | 0.301 | 2.362 | 1.620 | 1.620 | 1.620 | 1.606 |
+| ss_hot | high | 0.100 | 2.826 | 1.620 | 1.620 | 1.951 | 2.149 |
+| ss_hot | low | 0.301 | 2.340 | 1.620 | 1.620 | 1.620 | 1.605 |
 
 Where each of those lies:
 
 | corner | range | kind | device |
 |---|---|---|---|
-| tt | high | junction forward | xdut.xvga.x237 drain junction (pfet_01v8 d=xdut.xvga.s3 g=xdut.xvga.sb3 s=vdd b=vdd) |
-| tt | high | junction reverse | xdut.xvga.x112 source junction (nfet_01v8 d=xdut.xvga.net_18_575_2_2 g=xdut.xvga.s2 s=xdut.on b=xdut.vss_vga) |
+| tt | high | junction forward | xdut.xvga.x242 drain junction (pfet_01v8 d=xdut.xvga.s3 g=xdut.xvga.sb3 s=vdd b=vdd) |
+| tt | high | junction reverse | xdut.xvga.x115 source junction (nfet_01v8 d=xdut.xvga.net_18_575_2_2 g=xdut.xvga.s2 s=xdut.on b=xdut.vss_vga) |
 | tt | high | gate to source | xdut.xatt.xmi3n gate to source (nfet_01v8 d=xdut.xatt.gsh g=xdut.xatt.gbp s=0 b=0) |
 | tt | high | gate to drain | xdut.xatt.xmi2n gate to drain (nfet_01v8 d=xdut.xatt.gbp g=xdut.xatt.x1 s=0 b=0) |
-| tt | high | drain to source | xdut.xvga.x53 drain to source (nfet_01v8 d=xdut.xvga.net_86_575_2_2 g=xdut.xvga.s3 s=xdut.on b=xdut.vss_vga) |
+| tt | high | drain to source | xdut.xvga.x135 drain to source (nfet_01v8 d=xdut.xvga.net_10_575_2_2 g=xdut.xvga.s3 s=xdut.on b=xdut.vss_vga) |
 | tt | high | across a MIM | xdut.xout.xctn across (cap_mim_m3_1 xdut.on xdut.op) |
-| tt | low | junction forward | xdut.xatt.xmbn source junction (nfet_01v8 d=xdut.an g=xdut.xatt.gbnx s=inn b=0) |
-| tt | low | junction reverse | xdut.xvga.x112 source junction (nfet_01v8 d=xdut.xvga.net_18_575_2_2 g=xdut.xvga.s2 s=xdut.on b=xdut.vss_vga) |
+| tt | low | junction forward | xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0) |
+| tt | low | junction reverse | xdut.xvga.x115 source junction (nfet_01v8 d=xdut.xvga.net_18_575_2_2 g=xdut.xvga.s2 s=xdut.on b=xdut.vss_vga) |
 | tt | low | gate to source | xdut.xatt.xmi3p gate to source (pfet_01v8 d=xdut.xatt.gsh g=xdut.xatt.gbp s=vdd b=vdd) |
 | tt | low | gate to drain | xdut.xatt.xmi2n gate to drain (nfet_01v8 d=xdut.xatt.gbp g=xdut.xatt.x1 s=0 b=0) |
 | tt | low | drain to source | xdut.xatt.xmi3n drain to source (nfet_01v8 d=xdut.xatt.gsh g=xdut.xatt.gbp s=0 b=0) |
 | tt | low | across a MIM | xdut.xbias.xch across (cap_mim_m3_1 xdut.xbias.hold vdd) |
-| ss_cold | high | junction forward | xdut.xvga.x237 drain junction (pfet_01v8 d=xdut.xvga.s3 g=xdut.xvga.sb3 s=vdd b=vdd) |
-| ss_cold | high | junction reverse | xdut.xvga.x112 source junction (nfet_01v8 d=xdut.xvga.net_18_575_2_2 g=xdut.xvga.s2 s=xdut.on b=xdut.vss_vga) |
+| ss_cold | high | junction forward | xdut.xvga.x242 drain junction (pfet_01v8 d=xdut.xvga.s3 g=xdut.xvga.sb3 s=vdd b=vdd) |
+| ss_cold | high | junction reverse | xdut.xvga.x115 source junction (nfet_01v8 d=xdut.xvga.net_18_575_2_2 g=xdut.xvga.s2 s=xdut.on b=xdut.vss_vga) |
 | ss_cold | high | gate to source | xdut.xatt.xmi3n gate to source (nfet_01v8 d=xdut.xatt.gsh g=xdut.xatt.gbp s=0 b=0) |
 | ss_cold | high | gate to drain | xdut.xatt.xmi2n gate to drain (nfet_01v8 d=xdut.xatt.gbp g=xdut.xatt.x1 s=0 b=0) |
-| ss_cold | high | drain to source | xdut.xvga.x126 drain to source (nfet_01v8 d=xdut.xvga.net_58_575_2_2 g=xdut.xvga.s3 s=xdut.on b=xdut.vss_vga) |
+| ss_cold | high | drain to source | xdut.xvga.x172 drain to source (nfet_01v8 d=xdut.xvga.net_106_575_2_2 g=xdut.xvga.s3 s=xdut.on b=xdut.vss_vga) |
 | ss_cold | high | across a MIM | xdut.xout.xctn across (cap_mim_m3_1 xdut.on xdut.op) |
-| ss_cold | low | junction forward | xdut.xatt.xmbn source junction (nfet_01v8 d=xdut.an g=xdut.xatt.gbnx s=inn b=0) |
-| ss_cold | low | junction reverse | xdut.xvga.x112 source junction (nfet_01v8 d=xdut.xvga.net_18_575_2_2 g=xdut.xvga.s2 s=xdut.on b=xdut.vss_vga) |
+| ss_cold | low | junction forward | xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0) |
+| ss_cold | low | junction reverse | xdut.xvga.x115 source junction (nfet_01v8 d=xdut.xvga.net_18_575_2_2 g=xdut.xvga.s2 s=xdut.on b=xdut.vss_vga) |
 | ss_cold | low | gate to source | xdut.xatt.xmi3p gate to source (pfet_01v8 d=xdut.xatt.gsh g=xdut.xatt.gbp s=vdd b=vdd) |
 | ss_cold | low | gate to drain | xdut.xatt.xmi2n gate to drain (nfet_01v8 d=xdut.xatt.gbp g=xdut.xatt.x1 s=0 b=0) |
 | ss_cold | low | drain to source | xdut.xatt.xmi3n drain to source (nfet_01v8 d=xdut.xatt.gsh g=xdut.xatt.gbp s=0 b=0) |
 | ss_cold | low | across a MIM | xdut.xbias.xch across (cap_mim_m3_1 xdut.xbias.hold vdd) |
-| ss_hot | high | junction forward | xdut.xvga.x237 drain junction (pfet_01v8 d=xdut.xvga.s3 g=xdut.xvga.sb3 s=vdd b=vdd) |
-| ss_hot | high | junction reverse | xdut.xvga.x112 source junction (nfet_01v8 d=xdut.xvga.net_18_575_2_2 g=xdut.xvga.s2 s=xdut.on b=xdut.vss_vga) |
+| ss_hot | high | junction forward | xdut.xvga.x242 drain junction (pfet_01v8 d=xdut.xvga.s3 g=xdut.xvga.sb3 s=vdd b=vdd) |
+| ss_hot | high | junction reverse | xdut.xvga.x115 source junction (nfet_01v8 d=xdut.xvga.net_18_575_2_2 g=xdut.xvga.s2 s=xdut.on b=xdut.vss_vga) |
 | ss_hot | high | gate to source | xdut.xatt.xmi3n gate to source (nfet_01v8 d=xdut.xatt.gsh g=xdut.xatt.gbp s=0 b=0) |
 | ss_hot | high | gate to drain | xdut.xatt.xmi2n gate to drain (nfet_01v8 d=xdut.xatt.gbp g=xdut.xatt.x1 s=0 b=0) |
-| ss_hot | high | drain to source | xdut.xvga.x126 drain to source (nfet_01v8 d=xdut.xvga.net_58_575_2_2 g=xdut.xvga.s3 s=xdut.on b=xdut.vss_vga) |
+| ss_hot | high | drain to source | xdut.xvga.x172 drain to source (nfet_01v8 d=xdut.xvga.net_106_575_2_2 g=xdut.xvga.s3 s=xdut.on b=xdut.vss_vga) |
 | ss_hot | high | across a MIM | xdut.xout.xctn across (cap_mim_m3_1 xdut.on xdut.op) |
 | ss_hot | low | junction forward | xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0) |
-| ss_hot | low | junction reverse | xdut.xvga.x112 source junction (nfet_01v8 d=xdut.xvga.net_18_575_2_2 g=xdut.xvga.s2 s=xdut.on b=xdut.vss_vga) |
+| ss_hot | low | junction reverse | xdut.xvga.x115 source junction (nfet_01v8 d=xdut.xvga.net_18_575_2_2 g=xdut.xvga.s2 s=xdut.on b=xdut.vss_vga) |
 | ss_hot | low | gate to source | xdut.xatt.xmi3p gate to source (pfet_01v8 d=xdut.xatt.gsh g=xdut.xatt.gbp s=vdd b=vdd) |
 | ss_hot | low | gate to drain | xdut.xatt.xmi2n gate to drain (nfet_01v8 d=xdut.xatt.gbp g=xdut.xatt.x1 s=0 b=0) |
 | ss_hot | low | drain to source | xdut.xatt.xmi3n drain to source (nfet_01v8 d=xdut.xatt.gsh g=xdut.xatt.gbp s=0 b=0) |
@@ -113,37 +113,37 @@ pfet's source or drain junction first passes 0.1 V:
 
 | corner | range | level (dBm) | device |
 |---|---|---|---|
-| tt | high | 1.83 | state (1, 15), xdut.xvga.x237 drain junction (pfet_01v8 d=xdut.xvga.s3 g=xdut.xvga.sb3 s=vdd b=vdd) passes the kit's 0.1 V for pfet_01v8 |
-| tt | low | 12.07 | state (0, 15), xdut.xvga.x237 drain junction (pfet_01v8 d=xdut.xvga.s3 g=xdut.xvga.sb3 s=vdd b=vdd) passes the kit's 0.1 V for pfet_01v8 |
-| ss_cold | high | 1.93 | state (1, 15), xdut.xvga.x237 drain junction (pfet_01v8 d=xdut.xvga.s3 g=xdut.xvga.sb3 s=vdd b=vdd) passes the kit's 0.1 V for pfet_01v8 |
-| ss_cold | low | 12.15 | state (0, 15), xdut.xvga.x237 drain junction (pfet_01v8 d=xdut.xvga.s3 g=xdut.xvga.sb3 s=vdd b=vdd) passes the kit's 0.1 V for pfet_01v8 |
-| ss_hot | high | 4.75 | state (1, 15), xdut.xvga.x237 drain junction (pfet_01v8 d=xdut.xvga.s3 g=xdut.xvga.sb3 s=vdd b=vdd) passes the kit's 0.1 V for pfet_01v8 |
-| ss_hot | low | 15.96 | state (0, 15), xdut.xvga.x237 drain junction (pfet_01v8 d=xdut.xvga.s3 g=xdut.xvga.sb3 s=vdd b=vdd) passes the kit's 0.1 V for pfet_01v8 |
+| tt | high | 1.86 | state (1, 15), xdut.xvga.x242 drain junction (pfet_01v8 d=xdut.xvga.s3 g=xdut.xvga.sb3 s=vdd b=vdd) passes the kit's 0.1 V for pfet_01v8 |
+| tt | low | 12.11 | state (0, 15), xdut.xvga.x242 drain junction (pfet_01v8 d=xdut.xvga.s3 g=xdut.xvga.sb3 s=vdd b=vdd) passes the kit's 0.1 V for pfet_01v8 |
+| ss_cold | high | 1.96 | state (1, 15), xdut.xvga.x242 drain junction (pfet_01v8 d=xdut.xvga.s3 g=xdut.xvga.sb3 s=vdd b=vdd) passes the kit's 0.1 V for pfet_01v8 |
+| ss_cold | low | 12.18 | state (0, 15), xdut.xvga.x242 drain junction (pfet_01v8 d=xdut.xvga.s3 g=xdut.xvga.sb3 s=vdd b=vdd) passes the kit's 0.1 V for pfet_01v8 |
+| ss_hot | high | 4.81 | state (1, 15), xdut.xvga.x242 drain junction (pfet_01v8 d=xdut.xvga.s3 g=xdut.xvga.sb3 s=vdd b=vdd) passes the kit's 0.1 V for pfet_01v8 |
+| ss_hot | low | 15.97 | state (0, 15), xdut.xvga.x242 drain junction (pfet_01v8 d=xdut.xvga.s3 g=xdut.xvga.sb3 s=vdd b=vdd) passes the kit's 0.1 V for pfet_01v8 |
 
 Each state's own crossings (fine: refined with its own fine staircase;
 coarse: 4 dB staircase only, more than 1 dB above its range's lowest):
 
 - tt:
-  - state (1, 15) maxin 5.12 dBm (fine): xdut.xvga.x53 drain to source (nfet_01v8 d=xdut.xvga.net_86_575_2_2 g=xdut.xvga.s3 s=xdut.on b=xdut.vss_vga)
-  - state (1, 15) absmax 5.12 dBm (fine): xdut.xvga.x53 drain to source (nfet_01v8 d=xdut.xvga.net_86_575_2_2 g=xdut.xvga.s3 s=xdut.on b=xdut.vss_vga)
+  - state (1, 15) maxin 5.16 dBm (fine): xdut.xvga.x135 drain to source (nfet_01v8 d=xdut.xvga.net_10_575_2_2 g=xdut.xvga.s3 s=xdut.on b=xdut.vss_vga)
+  - state (1, 15) absmax 5.16 dBm (fine): xdut.xvga.x135 drain to source (nfet_01v8 d=xdut.xvga.net_10_575_2_2 g=xdut.xvga.s3 s=xdut.on b=xdut.vss_vga)
   - state (1, 1) maxin 9.65 dBm (coarse): xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0)
   - state (1, 1) absmax: over no limit up to 10 dBm
-  - state (0, 15) maxin 9.76 dBm (fine): xdut.xatt.xmbn source junction (nfet_01v8 d=xdut.an g=xdut.xatt.gbnx s=inn b=0)
+  - state (0, 15) maxin 9.76 dBm (fine): xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0)
   - state (0, 15) absmax 14.52 dBm (fine): xdut.xatt.xmbn source junction (nfet_01v8 d=xdut.an g=xdut.xatt.gbnx s=inn b=0)
-  - state (0, 1) maxin 9.78 dBm (fine): xdut.xatt.xmbn source junction (nfet_01v8 d=xdut.an g=xdut.xatt.gbnx s=inn b=0)
-  - state (0, 1) absmax 14.54 dBm (fine): xdut.xatt.xmbn source junction (nfet_01v8 d=xdut.an g=xdut.xatt.gbnx s=inn b=0)
+  - state (0, 1) maxin 9.78 dBm (fine): xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0)
+  - state (0, 1) absmax 14.55 dBm (fine): xdut.xatt.xmbn source junction (nfet_01v8 d=xdut.an g=xdut.xatt.gbnx s=inn b=0)
 - ss_cold:
-  - state (1, 15) maxin 2.30 dBm (fine): xdut.xvga.x126 drain to source (nfet_01v8 d=xdut.xvga.net_58_575_2_2 g=xdut.xvga.s3 s=xdut.on b=xdut.vss_vga)
-  - state (1, 15) absmax 2.30 dBm (fine): xdut.xvga.x126 drain to source (nfet_01v8 d=xdut.xvga.net_58_575_2_2 g=xdut.xvga.s3 s=xdut.on b=xdut.vss_vga)
+  - state (1, 15) maxin 2.32 dBm (fine): xdut.xvga.x172 drain to source (nfet_01v8 d=xdut.xvga.net_106_575_2_2 g=xdut.xvga.s3 s=xdut.on b=xdut.vss_vga)
+  - state (1, 15) absmax 2.32 dBm (fine): xdut.xvga.x172 drain to source (nfet_01v8 d=xdut.xvga.net_106_575_2_2 g=xdut.xvga.s3 s=xdut.on b=xdut.vss_vga)
   - state (1, 1) maxin 9.12 dBm (coarse): xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0)
   - state (1, 1) absmax: over no limit up to 10 dBm
-  - state (0, 15) maxin 9.20 dBm (fine): xdut.xatt.xmbn source junction (nfet_01v8 d=xdut.an g=xdut.xatt.gbnx s=inn b=0)
-  - state (0, 15) absmax 12.74 dBm (fine): xdut.xvga.x126 drain to source (nfet_01v8 d=xdut.xvga.net_58_575_2_2 g=xdut.xvga.s3 s=xdut.on b=xdut.vss_vga)
-  - state (0, 1) maxin 9.21 dBm (fine): xdut.xatt.xmbn source junction (nfet_01v8 d=xdut.an g=xdut.xatt.gbnx s=inn b=0)
+  - state (0, 15) maxin 9.20 dBm (fine): xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0)
+  - state (0, 15) absmax 12.75 dBm (fine): xdut.xvga.x19 drain to source (nfet_01v8 d=xdut.xvga.net_6_575_2_2 g=xdut.xvga.s3 s=xdut.op b=xdut.vss_vga)
+  - state (0, 1) maxin 9.21 dBm (fine): xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0)
   - state (0, 1) absmax 13.90 dBm (fine): xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0)
 - ss_hot:
-  - state (1, 15) maxin 4.58 dBm (fine): xdut.xvga.x126 drain to source (nfet_01v8 d=xdut.xvga.net_58_575_2_2 g=xdut.xvga.s3 s=xdut.on b=xdut.vss_vga)
-  - state (1, 15) absmax 4.58 dBm (fine): xdut.xvga.x126 drain to source (nfet_01v8 d=xdut.xvga.net_58_575_2_2 g=xdut.xvga.s3 s=xdut.on b=xdut.vss_vga)
+  - state (1, 15) maxin 4.60 dBm (fine): xdut.xvga.x172 drain to source (nfet_01v8 d=xdut.xvga.net_106_575_2_2 g=xdut.xvga.s3 s=xdut.on b=xdut.vss_vga)
+  - state (1, 15) absmax 4.60 dBm (fine): xdut.xvga.x172 drain to source (nfet_01v8 d=xdut.xvga.net_106_575_2_2 g=xdut.xvga.s3 s=xdut.on b=xdut.vss_vga)
   - state (1, 1) maxin 9.00 dBm (coarse): xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0)
   - state (1, 1) absmax: over no limit up to 10 dBm
   - state (0, 15) maxin 9.06 dBm (fine): xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0)
@@ -157,9 +157,9 @@ level of the coarse one (history), the ratings applied, and the cost.
 
 | corner | halves agree within (dB) | history (mV) | run |
 |---|---|---|---|
-| tt | 0.008 | 3.6 | corner tt, vdd 1.8 V, 27 C; commit c1632c5; the core extracted, drawn; 364 kit devices, 2036 quantities, 88 nodes; ngspice CPU 257 s |
-| ss_cold | 0.006 | 2.1 | corner ss_cold, vdd 1.62 V, -40 C; commit c1632c5; the core extracted, drawn; 364 kit devices, 2036 quantities, 88 nodes; ngspice CPU 259 s |
-| ss_hot | 0.009 | 1.8 | corner ss_hot, vdd 1.62 V, 85 C; commit c1632c5; the core extracted, drawn; 364 kit devices, 2036 quantities, 88 nodes; ngspice CPU 362 s |
+| tt | 0.009 | 3.8 | corner tt, vdd 1.8 V, 27 C; commit d12288d; the core extracted, drawn; 366 kit devices, 2050 quantities, 88 nodes; ngspice CPU 335 s |
+| ss_cold | 0.009 | 2.3 | corner ss_cold, vdd 1.62 V, -40 C; commit d12288d; the core extracted, drawn; 366 kit devices, 2050 quantities, 88 nodes; ngspice CPU 338 s |
+| ss_hot | 0.010 | 1.9 | corner ss_hot, vdd 1.62 V, 85 C; commit d12288d; the core extracted, drawn; 366 kit devices, 2050 quantities, 88 nodes; ngspice CPU 353 s |
 
 Ratings applied:
 
