@@ -1,7 +1,6 @@
-"""Bench model: the Verilog-A model from this corner's block runs, against the transistor channel."""
+"""Benches model, model_p1db and model_drive: the Verilog-A model from this corner's block runs, against the transistor channel."""
 import math
 import os
-import re
 import subprocess
 import sys
 
@@ -9,10 +8,10 @@ import numpy as np
 
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
-from gibat import bandfit  # noqa: E402
-from gibat import compress  # noqa: E402
 from gibat import measure as m  # noqa: E402
+from gibat import modelfit as mf  # noqa: E402
 from gibat import ngspice  # noqa: E402
+from gibat import twotone  # noqa: E402
 from gibat.ngspice import DT, TMAX  # noqa: E402
 
 F0 = 2.4e9
@@ -20,17 +19,25 @@ W0 = 2 * math.pi * F0
 STATES = [(r, k) for r in (1, 0) for k in range(15, -1, -1)]
 FIT = np.linspace(2.2e9, 2.6e9, 5)          # block runs: every coefficient fitted here
 EDGES = (2.2e9, 2.4e9, 2.6e9)               # model against transistors
-P1_STATES = [(1, 15), (1, 8), (1, 1), (0, 15), (0, 1)]
+P1_STATES = [(1, 15), (1, 8), (1, 1), (0, 15)]
 P_REFS = [-40.0, -37.0]                     # small-signal levels of the model's staircase
 T_LEVEL = 8e-9                              # as bench p1db: the tank settles in ~1 ns
+# two-tone of row model_iip3: -25 dBm a tone, measured over one beat period (100 ns)
+# from 6 ns, when the tank and the bias have settled
+TT_STATE, TT_TONES, TT_DBM, TT_START = (1, 15), (2.400e9, 2.410e9), -25.0, 6e-9
+# the blocks' two-tones: 100 MHz apart, one 10 ns beat (the follower's cubic is the same
+# at 10 MHz apart, design notes, 72)
+BLOCK_TONES, BLOCK_START = (2.4e9, 2.5e9), 4e-9
+# Largest operating input of each range (dBm available from the 100 ohm source): the
+# stress bench's figures (design review W5, junctions at most 0.3 V forward, no device
+# over its rating). Provisional until they come: +0 dBm high range, +10 dBm low range.
+MAX_INPUT_DBM = {1: 0.0, 0: 10.0}
+MAXIN_STATES = [(0, 1), (0, 15), (1, 1)]
 IP1DB_HEAD = "ip1db rng k tr_dbm model_dbm gap_db"
+MAXIN_HEAD = "maxin rng k p_dbm gain_tr_db gain_model_db gap_db"
 BAND_HEAD = "band GHz rng k gain_tr_db gain_model_db phase_tr_deg phase_model_deg"
-PARAMS = []          # (name, value, unit, what, source)
-LEFT_OUT = []        # compressors whose block sweep never reaches 1 dB
-
-
-def param(name, value, unit, what, source):
-    PARAMS.append((name, float(value), unit, what, source))
+CARD = mf.Card()
+STRAPS = {}
 
 
 def run_dir():
@@ -61,49 +68,11 @@ def osdi():
     return out
 
 
-# ---------------------------------------------------------------- wire loads
+# ---------------------------------------------------------------- block copies
 
-def wire_loads():
-    """Wire capacitances of the RF nets between blocks, as spice/gibat.spice has them."""
-    text = open(os.path.join(ROOT, "spice", "gibat.spice")).read()
-    caps = {}
-    for name, node, value in re.findall(r"(?im)^(Cw_\w+)\s+(\w+)\s+vss\s+(\S+)", text):
-        caps[node.lower()] = value
-    out = {}
-    for key, pair in (("cw_in", ("inp", "inn")), ("cw_ap", ("ap", "an")),
-                      ("cw_op", ("op", "on")), ("cw_out", ("outp", "outn"))):
-        if pair[0] not in caps or pair[1] not in caps:
-            raise m.MeasureError(f"spice/gibat.spice has no wire load on {pair}")
-        if caps[pair[0]] != caps[pair[1]]:
-            raise m.MeasureError(f"spice/gibat.spice: unequal wire loads on {pair}")
-        value = spice_number(caps[pair[0]])
-        out[key] = value
-        param(key, value, "F", f"wire load on {pair[0]} and {pair[1]}, each to vss",
-              "spice/gibat.spice")
-    return out
-
-
-def ground_straps():
-    """Each block's ground strap to vss, as spice/gibat.spice has them: the straps'
-    DC drops shift the blocks' bias against each other."""
-    text = open(os.path.join(ROOT, "spice", "gibat.spice")).read()
-    res = {n.lower(): spice_number(v)
-           for n, v in re.findall(r"(?im)^Rw_\w+\s+(\w+)\s+vss\s+(\S+)", text)}
-    out = {}
-    for cell in ("gibat_att", "gibat_vga", "gibat_out", "gibat_sf", "gibat_bias"):
-        mt = re.search(rf"(?im)^X\w+\s+(.*?)\s+{cell}\s*$", text)
-        if not mt:
-            raise m.MeasureError(f"spice/gibat.spice does not instantiate {cell}")
-        node = mt[1].split()[-1].lower()
-        out[cell] = 0.0 if node == "vss" else res.get(node)
-        if out[cell] is None:
-            raise m.MeasureError(f"spice/gibat.spice: {cell}'s ground {node} has no strap to vss")
-    print("# block runs: ground straps as spice/gibat.spice has them: "
-          + ", ".join(f"{c} {r:g} ohm" for c, r in out.items()))
-    return out
-
-
-STRAPS = {}
+# each block's bias ports, fed by the copy's own bias block
+BIAS_PORTS = {"gibat_att": ("vatt",), "gibat_vga": ("vbn", "vlo"), "gibat_sf": ("vbsf",),
+              "gibat_out": ()}
 
 
 def gnd(cell, tag):
@@ -114,30 +83,19 @@ def gnd(cell, tag):
     return f"gv_{cell}_{tag}", [f"Rgv_{cell}_{tag} gv_{cell}_{tag} 0 {r:g}"]
 
 
-def spice_number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-    mt = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)", text.strip().lower())
-    if not mt:
-        raise m.MeasureError(f"not a SPICE number: {text}")
-    return float(mt[1]) * scale.get(mt[2], 1.0)
-
-
-# ---------------------------------------------------------------- block runs, small signal
-
-def port(tag, n, pos, neg, ac):
-    """A floating port: 1 V (ac) or a short (ac 0) through a DC block, metered."""
-    return [f"V{n}_{tag} {pos} y{n}_{tag} dc 0 ac {ac}", f"C{n}_{tag} y{n}_{tag} {neg} 1"]
-
-
-def bias(tag):
-    g, strap = gnd("gibat_bias", tag)
-    return [f"Xb_{tag} vbn_{tag} vbsf_{tag} vatt_{tag} vlo_{tag} vdd {g} gibat_bias"] + strap
-
-
-def inst(name, nodes, cell, tag):
-    """A block copy on its own ground strap."""
+def block_copy(cell, tag, signal):
+    """One copy of a block for a block run: its signal ports on the nodes `signal`, its
+    bias ports on its own bias block (nodes vbn_TAG, vbsf_TAG, vatt_TAG, vlo_TAG), and
+    each on its ground strap as spice/gibat.spice has them."""
+    lines = []
+    ports = BIAS_PORTS[cell]
+    if ports:
+        g, strap = gnd("gibat_bias", tag)
+        lines += [f"Xb_{tag} vbn_{tag} vbsf_{tag} vatt_{tag} vlo_{tag} vdd {g} gibat_bias"] + strap
     g, strap = gnd(cell, tag)
-    return [f"{name} {nodes} vdd {g} {cell}"] + strap
+    bias = " ".join(f"{p}_{tag}" for p in ports)
+    lines += [f"X{cell[6:]}_{tag} {signal} {bias} vdd {g} {cell}".replace("  ", " ")] + strap
+    return lines
 
 
 def pin(tag, name, level):
@@ -145,11 +103,11 @@ def pin(tag, name, level):
             f"Rp{name}_{tag} p{name}_{tag} {name}_{tag} 1k"]
 
 
-def y_of(cur, t1, t2):
-    """Y parameters from the port currents of the copy driven at port 1 (t1) and at
-    port 2 (t2): current into the block at each port's p pin, for 1 V on the driven port."""
-    return {"y11": -cur[f"i(V1_{t1})"], "y21": -cur[f"i(V2_{t1})"],
-            "y12": -cur[f"i(V1_{t2})"], "y22": -cur[f"i(V2_{t2})"]}
+# ---------------------------------------------------------------- block runs, small signal
+
+def port(tag, n, pos, neg, ac):
+    """A floating port: 1 V (ac) or a short (ac 0) through a DC block, metered."""
+    return [f"V{n}_{tag} {pos} y{n}_{tag} dc 0 ac {ac}", f"C{n}_{tag} y{n}_{tag} {neg} 1"]
 
 
 def ac_line():
@@ -169,8 +127,8 @@ def blocks_ac():
         for d in (1, 2):
             t = f"att{r}d{d}"
             tags.append(t)
-            lines += bias(t) + pin(t, "rng", r)
-            lines += inst(f"Xa_{t}", f"a_{t} b_{t} c_{t} e_{t} rng_{t} vatt_{t}", "gibat_att", t)
+            lines += pin(t, "rng", r)
+            lines += block_copy("gibat_att", t, f"a_{t} b_{t} c_{t} e_{t} rng_{t}")
             lines += port(t, 1, f"a_{t}", f"b_{t}", int(d == 1))
             lines += port(t, 2, f"c_{t}", f"e_{t}", int(d == 2))
         runs[f"att{r}"] = tags
@@ -178,13 +136,12 @@ def blocks_ac():
     for d in (1, 2):
         t = f"sf{d}"
         tags.append(t)
-        lines += bias(t)
-        lines += inst(f"Xs_{t}", f"a_{t} b_{t} c_{t} e_{t} vbsf_{t}", "gibat_sf", t)
+        lines += block_copy("gibat_sf", t, f"a_{t} b_{t} c_{t} e_{t}")
         lines += [f"La_{t} a_{t} vdd 1", f"Lb_{t} b_{t} vdd 1"]
         lines += port(t, 1, f"a_{t}", f"b_{t}", int(d == 1))
         lines += port(t, 2, f"c_{t}", f"e_{t}", int(d == 2))
     runs["sf"] = tags
-    lines += inst("Xo_tank", "a_tank b_tank", "gibat_out", "tank")
+    lines += block_copy("gibat_out", "tank", "a_tank b_tank")
     lines += port("tank", 1, "a_tank", "b_tank", 1)
     meters = [f"i(V{n}_{t})" for tags in runs.values() for t in tags for n in (1, 2)]
     meters.append("i(V1_tank)")
@@ -195,22 +152,20 @@ def blocks_ac():
     f, vec = m.read_ac_vectors(os.path.join(run_dir(), "blocks_ac.txt"), len(meters))
     check_band(f, "blocks_ac.txt")
     cur = dict(zip(meters, vec))
-    y = {name: y_of(cur, *tags) for name, tags in runs.items()}
+    y = {name: mf.y_of(cur, *tags) for name, tags in runs.items()}
     y["tank"] = -cur["i(V1_tank)"]
-    return f, y
+    return y
 
 
-def core_ac():
-    """The core at each of the 16 codes: two copies (one a driven port), the pins
-    stepped through the codes."""
+def core_ac(codes):
+    """The core at each of the codes: two copies (one a driven port), the pins stepped
+    through the codes."""
     lines = [".param p_g3=1 p_g2=1 p_g1=1 p_g0=1"]
     tags = ("cored1", "cored2")
     for d, t in enumerate(tags, 1):
-        lines += bias(t)
         for name in ("g3", "g2", "g1", "g0"):
             lines += pin(t, name, f"p_{name}")
-        lines += inst(f"Xc_{t}", f"a_{t} b_{t} c_{t} e_{t} g3_{t} g2_{t} g1_{t} g0_{t} "
-                      f"vbn_{t} vlo_{t}", "gibat_vga", t)
+        lines += block_copy("gibat_vga", t, f"a_{t} b_{t} c_{t} e_{t} g3_{t} g2_{t} g1_{t} g0_{t}")
         lines += [f"La_{t} a_{t} vatt_{t} 1", f"Lb_{t} b_{t} vatt_{t} 1",   # DC feeds
                   f"Lc_{t} c_{t} vdd 1", f"Le_{t} e_{t} vdd 1"]
         lines += port(t, 1, f"a_{t}", f"b_{t}", int(d == 1))
@@ -218,7 +173,7 @@ def core_ac():
     meters = [f"i(V{n}_{t})" for t in tags for n in (1, 2)]
     deck = ["GIBAT model: the core at each code, small signal"] + blocks_head() + lines + [
         ".control", "set num_threads=1",
-        "foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15",
+        "foreach k " + " ".join(str(k) for k in codes),
         "let b3 = floor($k/8)", "let b2 = floor(($k - 8*b3)/4)",
         "let b1 = floor(($k - 8*b3 - 4*b2)/2)", "let b0 = $k - 8*b3 - 4*b2 - 2*b1",
         "alterparam p_g3 = $&b3", "alterparam p_g2 = $&b2",
@@ -227,49 +182,71 @@ def core_ac():
         "destroy all", "end", ".endc", ".end"]
     ngspice.run("core_ac.sp", "\n".join(deck) + "\n", timeout_s=1800)
     y = {}
-    for k in range(16):
+    for k in codes:
         f, vec = m.read_ac_vectors(os.path.join(run_dir(), f"core_ac_k{k}.txt"), len(meters))
         check_band(f, f"core_ac_k{k}.txt")
-        y[k] = y_of(dict(zip(meters, vec)), *tags)
+        y[k] = mf.y_of(dict(zip(meters, vec)), *tags)
     return y
 
 
-def two_port_params(prefix, yset, what, source):
-    """g + j w c of each Y parameter, fitted over the band; prints the worst miss."""
-    worst, big = 0.0, max(float(np.max(np.abs(v))) for v in yset.values())
-    for key in ("y11", "y12", "y21", "y22"):
-        g, c, miss = bandfit.gc(FIT, yset[key])
-        worst = max(worst, miss)
-        param(f"{prefix}_{key}_g", g, "S", f"{what} {key}, conductance", source)
-        param(f"{prefix}_{key}_c", c, "F", f"{what} {key}, susceptance over w", source)
-    print(f"# fit {prefix}: worst miss {worst:.3g} S over {FIT[0] / 1e9:g} to {FIT[-1] / 1e9:g} GHz "
-          f"({100 * worst / big:.2f} % of its largest |y|)")
-
-
-def tank_params(yt):
-    g, c, l, r, miss = bandfit.tank(FIT, yt)
-    src = (f"block run of gibat_out alone (ac, {FIT.size} points over "
-           f"{FIT[0] / 1e9:g} to {FIT[-1] / 1e9:g} GHz)")
-    param("t_g", g, "S", "tank conductance across op-on (the de-Q resistors)", src)
-    param("t_c", c, "F", "tank capacitance across op-on", src)
-    param("t_l", l, "H", "tank inductance, differential", src)
-    param("t_r", r, "ohm", "inductor's series resistance, differential", src)
-    f_res = 1 / (2 * math.pi * math.sqrt(c * l))
-    print(f"# tank: resonance {f_res / 1e9:.3f} GHz (lossless), conductance "
-          + ", ".join(f"{y.real * 1e3:.3f} mS at {f / 1e9:g} GHz" for f, y in zip(FIT, yt))
-          + f"; fit miss {miss:.3g} S")
-
-
-def follower_params(ys):
-    two_port_params("s", ys, "follower:", "block runs of gibat_sf, each port driven "
-                    f"(ac, {FIT.size} points over the band)")
-    i0 = int(np.argmin(np.abs(FIT - F0)))
-    av, zo = -ys["y21"][i0] / ys["y22"][i0], 1 / ys["y22"][i0]
-    print(f"# follower at 2.4 GHz: open-circuit gain {m.gain_db(av):.2f} dB, "
-          f"{m.phase_deg(av):.1f} deg; Zo = {zo.real:.1f} {zo.imag:+.1f}j ohm")
+def small_signal(codes):
+    """Every block's two-port, the tank and the follower into the card."""
+    y = blocks_ac()
+    yc = core_ac(codes)
+    src = "block runs of gibat_att, each port driven, rng = {} (ac, 5 points over the band)"
+    print(mf.two_port(CARD, "a1", FIT, y["att1"], "attenuator, high range:", src.format(1)))
+    print(mf.two_port(CARD, "a0", FIT, y["att0"], "attenuator, low range:", src.format(0)))
+    for k in codes:
+        print(mf.two_port(CARD, f"c{k}", FIT, yc[k], f"core, code {k}:",
+                          f"block runs of gibat_vga at code {k}, each port driven "
+                          f"(ac, 5 points over the band)"))
+    print(mf.tank(CARD, FIT, y["tank"], f"block run of gibat_out alone (ac, {FIT.size} points "
+                  f"over {FIT[0] / 1e9:g} to {FIT[-1] / 1e9:g} GHz)"))
+    print(mf.two_port(CARD, "s", FIT, y["sf"], "follower:", "block runs of gibat_sf, each port "
+                      f"driven (ac, {FIT.size} points over the band)"))
+    print(mf.follower_line(FIT, y["sf"], F0))
+    return yc
 
 
 # ---------------------------------------------------------------- block runs, compression
+
+def att_deck(r, drive, wl, yc):
+    """The attenuator in range r from the 100 ohm source (EMF `drive`), loaded by the
+    core's code-15 input admittance and the wire loads."""
+    t = f"satt{r}"
+    return blocks_head() + pin(t, "rng", r) + [
+        f"Bs ep en v = {drive}",
+        "Rsp ep sp 50", "Rsn en sn 50", "Rref en 0 1G", "Cbp sp inp 100n", "Cbn sn inn 100n",
+    ] + block_copy("gibat_att", t, f"inp inn ap an rng_{t}") + [
+        f"Rl ap an {1 / yc.real:.6g}", f"Cl ap an {yc.imag / W0:.6g}",
+        f"Cwip inp 0 {wl['cw_in']:g}", f"Cwin inn 0 {wl['cw_in']:g}",
+        f"Cwap ap 0 {wl['cw_ap']:g}", f"Cwan an 0 {wl['cw_ap']:g}"]
+
+
+def core_deck(drive):
+    """The core at code 15 driven at ap-an (differential `drive` about vatt), outputs
+    held at vdd and metered."""
+    t = "score"
+    return blocks_head() + [
+        f"Bap ap 0 v = v(vatt_{t}) + 0.5*({drive})",
+        f"Ban an 0 v = v(vatt_{t}) - 0.5*({drive})",
+        "Vmp op vdd 0", "Vmn on vdd 0",
+    ] + block_copy("gibat_vga", t, "ap an op on vdd vdd vdd vdd")
+
+
+def sf_deck(drive, wl):
+    """The follower driven at op-on (differential `drive` about vdd), into the mixer load."""
+    t = "ssf"
+    return blocks_head() + [
+        f"Bop op 0 v = v(vdd) + 0.5*({drive})",
+        f"Bon on 0 v = v(vdd) - 0.5*({drive})",
+    ] + block_copy("gibat_sf", t, "op on outp outn") + [
+        "Rload outp outn 200", "Cload outp outn 150f",
+        f"Cwop outp 0 {wl['cw_out']:g}", f"Cwon outn 0 {wl['cw_out']:g}"]
+
+
+STAIR = f"v(env)*sin(2*pi*{F0:g}*time)"
+
 
 def staircase(name, lines, amps, t_level, vecs):
     """A transient staircase of tone amplitudes on v(env); returns the complex tone of
@@ -290,97 +267,79 @@ def staircase(name, lines, amps, t_level, vecs):
     return out
 
 
-def curve(name, level, gain):
-    """Level (dBV of peak amplitude) and gain (dB), printed."""
-    lv = 20 * np.log10(np.abs(level))
-    g = np.array([m.gain_db(x) for x in gain])
-    print(f"# {name}: " + ", ".join(f"{10 ** (a / 20):.3g} V {x:.2f} dB" for a, x in zip(lv, g)))
-    return lv, g
+def two_tone_drive(a):
+    f1, f2 = BLOCK_TONES
+    return f"{a:.6e}*(sin(2*pi*{f1:g}*time) + sin(2*pi*{f2:g}*time))"
+
+
+def block_cubic(name, lines, vecs, what):
+    """A block's small-signal cubic from its two-tone: lines at its input and output,
+    vecs = (input, output)."""
+    f1, f2 = BLOCK_TONES
+    t_stop = BLOCK_START + 1 / abs(f2 - f1)
+    deck = [f"GIBAT model: {name}"] + lines + [
+        ".control", "set num_threads=1",
+        f"tran {DT:g} {t_stop:.4e} 0 {TMAX:g}", "linearize",
+        f"wrdata {name}.txt " + " ".join(vecs), ".endc", ".end"]
+    ngspice.run(f"{name}.sp", "\n".join(deck) + "\n", timeout_s=1800)
+    d = m.read_table(os.path.join(run_dir(), f"{name}.txt"), 4, 100)
+    li = twotone.lines(d[:, 0], d[:, 1], f1, f2, BLOCK_START)
+    lo = twotone.lines(d[:, 0], d[:, 3], f1, f2, BLOCK_START)
+    k1, k2 = twotone.cubic(li, lo)
+    dbc = 20 * math.log10(abs(lo["im3_1"]) / abs(lo["f1"]))
+    print(f"# {name} ({what}): {abs(li['f1']):.4g} V a tone at the input, products "
+          f"{dbc:.1f} dBc at the output; cubic {k1.real:.4g} {k1.imag:+.4g}j, "
+          f"{k2.real:.4g} {k2.imag:+.4g}j V^-2 (the two sides)")
+    return 0.5 * (k1 + k2)
+
+
+def compression(yc15, wl):
+    """The attenuator in each range, the gm units and the follower, each alone: a
+    staircase gives the knee, a two-tone at the level the block has in the channel's
+    two-tone (-25 dBm a tone, code 15) its small-signal cubic."""
+    yc = complex(yc15["y11"][int(np.argmin(np.abs(FIT - F0)))])
+    emf = m.vemf_for_dbm(TT_DBM)
+    at = {r: mf.levels(CARD, (r, 15), emf, F0) for r in (1, 0)}
+    print(f"# the channel's two-tone, {TT_DBM:g} dBm a tone, small-signal level a tone (V peak): "
+          + "; ".join(f"state ({r}, 15): pins {abs(v['pins']):.4g}, ap-an {abs(v['ap']):.4g}, "
+                      f"op-on {abs(v['op']):.4g}, load {abs(v['out']):.4g}" for r, v in at.items()))
+    att_amps = [m.vemf_for_dbm(p) for p in [-20.0, -17.0] + list(np.arange(-10.0, 26.01, 1.0))]
+    blocks = [
+        # prefix, run, deck of a drive, staircase amplitudes and level time, (input,
+        # output), what, source, the two-tone's amplitude a tone (drive) and state
+        (f"a{r}", f"att{r}", lambda d, r=r: att_deck(r, d, wl, yc), att_amps, 3e-9,
+         ("v(inp,inn)", "v(ap,an)"), f"attenuator, range {r}, at the pins",
+         "transient staircase of gibat_att alone from the 100 ohm source (-20 to +26 dBm), "
+         "loaded by the core's code-15 input admittance", emf, (r, 15)) for r in (1, 0)] + [
+        # two small-signal levels, then 1 dB steps over the knee; no tank to settle
+        ("c", "core", core_deck, dbv(-40, -37, 3) + dbv(-5, 8, 1), 2e-9,
+         ("v(ap,an)", "i(Vmp)-i(Vmn)"), "gm units, at ap-an",
+         "transient staircase of gibat_vga alone at code 15, driven at ap-an, outputs held "
+         "at vdd", abs(at[1]["ap"]), (1, 15)),
+        ("s", "sf", lambda d: sf_deck(d, wl), dbv(-34, -31, 3) + dbv(-12, 8, 1), 3e-9,
+         ("v(op,on)", "v(outp,outn)"), "follower, at op-on",
+         "transient staircase of gibat_sf alone driven at op-on, into the mixer load",
+         abs(at[1]["op"]), (1, 15))]
+    for prefix, name, deck, amps, t_level, vecs, what, src, a_tt, state in blocks:
+        v = staircase(f"comp_{name}", deck(STAIR), amps, t_level, list(vecs))
+        lv, g, line = mf.curve_line(f"comp_{name} ({vecs[0]}; {vecs[1]} over {vecs[0]})",
+                                    v[:, 0], v[:, 1] / v[:, 0])
+        print(line)
+        k3 = 0.0
+        if mf.compresses(lv, g):
+            k3 = block_cubic(f"im3_{name}", deck(two_tone_drive(a_tt)), vecs, what)
+        src_k3 = (f"two-tone of the block alone at {BLOCK_TONES[0] / 1e9:g} and "
+                  f"{BLOCK_TONES[1] / 1e9:g} GHz, at the level it has in the channel's two-tone "
+                  f"({state[0]}, {state[1]}), {TT_DBM:g} dBm a tone")
+        for ln in mf.compressor(CARD, prefix, lv, g, k3, what, src, src_k3):
+            print(ln)
 
 
 def dbv(lo, hi, step):
     return [10 ** (x / 20) for x in np.arange(lo, hi + 1e-9, step)]
 
 
-def compressor(prefix, lv, g, what, src):
-    """Rapp's compressor at the block's 1 and 3 dB points; left out (vs = 0) when the
-    sweep never compresses by 1 dB."""
-    try:
-        compress.drops(lv, g, want=(1.0,))
-    except compress.NotReached as exc:
-        param(f"{prefix}_vs", 0, "V", f"{what}: left out, {exc} dBV", src)
-        param(f"{prefix}_p", 2, "", f"{what}: unused (left out)", src)
-        LEFT_OUT.append(f"{prefix} ({what}): {exc} dBV")
-        return
-    # the 3-dB point; a sweep that ends short of it, its deepest drop if 2 dB or more
-    deepest = float(np.mean(g[:2]) - np.min(g))
-    d2 = 3.0 if deepest >= 3.0 else math.floor(deepest * 10) / 10
-    if d2 < 2.0:
-        raise m.MeasureError(f"{what}: compresses 1 dB but only {deepest:.2f} dB at the top "
-                             "level; no second point to fit")
-    pts = compress.drops(lv, g, want=(1.0, d2))
-    a1, a3 = 10 ** (pts[1.0] / 20), 10 ** (pts[d2] / 20)
-    vs, p, miss = compress.fit(a1, a3, d2)
-    note = "" if abs(miss) < 0.01 else f"; knee held at p = {p:g}, its {d2:g}-dB point off by {miss:+.2f} dB"
-    if d2 != 3.0:
-        note += f"; the sweep ends at {deepest:.2f} dB, so fitted at 1 and {d2:g} dB"
-    param(f"{prefix}_vs", vs, "V", f"{what}: level; 1 dB at {a1:.3g} V peak, "
-          f"{d2:g} dB at {a3:.3g} V{note}", src)
-    param(f"{prefix}_p", p, "", f"{what}: knee", src)
-
-
-def compression(yc15, wl):
-    """The attenuator in each range, the gm units and the follower, each alone."""
-    tone = f"sin(2*pi*{F0:g}*time)"
-    yc = complex(yc15["y11"][int(np.argmin(np.abs(FIT - F0)))])
-    for r in (1, 0):
-        t = f"satt{r}"
-        lines = blocks_head() + bias(t) + pin(t, "rng", r) + [
-            f"Bs ep en v = v(env)*{tone}",
-            "Rsp ep sp 50", "Rsn en sn 50", "Rref en 0 1G", "Cbp sp inp 100n", "Cbn sn inn 100n",
-        ] + inst("Xa", f"inp inn ap an rng_{t} vatt_{t}", "gibat_att", t) + [
-            # the core's input at code 15 as its load, and the wire loads
-            f"Rl ap an {1 / yc.real:.6g}", f"Cl ap an {yc.imag / W0:.6g}",
-            f"Cwip inp 0 {wl['cw_in']:g}", f"Cwin inn 0 {wl['cw_in']:g}",
-            f"Cwap ap 0 {wl['cw_ap']:g}", f"Cwan an 0 {wl['cw_ap']:g}"]
-        amps = [m.vemf_for_dbm(p) for p in [-20.0, -17.0] + list(np.arange(-10.0, 26.01, 1.0))]
-        v = staircase(f"comp_att{r}", lines, amps, 3e-9, ["v(inp,inn)", "v(ap,an)"])
-        lv, g = curve(f"comp_att{r} (pins; ap-an over pins)", v[:, 0], v[:, 1] / v[:, 0])
-        compressor(f"a{r}", lv, g, f"attenuator, range {r}, at the pins",
-                   "transient staircase of gibat_att alone from the 100 ohm source "
-                   "(-20 to +26 dBm), loaded by the core's code-15 input admittance")
-    t = "score"
-    lines = blocks_head() + bias(t) + [
-        f"Bap ap 0 v = v(vatt_{t}) + 0.5*v(env)*{tone}",
-        f"Ban an 0 v = v(vatt_{t}) - 0.5*v(env)*{tone}",
-        "Vmp op vdd 0", "Vmn on vdd 0",
-    ] + inst("Xc", f"ap an op on vdd vdd vdd vdd vbn_{t} vlo_{t}", "gibat_vga", t)
-    # two small-signal levels, then 1 dB steps over the knee; no tank to settle
-    v = staircase("comp_core", lines, dbv(-40, -37, 3) + dbv(-5, 8, 1), 2e-9,
-                  ["v(ap,an)", "i(Vmp)-i(Vmn)"])
-    lv, g = curve("comp_core (ap-an; output current over ap-an)", v[:, 0], v[:, 1] / v[:, 0])
-    compressor("c", lv, g, "gm units, at ap-an",
-               "transient staircase of gibat_vga alone at code 15, driven at ap-an, "
-               "outputs held at vdd")
-    t = "ssf"
-    lines = blocks_head() + bias(t) + [
-        f"Bop op 0 v = v(vdd) + 0.5*v(env)*{tone}",
-        f"Bon on 0 v = v(vdd) - 0.5*v(env)*{tone}",
-    ] + inst("Xs", f"op on outp outn vbsf_{t}", "gibat_sf", t) + [
-        "Rload outp outn 200", "Cload outp outn 150f",
-        f"Cwop outp 0 {wl['cw_out']:g}", f"Cwon outn 0 {wl['cw_out']:g}"]
-    v = staircase("comp_sf", lines, dbv(-34, -31, 3) + dbv(-12, 8, 1), 3e-9,
-                  ["v(op,on)", "v(outp,outn)"])
-    lv, g = curve("comp_sf (op-on; outp-outn over op-on)", v[:, 0], v[:, 1] / v[:, 0])
-    compressor("s", lv, g, "follower, at op-on",
-               "transient staircase of gibat_sf alone driven at op-on, into the mixer load")
-
-
 # ---------------------------------------------------------------- the two channels
-
-def model_card():
-    return "\n".join([".model gibat_m gibat"] + [f"+ {n}={v:.9g}" for n, v, *_ in PARAMS])
-
 
 def states_ac(name, top, pre):
     """The 32-state ac at 2.2, 2.4 and 2.6 GHz through the shared fixture."""
@@ -408,12 +367,15 @@ def states_ac(name, top, pre):
     return h
 
 
+# gear: trapezoidal stopped at the first step at ff_cold, (0, 15) (design notes, 66)
+GEAR = ["option method=gear"]
+
+
 def model_ip1db(top, pre, state):
     """The model's input 1-dB point of one state, 0.5 dB steps."""
     levels = P_REFS + list(np.arange(-24.0, 28.01, 0.5))
     r, k = state
-    # gear: trapezoidal stopped at the first step at ff_cold, (0, 15) (design notes, 57)
-    g = ngspice.channel_gains(f"model_p1db_r{r}_k{k}", top, pre + ["option method=gear"], state,
+    g = ngspice.channel_gains(f"model_p1db_r{r}_k{k}", top, pre + GEAR, state,
                               levels, T_LEVEL, ROOT)
     p1 = m.p1db(levels, g)
     print(f"# model staircase ({r}, {k}): " + ", ".join(
@@ -451,26 +413,42 @@ def tr_ip1db(top, state, knee):
                          f"{knee + seen[-1]:.1f} dBm on transistors")
 
 
+def iip3(name, top, pre):
+    """IIP3 of the two-tone state: the settled output over one beat period."""
+    f1, f2 = TT_TONES
+    t, v = ngspice.channel_two_tone(name, top, pre, TT_STATE, TT_DBM, f1, f2,
+                                    TT_START + 1 / abs(f2 - f1), ROOT)
+    low, side, amps = twotone.iip3_from_record(t, v, f1, f2, TT_DBM, TT_START)
+    print(f"# {name}: tones {abs(amps['f1']):.4g}, {abs(amps['f2']):.4g} V, products "
+          f"{abs(amps['im3_1']):.4g}, {abs(amps['im3_2']):.4g} V at the load; IIP3 "
+          f"{side['f1']:.2f} (below f1), {side['f2']:.2f} dBm (above f2)")
+    return low
+
+
+def maxin_gain(name, top, pre, state):
+    """Gain (dB, source EMF to load) of one state at its range's largest operating
+    input: one 8 ns level, measured over its last 4 ns."""
+    return ngspice.channel_gains(name, top, pre, state, [MAX_INPUT_DBM[state[0]]],
+                                 T_LEVEL, ROOT)[0]
+
+
 def main(part):
     osdi_path = osdi()
-    STRAPS.update(ground_straps())
-    wl = wire_loads()
-    f, y = blocks_ac()
-    yc = core_ac()
-    src = "block runs of gibat_att, each port driven, rng = {} (ac, 5 points over the band)"
-    two_port_params("a1", y["att1"], "attenuator, high range:", src.format(1))
-    two_port_params("a0", y["att0"], "attenuator, low range:", src.format(0))
-    for k in range(16):
-        two_port_params(f"c{k}", yc[k], f"core, code {k}:",
-                        f"block runs of gibat_vga at code {k}, each port driven "
-                        f"(ac, 5 points over the band)")
-    tank_params(y["tank"])
-    follower_params(y["sf"])
-    if part == "p1db":
+    text = open(os.path.join(ROOT, "spice", "gibat.spice")).read()
+    STRAPS.update(mf.ground_straps(text))
+    print("# block runs: ground straps as spice/gibat.spice has them: "
+          + ", ".join(f"{c} {r:g} ohm" for c, r in STRAPS.items()))
+    wl = mf.wire_loads(CARD, text)
+    # bench model_drive runs states of codes 1 and 15 only
+    codes = (1, 15) if part == "drive" else tuple(range(16))
+    yc = small_signal(codes)
+    if part != "ac":
         compression(yc[15], wl)
     with open(os.path.join(run_dir(), "gibat_model.inc"), "w") as fh:
         fh.write("* model card from this corner's block runs, written by benches/model.py\n")
-        fh.write(model_card() + "\n")
+        fh.write(CARD.text() + "\n")
+    if part == "drive":
+        print(f"# the core's two-ports at codes {codes[0]} and {codes[1]} only: the states this bench runs")
 
     header, netlist, vdd = blocks_head()
     pre = [f"pre_osdi {osdi_path}"]
@@ -478,9 +456,43 @@ def main(part):
                  "Nm inp inn outp outn rng g3 g2 g1 g0 vdd vss gibat_m",
                  ".ends gibat", ".include gibat_model.inc"]
     tr_top = [header, netlist, vdd, f".include {ROOT}/spice/gibat.spice"]
+    if part == "drive":
+        drive(model_top, tr_top, pre)
+        return 0
     hm = states_ac("model_ac", model_top, pre)
     ht = states_ac("tr_ac", tr_top, [])
+    small_signal_gaps(hm, ht)
+    if part == "ac":
+        print("# small signal only: no compressor in this card (benches model_p1db, model_drive)")
+        tables(hm, ht, {})
+        return 0
+    p1 = {}
+    for s in P1_STATES:
+        pm = model_ip1db(model_top, pre, s)
+        p1[s] = (pm, tr_ip1db(tr_top, s, pm))
+    p1_worst, p1_where = m.worst({s: a - b for s, (a, b) in p1.items()})
+    print("\n".join([
+        m.fig("ip1db_err_db", p1_worst),
+        m.fig("ip1db_model_dbm", p1[(1, 15)][0]),
+        m.fig("ip1db_low_model_dbm", p1[(0, 15)][0])] + [
+        line for (r, k), (a, b) in p1.items() for line in (
+            m.fig(f"ip1db_r{r}k{k}_model_dbm", a), m.fig(f"ip1db_r{r}k{k}_tr_dbm", b))]))
+    print(f"# IP1dB gap worst at rng={p1_where[0]} k={p1_where[1]} of "
+          + ", ".join(f"({r}, {k})" for r, k in P1_STATES))
+    print("# model channel: blocks from this corner's runs; transistor channel: "
+          "spice/gibat.spice on this corner's netlist")
+    print("# IP1dB from the 100 ohm source, one staircase a state, 8 ns levels measured "
+          "over their last 4 ns: the model's in 0.5 dB steps, the transistors' at two "
+          "small-signal levels and 0.75 dB either side of the model's knee (moved out in "
+          "1.5 dB steps if the 1-dB point lies beyond)")
+    for line in CARD.left_out:
+        print(f"# compressor left out: {line}")
+    tables(hm, ht, p1)
+    return 0
 
+
+def small_signal_gaps(hm, ht):
+    """Rows model and model_band: the worst gain gaps over the 32 states."""
     def gaps(fe, codes=range(16)):
         st = [s for s in STATES if s[1] in codes]
         g = {s: m.gain_db(hm[s][fe]) - m.gain_db(ht[s][fe]) for s in st}
@@ -493,7 +505,6 @@ def main(part):
     band_p = [(fe,) + gaps(fe, range(1, 16)) for fe in EDGES if fe != F0]
     bp_worst, bp_where, bp_f = max((x[2][0], x[2][1], x[0]) for x in band_p)
     bp0_worst = max(gaps(fe, (0,))[1][0] for fe in EDGES if fe != F0)
-
     print("\n".join([
         m.fig("gain_err_db", g_worst),
         m.fig("phase_err_deg", p_worst),
@@ -505,43 +516,49 @@ def main(part):
     print(f"# band edges: gain gap worst at rng={b_where[0]} k={b_where[1]}, {b_f / 1e9:g} GHz; "
           f"phase gap worst at rng={bp_where[0]} k={bp_where[1]}, {bp_f / 1e9:g} GHz (codes 1 to 15; "
           "code 0 apart, band_phase_err_k0_deg)")
-    if part == "ac":
-        print("# small signal only: no compressor in this card (bench model_p1db)")
-        tables(hm, ht, {})
-        return 0
 
-    p1 = {}
-    for s in P1_STATES:
-        pm = model_ip1db(model_top, pre, s)
-        p1[s] = (pm, tr_ip1db(tr_top, s, pm))
-    # (0, 1) apart: its front end swells, then falls over, as no block alone does
-    p1_worst, p1_where = m.worst({s: a - b for s, (a, b) in p1.items() if s != (0, 1)})
 
+def drive(model_top, tr_top, pre):
+    """Rows model_iip3 and model_gain_maxin: the two-tone, and each range's largest
+    operating input, on both channels."""
+    i_m = iip3("model_im3", model_top, pre + GEAR)
+    i_t = iip3("tr_im3", tr_top, [])
+    gains = {}
+    for r, k in MAXIN_STATES:
+        gm = maxin_gain(f"model_maxin_r{r}_k{k}", model_top, pre + GEAR, (r, k))
+        gains[(r, k)] = (gm, maxin_gain(f"tr_maxin_r{r}_k{k}", tr_top, [], (r, k)))
+    g_worst, g_where = m.worst({s: a - b for s, (a, b) in gains.items()})
     print("\n".join([
-        m.fig("ip1db_err_db", p1_worst),
-        m.fig("ip1db_low1_err_db", abs(p1[(0, 1)][0] - p1[(0, 1)][1])),
-        m.fig("ip1db_model_dbm", p1[(1, 15)][0]),
-        m.fig("ip1db_low_model_dbm", p1[(0, 15)][0])] + [
-        line for (r, k), (a, b) in p1.items() for line in (
-            m.fig(f"ip1db_r{r}k{k}_model_dbm", a), m.fig(f"ip1db_r{r}k{k}_tr_dbm", b))]))
-    print(f"# IP1dB gap worst at rng={p1_where[0]} k={p1_where[1]} of (1, 15), (1, 8), (1, 1), "
-          "(0, 15); (0, 1) apart (ip1db_low1_err_db)")
+        m.fig("iip3_err_db", abs(i_m - i_t)),
+        m.fig("iip3_model_dbm", i_m),
+        m.fig("iip3_tr_dbm", i_t),
+        m.fig("gain_maxin_err_db", g_worst)] + [
+        line for (r, k), (a, b) in gains.items() for line in (
+            m.fig(f"gain_maxin_r{r}k{k}_model_db", a), m.fig(f"gain_maxin_r{r}k{k}_tr_db", b))]))
+    f1, f2 = TT_TONES
+    print(f"# IIP3: state {TT_STATE}, tones at {f1 / 1e9:.3f} and {f2 / 1e9:.3f} GHz, "
+          f"{TT_DBM:g} dBm each from the 100 ohm source; the output's lines by DFT over one "
+          f"beat period from {TT_START * 1e9:g} ns; the lower side")
+    print(f"# gain at the largest operating input: {MAX_INPUT_DBM[1]:+g} dBm (high range), "
+          f"{MAX_INPUT_DBM[0]:+g} dBm (low range), provisional (the stress bench's figures "
+          f"to come); gain from the source EMF to the load, one 8 ns level measured over its "
+          f"last 4 ns; worst at rng={g_where[0]} k={g_where[1]}")
     print("# model channel: blocks from this corner's runs; transistor channel: "
           "spice/gibat.spice on this corner's netlist")
-    print("# IP1dB from the 100 ohm source, one staircase a state, 8 ns levels measured "
-          "over their last 4 ns: the model's in 0.5 dB steps, the transistors' at two "
-          "small-signal levels and 0.75 dB either side of the model's knee (moved out in "
-          "1.5 dB steps if the 1-dB point lies beyond)")
-    for line in LEFT_OUT:
+    for line in CARD.left_out:
         print(f"# compressor left out: {line}")
-    tables(hm, ht, p1)
-    return 0
+    for line in CARD.log_lines():
+        print(line)
+    print(f"# iip3 model_dbm tr_dbm gap_db {i_m:.2f} {i_t:.2f} {i_m - i_t:+.2f}")
+    print(f"# {MAXIN_HEAD}")
+    for (r, k), (a, b) in gains.items():
+        print(f"# maxin {r} {k:2d} {MAX_INPUT_DBM[r]:+6.2f} {b:8.3f} {a:8.3f} {a - b:+7.3f}")
 
 
 def tables(hm, ht, p1):
     """Parameters, and both channels' IP1dB, band and 2.4 GHz tables."""
-    for name, value, unit, what, source in PARAMS:
-        print(f"# param {name} = {value:.6g} {unit}: {what}; from {source}")
+    for line in CARD.log_lines():
+        print(line)
     if p1:
         print(f"# {IP1DB_HEAD}")
         for (r, k), (a, b) in p1.items():
@@ -559,6 +576,6 @@ def tables(hm, ht, p1):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in ("ac", "p1db"):
-        sys.exit("usage: model.py ac|p1db")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("ac", "p1db", "drive"):
+        sys.exit("usage: model.py ac|p1db|drive")
     sys.exit(main(sys.argv[1]))

@@ -8,10 +8,16 @@ import numpy as np
 
 from .measure import MeasureError
 
-# Rapp's shape, odd and memoryless: f(x) = x / (1 + (x/vs)^(2p))^(1/(2p)).
-# vs sets the level, p the knee's sharpness (p -> inf is a hard clip).
+# The compressor, odd and memoryless, small-signal gain 1:
+#     f(x) = x / (1 + 2 p k3 x^2 + (x/vs)^(2p))^(1/(2p))
+# k3 is its small-signal cubic (f = x - k3 x^3 + ...), vs and p Rapp's level and knee
+# (p -> inf is a hard clip). vs = 0: no knee; k3 = 0: Rapp's shape alone. With a cubic,
+# p >= 2: the knee then adds nothing below the fifth order, so k3 stays the cubic (and
+# the shape rises monotonically, as it does for p >= 1).
 P_MIN, P_MAX = 0.5, 20.0
+P_MIN_CUBIC = 2.0
 _TH = np.linspace(0.0, 2.0 * math.pi, 2048, endpoint=False)
+_SIN = np.sin(_TH)
 
 
 class NotReached(MeasureError):
@@ -50,52 +56,112 @@ def drops(levels_db: Sequence[float], gains_db: Sequence[float],
     return out
 
 
-def rapp(x, vs: float, p: float):
+def shape(x, vs: float, p: float, k3: float = 0.0):
     """The compressor itself, as model/gibat.va writes it."""
     x = np.asarray(x, dtype=float)
-    return x / (1.0 + (x * x / (vs * vs)) ** p) ** (0.5 / p)
+    den = 1.0 + 2.0 * p * k3 * x * x
+    if vs > 0:
+        den = den + (x * x / (vs * vs)) ** p
+    return x / den ** (0.5 / p)
 
 
-def rapp_gain_db(a: float, vs: float, p: float) -> float:
+def rapp(x, vs: float, p: float):
+    """Rapp's shape: the compressor with no cubic."""
+    return shape(x, vs, p)
+
+
+def gain_db(a: float, vs: float, p: float, k3: float = 0.0) -> float:
     """Gain (dB) of the fundamental for a sine of amplitude a through the compressor."""
-    s = np.sin(_TH)
-    fund = 2.0 * np.mean(rapp(a * s, vs, p) * s)
+    fund = 2.0 * np.mean(shape(a * _SIN, vs, p, k3) * _SIN)
     return 20.0 * math.log10(fund / a)
 
 
-def _amp_at(drop_db: float, p: float) -> float:
-    """Amplitude (vs = 1) at which the fundamental is drop_db down."""
-    lo, hi = 1e-3, 1e3
-    for _ in range(80):
+def rapp_gain_db(a: float, vs: float, p: float) -> float:
+    return gain_db(a, vs, p)
+
+
+def _bisect_log(fn, lo: float, hi: float, n: int = 80) -> float:
+    """x in [lo, hi] where the increasing fn crosses zero, on a log scale."""
+    for _ in range(n):
         mid = math.sqrt(lo * hi)
-        lo, hi = (mid, hi) if -rapp_gain_db(mid, 1.0, p) < drop_db else (lo, mid)
+        lo, hi = (mid, hi) if fn(mid) < 0 else (lo, mid)
     return math.sqrt(lo * hi)
+
+
+def _amp_at(drop_db: float, p: float, vs: float = 1.0, k3: float = 0.0) -> float:
+    """Amplitude at which the fundamental is drop_db down."""
+    return _bisect_log(lambda a: -gain_db(a, vs, p, k3) - drop_db, 1e-4 * max(vs, 1e-3), 1e4 * max(vs, 1.0))
 
 
 def _ratio(p: float, d2: float = 3.0) -> float:
     return _amp_at(d2, p) / _amp_at(1.0, p)
 
 
-def fit(a1: float, a3: float, d2: float = 3.0) -> Tuple[float, float, float]:
-    """vs and p of the compressor whose fundamental is 1 dB down at amplitude a1 and
-    3 dB (or d2 dB) down at a3. The knee's sharpness sets a3/a1; a ratio outside what
-    p in [P_MIN, P_MAX] gives is held at that end, and the third figure returned is
-    the fit's miss at the second point: the fitted shape's level there over the asked
-    one (dB; zero when matched)."""
+def _vs_for(a1: float, p: float, k3: float):
+    """Rapp's level that puts the 1-dB point at a1 with the cubic k3; None where the
+    cubic alone takes 1 dB or more there."""
+    if -gain_db(a1, 0.0, p, k3) >= 1.0:
+        return None
+    return _bisect_log(lambda vs: 1.0 + gain_db(a1, vs, p, k3), 1e-3 * a1, 1e4 * a1)
+
+
+def _miss_db(a1: float, a3: float, d2: float, p: float, k3: float):
+    """The shape's d2-dB point over the asked a3 (dB), with vs set at a1; and vs."""
+    vs = _vs_for(a1, p, k3)
+    if vs is None:
+        return None, None
+    a = _bisect_log(lambda x: -gain_db(x, vs, p, k3) - d2, a1, 1e3 * a3)
+    return 20.0 * math.log10(a / a3), vs
+
+
+def fit(a1: float, a3: float, d2: float = 3.0, k3: float = 0.0) -> Tuple[float, float, float]:
+    """vs and p of the compressor with small-signal cubic k3 (V^-2, >= 0) whose
+    fundamental is 1 dB down at amplitude a1 and 3 dB (or d2 dB) down at a3. The knee's
+    sharpness sets a3/a1; where no p in its range meets a3, p is held at the end that
+    comes nearest, and the third figure returned is the fit's miss at the second point:
+    the fitted shape's level there over the asked one (dB; zero when matched)."""
     if not (a1 > 0 and a3 > a1 and math.isfinite(a3) and d2 > 1.0):
         raise MeasureError(f"1 and {d2:g} dB points {a1:g}, {a3:g}: not rising and positive")
-    r = a3 / a1
-    r_soft, r_hard = _ratio(P_MIN, d2), _ratio(P_MAX, d2)
-    if r >= r_soft:
-        p = P_MIN
-    elif r <= r_hard:
-        p = P_MAX
-    else:
-        lo, hi = math.log(P_MIN), math.log(P_MAX)
-        for _ in range(50):
+    if not (k3 >= 0 and math.isfinite(k3)):
+        raise MeasureError(f"cubic {k3:g}: the compressor carries a compressive cubic only")
+    if k3 == 0:
+        r = a3 / a1
+        r_soft, r_hard = _ratio(P_MIN, d2), _ratio(P_MAX, d2)
+        if r >= r_soft:
+            p = P_MIN
+        elif r <= r_hard:
+            p = P_MAX
+        else:
+            lo, hi = math.log(P_MIN), math.log(P_MAX)
+            for _ in range(50):
+                mid = 0.5 * (lo + hi)
+                lo, hi = (mid, hi) if _ratio(math.exp(mid), d2) > r else (lo, mid)
+            p = math.exp(0.5 * (lo + hi))
+        vs = a1 / _amp_at(1.0, p)
+        miss = 20.0 * math.log10(vs * _amp_at(d2, p) / a3)
+        return vs, p, miss
+    # with a cubic: vs from the 1-dB point at each p, p from the second point. Where the
+    # cubic alone takes 1 dB by a1, no knee can: p starts above that. The sharper the
+    # knee, the nearer the second point, so the miss falls with p.
+    p_lo = P_MIN_CUBIC
+    if _vs_for(a1, p_lo, k3) is None:
+        if _vs_for(a1, P_MAX, k3) is None:
+            raise MeasureError(f"cubic {k3:g} V^-2 alone compresses 1 dB below {a1:g} V at every knee")
+        lo, hi = math.log(p_lo), math.log(P_MAX)
+        for _ in range(60):
             mid = 0.5 * (lo + hi)
-            lo, hi = (mid, hi) if _ratio(math.exp(mid), d2) > r else (lo, mid)
-        p = math.exp(0.5 * (lo + hi))
-    vs = a1 / _amp_at(1.0, p)
-    miss = 20.0 * math.log10(vs * _amp_at(d2, p) / a3)
+            lo, hi = (mid, hi) if _vs_for(a1, math.exp(mid), k3) is None else (lo, mid)
+        p_lo = math.exp(hi)
+    m_lo, vs_lo = _miss_db(a1, a3, d2, p_lo, k3)
+    m_hi, vs_hi = _miss_db(a1, a3, d2, P_MAX, k3)
+    if m_lo <= 0:
+        return vs_lo, p_lo, m_lo
+    if m_hi >= 0:
+        return vs_hi, P_MAX, m_hi
+    lo, hi = math.log(p_lo), math.log(P_MAX)
+    for _ in range(50):
+        mid = 0.5 * (lo + hi)
+        lo, hi = (mid, hi) if _miss_db(a1, a3, d2, math.exp(mid), k3)[0] > 0 else (lo, mid)
+    p = math.exp(0.5 * (lo + hi))
+    miss, vs = _miss_db(a1, a3, d2, p, k3)
     return vs, p, miss

@@ -107,3 +107,24 @@ def channel_gains(name: str, top: List[str], pre: List[str], state: Tuple[int, i
                                / m.vemf_for_dbm(p)))
     return gains
 
+
+
+def channel_two_tone(name: str, top: List[str], pre: List[str], state: Tuple[int, int],
+                     p_dbm: float, f1: float, f2: float, t_stop: float, root: str,
+                     folder: Optional[str] = None):
+    """Two tones of p_dbm each (available from the source) through the benches' fixture
+    into one state, from the start: the record of v(outp,outn) (time, volts)."""
+    rng, k = state
+    a = m.vemf_for_dbm(p_dbm)
+    bits = [(k >> (3 - i)) & 1 for i in range(4)]
+    deck = [f"GIBAT channel two-tone: {name}"] + top + [
+        f".include {root}/benches/fixture.inc",
+        f"Bs ep en v = {a:.6e}*(sin(2*pi*{f1:g}*time) + sin(2*pi*{f2:g}*time))",
+        f"Vrng prng 0 {{vdd*{rng}}}"] + [
+        f"Vg{3 - i} pg{3 - i} 0 {{vdd*{b}}}" for i, b in enumerate(bits)] + [
+        ".control"] + pre + ["set num_threads=1",
+        f"tran {DT:g} {t_stop:.4e} 0 {TMAX:g}", "linearize",
+        f"wrdata {name}.txt v(outp,outn)", ".endc", ".end"]
+    path = run(f"{name}.sp", "\n".join(deck) + "\n", timeout_s=1800, folder=folder)
+    d = m.read_table(os.path.splitext(path)[0] + ".txt", 2, 100)
+    return d[:, 0], d[:, 1]

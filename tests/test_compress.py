@@ -97,3 +97,38 @@ def test_fit_at_a_second_point_short_of_3db():
     pts = c.drops(lv, g, want=(1.0, 2.0))
     vs, p, _ = c.fit(10 ** (pts[1.0] / 20), 10 ** (pts[2.0] / 20), 2.0)
     assert vs == pytest.approx(0.8, rel=0.02) and p == pytest.approx(3.0, rel=0.08)
+
+
+@pytest.mark.parametrize("k3,vs,p", [(0.18, 0.74, 2.7), (0.5, 1.0, 6.0), (0.01, 3.5, 4.9)])
+def test_fit_with_a_cubic_recovers_the_compressor(k3, vs, p):
+    a1 = c._amp_at(1.0, p, vs, k3)
+    a3 = c._amp_at(3.0, p, vs, k3)
+    fvs, fp, miss = c.fit(a1, a3, 3.0, k3)
+    assert fvs == pytest.approx(vs, rel=0.01)
+    assert fp == pytest.approx(p, rel=0.03)
+    assert abs(miss) < 0.01
+
+
+def test_shape_small_signal_cubic():
+    # f(x) = x - k3 x^3 + ... whatever the knee
+    for p in (2.0, 2.5, 9.0):
+        x = 1e-3
+        assert (x - c.shape(x, 0.8, p, 0.4)) / x ** 3 == pytest.approx(0.4, rel=1e-3)
+    assert c.shape(0.5, 0.0, 2.0, 0.0) == 0.5              # nothing: a wire
+
+
+def test_shape_rises_with_a_cubic():
+    x = np.linspace(0, 20, 2001)
+    for p in (1.0, 3.0, 20.0):
+        assert np.all(np.diff(c.shape(x, 0.7, p, 0.5)) > -1e-12)
+
+
+def test_fit_refuses_an_expansive_cubic():
+    with pytest.raises(MeasureError):
+        c.fit(1.0, 1.5, 3.0, -0.1)
+
+
+def test_cubic_alone_past_the_1db_point_fails():
+    # a cubic so large that, at any knee, it takes 1 dB before the asked 1-dB point
+    with pytest.raises(MeasureError):
+        c.fit(1.0, 1.5, 3.0, 50.0)

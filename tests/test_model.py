@@ -105,3 +105,90 @@ def test_codes_are_told_apart():
     # the check above would miss a code mixed up with its neighbour only if these met
     for k in range(1, 16):
         assert abs(expected(1, k, 2.4e9) - expected(1, k - 1, 2.4e9)) > 1e-3 * abs(expected(1, k, 2.4e9))
+
+
+def run_tran(osdi, tmp_path, extra, source, t_stop, name):
+    """The model at (1, 15) with the pins forced by an ideal source; v(outp,outn) over time."""
+    deck = "\n".join([
+        "model compressor", card() + "\n" + "\n".join("+ " + x for x in extra),
+        "Vdd vdd 0 1.8", f"Bin inp inn v = {source}", "Rref inn 0 1e9",
+        "Vr rng 0 1.8", "Vg3 g3 0 1.8", "Vg2 g2 0 1.8", "Vg1 g1 0 1.8", "Vg0 g0 0 1.8",
+        "Rl outp outn 200",
+        "N1 inp inn outp outn rng g3 g2 g1 g0 vdd 0 gm",
+        ".control", f"pre_osdi {osdi}", "option method=gear",
+        f"tran 8e-12 {t_stop:g} 0 7.77e-12", "linearize",
+        f"wrdata {name}.txt v(outp,outn)", ".endc", ".end"])
+    (tmp_path / f"{name}.sp").write_text(deck + "\n")
+    subprocess.run(["ngspice", "-b", f"{name}.sp"], capture_output=True, text=True,
+                   cwd=tmp_path, timeout=120)
+    d = np.loadtxt(tmp_path / f"{name}.txt")
+    return d[:, 0], d[:, 1]
+
+
+def test_compressor_as_its_equation(osdi, tmp_path):
+    # the attenuator's compressor alone (the pins forced): the fundamental falls as
+    # gibat/compress.py's shape does, with its cubic and its knee
+    from gibat import compress
+    from gibat import measure as m
+    k3, vs, p = 0.2, 1.0, 2.0
+    extra = [f"a1_k3={k3}", f"a1_vs={vs}", f"a1_p={p}"]
+    gains = []
+    for a in (0.01, 1.2):
+        t, v = run_tran(osdi, tmp_path, extra, f"{a}*sin(2*pi*2.4e9*time)", 12e-9, f"a{a}")
+        gains.append(m.gain_db(m.tone(t, v, 2.4e9, 6e-9, 12e-9) / a))
+    assert gains[1] - gains[0] == pytest.approx(compress.gain_db(1.2, vs, p, k3), abs=0.02)
+    assert compress.gain_db(1.2, vs, p, k3) < -2.0          # a real drop, not noise
+
+
+def test_cubic_through_the_model(osdi, tmp_path):
+    # two tones of 0.05 V at the pins: the model's products give back its own cubic
+    from gibat import twotone
+    k3, a = 0.3, 0.05
+    extra = [f"a1_k3={k3}", "a1_vs=2.0", "a1_p=3"]
+    f1, f2 = 2.4e9, 2.5e9
+    t, v = run_tran(osdi, tmp_path, extra,
+                    f"{a}*(sin(2*pi*{f1:g}*time) + sin(2*pi*{f2:g}*time))", 16e-9, "tt")
+    lo = twotone.lines(t, v, f1, f2, 6e-9)
+    # the pins carry the two tones alone; the network after the compressor is linear
+    ratio = abs(lo["im3_1"]) / abs(lo["f1"])
+    gain_im3 = abs(expected(1, 15, 2 * f1 - f2)) / abs(expected(1, 15, f1))
+    assert ratio / gain_im3 == pytest.approx(0.75 * k3 * a * a, rel=0.03)
+
+
+@pytest.mark.parametrize("rng,k", [(1, 15), (0, 15), (1, 6)])
+def test_levels_solve_the_model(osdi, tmp_path, rng, k):
+    # gibat/modelfit.levels against the model itself: 100 ohm source, mixer load, wire loads
+    from gibat import modelfit as mf
+    wires = {"cw_in": 30e-15, "cw_ap": 20e-15, "cw_op": 30e-15, "cw_out": 20e-15}
+    c = mf.Card()
+    for line in card().splitlines()[1:]:
+        name, value = line[2:].split("=")
+        if name != "rdc":
+            c.add(name, float(value), "", "", "")
+    for name, value in wires.items():
+        c.add(name, value, "F", "", "")
+    want = mf.levels(c, (rng, k), 0.05, 2.4e9)
+    bits = [(k >> (3 - i)) & 1 for i in range(4)]
+    deck = "\n".join([
+        "levels", card() + "\n" + "\n".join(f"+ {n}={v}" for n, v in wires.items()),
+        "Vdd vdd 0 1.8", "Vs ep en dc 0 ac 0.05", "Rsp ep inp 50", "Rsn en inn 50", "Rref en 0 1e9",
+        f"Vr rng 0 {1.8 * rng}"] + [f"Vg{3 - i} g{3 - i} 0 {1.8 * b}" for i, b in enumerate(bits)] + [
+        "Rl outp outn 200", "Cl outp outn 150f",
+        "N1 inp inn outp outn rng g3 g2 g1 g0 vdd 0 gm",
+        ".control", f"pre_osdi {osdi}", "ac lin 1 2.4e9 2.4e9",
+        "let vi = v(inp,inn)", "let vo = v(outp,outn)",
+        "print real(vi) imag(vi) real(vo) imag(vo)", ".endc", ".end"])
+    (tmp_path / "l.sp").write_text(deck + "\n")
+    out = subprocess.run(["ngspice", "-b", "l.sp"], capture_output=True, text=True,
+                         cwd=tmp_path, timeout=120).stdout
+    got = {}
+    for ln in out.splitlines():
+        f = ln.split()
+        if len(f) == 3 and f[1] == "=":
+            got[f[0]] = float(f[2])
+    assert len(got) == 4, out
+    vi = got["real(vi)"] + 1j * got["imag(vi)"]
+    vo = got["real(vo)"] + 1j * got["imag(vo)"]
+    # the model's dc references (1 Mohm a node) are not in levels: 1e-4 is their size
+    assert abs(want["pins"] - vi) <= 1e-3 * abs(vi)
+    assert abs(want["out"] - vo) <= 1e-3 * abs(vo)
