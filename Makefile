@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS   ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise stages p1db powerup bias_loop func_all func model model_p1db
+BENCHES := ac noise stages p1db powerup bias_loop func_all func model model_p1db model_drive
 CROSSED := sf_cold_lo,sf_cold_hi,sf_hot_lo,sf_hot_hi,fs_cold_lo,fs_cold_hi,fs_hot_lo,fs_hot_hi,ff_hot_lo,ss_cold_hi,ss_cold_rclo,ss_hot_rclo,ff_cold_rchi,ff_hot_rchi,ss_cold_rhcl,ss_hot_rlch,ff_cold_rhcl,ff_hot_rlch,sf_cold_lo_rchi,fs_cold_lo_rchi
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -53,11 +53,13 @@ datasheet-check:
 	cp doc/plots/gibat_vga_layout.png build/datasheet/plots/
 	$(PYTHON) -m gibat.datasheet --build build/signoff --out build/datasheet
 
-# long records on the model: parameters from bench model_p1db at every corner
-# (a missed row does not stop it; records.py fails on any missing or short log)
+# long records on the model: benches model_p1db and model_drive at every corner (the
+# check runs them at tt), then the model's own records from model_p1db's cards (a missed
+# row does not stop it; records.py fails on any missing or short log)
+CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 records: layout model
-	-signoff sim signoff/gibat.toml model_p1db -j $(JOBS) --out build/records
-	$(PYTHON) -m gibat.records --runs build/records/spec/model_p1db --osdi build/gibat.osdi --out doc/records.md --jobs $(JOBS)
+	-signoff sim signoff/gibat.toml model_p1db model_drive --corner $(CORNERS) -j $(JOBS) --out build/records
+	$(PYTHON) -m gibat.records --runs build/records/spec --osdi build/gibat.osdi --out doc/records.md --jobs $(JOBS)
 
 corners: layout
 	signoff sim signoff/gibat.toml $(BENCHES) -j $(JOBS) --out build/signoff/gibat.corners

@@ -290,7 +290,7 @@ def block_cubic(name, lines, vecs, what):
     print(f"# {name} ({what}): {abs(li['f1']):.4g} V a tone at the input, products "
           f"{dbc:.1f} dBc at the output; cubic {k1.real:.4g} {k1.imag:+.4g}j, "
           f"{k2.real:.4g} {k2.imag:+.4g}j V^-2 (the two sides)")
-    return 0.5 * (k1 + k2)
+    return 0.5 * (k1 + k2), dbc
 
 
 def compression(yc15, wl):
@@ -325,13 +325,13 @@ def compression(yc15, wl):
         lv, g, line = mf.curve_line(f"comp_{name} ({vecs[0]}; {vecs[1]} over {vecs[0]})",
                                     v[:, 0], v[:, 1] / v[:, 0])
         print(line)
-        k3 = 0.0
+        k3, dbc = 0.0, 0.0
         if mf.compresses(lv, g):
-            k3 = block_cubic(f"im3_{name}", deck(two_tone_drive(a_tt)), vecs, what)
+            k3, dbc = block_cubic(f"im3_{name}", deck(two_tone_drive(a_tt)), vecs, what)
         src_k3 = (f"two-tone of the block alone at {BLOCK_TONES[0] / 1e9:g} and "
                   f"{BLOCK_TONES[1] / 1e9:g} GHz, at the level it has in the channel's two-tone "
                   f"({state[0]}, {state[1]}), {TT_DBM:g} dBm a tone")
-        for ln in mf.compressor(CARD, prefix, lv, g, k3, what, src, src_k3):
+        for ln in mf.compressor(CARD, prefix, lv, g, k3, dbc, what, src, src_k3):
             print(ln)
 
 

@@ -18,6 +18,10 @@ WIRES = (("cw_in", ("inp", "inn")), ("cw_ap", ("ap", "an")),
          ("cw_op", ("op", "on")), ("cw_out", ("outp", "outn")))
 R_LOAD, C_LOAD = 200.0, 150e-15          # the mixer, as benches/fixture.inc has it
 R_SOURCE = 100.0
+# a block whose two-tone products lie under this at its output carries no cubic: the
+# two-tone does not resolve it there (the attenuator's rise 8 dB, not 12, for 6 dB more
+# drive), and it takes nothing from the channel's IIP3 (design notes, 72)
+CUBIC_FLOOR_DBC = -90.0
 
 
 class Card:
@@ -197,11 +201,12 @@ def compresses(lv: Sequence[float], g: Sequence[float]) -> bool:
 
 
 def compressor(card: Card, prefix: str, lv: Sequence[float], g: Sequence[float],
-               k3: complex, what: str, src: str, src_k3: str) -> List[str]:
-    """The block's compressor: its small-signal cubic k3 (from its two-tone; the real,
-    memoryless part) and Rapp's knee at its 1 and 3 dB points (from its staircase). A
-    sweep that never compresses by 1 dB leaves the compressor out (k3 = vs = 0); an
-    expansive cubic is left out (k3 = 0). Returns the log lines."""
+               k3: complex, k3_dbc: float, what: str, src: str, src_k3: str) -> List[str]:
+    """The block's compressor: its small-signal cubic k3 (from its two-tone, whose
+    products lie k3_dbc under its tones at the output; the real, memoryless part) and
+    Rapp's knee at its 1 and 3 dB points (from its staircase). A sweep that never
+    compresses by 1 dB leaves the compressor out (k3 = vs = 0); a cubic under the floor
+    or expansive is left out (k3 = 0). Returns the log lines."""
     out = []
     try:
         compress.drops(lv, g, want=(1.0,))
@@ -212,7 +217,12 @@ def compressor(card: Card, prefix: str, lv: Sequence[float], g: Sequence[float],
         card.left_out.append(f"{prefix} ({what}): {exc} dBV")
         return out
     kr = float(np.real(k3))
-    if kr < 0:
+    if k3_dbc < CUBIC_FLOOR_DBC:
+        out.append(f"# {prefix}: products {k3_dbc:.1f} dBc, under the floor ({CUBIC_FLOOR_DBC:g} "
+                   f"dBc): no cubic (the two-tone gave {kr:.4g} V^-2); the knee alone")
+        src_k3 = f"{src_k3}: products {k3_dbc:.1f} dBc, under the floor, so none"
+        k3, kr = 0j, 0.0
+    elif kr < 0:
         out.append(f"# {prefix}: expansive cubic {kr:.4g} V^-2 left out; the knee alone")
         card.left_out.append(f"{prefix}_k3 ({what}): expansive cubic {kr:.4g} V^-2")
         kr = 0.0

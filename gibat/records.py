@@ -99,6 +99,9 @@ def compression(folder: str, root: str, osdi: str) -> Dict[Tuple[int, int], floa
 
 
 BENCH_FIGS = ("gain_err_db", "band_err_db", "ip1db_err_db")
+DRIVE_FIGS = ("iip3_err_db", "iip3_model_dbm", "iip3_tr_dbm", "gain_maxin_err_db")
+P1_STATES = [(1, 15), (1, 8), (1, 1), (0, 15)]
+MAXIN_STATES = [(0, 1), (0, 15), (1, 1)]
 
 
 def bench_log(folder: str) -> Dict:
@@ -132,9 +135,35 @@ def bench_log(folder: str) -> Dict:
     for name in BENCH_FIGS:
         if name not in figs:
             raise m.MeasureError(f"{path}: no figure {name}")
-    if len(ip1) != 5 or sorted(band) != [2.2e9, 2.4e9, 2.6e9] or any(len(v) != 32 for v in band.values()):
+    if sorted(ip1) != sorted(P1_STATES) or sorted(band) != [2.2e9, 2.4e9, 2.6e9] or any(len(v) != 32 for v in band.values()):
         raise m.MeasureError(f"{path}: {len(ip1)} IP1dB states, band at {sorted(band)}: incomplete")
     return {"figs": figs, "ip1db": ip1, "band": band, "left": left}
+
+
+def drive_log(folder: str) -> Dict:
+    """What bench model_drive printed at this corner: its figures, and both channels' gain
+    at each range's largest operating input (state: level, transistors, model)."""
+    path = os.path.join(folder, "command.log")
+    if not os.path.isfile(path):
+        raise m.MeasureError(f"{path}: no such file (run bench model_drive first)")
+    figs, maxin = {}, {}
+    for ln in open(path).read().splitlines():
+        f = ln.split()
+        try:
+            if len(f) == 3 and f[1] == "=" and not ln.startswith("#"):
+                figs[f[0]] = float(f[2])
+            elif ln.startswith("# maxin ") and f[2] != "rng":
+                if len(f) != 8:
+                    raise ValueError
+                maxin[(int(f[2]), int(f[3]))] = (float(f[4]), float(f[5]), float(f[6]))
+        except ValueError:
+            raise m.MeasureError(f"{path}: garbled line {ln!r}") from None
+    for name in DRIVE_FIGS:
+        if name not in figs:
+            raise m.MeasureError(f"{path}: no figure {name}")
+    if sorted(maxin) != sorted(MAXIN_STATES):
+        raise m.MeasureError(f"{path}: largest-input gain of {sorted(maxin)}: incomplete")
+    return {"figs": figs, "maxin": maxin}
 
 
 def verdict(ok: bool) -> str:
@@ -143,7 +172,8 @@ def verdict(ok: bool) -> str:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
-    ap.add_argument("--runs", required=True, help="model bench run folders, one a corner")
+    ap.add_argument("--runs", required=True,
+                    help="the run's spec folder: model_p1db/CORNER and model_drive/CORNER")
     ap.add_argument("--osdi", required=True)
     ap.add_argument("--out", required=True)
     ap.add_argument("--jobs", type=int, default=1)
@@ -156,16 +186,18 @@ def main(argv=None) -> int:
     when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     osdi = os.path.abspath(args.osdi)
     comp_rows, band_rows, edge_rows, ovl_rows, ovl_tables, sum_rows = [], [], [], [], [], []
-    folders = [os.path.join(args.runs, c) for c in CORNERS]
+    drive_rows, maxin_rows = [], []
+    folders = [os.path.join(args.runs, "model_p1db", c) for c in CORNERS]
     for folder in folders:
         if not os.path.isfile(os.path.join(folder, "gibat_model.inc")):
             raise m.MeasureError(f"{folder}: no gibat_model.inc (run the model bench first)")
     logs = [bench_log(folder) for folder in folders]
+    drives = [drive_log(os.path.join(args.runs, "model_drive", c)) for c in CORNERS]
     with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
         swept = list(pool.map(sweeps, folders, [root] * 5, [osdi] * 5))
         compressed = list(pool.map(compression, folders, [root] * 5, [osdi] * 5))
     left_out = []
-    for c, (h, f), p1, log in zip(CORNERS, swept, compressed, logs):
+    for c, (h, f), p1, log, drv in zip(CORNERS, swept, compressed, logs, drives):
         left_out += [f"{c}: {x}" for x in log["left"]]
         # compression, every state but code 0
         for s in STATES:
@@ -207,8 +239,15 @@ def main(argv=None) -> int:
         # model against transistors, as bench model_p1db found it
         fg = log["figs"]
         gaps = " ".join(f"({s[0]}, {s[1]}) {mod - tr:+.2f}" for s, (tr, mod) in log["ip1db"].items())
+        dg = drv["figs"]
         sum_rows.append(f"| {c} | {fg['gain_err_db']:.3f} | {fg['band_err_db']:.3f} | "
-                        f"{fg['ip1db_err_db']:.2f} | {gaps} |")
+                        f"{fg['ip1db_err_db']:.2f} | {gaps} | {dg['iip3_err_db']:.2f} | "
+                        f"{dg['gain_maxin_err_db']:.2f} |")
+        drive_rows.append(f"| {c} | {dg['iip3_model_dbm']:.2f} | {dg['iip3_tr_dbm']:.2f} | "
+                          f"{dg['iip3_model_dbm'] - dg['iip3_tr_dbm']:+.2f} |")
+        for s, (p, g_tr, g_mod) in sorted(drv["maxin"].items(), reverse=True):
+            maxin_rows.append(f"| {c} | ({s[0]}, {s[1]}) | {p:+.1f} | {g_mod:.2f} | {g_tr:.2f} | "
+                              f"{g_mod - g_tr:+.2f} |")
     n_comp_fail = sum("fail" in r for r in comp_rows)
     n_band_fail = sum("fail" in r for r in band_rows)
     out = [
@@ -228,14 +267,32 @@ def main(argv=None) -> int:
         "",
         "## Model against transistors",
         "",
-        "As bench model_p1db found it at each corner: the worst gain gap over the 32 states at "
-        "2.4 GHz (row `model`, limit 0.5 dB), at 2.2 and 2.6 GHz (row `model_band`, 0.5 dB), "
-        "the worst IP1dB gap over (1, 15), (1, 8), (1, 1) and (0, 15) (row `model_ip1db`, "
-        "1 dB), and each benched state's IP1dB gap, model minus transistors ((0, 1) is row "
-        "`model_ip1db_low1`, 1 dB). Rows missed stand in signoff/pending.",
+        "As benches model_p1db and model_drive found it at each corner: the worst gain gap over "
+        "the 32 states at 2.4 GHz (row `model`, limit 0.5 dB), at 2.2 and 2.6 GHz (row "
+        "`model_band`, 0.5 dB), the worst IP1dB gap over (1, 15), (1, 8), (1, 1) and (0, 15) "
+        "(row `model_ip1db`, 1 dB) and each state's gap, model minus transistors, the IIP3 gap "
+        "of (1, 15) (row `model_iip3`, 1 dB) and the worst gain gap at the largest operating "
+        "input (row `model_gain_maxin`, 1 dB). The check judges the last three rows at tt; "
+        "the other corners are recorded here. Rows missed stand in signoff/pending.",
         "",
-        "| corner | gain gap, 2.4 GHz (dB) | gain gap, 2.2 and 2.6 GHz (dB) | IP1dB gap, worst of four (dB) | IP1dB gap by state (dB) |",
-        "|---|---|---|---|---|"] + sum_rows + [
+        "| corner | gain gap, 2.4 GHz (dB) | gain gap, 2.2 and 2.6 GHz (dB) | IP1dB gap, worst of four (dB) | IP1dB gap by state (dB) | IIP3 gap (dB) | gain gap at the largest input (dB) |",
+        "|---|---|---|---|---|---|---|"] + sum_rows + [
+        "",
+        "## Two-tone and the largest operating input",
+        "",
+        "Bench model_drive at each corner, on the model and on transistors. IIP3 of state "
+        "(1, 15): tones at 2.400 and 2.410 GHz of -25 dBm each from the 100 ohm source, the "
+        "output's lines by DFT over one beat period (100 ns) once settled, the lower side.",
+        "",
+        "| corner | IIP3, model (dBm) | IIP3, transistors (dBm) | gap (dB) |",
+        "|---|---|---|---|"] + drive_rows + [
+        "",
+        "Gain from the source EMF to the load at each range's largest operating input (dBm "
+        "available; provisional levels until the stress bench gives them), one tone of 8 ns "
+        "measured over its last 4 ns.",
+        "",
+        "| corner | state | input (dBm) | gain, model (dB) | gain, transistors (dB) | gap (dB) |",
+        "|---|---|---|---|---|---|"] + maxin_rows + [
         "",
         "## Compression of every state",
         "",
@@ -244,7 +301,7 @@ def main(argv=None) -> int:
         f"staircase from {P_LEVELS[0]:.0f} to {P_LEVELS[-1]:+.0f} dBm in 1 dB steps of "
         f"{T_LEVEL * 1e9:.0f} ns, 2.4 GHz. Limit held: {IP1DB_MIN:.0f} dBm, the "
         "specification's row at maximum gain. The transistors' column holds bench model_p1db's "
-        "transistor staircases (1 dB steps about the model's knee) at its five states. "
+        "transistor staircases (two levels 0.75 dB either side of the model's knee) at its four states. "
         + ("Compressors left out of the model because their block sweep never reaches 1 dB: "
            + "; ".join(left_out) + ". " if left_out else "")
         + f"Failures: {n_comp_fail} of {len(comp_rows)}.",

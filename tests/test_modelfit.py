@@ -86,7 +86,8 @@ def staircase(k3, vs, p, lo=-40.0, hi=12.0):
 def test_compressor_from_a_known_block():
     lv, g = staircase(0.18, 0.74, 2.7)
     card = mf.Card()
-    notes = mf.compressor(card, "s", lv, g, complex(0.18, 0.05), "follower", "stairs", "two-tone")
+    notes = mf.compressor(card, "s", lv, g, complex(0.18, 0.05), -54.0, "follower", "stairs",
+                           "two-tone")
     assert notes == []
     assert card["s_k3"] == pytest.approx(0.18)
     assert card["s_vs"] == pytest.approx(0.74, rel=0.02) and card["s_p"] == pytest.approx(2.7, rel=0.05)
@@ -96,7 +97,7 @@ def test_compressor_left_out_when_never_1db():
     lv = np.array([-40.0, -37.0] + list(np.arange(-20.0, 20.01, 1.0)))
     g = -11.3 + 0.01 * np.maximum(lv, 0)           # rises, never falls
     card = mf.Card()
-    mf.compressor(card, "a0", lv, g, 0.0, "attenuator, range 0", "stairs", "two-tone")
+    mf.compressor(card, "a0", lv, g, 0.0, 0.0, "attenuator, range 0", "stairs", "two-tone")
     assert (card["a0_k3"], card["a0_vs"]) == (0.0, 0.0)
     assert len(card.left_out) == 1 and not mf.compresses(lv, g)
 
@@ -104,6 +105,18 @@ def test_compressor_left_out_when_never_1db():
 def test_expansive_cubic_left_out_and_said():
     lv, g = staircase(0.0, 1.0, 3.0)
     card = mf.Card()
-    notes = mf.compressor(card, "c", lv, g, complex(-0.05, 0), "gm units", "stairs", "two-tone")
+    notes = mf.compressor(card, "c", lv, g, complex(-0.05, 0), -60.0, "gm units", "stairs", "two-tone")
     assert card["c_k3"] == 0.0 and "expansive" in notes[0]
     assert card["c_vs"] == pytest.approx(1.0, rel=0.02)
+
+
+def test_cubic_under_the_floor_left_out_and_said():
+    lv, g = staircase(0.0, 3.5, 4.9, hi=16.0)
+    card = mf.Card()
+    notes = mf.compressor(card, "a1", lv, g, complex(0.0144, 0.004), -104.8, "attenuator",
+                          "stairs", "two-tone")
+    assert card["a1_k3"] == 0.0 and "under the floor" in notes[0]
+    # just over the floor, carried
+    card = mf.Card()
+    mf.compressor(card, "a1", lv, g, complex(0.0144, 0.004), -89.0, "attenuator", "stairs", "two-tone")
+    assert card["a1_k3"] == pytest.approx(0.0144)
