@@ -991,6 +991,10 @@ def build(build_dir: str, out: str, no_model: bool, command: str) -> str:
 
 def model_md(run: Run, chan: Config, corners: List[str], p1: Dict) -> str:
     rows, params, tt = [], {}, None
+    # bench model_p1db runs at tt in the check; its five corners are in records.md
+    corners = [c for c in corners if os.path.isfile(run.spec(CHANNEL, "model_p1db", c, "command.log"))]
+    if TYPICAL not in corners:
+        raise DatasheetError(f"{run.spec(CHANNEL, 'model_p1db', TYPICAL, 'command.log')}: no such file")
     for c in corners:
         path = run.spec(CHANNEL, "model_p1db", c, "command.log")
         figs, params[c], table = read_model(path)
@@ -1005,7 +1009,9 @@ def model_md(run: Run, chan: Config, corners: List[str], p1: Dict) -> str:
     src = chan.source({"figure": "model.x"})
     text = (f"Bench model ({src}): the model takes its parameters from block runs at each "
             "corner and is compared with the transistor channel over the 32 states at 2.4 GHz; "
-            "its compression points stand beside those of bench p1db.\n\n")
+            "its compression points stand beside those of bench p1db. Bench model_p1db runs at "
+            + ", ".join(corners) + " in this run; `make records` runs it at every corner "
+            "([records.md](records.md)).\n\n")
     text += md_table(["corner", "worst gain gap (dB)", "worst phase gap (deg)",
                       "IP1dB high, model (dBm)", "IP1dB high, transistors (dBm)",
                       "IP1dB low, model (dBm)", "IP1dB low, transistors (dBm)"], rows)
