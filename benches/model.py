@@ -311,8 +311,8 @@ def compression(yc15, wl):
          ("v(inp,inn)", "v(ap,an)"), f"attenuator, range {r}, at the pins",
          "transient staircase of gibat_att alone from the 100 ohm source (-20 to +26 dBm), "
          "loaded by the core's code-15 input admittance", emf, (r, 15)) for r in (1, 0)] + [
-        # two small-signal levels, then 1 dB steps over the knee; no tank to settle
-        ("c", "core", core_deck, dbv(-40, -37, 3) + dbv(-5, 8, 1), 2e-9,
+        # two small-signal levels, 4 dB steps to the knee, 1 dB steps over it; no tank
+        ("c", "core", core_deck, dbv(-40, -37, 3) + dbv(-25, -9, 4) + dbv(-5, 8, 1), 2e-9,
          ("v(ap,an)", "i(Vmp)-i(Vmn)"), "gm units, at ap-an",
          "transient staircase of gibat_vga alone at code 15, driven at ap-an, outputs held "
          "at vdd", abs(at[1]["ap"]), (1, 15)),

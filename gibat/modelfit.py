@@ -212,6 +212,7 @@ def compressor(card: Card, prefix: str, lv: Sequence[float], g: Sequence[float],
         compress.drops(lv, g, want=(1.0,))
     except compress.NotReached as exc:
         card.add(f"{prefix}_k3", 0, "V^-2", f"{what}: left out, {exc} dBV", src)
+        card.add(f"{prefix}_h", 0, "", f"{what}: left out", src)
         card.add(f"{prefix}_vs", 0, "V", f"{what}: left out", src)
         card.add(f"{prefix}_p", 2, "", f"{what}: unused (left out)", src)
         card.left_out.append(f"{prefix} ({what}): {exc} dBV")
@@ -234,12 +235,16 @@ def compressor(card: Card, prefix: str, lv: Sequence[float], g: Sequence[float],
                            "level; no second point to fit")
     pts = compress.drops(lv, g, want=(1.0, d2))
     a1, a3 = 10 ** (pts[1.0] / 20), 10 ** (pts[d2] / 20)
-    vs, p, miss = compress.fit(a1, a3, d2, kr)
+    h, vs, p, miss, rms = compress.fit_plateau(lv, g, a1, a3, d2, kr)
     note = "" if abs(miss) < 0.01 else f"; knee held at p = {p:.3g}, its {d2:g}-dB point off by {miss:+.2f} dB"
     if d2 != 3.0:
         note += f"; the sweep ends at {deepest:.2f} dB, so fitted at 1 and {d2:g} dB"
     card.add(f"{prefix}_k3", kr, "V^-2", f"{what}: small-signal cubic (quadrature part "
              f"{float(np.imag(k3)):.3g} V^-2 not carried)", src_k3)
+    plateau = (f"the cubic levels off {-20 * math.log10(1 - h):.2f} dB down" if h > 0
+               else "the cubic runs into the knee")
+    card.add(f"{prefix}_h", h, "", f"{what}: {plateau} (best fit under the 1-dB point, "
+             f"{rms:.3f} dB RMS)", src)
     card.add(f"{prefix}_vs", vs, "V", f"{what}: level; 1 dB at {a1:.3g} V peak, "
              f"{d2:g} dB at {a3:.3g} V{note}", src)
     card.add(f"{prefix}_p", p, "", f"{what}: knee", src)

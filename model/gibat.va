@@ -6,10 +6,15 @@
 `define Y(g, c, x) ((g)*(x) + (c)*ddt(x))
 // pin read as a level
 `define LVL(x) (0.5*(1 + tanh((V(x, vss) - 0.5*V(vdd, vss))/vpin)))
-// compressor, small-signal gain 1: f(x) = x / (1 + 2 p k3 x^2 + (x/vs)^(2p))^(1/(2p)),
-// f = x - k3 x^3 + ... at small x; vs, p Rapp's level and knee (vs = 0: no knee)
+// compressor, small-signal gain 1; f = x - k3 x^3 + ... at small x; vs, p Rapp's level
+// and knee (vs = 0: no knee). Its cubic runs into the knee (h = 0),
+//     f(x) = x / (1 + 2 p k3 x^2 + (x/vs)^(2p))^(1/(2p)),
+// or levels off at a loss h before it (h > 0),
+//     f(x) = x (1 - k3 x^2 / (1 + k3 x^2 / h)) / (1 + (x/vs)^(2p))^(1/(2p))
 `define KNEE(x, vs, p) ((vs) > 0 ? pow((x)*(x)/((vs)*(vs)) + 1e-30, p) : 0)
-`define SAT(x, k3, vs, p) ((x)/pow(1 + 2*(p)*(k3)*(x)*(x) + `KNEE(x, vs, p), 0.5/(p)))
+`define SAT(x, k3, h, vs, p) ((h) > 0 \
+    ? (x)*(1 - (k3)*(x)*(x)/(1 + (k3)*(x)*(x)/((h) + 1e-30)))/pow(1 + `KNEE(x, vs, p), 0.5/(p)) \
+    : (x)/pow(1 + 2*(p)*(k3)*(x)*(x) + `KNEE(x, vs, p), 0.5/(p)))
 // weight of code (b3 b2 b1 b0): 1 at that code, 0 at every other
 `define W(b3, b2, b1, b0) (((b3) ? l3 : 1 - l3)*((b2) ? l2 : 1 - l2)*((b1) ? l1 : 1 - l1)*((b0) ? l0 : 1 - l0))
 // the core's two-port at the pins' code: each code's own, weighted
@@ -31,11 +36,11 @@ module gibat(inp, inn, outp, outn, rng, g3, g2, g1, g0, vdd, vss);
     // attenuator, high range (bypass): differential two-port, y = g + j w c
     parameter real a1_y11_g = 0, a1_y11_c = 0, a1_y12_g = 0, a1_y12_c = 0;
     parameter real a1_y21_g = 0, a1_y21_c = 0, a1_y22_g = 0, a1_y22_c = 0;
-    parameter real a1_k3 = 0 from [0:inf), a1_vs = 0 from [0:inf), a1_p = 2 from [0.5:20];   // at the pins
+    parameter real a1_k3 = 0 from [0:inf), a1_h = 0 from [0:0.2), a1_vs = 0 from [0:inf), a1_p = 2 from [0.5:20];   // at the pins
     // attenuator, low range
     parameter real a0_y11_g = 0, a0_y11_c = 0, a0_y12_g = 0, a0_y12_c = 0;
     parameter real a0_y21_g = 0, a0_y21_c = 0, a0_y22_g = 0, a0_y22_c = 0;
-    parameter real a0_k3 = 0 from [0:inf), a0_vs = 0 from [0:inf), a0_p = 2 from [0.5:20];
+    parameter real a0_k3 = 0 from [0:inf), a0_h = 0 from [0:0.2), a0_vs = 0 from [0:inf), a0_p = 2 from [0.5:20];
 
     // core at each code k: two-port ap-an to op-on
     parameter real c0_y11_g = 0, c0_y11_c = 0, c0_y12_g = 0, c0_y12_c = 0, c0_y21_g = 0, c0_y21_c = 0, c0_y22_g = 0, c0_y22_c = 0;
@@ -54,7 +59,7 @@ module gibat(inp, inn, outp, outn, rng, g3, g2, g1, g0, vdd, vss);
     parameter real c13_y11_g = 0, c13_y11_c = 0, c13_y12_g = 0, c13_y12_c = 0, c13_y21_g = 0, c13_y21_c = 0, c13_y22_g = 0, c13_y22_c = 0;
     parameter real c14_y11_g = 0, c14_y11_c = 0, c14_y12_g = 0, c14_y12_c = 0, c14_y21_g = 0, c14_y21_c = 0, c14_y22_g = 0, c14_y22_c = 0;
     parameter real c15_y11_g = 0, c15_y11_c = 0, c15_y12_g = 0, c15_y12_c = 0, c15_y21_g = 0, c15_y21_c = 0, c15_y22_g = 0, c15_y22_c = 0;
-    parameter real c_k3 = 0 from [0:inf), c_vs = 0 from [0:inf), c_p = 2 from [0.5:20];     // gm units, at ap-an
+    parameter real c_k3 = 0 from [0:inf), c_h = 0 from [0:0.2), c_vs = 0 from [0:inf), c_p = 2 from [0.5:20];     // gm units, at ap-an
 
     // tank, differential: G || C || (L + R), L centre-tapped to vdd
     parameter real t_g = 1e-3 from [0:inf), t_c = 1e-12 from [0:inf);
@@ -63,7 +68,7 @@ module gibat(inp, inn, outp, outn, rng, g3, g2, g1, g0, vdd, vss);
     // follower: two-port op-on to outp-outn (Thevenin source: Av = -y21/y22, Zo = 1/y22)
     parameter real s_y11_g = 0, s_y11_c = 0, s_y12_g = 0, s_y12_c = 0;
     parameter real s_y21_g = 0, s_y21_c = 0, s_y22_g = 0.02, s_y22_c = 0;
-    parameter real s_k3 = 0 from [0:inf), s_vs = 0 from [0:inf), s_p = 2 from [0.5:20];     // at op-on
+    parameter real s_k3 = 0 from [0:inf), s_h = 0 from [0:0.2), s_vs = 0 from [0:inf), s_p = 2 from [0.5:20];     // at op-on
 
     // wire loads, each side to vss
     parameter real cw_in = 0 from [0:inf), cw_ap = 0 from [0:inf);
@@ -88,8 +93,8 @@ module gibat(inp, inn, outp, outn, rng, g3, g2, g1, g0, vdd, vss);
         // attenuator: each range's two-port, its forward transfer compressed
         I(inp, inn) <+ r*(`Y(a1_y11_g, a1_y11_c, v1) + `Y(a1_y12_g, a1_y12_c, v2))
                      + (1 - r)*(`Y(a0_y11_g, a0_y11_c, v1) + `Y(a0_y12_g, a0_y12_c, v2));
-        I(ap, an) <+ r*(`Y(a1_y21_g, a1_y21_c, `SAT(v1, a1_k3, a1_vs, a1_p)) + `Y(a1_y22_g, a1_y22_c, v2))
-                   + (1 - r)*(`Y(a0_y21_g, a0_y21_c, `SAT(v1, a0_k3, a0_vs, a0_p)) + `Y(a0_y22_g, a0_y22_c, v2));
+        I(ap, an) <+ r*(`Y(a1_y21_g, a1_y21_c, `SAT(v1, a1_k3, a1_h, a1_vs, a1_p)) + `Y(a1_y22_g, a1_y22_c, v2))
+                   + (1 - r)*(`Y(a0_y21_g, a0_y21_c, `SAT(v1, a0_k3, a0_h, a0_vs, a0_p)) + `Y(a0_y22_g, a0_y22_c, v2));
 
         // core: the two-port of the code on the pins
         y11g = 0; y11c = 0; y12g = 0; y12c = 0; y21g = 0; y21c = 0; y22g = 0; y22c = 0;
@@ -109,7 +114,7 @@ module gibat(inp, inn, outp, outn, rng, g3, g2, g1, g0, vdd, vss);
         `CODE(`W(1,1,0,1), c13_y11_g, c13_y11_c, c13_y12_g, c13_y12_c, c13_y21_g, c13_y21_c, c13_y22_g, c13_y22_c)
         `CODE(`W(1,1,1,0), c14_y11_g, c14_y11_c, c14_y12_g, c14_y12_c, c14_y21_g, c14_y21_c, c14_y22_g, c14_y22_c)
         `CODE(`W(1,1,1,1), c15_y11_g, c15_y11_c, c15_y12_g, c15_y12_c, c15_y21_g, c15_y21_c, c15_y22_g, c15_y22_c)
-        v2c = `SAT(v2, c_k3, c_vs, c_p);
+        v2c = `SAT(v2, c_k3, c_h, c_vs, c_p);
         I(ap, an) <+ `Y(y11g, y11c, v2) + `Y(y12g, y12c, v3);
         I(op, on) <+ `Y(y21g, y21c, v2c) + `Y(y22g, y22c, v3);
 
@@ -119,7 +124,7 @@ module gibat(inp, inn, outp, outn, rng, g3, g2, g1, g0, vdd, vss);
         V(on, vdd) <+ 0.5*t_l*ddt(I(on, vdd)) + 0.5*t_r*I(on, vdd);
 
         // follower, in Norton form: i_out = y22 v_out + y21 v_in
-        v3c = `SAT(v3, s_k3, s_vs, s_p);
+        v3c = `SAT(v3, s_k3, s_h, s_vs, s_p);
         I(op, on) <+ `Y(s_y11_g, s_y11_c, v3) + `Y(s_y12_g, s_y12_c, v4);
         I(outp, outn) <+ `Y(s_y21_g, s_y21_c, v3c) + `Y(s_y22_g, s_y22_c, v4);
 
