@@ -132,3 +132,40 @@ def test_cubic_alone_past_the_1db_point_fails():
     # a cubic so large that, at any knee, it takes 1 dB before the asked 1-dB point
     with pytest.raises(MeasureError):
         c.fit(1.0, 1.5, 3.0, 50.0)
+
+
+def test_plateau_shape_levels_off():
+    # the cubic's loss levels off at h, whatever the amplitude short of the knee
+    h, k3 = 0.05, 0.7
+    assert (0.001 - c.shape(0.001, 0.0, 3.0, k3, h)) / 0.001 ** 3 == pytest.approx(k3, rel=1e-3)
+    assert c.shape(100.0, 0.0, 3.0, k3, h) / 100.0 == pytest.approx(1 - h, rel=1e-4)
+
+
+def test_fit_plateau_recovers_a_levelling_cubic():
+    k3, h, vs, p = 0.72, 0.07, 1.47, 3.7
+    amps = np.array([0.01, 0.014] + list(np.geomspace(0.06, 2.5, 30)))
+    lv = 20 * np.log10(amps)
+    g = np.array([c.gain_db(a, vs, p, k3, h) for a in amps])
+    pts = c.drops(lv, g)
+    a1, a3 = 10 ** (pts[1.0] / 20), 10 ** (pts[3.0] / 20)
+    fh, fvs, fp, miss, rms = c.fit_plateau(lv, g, a1, a3, 3.0, k3)
+    assert fh == pytest.approx(h, rel=0.05) and fp == pytest.approx(p, rel=0.05)
+    assert rms < 0.01
+
+
+def test_fit_plateau_follows_a_cubic_that_runs_into_the_knee():
+    k3, vs, p = 0.18, 0.74, 2.7
+    amps = np.array([0.02, 0.028] + list(np.geomspace(0.25, 2.0, 20)))
+    lv = 20 * np.log10(amps)
+    g = np.array([c.gain_db(a, vs, p, k3) for a in amps])
+    pts = c.drops(lv, g)
+    fh, fvs, fp, miss, rms = c.fit_plateau(lv, g, 10 ** (pts[1.0] / 20), 10 ** (pts[3.0] / 20), 3.0, k3)
+    # either form may win; the fitted shape follows the sweep under the 1-dB point
+    assert rms < 0.01 and abs(miss) < 0.01
+    for a in amps[amps < 10 ** (pts[1.0] / 20)]:
+        assert c.gain_db(a, fvs, fp, k3, fh) == pytest.approx(c.gain_db(a, vs, p, k3), abs=0.02)
+
+
+def test_plateau_refused_past_the_1db_point():
+    with pytest.raises(MeasureError):
+        c.fit(1.0, 1.5, 3.0, 0.5, 0.2)

@@ -125,19 +125,21 @@ def run_tran(osdi, tmp_path, extra, source, t_stop, name):
     return d[:, 0], d[:, 1]
 
 
-def test_compressor_as_its_equation(osdi, tmp_path):
+@pytest.mark.parametrize("h", [0.0, 0.06])
+def test_compressor_as_its_equation(osdi, tmp_path, h):
     # the attenuator's compressor alone (the pins forced): the fundamental falls as
-    # gibat/compress.py's shape does, with its cubic and its knee
+    # gibat/compress.py's shape does, with its cubic, its plateau and its knee
     from gibat import compress
     from gibat import measure as m
     k3, vs, p = 0.2, 1.0, 2.0
-    extra = [f"a1_k3={k3}", f"a1_vs={vs}", f"a1_p={p}"]
+    extra = [f"a1_k3={k3}", f"a1_h={h}", f"a1_vs={vs}", f"a1_p={p}"]
     gains = []
-    for a in (0.01, 1.2):
+    for a in (0.01, 0.6, 1.2):
         t, v = run_tran(osdi, tmp_path, extra, f"{a}*sin(2*pi*2.4e9*time)", 12e-9, f"a{a}")
         gains.append(m.gain_db(m.tone(t, v, 2.4e9, 6e-9, 12e-9) / a))
-    assert gains[1] - gains[0] == pytest.approx(compress.gain_db(1.2, vs, p, k3), abs=0.02)
-    assert compress.gain_db(1.2, vs, p, k3) < -2.0          # a real drop, not noise
+    for a, g in zip((0.6, 1.2), gains[1:]):
+        assert g - gains[0] == pytest.approx(compress.gain_db(a, vs, p, k3, h), abs=0.02)
+    assert compress.gain_db(1.2, vs, p, k3, h) < -2.0       # a real drop, not noise
 
 
 def test_cubic_through_the_model(osdi, tmp_path):
