@@ -2,9 +2,10 @@ GIBAT review table
 ==================
 
 Every finding of the plan's review (R1 to R11), of the second review of the plan
-(S1), of the review of the first channel (H1 to H6) and of the review of the
-drawn core (V1 to V7), and the findings met while building (N1, N2; M1 and M2 of
-the model's construction): the failing case, its severity, the fix or the reason
+(S1), of the review of the first channel (H1 to H6), of the review of the drawn
+core (V1 to V7) and of the review of the resistive core, the model and the
+switching times (W4 and W5 so far), and the findings met while building (N1, N2;
+M1 and M2 of the model's construction): the failing case, its severity, the fix or the reason
 for none, and the test or run that keeps it. Figures are from the CI check of commit 6bda8ad
 (``.ci/run`` on a clean clone, 2026-12-20; channel benches with the VGA core
 extracted) unless another run is named.
@@ -172,8 +173,8 @@ extracted) unless another run is named.
      - serious
      - compressors from block runs fitted at their 1 and 3 dB points, or left
        out and said to be (design notes)
-     - rows model_ip1db and model_ip1db_low1 (five states against the
-       transistors); see signoff/pending
+     - row model_ip1db (four states against the transistors; tt in the check,
+       five corners in doc/records.md); row model_ip1db_low1 retired (W5)
    * - V4
      - a range change took 126 ns at ss_cold to settle within 0.1 dB, not the
        50 ns stated; code changes 10 to 14 ns at ss_cold, not 6
@@ -208,3 +209,23 @@ extracted) unless another run is named.
        runs); the pseudo-differential chain has full common-mode gain by design,
        and the load it drives is differential
      - row stability (rest windows read the common-mode peak). Open
+   * - W4
+     - the model's two-tone 5.6 dB optimistic: (1, 15), 2.400 and 2.410 GHz, -25
+       dBm each, IIP3 +6.39 dBm on the model against +0.81 dBm on transistors (tt)
+     - serious
+     - every compressor carries its block's small-signal cubic from a two-tone of
+       the block alone at its level in the channel's two-tone; the knee refitted at
+       the 1 and 3 dB points, the cubic levelling off before it where the block's
+       staircase does (design notes 72 to 74)
+     - row model_iip3 (limit 1 dB, tt; five corners in doc/records.md); tests of
+       gibat/twotone.py and of the model's products. Met at tt
+   * - W5
+     - (0, 1)'s 1-dB point (+17 to +19.5 dBm) lies beyond the devices' rating
+       (bypass switches 2.62 V gate to source, the pins' junctions 0.84 V forward)
+       and moves with the staircase's hold
+     - serious against the row
+     - row model_ip1db_low1 retired; the model judged at each range's largest
+       operating input instead (provisional +0 and +10 dBm, one constant in
+       benches/model.py, until the stress bench gives them)
+     - row model_gain_maxin ((0, 1), (0, 15), (1, 1); limit 1 dB, tt; five corners
+       in doc/records.md). Met at tt on the provisional levels

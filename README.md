@@ -71,28 +71,46 @@ and no logic fault.
 build/gibat.osdi) is the channel as its blocks load each other: the attenuator as a
 differential two-port per range, the core as its own two-port at each of the 16
 codes (weighed by the pins' levels), the tank as G || C || (L in series with its
-loss R), the follower as a Thevenin source into the load, and two-parameter (Rapp)
-compressors fitted at each block's 1-dB and 3-dB points: the attenuator's high range,
-the gm units (from code 15) and the follower. A block whose sweep never compresses
-by 1 dB (the attenuator's low range, whose gain only rises) has no compressor, and
-the bench's log says so. Every admittance is g + j w c fitted over 2.2 to 2.6 GHz.
-The pins are read as levels; the model is continuous-time only.
+loss R), the follower as a Thevenin source into the load, and a compressor on the
+forward transfer of the attenuator's high range, the gm units (from code 15) and the
+follower. Each compressor carries its block's small-signal cubic k3 (f = x - k3 x^3 +
+...), from a two-tone of the block alone at the level it has in the channel's
+two-tone, and Rapp's knee fitted at the block's 1-dB and 3-dB points; its cubic
+either runs into the knee or levels off at a loss h before it, whichever follows the
+block's own staircase better under its 1-dB point:
 
-Bench `model` (`benches/model.py ac`) takes every small-signal parameter from
-block runs at the corner it runs at, with the core extracted, and runs the model and
-the transistor channel through the same fixture over the 32 states at 2.2, 2.4 and
-2.6 GHz: the locked row `model` is the worst gain gap at 2.4 GHz, the project row
-`model_band` the worst at 2.2 and 2.6 GHz. Bench `model_p1db` (`benches/model.py
-p1db`) makes the same block runs and the blocks' compression staircases, then the
-input 1-dB point of states (1, 15), (1, 8), (1, 1), (0, 15) and (0, 1) on both
-channels, one tone staircase a state: rows `model_ip1db` (the first four) and
-`model_ip1db_low1` ((0, 1), whose front end first swells and then falls over on
-transistors). The two benches are apart so that planted fault 1 reruns only the
-small-signal one. Each log says what each parameter is and which block run gave it.
-`make records` runs bench model_p1db at every corner, then the long records on the
-model (compression of every state, 2.2 to 2.6 GHz sweeps, the range overlap) into
-`doc/records.md`, failures included, with the transistors' figures from the same
-bench beside the model's where both exist.
+    f(x) = x / (1 + 2 p k3 x^2 + (x/vs)^(2p))^(1/(2p))                      (h = 0)
+    f(x) = x (1 - k3 x^2 / (1 + k3 x^2 / h)) / (1 + (x/vs)^(2p))^(1/(2p))   (h > 0)
+
+A block whose sweep never compresses by 1 dB (the attenuator's low range, whose gain
+only rises) has no compressor, a block whose two-tone products lie under -90 dBc (the
+attenuator) no cubic, and the bench's log says so. Every admittance is g + j w c
+fitted over 2.2 to 2.6 GHz. The pins are read as levels; the model is
+continuous-time only. `gibat/modelfit.py` turns the block runs into the model card
+(`gibat/bandfit.py` and `gibat/compress.py` its fits, `gibat/twotone.py` the
+two-tone's lines and intercept).
+
+Three benches in `benches/model.py` take every parameter from block runs at the
+corner they run at, with the core extracted, and run the model and the transistor
+channel through the same fixture. Bench `model` (`model.py ac`, small signal) runs
+the 32 states at 2.2, 2.4 and 2.6 GHz: the locked row `model` is the worst gain gap
+at 2.4 GHz, the project row `model_band` the worst at 2.2 and 2.6 GHz. Bench
+`model_p1db` (`model.py p1db`) adds the blocks' staircases and two-tones, then the
+input 1-dB point of states (1, 15), (1, 8), (1, 1) and (0, 15) on both channels, one
+tone staircase a state (row `model_ip1db`). Bench `model_drive` (`model.py drive`)
+makes the same block runs (the core at codes 1 and 15 only) and gives row
+`model_iip3`, the IIP3 of (1, 15) from tones at 2.400 and 2.410 GHz of -25 dBm each,
+by DFT of the settled output over one beat period, and row `model_gain_maxin`, the
+gain of (0, 1), (0, 15) and (1, 1) at each range's largest operating input. Those
+two inputs, +0 dBm in the high range and +10 dBm in the low, are provisional, one
+constant in `benches/model.py`, until the stress bench gives each range's largest
+operating input (design review W5). The small-signal bench stands apart so that
+planted fault 1 reruns only it; the check runs benches model_p1db and model_drive at
+tt, and `make records` at every corner. Each log says what each parameter is and
+which block run gave it. `make records` then writes the long records on the model
+(compression of every state, 2.2 to 2.6 GHz sweeps, the range overlap, the two-tone
+and the largest-input gains) into `doc/records.md`, failures included, with the
+transistors' figures from the same benches beside the model's where both exist.
 
 ## Results
 
@@ -197,8 +215,8 @@ unit current holds within 3.0 % at all 20 (entry 68).
 - `make layout`: build/gds/gibat_vga.gds from layout/gibat_vga.tcl.
 - `make model`: build/gibat.osdi from model/gibat.va.
 - `make datasheet`: doc/datasheet.md and its plots from the last `make test` run.
-- `make records`: bench model_p1db at every corner, then the long records on the
-  model into doc/records.md (about 40 CPU minutes).
+- `make records`: benches model_p1db and model_drive at every corner, then the long
+  records on the model into doc/records.md (about 90 CPU minutes).
 - `make rc`: the channel's benches ac and noise at every corner with the core
   extracted with resistance (build/signoff/gibat.rc).
 - `make corners`: every bench at every corner, while designing.

@@ -612,28 +612,112 @@ should be.
     the core's output side; the (0, 1) gap at the hot corners is the joined front
     end's (entry 61), not the units' code.
 
-How bench model works: one ac deck holds the attenuator in each range, the
-follower and the tank, each block copy with its own bias block and its own ground
-strap, each port driven in turn by a floating 1 V source and the other shorted
-through 1 F, metered (differential Y parameters at five points from 2.2 to 2.6
-GHz); a second deck holds the core twice (one copy a driven port) and steps its
-pins through the 16 codes. Every Y parameter is fitted as g + j w c over the five
-points, the tank as G || C || (L + R), and the follower's as a Thevenin source (the
-log prints its gain -y21/y22 and impedance 1/y22). Transient staircases of the
-attenuator in each range (from the 100 ohm source to +26 dBm, the core's code-15
-input as load), the core at code 15 (driven at ap-an, outputs held at vdd) and the
-follower (driven at op-on, into the mixer load) give each a Rapp compressor at its 1
-and 3 dB points, or none where the sweep never falls 1 dB. The model card goes into
-the run folder; the model and the transistor channel then run the same 32-state ac
-at 2.2, 2.4 and 2.6 GHz through benches/fixture.inc (rows model at 2.4 GHz and
-model_band at the edges), and one staircase a state gives the IP1dB of (1, 15),
-(1, 8), (1, 1), (0, 15) and (0, 1): the model's in 0.5 dB steps, then the
-transistors' at two small-signal levels and two levels 0.75 dB either side of the
-model's knee, 8 ns each, measured over their last 4 ns, moved out in 1.5 dB steps
-until they hold the 1-dB point (rows model_ip1db and model_ip1db_low1). The log
-prints every parameter with the block run it came from, the compressors left out,
-both channels' gain and phase of every state at the three frequencies, and both
-IP1dB figures; `make records` reads the transistors' figures there.
+72. **The model's two-tone 5.6 dB optimistic** (review W4: state (1, 15), tones at
+    2.400 and 2.410 GHz of -25 dBm each; IIP3 +6.39 dBm on the model against +0.81
+    dBm on transistors at tt). Cause: Rapp's shape has no cubic term (its lowest odd
+    term is x^(2p+1)), so the model's products were 11 dB under the transistors'
+    (-62.7 against -51.7 dBc at the load). Where the transistors' products come from
+    (a run of 2026-12-21 while designing, tt, extracted core, the lines read at each
+    block's ports): the follower's own, -54.2 dBc, on top of -62.1 dBc already at
+    op-on, which the follower's input current makes (its gate-source capacitance
+    sees op-on less the compressed output, so the model's y12 v_out carries it once
+    the output carries the cubic); the core adds -72.4 dBc, the attenuator -105 dBc.
+    Fix: each compressor carries its block's small-signal cubic k3 (f = x - k3 x^3 +
+    ...), from a two-tone of the block alone at the level it has in the channel's
+    two-tone (gibat/modelfit.levels solves the model's small-signal network: 0.0247 V
+    a tone at the pins, 0.0232 V at ap-an, 0.117 V at op-on at tt, as the transistor
+    channel has them to 0.3 %); Rapp's knee is refitted at the 1 and 3 dB points with
+    the cubic in place, p >= 2 so that the knee adds nothing below the fifth order.
+    The blocks' two-tones are 100 MHz apart (one 10 ns beat): the follower's cubic is
+    0.182 + 0.049j V^-2 with tones 10 MHz apart and 0.183 + 0.050j at 100 MHz. The
+    attenuator's products, under -97 dBc, rise 8 dB and not 12 for 6 dB more drive:
+    the two-tone does not resolve a cubic there, and a cubic on the bypass two-port
+    (nearly a through, y12 ~ -y11, with only y21 compressed) moved the pins' voltage
+    0.28 dB at (1, 1) and 3.8 dBm for a 0.04 dB compression of its own; so a block
+    whose products lie under -90 dBc carries no cubic, and the log says so. An
+    expansive cubic (the core's at ss_cold, -0.05 - 0.19j V^-2) is left out too. IIP3
+    at tt: model +1.14 against transistors +0.76 dBm (bench model_drive, commit
+    5da5108, a run of 2026-12-21 while designing; row model_iip3, limit 1 dB); with
+    the next entries' compressors, +1.28 (records, five corners in doc/records.md).
+    The gain at each range's largest operating input (row model_gain_maxin, review
+    W5; provisional +0 dBm high range, +10 dBm low range) is 0.16 dB apart at tt.
+
+73. **Row model_ip1db, second recorded attempt: the cubic-carrying compressors**
+    (bench model_p1db at the five corners on commit 5da5108, run of 2026-12-21 by
+    `signoff sim signoff/gibat.toml model_p1db --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+    -j 2`, 37.4 CPU minutes; model against the extracted channel; IP1dB model /
+    transistors (gap), dBm):
+
+| corner | (1, 15) | (1, 8) | (1, 1) | (0, 15) | worst gap (dB) |
+|---|---|---|---|---|---|
+| tt | -9.47 / -9.74 (+0.27) | -4.44 / -4.57 (+0.13) | 6.46 / 7.49 (-1.03) | 1.49 / 1.25 (+0.24) | 1.03 |
+| ss_cold | -9.00 / -8.62 (-0.38) | -3.65 / -2.68 (-0.97) | 8.08 / 8.55 (-0.47) | 1.92 / 2.47 (-0.55) | 0.97 |
+| ss_hot | -10.04 / -10.01 (-0.03) | -5.22 / -4.65 (-0.57) | 2.61 / 3.39 (-0.78) | 0.57 / 0.76 (-0.19) | 0.78 |
+| ff_cold | -7.32 / -7.83 (+0.52) | -2.24 / -2.89 (+0.65) | 9.24 / 11.35 (-2.12) | 4.06 / 3.55 (+0.51) | 2.12 |
+| ff_hot | -7.49 / -7.95 (+0.46) | -2.65 / -3.11 (+0.46) | 3.86 / 4.40 (-0.54) | 3.30 / 2.87 (+0.44) | 0.54 |
+
+    The (1, 8) gap at ff_cold fell from +1.17 dB (entry 69) to +0.65 dB, but (1, 1)
+    came early at every corner, by 2.12 dB at ff_cold: the core's cubic (0.58 to 0.72
+    V^-2 where compressive) keeps growing in this shape, while the core's own gain
+    levels off. At ff_cold the core alone falls 0.5 dB by 0.565 V on ap-an and stays
+    there to 1.0 V before its knee (1 dB at 1.44 V); in the channel at (1, 1) the
+    core's stage (op-on over ap-an) falls 0.39, 0.44, 0.45 and 0.55 dB at 0.48, 0.68,
+    0.96 and 1.2 V, where this compressor fell 0.7 to 0.9 dB. Not adopted as it
+    stood: row model_ip1db missed at tt, ff_cold.
+
+74. **What sets the (1, 8) knee against (1, 15), and the third recorded attempt**
+    (analysis: transistor staircases of the channel with the tone read at the pins,
+    ap-an, op-on and the load, at ss_cold and ff_cold on 5da5108's netlists, runs of
+    2026-12-21 while designing). The follower sets both knees. At ss_cold, at the
+    same 0.66 V on op-on, it falls 1.08 dB in (1, 15) and 0.95 dB in (1, 8), and the
+    core's stage falls 0.14 dB at 0.17 V on ap-an in (1, 15) but only 0.04 dB at 0.31
+    V in (1, 8): the core's gain rises with swing at ss_cold (+0.3 dB at 0.57 V
+    alone, an expansive cubic), which compressive shapes cannot follow. At ff_cold
+    the core's stage falls 0.21 dB at 0.27 V in (1, 8), its cubic's early drop. So
+    the (1, 8) knee moves against (1, 15) by the gain ratio (5.35 dB at every corner)
+    plus the core's own gain change at the 1.8 times larger swing on ap-an (down at
+    tt and the fast corners, up at ss_cold), plus a 0.1 dB difference in the
+    follower's compression at the same swing, which no differential two-port
+    carries (the units' common-mode current into op-on scales with the units steered
+    there). Third attempt, at the core's gain between its small-signal cubic and its
+    knee: the cubic may level off at a loss h before the knee (the compressor's
+    second form, gibat/compress.py), h fitted with the knee to the block's own
+    staircase under its 1-dB point (least RMS; h = 0 keeps the first form), the
+    core's staircase given five levels from 0.056 to 0.35 V. At tt the core's cubic
+    levels off at 1.0 dB (h at its bound, 0.019 dB RMS), the follower's at 0.47 dB
+    (0.008 dB RMS), the attenuator keeps the first form. Bench model_p1db at the five
+    corners (run by `make records` on commit e828d1f, 2026-12-21):
+
+ATT3TABLE
+
+How the model benches work (`benches/model.py`; the fits in `gibat/modelfit.py`):
+one ac deck holds the attenuator in each range, the follower and the tank, each
+block copy with its own bias block and its own ground strap (one function,
+block_copy, writes every copy), each port driven in turn by a floating 1 V source
+and the other shorted through 1 F, metered (differential Y parameters at five points
+from 2.2 to 2.6 GHz); a second deck holds the core twice (one copy a driven port) and
+steps its pins through the 16 codes (codes 1 and 15 in bench model_drive). Every Y
+parameter is fitted as g + j w c over the five points, the tank as G || C || (L + R),
+and the follower's as a Thevenin source (the log prints its gain -y21/y22 and
+impedance 1/y22). Benches model_p1db and model_drive then run transient staircases
+of the attenuator in each range (from the 100 ohm source to +26 dBm, the core's
+code-15 input as load), the core at code 15 (driven at ap-an, outputs held at vdd)
+and the follower (driven at op-on, into the mixer load), and a two-tone of each block
+that compresses (2.4 and 2.5 GHz, one 10 ns beat) at the level it has in the
+channel's two-tone: each compressor takes the block's small-signal cubic from its
+two-tone and its knee from its staircase (entries 72 to 74), or none where the sweep
+never falls 1 dB. The model card goes into the run folder; the model and the
+transistor channel then run through benches/fixture.inc: the 32-state ac at 2.2, 2.4
+and 2.6 GHz (benches model and model_p1db: rows model and model_band), one staircase
+a state for the IP1dB of (1, 15), (1, 8), (1, 1) and (0, 15) (model_p1db: the
+model's in 0.5 dB steps, then the transistors' at two small-signal levels and two
+levels 0.75 dB either side of the model's knee, 8 ns each, measured over their last
+4 ns, moved out in 1.5 dB steps until they hold the 1-dB point; row model_ip1db),
+and in bench model_drive the two-tone of (1, 15) (2.400 and 2.410 GHz, -25 dBm each,
+one beat period from 6 ns; row model_iip3) and one 8 ns tone at each range's largest
+operating input in (0, 1), (0, 15) and (1, 1) (row model_gain_maxin). The logs print
+every parameter with the block run it came from, the compressors and cubics left
+out, both channels' figures; `make records` reads the transistors' figures there.
 
 ## Datasheet generator
 
