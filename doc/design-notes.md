@@ -688,7 +688,41 @@ should be.
     (0.008 dB RMS), the attenuator keeps the first form. Bench model_p1db at the five
     corners (run by `make records` on commit e828d1f, 2026-12-21):
 
-ATT3TABLE
+| corner | (1, 15) | (1, 8) | (1, 1) | (0, 15) | worst gap (dB) |
+|---|---|---|---|---|---|
+| tt | -9.47 / -9.74 (+0.28) | -4.43 / -4.57 (+0.14) | 6.87 / 7.56 (-0.69) | 1.49 / 1.25 (+0.25) | 0.69 |
+| ss_cold | -8.99 / -8.62 (-0.37) | -3.64 / -2.67 (-0.96) | 8.10 / 8.55 (-0.45) | 1.93 / 2.47 (-0.54) | 0.96 |
+| ss_hot | -9.99 / -10.01 (+0.02) | -5.11 / -4.67 (-0.44) | 2.67 / 3.40 (-0.73) | 0.61 / 0.76 (-0.14) | 0.73 |
+| ff_cold | -7.32 / -7.83 (+0.52) | -2.23 / -2.89 (+0.66) | 10.48 / 11.40 (-0.92) | 4.06 / 3.55 (+0.50) | 0.92 |
+| ff_hot | -7.49 / -7.95 (+0.46) | -2.65 / -3.11 (+0.46) | 3.86 / 4.40 (-0.53) | 3.30 / 2.87 (+0.44) | 0.53 |
+
+    Row model_ip1db met at every corner, by 0.04 dB at ss_cold ((1, 8), where the
+    core's expansion is still left out: its fit keeps the first form there, 0.21 dB
+    RMS under its 1-dB point); (1, 1) within 0.92 dB at ff_cold, where the core's
+    cubic levels off 0.67 dB down. Adopted. The core's h sits at its bound (1 dB) at
+    tt and ss_hot, where the best fit is the levelling form with the plateau at the
+    1-dB point; the follower's levels off 0.34 to 0.56 dB down at four corners, and
+    IIP3 at tt moved from +1.14 to +1.28 dBm (row model_iip3 0.52 dB). Bench
+    model_p1db took 6.7 CPU minutes at tt (the fits add about 30 s of Python), bench
+    model_drive 5.3.
+
+75. **The two-tone and the largest-input rows at the five corners** (bench
+    model_drive, run by `make records` on commit e828d1f, 2026-12-21; model against
+    the extracted channel). Row model_iip3 holds at every corner, by 0.02 dB at
+    ff_cold; row model_gain_maxin, judged at tt in the check, misses at ss_cold and
+    ss_hot by 0.07 and 0.08 dB, both in (0, 15) at +10 dBm, some 9 dB past its 1-dB
+    point (6.4 dB compressed on transistors at tt), where the model's knees run on
+    past the 3-dB points they were fitted at. Not fixed: the +10 dBm is provisional
+    until the stress bench gives the low range's largest operating input (junctions
+    at most 0.3 V forward; the review, W5, found 0.58 V forward at +13 dBm).
+
+| corner | IIP3 model / transistors (gap), dBm | gain at the largest input, model / transistors (gap), dB: (0, 1) at +10 dBm | (0, 15) at +10 dBm | (1, 1) at +0 dBm |
+|---|---|---|---|---|
+| tt | 1.28 / 0.76 (+0.52) | -30.32 / -30.16 (-0.16) | -13.20 / -13.08 (-0.12) | -19.42 / -19.41 (-0.01) |
+| ss_cold | 2.30 / 2.24 (+0.06) | -31.81 / -31.26 (-0.55) | -14.56 / -13.49 (-1.07) | -20.89 / -20.53 (-0.36) |
+| ss_hot | 0.14 / 0.02 (+0.12) | -31.76 / -31.40 (-0.36) | -14.73 / -13.65 (-1.08) | -21.20 / -21.04 (-0.16) |
+| ff_cold | 4.62 / 3.63 (+0.98) | -30.97 / -31.00 (+0.03) | -12.13 / -12.85 (+0.72) | -19.65 / -19.77 (+0.12) |
+| ff_hot | 3.51 / 2.95 (+0.56) | -30.32 / -30.29 (-0.03) | -11.73 / -12.23 (+0.50) | -19.59 / -19.66 (+0.07) |
 
 How the model benches work (`benches/model.py`; the fits in `gibat/modelfit.py`):
 one ac deck holds the attenuator in each range, the follower and the tank, each
