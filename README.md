@@ -150,18 +150,24 @@ not among them.
 | bias loop overshoot (%) | <= 10 | 0.001 | 0.73 (ff_cold) | extracted core |
 | model agreement, 32 states at 2.4 GHz (dB) | <= 0.5 | 0.004 | 0.011 (ss_cold) | model against the extracted channel |
 | model agreement at 2.2 and 2.6 GHz (dB), project row | <= 0.5 | 0.060 | 0.097 (ss_cold) | model against the extracted channel |
-| model IP1dB gap, (1, 15), (1, 8), (1, 1), (0, 15) (dB), project row | <= 1 | 0.55 | **1.23 (ff_cold), missed, pending** | model against the extracted channel |
-| model IP1dB gap, (0, 1) (dB), project row | <= 1 | **1.11, missed** | **4.55 (ff_hot), missed, pending** | model against the extracted channel |
+| model IP1dB gap, (1, 15), (1, 8), (1, 1), (0, 15) (dB), project row, tt in the check | <= 1 | 0.69 | 0.96 (ss_cold) | model against the extracted channel, `make records` on e828d1f |
+| model IIP3 gap, (1, 15) (dB), project row, tt in the check | <= 1 | 0.52 | 0.98 (ff_cold) | model against the extracted channel, `make records` on e828d1f |
+| model gain gap at the largest operating input (dB), project row, tt in the check | <= 1 | 0.16 | **1.08 (ss_hot), 1.07 (ss_cold)**, at provisional levels | model against the extracted channel, `make records` on e828d1f |
 | gain law, codes 2..15 (dB), project row | <= 1 | 0.20 | 0.23 (ss_hot) | extracted core |
 | vbn loop phase margin (deg), project row | >= 60 | 94.0 | 93.2 (ff_hot) | schematic (bias block alone) |
 | core phase RMS, codes 2..15 (deg), `gibat_vga.toml` | <= 4 | 1.52 | 1.76 (ff_hot) | extracted core alone, with resistance |
 | unit current against the replica (%), `gibat_vga.toml`, project row | <= 3 | 2.15 | 2.38 (ff_hot) | extracted core alone, with resistance |
 
-`signoff run signoff/gibat.toml` ends **SIGNOFF OPEN**, not signed off: every
-locked row is met at every corner and the three planted faults are caught (with g1
-and g2 crossed the model row reads 6.0 dB), but the two project rows on the model's
-compression are missed and stand in `signoff/pending` with their best figures
-(doc/design-notes.md, entries 61, 67 and 69). `signoff run signoff/gibat_vga.toml`
+`signoff run signoff/gibat.toml` of that CI run ended **SIGNOFF OPEN**, not signed
+off: every locked row was met at every corner and the three planted faults were
+caught (with g1 and g2 crossed the model row reads 6.0 dB), but the two project rows
+on the model's compression then stood in `signoff/pending`. Since then the model's
+compressors carry each block's cubic (review W4), row model_ip1db_low1 is retired
+(its figure lay beyond the absolute maximum input, review W5), rows model_iip3 and
+model_gain_maxin are added, and the three model rows in compression run at tt in the
+check, at every corner in `make records` (the three rows above, from that run; its
+tables are in `doc/records.md`; doc/design-notes.md, entries 72 to 75).
+`signoff/pending` is empty; no whole check has run since. `signoff run signoff/gibat_vga.toml`
 ends SIGNOFF PASS: DRC zero, LVS match, both core rows met at five corners with the
 core's resistance extracted, planted layout fault caught. The stretch noise figure
 (9 dB) is missed at every corner (9.19 to 11.78 dB); the stretch phase row is met.
@@ -236,6 +242,8 @@ unit current holds within 3.0 % at all 20 (entry 68).
 | func_all (32 states) | 1 (tt) | about 9 |
 | model (block runs, 32 states at three frequencies) | 5 | about 8 |
 | model_p1db (block compression, IP1dB of five states on both channels) | 5 | about 46 |
+| since then: model_p1db (block staircases and two-tones, IP1dB of four states) | 1 (tt) | 6.7 |
+| since then: model_drive (block runs, two-tone and largest input on both channels) | 1 (tt) | 5.3 |
 | core (gibat_vga.toml, resistive extraction, KLU) | 5 | about 11 |
 | faults (3: bench model, then bench ac twice, at five corners each; the layout fault's LVS) | | about 17 (4.6 min wall) |
 | whole check | | about 225 (1883 s wall for `make test`) |
@@ -247,7 +255,10 @@ aim by about 1.5 minutes and the plan's 50 CPU minutes by far (doc/design_review
 R8): the long holds of bench func and bench model_p1db's transistor staircases added
 about 75 CPU minutes to the check of c01dc39, and bench model_p1db, scheduled last,
 runs alone at the end. On 2 cores the check would take about two hours. The bench
-stages runs with `make` only: no row reads it.
+stages runs with `make` only: no row reads it. The two rows marked "since then" are
+CPU times (user and system) of runs of 2026-12-21 on commit e828d1f at tt; bench
+model_p1db now runs at tt only in the check (its five corners in `make records`), so
+the check should take about 34 CPU minutes less than the table's sum, not measured.
 
 ## Layout of the repository
 
