@@ -242,7 +242,7 @@ def compressor(card: Card, prefix: str, lv: Sequence[float], g: Sequence[float],
     card.add(f"{prefix}_k3", kr, "V^-2", f"{what}: small-signal cubic (quadrature part "
              f"{float(np.imag(k3)):.3g} V^-2 not carried)", src_k3)
     plateau = (f"the cubic levels off {-20 * math.log10(1 - h):.2f} dB down" if h > 0
-               else "the cubic runs into the knee")
+               else "the cubic runs into the knee" if kr > 0 else "no cubic, the knee alone")
     card.add(f"{prefix}_h", h, "", f"{what}: {plateau} (best fit under the 1-dB point, "
              f"{rms:.3f} dB RMS)", src)
     card.add(f"{prefix}_vs", vs, "V", f"{what}: level; 1 dB at {a1:.3g} V peak, "
