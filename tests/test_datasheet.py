@@ -274,6 +274,25 @@ def test_model_parameter_missing_at_one_corner_fails(tmp_path, capsys, monkeypat
     assert "parameters differ" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("keep", ["tt", "ss_hot"])
+def test_model_p1db_at_tt_only(tmp_path, capsys, monkeypatch, keep):
+    # the check runs bench model_p1db at tt alone: the model's table holds that corner;
+    # without tt there is nothing to write from
+    import shutil
+    tree = str(tmp_path / "tree")
+    b = load_make_run().make_run(tree)
+    for c in ("tt", "ss_hot", "ff_cold"):                   # the case's corners
+        if c != keep:
+            shutil.rmtree(os.path.join(b, "gibat", "spec", "model_p1db", c))
+    monkeypatch.chdir(tree)
+    if keep == "tt":
+        assert ds.main(["--build", "build/signoff", "--out", "doc"]) == 0
+        assert "Bench model_p1db runs at tt in this run" in open("doc/datasheet.md").read()
+    else:
+        assert ds.main(["--build", "build/signoff", "--out", "doc"]) == 1
+        assert "model_p1db/tt/command.log: no such file" in capsys.readouterr().err
+
+
 # ------------------------------------------------------------------ whole runs
 
 def test_whole_run(tmp_path, monkeypatch):

@@ -222,7 +222,7 @@ unit current holds within 3.0 % at all 20 (entry 68).
 - `make model`: build/gibat.osdi from model/gibat.va.
 - `make datasheet`: doc/datasheet.md and its plots from the last `make test` run.
 - `make records`: benches model_p1db and model_drive at every corner, then the long
-  records on the model into doc/records.md (about 90 CPU minutes).
+  records on the model into doc/records.md (about 70 CPU minutes, 35 minutes on 2 cores).
 - `make rc`: the channel's benches ac and noise at every corner with the core
   extracted with resistance (build/signoff/gibat.rc).
 - `make corners`: every bench at every corner, while designing.
