@@ -265,14 +265,16 @@ the check should take about 34 CPU minutes less than the table's sum, not measur
 - `spice/`: one block a file (`gibat_att`, `gibat_vga`, `gibat_out`, `gibat_sf`,
   `gibat_bias`) and the top level `gibat.spice`, hand-written SPICE on kit devices.
 - `layout/gibat_vga.tcl`: the drawn core; `doc/plots/`: its picture and generator.
-- `benches/`: ngspice decks and the command benches (p1db, func, bias_loop) with
-  their post scripts; `fixture.inc` is the source, load and pin drive every bench
-  shares; `core.sp` is the drawn core's bench.
+- `benches/`: ngspice decks and the command benches (p1db, func, bias_loop, and
+  model.py for benches model, model_p1db and model_drive) with their post scripts;
+  `fixture.inc` is the source, load and pin drive every bench shares; `core.sp` is
+  the drawn core's bench.
 - `model/gibat.va`: the Verilog-A model.
 - `gibat/measure.py`: the measurement code the benches print through;
   `gibat/ngspice.py`, which writes and runs the command benches' decks;
   `gibat/bandfit.py` and `gibat/compress.py`, the model's fits over the band and of
-  its compressors;
+  its compressors; `gibat/modelfit.py`, which turns the block runs into the model
+  card; `gibat/twotone.py`, a two-tone's lines, intercept and a block's cubic;
   `gibat/datasheet.py` and `gibat/records.py`, the generators of doc/datasheet.md
   and doc/records.md. `tests/` holds their tests, with their inputs in
   `tests/cases/` (written by the scripts there, or typed in).
