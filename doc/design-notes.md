@@ -637,7 +637,7 @@ should be.
     whose products lie under -90 dBc carries no cubic, and the log says so. An
     expansive cubic (the core's at ss_cold, -0.05 - 0.19j V^-2) is left out too. IIP3
     at tt: model +1.14 against transistors +0.76 dBm (bench model_drive, commit
-    5da5108, a run of 2026-12-21 while designing; row model_iip3, limit 1 dB); with
+    7528f93, a run of 2026-12-21 while designing; row model_iip3, limit 1 dB); with
     the next entries' compressors, +1.28 (records, five corners in doc/records.md).
     The gain at each range's largest operating input (row model_gain_maxin, review
     W5; provisional +0 dBm high range, +10 dBm low range) is 0.16 dB apart at tt.
