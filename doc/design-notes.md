@@ -645,7 +645,7 @@ should be.
 73. **Row model_ip1db, second recorded attempt: the cubic-carrying compressors**
     (bench model_p1db at the five corners on commit 5da5108, run of 2026-12-21 by
     `signoff sim signoff/gibat.toml model_p1db --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
-    -j 2`, 37.4 CPU minutes; model against the extracted channel; IP1dB model /
+    -j 2`, 38.2 CPU minutes; model against the extracted channel; IP1dB model /
     transistors (gap), dBm):
 
 | corner | (1, 15) | (1, 8) | (1, 1) | (0, 15) | worst gap (dB) |
