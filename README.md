@@ -73,28 +73,46 @@ and no logic fault.
 build/gibat.osdi) is the channel as its blocks load each other: the attenuator as a
 differential two-port per range, the core as its own two-port at each of the 16
 codes (weighed by the pins' levels), the tank as G || C || (L in series with its
-loss R), the follower as a Thevenin source into the load, and two-parameter (Rapp)
-compressors fitted at each block's 1-dB and 3-dB points: the attenuator's high range,
-the gm units (from code 15) and the follower. A block whose sweep never compresses
-by 1 dB (the attenuator's low range, whose gain only rises) has no compressor, and
-the bench's log says so. Every admittance is g + j w c fitted over 2.2 to 2.6 GHz.
-The pins are read as levels; the model is continuous-time only.
+loss R), the follower as a Thevenin source into the load, and a compressor on the
+forward transfer of the attenuator's high range, the gm units (from code 15) and the
+follower. Each compressor carries its block's small-signal cubic k3 (f = x - k3 x^3 +
+...), from a two-tone of the block alone at the level it has in the channel's
+two-tone, and Rapp's knee fitted at the block's 1-dB and 3-dB points; its cubic
+either runs into the knee or levels off at a loss h before it, whichever follows the
+block's own staircase better under its 1-dB point:
 
-Bench `model` (`benches/model.py ac`) takes every small-signal parameter from
-block runs at the corner it runs at, with the core extracted, and runs the model and
-the transistor channel through the same fixture over the 32 states at 2.2, 2.4 and
-2.6 GHz: the locked row `model` is the worst gain gap at 2.4 GHz, the project row
-`model_band` the worst at 2.2 and 2.6 GHz. Bench `model_p1db` (`benches/model.py
-p1db`) makes the same block runs and the blocks' compression staircases, then the
-input 1-dB point of states (1, 15), (1, 8), (1, 1), (0, 15) and (0, 1) on both
-channels, one tone staircase a state: rows `model_ip1db` (the first four) and
-`model_ip1db_low1` ((0, 1), whose front end first swells and then falls over on
-transistors). The two benches are apart so that planted fault 1 reruns only the
-small-signal one. Each log says what each parameter is and which block run gave it.
-`make records` runs bench model_p1db at every corner, then the long records on the
-model (compression of every state, 2.2 to 2.6 GHz sweeps, the range overlap) into
-`doc/records.md`, failures included, with the transistors' figures from the same
-bench beside the model's where both exist.
+    f(x) = x / (1 + 2 p k3 x^2 + (x/vs)^(2p))^(1/(2p))                      (h = 0)
+    f(x) = x (1 - k3 x^2 / (1 + k3 x^2 / h)) / (1 + (x/vs)^(2p))^(1/(2p))   (h > 0)
+
+A block whose sweep never compresses by 1 dB (the attenuator's low range, whose gain
+only rises) has no compressor, a block whose two-tone products lie under -90 dBc (the
+attenuator) no cubic, and the bench's log says so. Every admittance is g + j w c
+fitted over 2.2 to 2.6 GHz. The pins are read as levels; the model is
+continuous-time only. `gibat/modelfit.py` turns the block runs into the model card
+(`gibat/bandfit.py` and `gibat/compress.py` its fits, `gibat/twotone.py` the
+two-tone's lines and intercept).
+
+Three benches in `benches/model.py` take every parameter from block runs at the
+corner they run at, with the core extracted, and run the model and the transistor
+channel through the same fixture. Bench `model` (`model.py ac`, small signal) runs
+the 32 states at 2.2, 2.4 and 2.6 GHz: the locked row `model` is the worst gain gap
+at 2.4 GHz, the project row `model_band` the worst at 2.2 and 2.6 GHz. Bench
+`model_p1db` (`model.py p1db`) adds the blocks' staircases and two-tones, then the
+input 1-dB point of states (1, 15), (1, 8), (1, 1) and (0, 15) on both channels, one
+tone staircase a state (row `model_ip1db`). Bench `model_drive` (`model.py drive`)
+makes the same block runs (the core at codes 1 and 15 only) and gives row
+`model_iip3`, the IIP3 of (1, 15) from tones at 2.400 and 2.410 GHz of -25 dBm each,
+by DFT of the settled output over one beat period, and row `model_gain_maxin`, the
+gain of (0, 1), (0, 15) and (1, 1) at each range's largest operating input. Those
+two inputs, +0 dBm in the high range and +10 dBm in the low, are provisional, one
+constant in `benches/model.py`, until the stress bench gives each range's largest
+operating input (design review W5). The small-signal bench stands apart so that
+planted fault 1 reruns only it; the check runs benches model_p1db and model_drive at
+tt, and `make records` at every corner. Each log says what each parameter is and
+which block run gave it. `make records` then writes the long records on the model
+(compression of every state, 2.2 to 2.6 GHz sweeps, the range overlap, the two-tone
+and the largest-input gains) into `doc/records.md`, failures included, with the
+transistors' figures from the same benches beside the model's where both exist.
 
 ## Results
 
@@ -136,18 +154,24 @@ not among them.
 | bias loop overshoot (%) | <= 10 | 0.001 | 0.73 (ff_cold) | extracted core |
 | model agreement, 32 states at 2.4 GHz (dB) | <= 0.5 | 0.004 | 0.011 (ss_cold) | model against the extracted channel |
 | model agreement at 2.2 and 2.6 GHz (dB), project row | <= 0.5 | 0.060 | 0.097 (ss_cold) | model against the extracted channel |
-| model IP1dB gap, (1, 15), (1, 8), (1, 1), (0, 15) (dB), project row | <= 1 | 0.55 | **1.23 (ff_cold), missed, pending** | model against the extracted channel |
-| model IP1dB gap, (0, 1) (dB), project row | <= 1 | **1.11, missed** | **4.55 (ff_hot), missed, pending** | model against the extracted channel |
+| model IP1dB gap, (1, 15), (1, 8), (1, 1), (0, 15) (dB), project row, tt in the check | <= 1 | 0.69 | 0.96 (ss_cold) | model against the extracted channel, `make records` on e828d1f |
+| model IIP3 gap, (1, 15) (dB), project row, tt in the check | <= 1 | 0.52 | 0.98 (ff_cold) | model against the extracted channel, `make records` on e828d1f |
+| model gain gap at the largest operating input (dB), project row, tt in the check | <= 1 | 0.16 | **1.08 (ss_hot), 1.07 (ss_cold)**, at provisional levels | model against the extracted channel, `make records` on e828d1f |
 | gain law, codes 2..15 (dB), project row | <= 1 | 0.20 | 0.23 (ss_hot) | extracted core |
 | vbn loop phase margin (deg), project row | >= 60 | 94.0 | 93.2 (ff_hot) | schematic (bias block alone) |
 | core phase RMS, codes 2..15 (deg), `gibat_vga.toml` | <= 4 | 1.52 | 1.76 (ff_hot) | extracted core alone, with resistance |
 | unit current against the replica (%), `gibat_vga.toml`, project row | <= 3 | 2.15 | 2.38 (ff_hot) | extracted core alone, with resistance |
 
-`signoff run signoff/gibat.toml` ends **SIGNOFF OPEN**, not signed off: every
-locked row is met at every corner and the three planted faults are caught (with g1
-and g2 crossed the model row reads 6.0 dB), but the two project rows on the model's
-compression are missed and stand in `signoff/pending` with their best figures
-(doc/design-notes.md, entries 61, 67 and 69). `signoff run signoff/gibat_vga.toml`
+`signoff run signoff/gibat.toml` of that CI run ended **SIGNOFF OPEN**, not signed
+off: every locked row was met at every corner and the three planted faults were
+caught (with g1 and g2 crossed the model row reads 6.0 dB), but the two project rows
+on the model's compression then stood in `signoff/pending`. Since then the model's
+compressors carry each block's cubic (review W4), row model_ip1db_low1 is retired
+(its figure lay beyond the absolute maximum input, review W5), rows model_iip3 and
+model_gain_maxin are added, and the three model rows in compression run at tt in the
+check, at every corner in `make records` (the three rows above, from that run; its
+tables are in `doc/records.md`; doc/design-notes.md, entries 80 to 83).
+`signoff/pending` is empty; no whole check has run since. `signoff run signoff/gibat_vga.toml`
 ends SIGNOFF PASS: DRC zero, LVS match, both core rows met at five corners with the
 core's resistance extracted, planted layout fault caught. The stretch noise figure
 (9 dB) is missed at every corner (9.19 to 11.78 dB); the stretch phase row is met.
@@ -219,8 +243,8 @@ unit current holds within 3.0 % at all 20 (entry 68).
 - `make layout`: build/gds/gibat_vga.gds from layout/gibat_vga.tcl.
 - `make model`: build/gibat.osdi from model/gibat.va.
 - `make datasheet`: doc/datasheet.md and its plots from the last `make test` run.
-- `make records`: bench model_p1db at every corner, then the long records on the
-  model into doc/records.md (about 40 CPU minutes).
+- `make records`: benches model_p1db and model_drive at every corner, then the long
+  records on the model into doc/records.md (about 70 CPU minutes, 35 minutes on 2 cores).
 - `make rc`: the channel's benches ac and noise at every corner with the core
   extracted with resistance (build/signoff/gibat.rc).
 - `make corners`: every bench at every corner, while designing.
@@ -242,6 +266,8 @@ unit current holds within 3.0 % at all 20 (entry 68).
 | func_all (32 states) | 1 (tt) | about 9 |
 | model (block runs, 32 states at three frequencies) | 5 | about 8 |
 | model_p1db (block compression, IP1dB of five states on both channels) | 5 | about 46 |
+| since then: model_p1db (block staircases and two-tones, IP1dB of four states) | 1 (tt) | 6.7 |
+| since then: model_drive (block runs, two-tone and largest input on both channels) | 1 (tt) | 5.3 |
 | core (gibat_vga.toml, resistive extraction, KLU) | 5 | about 11 |
 | faults (3: bench model, then bench ac twice, at five corners each; the layout fault's LVS) | | about 17 (4.6 min wall) |
 | whole check | | about 225 (1883 s wall for `make test`) |
@@ -261,17 +287,20 @@ stages runs with `make` only, and bench stress (about 6 CPU minutes a corner) wi
 - `spice/`: one block a file (`gibat_att`, `gibat_vga`, `gibat_out`, `gibat_sf`,
   `gibat_bias`) and the top level `gibat.spice`, hand-written SPICE on kit devices.
 - `layout/gibat_vga.tcl`: the drawn core; `doc/plots/`: its picture and generator.
-- `benches/`: ngspice decks and the command benches (p1db, func, bias_loop, model, stress) with
-  their post scripts; `fixture.inc` is the source, load and pin drive every bench
-  shares; `core.sp` is the drawn core's bench.
+- `benches/`: ngspice decks and the command benches (p1db, func, bias_loop, stress,
+  and model.py for benches model, model_p1db and model_drive) with their post scripts;
+  `fixture.inc` is the source, load and pin drive every bench shares; `core.sp` is
+  the drawn core's bench.
 - `model/gibat.va`: the Verilog-A model.
 - `gibat/measure.py`: the measurement code the benches print through;
   `gibat/ngspice.py`, which writes and runs the command benches' decks;
   `gibat/bandfit.py` and `gibat/compress.py`, the model's fits over the band and of
-  its compressors;
+  its compressors; `gibat/modelfit.py`, which turns the block runs into the model
+  card; `gibat/twotone.py`, a two-tone's lines, intercept and a block's cubic;
   `gibat/stress.py`, bench stress's device voltages against the kit's ratings;
-  `gibat/datasheet.py`, `gibat/records.py` and `gibat/stressdoc.py`, the generators
-  of doc/datasheet.md, doc/records.md and doc/stress.md. `tests/` holds their tests, with their inputs in
+  `gibat/datasheet.py`, `gibat/records.py`, `gibat/stressdoc.py` and
+  `gibat/switching.py`, the generators of doc/datasheet.md, doc/records.md,
+  doc/stress.md and doc/switching.md. `tests/` holds their tests, with their inputs in
   `tests/cases/` (written by the scripts there, or typed in).
 - `signoff/`: `gibat.toml` (kind models, the channel), `gibat_vga.toml` (kind
   analog, the drawn core), their locked limits, the pending list, and `crossed/`
