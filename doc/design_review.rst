@@ -4,7 +4,7 @@ GIBAT review table
 Every finding of the plan's review (R1 to R11), of the second review of the plan
 (S1), of the review of the first channel (H1 to H6), of the review of the drawn
 core (V1 to V7) and of the review of the resistive core, the model and the
-switching times (W4 and W5 so far), and the findings met while building (N1, N2;
+switching times (W1 to W6), and the findings met while building (N1, N2;
 M1 and M2 of the model's construction): the failing case, its severity, the fix or the reason
 for none, and the test or run that keeps it. Figures are from the CI check of commit 6bda8ad
 (``.ci/run`` on a clean clone, 2026-12-20; channel benches with the VGA core
@@ -209,6 +209,36 @@ extracted) unless another run is named.
        runs); the pseudo-differential chain has full common-mode gain by design,
        and the load it drives is differential
      - row stability (rest windows read the common-mode peak). Open
+   * - W1
+     - the check did not hold: 1883 s on an idle 8-core machine (about 225 CPU
+       minutes); twice loaded, func and p1db passed signoff's 30-minute command
+       time-out and the channel ended SIGNOFF FAIL
+     - serious
+     - the long holds leave bench func for bench switching (``make switching``,
+       doc/switching.md); func_all waits 5 ns and reads 3 ns; p1db's staircases
+       start near the knee; the model's compression and two-tone at five corners
+       move to ``make records``, the check keeping tt (design note 84)
+     - the CI run's wall time and each bench's CPU minutes in design note 84
+   * - W2
+     - Magic's resistance extraction adds each finger's diffusion and contacts
+       (about 100 ohm a 2 um finger) to the kit model's own rsh * nrs (34 ohm a
+       side): figures on it are conservative, not the capacitance-only ones
+       optimistic
+     - serious
+     - the duplicate stated with the kit's figures (design note 73), the README
+       words changed; the binding gain and noise rows also held on the resistive
+       core
+     - rows gain_max_rc and nf_rc in ``gibat_vga.toml`` (benches core and
+       core_noise, five corners). Met
+   * - W3
+     - the replica's nrs = 0.23 copied the resistive extraction's chain:
+       unit_current 3.17 % at ss, 1.98 V, 85 C, passives low, a crossing in
+       neither list; 3.2 to 3.5 % at ff_hot with the chain removed
+     - serious
+     - the replica half drawn in the array's centre, inside the dummies, with the
+       kit's default nrs; reached through port rd (design notes 72, 75, 76)
+     - row unit_current at five corners; ``make crossed`` at 21 crossings,
+       ss_hot_hi_rclo among them (0.95 %). Met
    * - W4
      - the model's two-tone 5.6 dB optimistic: (1, 15), 2.400 and 2.410 GHz, -25
        dBm each, IIP3 +6.39 dBm on the model against +0.81 dBm on transistors (tt)
@@ -222,10 +252,26 @@ extracted) unless another run is named.
    * - W5
      - (0, 1)'s 1-dB point (+17 to +19.5 dBm) lies beyond the devices' rating
        (bypass switches 2.62 V gate to source, the pins' junctions 0.84 V forward)
-       and moves with the staircase's hold
+       and moves with the staircase's hold; no absolute maximum input stated
      - serious against the row
-     - row model_ip1db_low1 retired; the model judged at each range's largest
-       operating input instead (provisional +0 and +10 dBm, one constant in
-       benches/model.py, until the stress bench gives them)
+     - bench stress (``make stress``, doc/stress.md, design notes 77 to 79): the
+       largest operating input +2.32 dBm high range (ss_cold), +9.06 dBm low range
+       (ss_hot); absolute maximum +2.32 and +12.75 dBm; stated in the datasheet.
+       Row model_ip1db_low1 retired: its figure, (0, 1)'s 1-dB point near +19
+       dBm, lies beyond the low range's absolute maximum input, where the bypass
+       switches and the pins' junctions are already overstressed. The model is
+       judged at each range's largest operating input instead
      - row model_gain_maxin ((0, 1), (0, 15), (1, 1); limit 1 dB, tt; five corners
-       in doc/records.md). Met at tt on the provisional levels
+       in doc/records.md)
+   * - W6
+     - minor: a range change at sf, 1.62 V, -40 C, passives high settles in 47.5
+       ns, over the stated worst; gate tracks not mirrored about the steering
+       nodes; after a 100 mV supply step at ss_hot (0, 15) to (1, 15) takes 100
+       ns; input common mode to the output's at +16.2 dB at 6.3 GHz
+     - minor
+     - the switching record runs that crossing and names the worst of the corners
+       run (47.9 ns, range 1 to 0, sf_cold_lo_rchi); the gate tracks cross over
+       once beside the replica (design note 74). The supply step and the common
+       mode: not addressed in this cut
+     - ``make switching`` (doc/switching.md); DRC and LVS in ``gibat_vga.toml``.
+       Supply step and common mode open
