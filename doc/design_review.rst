@@ -181,8 +181,9 @@ extracted) unless another run is named.
      - serious against the datasheet
      - a dummy nfet on vatt in the shunt's phase takes back the range switches'
        channel charge: 17 to 45 ns at every corner (design note 55)
-     - bench func's long holds print the four settling times at every corner;
-       the datasheet states them per corner
+     - bench switching (``make switching``, outside the check since W1) prints
+       the four settling times at every corner and at sf_cold_lo_rchi;
+       doc/switching.md and the datasheet state them per corner
    * - V5
      - replica tracking: unit to replica current 0.87 to 1.13 at crossed process
        corners (the schematic replica was one W = 8, nf = 4 device)
