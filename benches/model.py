@@ -106,6 +106,13 @@ def block_copy(cell, tag, signal):
     return lines
 
 
+def pin(tag, name, level):
+    return [f"Vp{name}_{tag} p{name}_{tag} 0 {{vdd*{level}}}",
+            f"Rp{name}_{tag} p{name}_{tag} {name}_{tag} 1k"]
+
+
+# ---------------------------------------------------------------- block runs, small signal
+
 def port(tag, n, pos, neg, ac):
     """A floating port: 1 V (ac) or a short (ac 0) through a DC block, metered. The
     block is 1 uF: with 1 F the port current came from two node voltages equal to
