@@ -103,10 +103,9 @@ tone staircase a state (row `model_ip1db`). Bench `model_drive` (`model.py drive
 makes the same block runs (the core at codes 1 and 15 only) and gives row
 `model_iip3`, the IIP3 of (1, 15) from tones at 2.400 and 2.410 GHz of -25 dBm each,
 by DFT of the settled output over one beat period, and row `model_gain_maxin`, the
-gain of (0, 1), (0, 15) and (1, 1) at each range's largest operating input. Those
-two inputs, +0 dBm in the high range and +10 dBm in the low, are provisional, one
-constant in `benches/model.py`, until the stress bench gives each range's largest
-operating input (design review W5). The small-signal bench stands apart so that
+gain of (0, 1), (0, 15) and (1, 1) at each range's largest operating input:
++2.32 dBm in the high range and +9.06 dBm in the low, the least of bench stress's
+corners (`doc/stress.md`; one constant in `benches/model.py`). The small-signal bench stands apart so that
 planted fault 1 reruns only it; the check runs benches model_p1db and model_drive at
 tt, and `make records` at every corner. Each log says what each parameter is and
 which block run gave it. `make records` then writes the long records on the model
@@ -245,6 +244,9 @@ unit current holds within 3.0 % at all 20 (entry 68).
 - `make datasheet`: doc/datasheet.md and its plots from the last `make test` run.
 - `make records`: benches model_p1db and model_drive at every corner, then the long
   records on the model into doc/records.md (about 70 CPU minutes, 35 minutes on 2 cores).
+- `make switching`: bench switching (the long holds: range and code changes under a
+  tone) at the five corners and sf_cold_lo_rchi, then doc/switching.md from that run
+  (about 5 CPU minutes a corner).
 - `make rc`: the channel's benches ac and noise at every corner with the core
   extracted with resistance (build/signoff/gibat.rc).
 - `make corners`: every bench at every corner, while designing.
