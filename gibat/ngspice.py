@@ -5,6 +5,8 @@ import os
 import subprocess
 from typing import List, Optional, Sequence, Tuple
 
+import numpy as np
+
 from . import measure as m
 from .measure import MeasureError
 
@@ -79,47 +81,17 @@ def run(name: str, text: str, timeout_s: int = 3600, folder: Optional[str] = Non
     return path
 
 
-def channel_gains(name: str, top: List[str], pre: List[str], state: Tuple[int, int],
-                  levels_dbm: Sequence[float], t_level: float, root: str,
-                  folder: Optional[str] = None, f0: float = 2.4e9) -> List[float]:
-    """Gain from the source EMF to the load of one state at each level of a tone
-    staircase, through the benches' fixture. top defines the models, vdd and gibat;
-    pre holds control lines run before the circuit is read."""
+def channel_deck(name: str, top: List[str], pre: List[str], state: Tuple[int, int],
+                 source: str, t_stop: float, root: str, folder: Optional[str] = None
+                 ) -> Tuple[np.ndarray, np.ndarray]:
+    """One state through the benches' fixture, driven by the source line `source` (a
+    B source between ep and en), from the start to t_stop: the record of v(outp,outn).
+    top defines the models, vdd and gibat; pre holds control lines run before the
+    circuit is read."""
     rng, k = state
-    env, t_stop = staircase_pwl([m.vemf_for_dbm(p) for p in levels_dbm],
-                                T_START, t_level, T_RAMP)
     bits = [(k >> (3 - i)) & 1 for i in range(4)]
-    deck = [f"GIBAT channel staircase: {name}"] + top + [
-        f".include {root}/benches/fixture.inc",
-        f"Venv env 0 {env}",
-        f"Bs ep en v = v(env)*sin(2*pi*{f0:g}*time)",
-        f"Vrng prng 0 {{vdd*{rng}}}"] + [
-        f"Vg{3 - i} pg{3 - i} 0 {{vdd*{b}}}" for i, b in enumerate(bits)] + [
-        ".control"] + pre + ["set num_threads=1",
-        f"tran {DT:g} {t_stop:.4e} 0 {TMAX:g}", "linearize",
-        f"wrdata {name}.txt v(outp,outn)", ".endc", ".end"]
-    path = run(f"{name}.sp", "\n".join(deck) + "\n", timeout_s=1800, folder=folder)
-    d = m.read_table(os.path.splitext(path)[0] + ".txt", 2, 100)
-    gains = []
-    for i, p in enumerate(levels_dbm):
-        t1 = T_START + (i + 1) * t_level
-        gains.append(m.gain_db(m.tone(d[:, 0], d[:, 1], f0, t1 - 0.5 * t_level, t1)
-                               / m.vemf_for_dbm(p)))
-    return gains
-
-
-
-def channel_two_tone(name: str, top: List[str], pre: List[str], state: Tuple[int, int],
-                     p_dbm: float, f1: float, f2: float, t_stop: float, root: str,
-                     folder: Optional[str] = None):
-    """Two tones of p_dbm each (available from the source) through the benches' fixture
-    into one state, from the start: the record of v(outp,outn) (time, volts)."""
-    rng, k = state
-    a = m.vemf_for_dbm(p_dbm)
-    bits = [(k >> (3 - i)) & 1 for i in range(4)]
-    deck = [f"GIBAT channel two-tone: {name}"] + top + [
-        f".include {root}/benches/fixture.inc",
-        f"Bs ep en v = {a:.6e}*(sin(2*pi*{f1:g}*time) + sin(2*pi*{f2:g}*time))",
+    deck = [f"GIBAT channel: {name}"] + top + [
+        f".include {root}/benches/fixture.inc", source,
         f"Vrng prng 0 {{vdd*{rng}}}"] + [
         f"Vg{3 - i} pg{3 - i} 0 {{vdd*{b}}}" for i, b in enumerate(bits)] + [
         ".control"] + pre + ["set num_threads=1",
@@ -128,3 +100,29 @@ def channel_two_tone(name: str, top: List[str], pre: List[str], state: Tuple[int
     path = run(f"{name}.sp", "\n".join(deck) + "\n", timeout_s=1800, folder=folder)
     d = m.read_table(os.path.splitext(path)[0] + ".txt", 2, 100)
     return d[:, 0], d[:, 1]
+
+
+def channel_gains(name: str, top: List[str], pre: List[str], state: Tuple[int, int],
+                  levels_dbm: Sequence[float], t_level: float, root: str,
+                  folder: Optional[str] = None, f0: float = 2.4e9) -> List[float]:
+    """Gain from the source EMF to the load of one state at each level of a tone
+    staircase, each level measured over its second half."""
+    env, t_stop = staircase_pwl([m.vemf_for_dbm(p) for p in levels_dbm],
+                                T_START, t_level, T_RAMP)
+    source = f"Venv env 0 {env}\nBs ep en v = v(env)*sin(2*pi*{f0:g}*time)"
+    t, v = channel_deck(name, top, pre, state, source, t_stop, root, folder)
+    gains = []
+    for i, p in enumerate(levels_dbm):
+        t1 = T_START + (i + 1) * t_level
+        gains.append(m.gain_db(m.tone(t, v, f0, t1 - 0.5 * t_level, t1) / m.vemf_for_dbm(p)))
+    return gains
+
+
+def channel_two_tone(name: str, top: List[str], pre: List[str], state: Tuple[int, int],
+                     p_dbm: float, f1: float, f2: float, t_stop: float, root: str,
+                     folder: Optional[str] = None):
+    """Two tones of p_dbm each (available from the source) into one state, from the
+    start: the record of v(outp,outn) (time, volts)."""
+    a = m.vemf_for_dbm(p_dbm)
+    source = f"Bs ep en v = {a:.6e}*(sin(2*pi*{f1:g}*time) + sin(2*pi*{f2:g}*time))"
+    return channel_deck(name, top, pre, state, source, t_stop, root, folder)
