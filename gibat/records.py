@@ -273,7 +273,8 @@ def main(argv=None) -> int:
         "(row `model_ip1db`, 1 dB) and each state's gap, model minus transistors, the IIP3 gap "
         "of (1, 15) (row `model_iip3`, 1 dB) and the worst gain gap at the largest operating "
         "input (row `model_gain_maxin`, 1 dB). The check judges the last three rows at tt; "
-        "the other corners are recorded here. Rows missed stand in signoff/pending.",
+        "the other corners are recorded here, and a miss at one of them is recorded, not "
+        "gated (design notes, section \"Model\").",
         "",
         "| corner | gain gap, 2.4 GHz (dB) | gain gap, 2.2 and 2.6 GHz (dB) | IP1dB gap, worst of four (dB) | IP1dB gap by state (dB) | IIP3 gap (dB) | gain gap at the largest input (dB) |",
         "|---|---|---|---|---|---|---|"] + sum_rows + [
