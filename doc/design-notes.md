@@ -860,11 +860,38 @@ should be.
 | ff_cold | 4.62 / 3.63 (+0.98) | -30.97 / -31.00 (+0.03) | -12.13 / -12.85 (+0.72) | -19.65 / -19.77 (+0.12) |
 | ff_hot | 3.51 / 2.95 (+0.56) | -30.32 / -30.29 (-0.03) | -11.73 / -12.23 (+0.50) | -19.59 / -19.66 (+0.07) |
 
+85. **Row model_ip1db 0.01 dB over its limit at ss_cold on the drawn replica** (`make
+    records`: its benches on commit a3acd19, doc/records.md written on 077cd2d, the
+    same circuit and benches, 2026-12-21; the replica half drawn in the core's array,
+    entry 72, and each range's largest input from doc/stress.md; model against the
+    extracted channel). The model and its fits are those of entry 82; the circuit moved
+    under it (the replica's drain voltage and extraction changed the units' bias, entry
+    75; the split of the move between them was not measured): the transistors' (1, 8)
+    knee at ss_cold moved from -2.67 to -2.54 dBm, the model's from -3.64 to -3.55 dBm.
+    Gaps, model minus transistors (dB), worst of the four states:
+
+| corner | entry 82 (e828d1f) | now (a3acd19) | state now |
+|---|---|---|---|
+| tt | 0.69 | 0.73 | (1, 1) |
+| ss_cold | 0.96 | **1.01** | (1, 8) |
+| ss_hot | 0.73 | 0.79 | (1, 1) |
+| ff_cold | 0.92 | 0.89 | (1, 1) |
+| ff_hot | 0.53 | 0.58 | (1, 1) |
+
+    Not fixed. The check holds the row at tt (0.73 dB); the miss at ss_cold stands in
+    doc/records.md. Its cause is the one entry 82 found: the core's gain rises with
+    swing at ss_cold (an expansive cubic, which the model's compressive shapes leave
+    out), so (1, 8), whose swing on ap-an is 1.8 times (1, 15)'s, is held later on
+    transistors than on the model. Three attempts are recorded (entries 69, 81, 82);
+    the best figure at ss_cold is 0.96 dB (entry 82, on the schematic replica). Rows
+    model_iip3 and model_gain_maxin hold at every corner in the same run: 0.97 dB
+    worst (ff_cold) and 0.89 dB worst (ss_hot, (0, 15) at +9.06 dBm).
+
 How the model benches work (`benches/model.py`; the fits in `gibat/modelfit.py`):
 one ac deck holds the attenuator in each range, the follower and the tank, each
 block copy with its own bias block and its own ground strap (one function,
 block_copy, writes every copy), each port driven in turn by a floating 1 V source
-and the other shorted through 1 F, metered (differential Y parameters at five points
+and the other shorted through 1 uF, metered (differential Y parameters at five points
 from 2.2 to 2.6 GHz); a second deck holds the core twice (one copy a driven port) and
 steps its pins through the 16 codes (codes 1 and 15 in bench model_drive). Every Y
 parameter is fitted as g + j w c over the five points, the tank as G || C || (L + R),
