@@ -8,7 +8,8 @@ switching times (W1 to W6), and the findings met while building (N1, N2;
 M1 and M2 of the model's construction): the failing case, its severity, the fix or the reason
 for none, and the test or run that keeps it. Figures are from the CI check of commit 6bda8ad
 (``.ci/run`` on a clean clone, 2026-12-20; channel benches with the VGA core
-extracted) unless another run is named.
+extracted) unless another run is named; the rows W1 to W6 name the CI check of
+commit 30eff68 (2026-12-21) or the record they come from.
 
 .. list-table::
    :header-rows: 1
@@ -63,10 +64,10 @@ extracted) unless another run is named.
      - CI did not fit
      - serious
      - coarse-then-fine p1db, mismatch at 2.4 GHz only
-     - CI wall and CPU time in the README: about 225 CPU minutes, 1883 s wall for
-       ``make test`` on 8 cores (CI check of 3e4de03, with the long holds of bench
-       func and the model's compression bench), against the plan's 50 and the
-       30-minute aim; the extracted core tripled the transients' time. Open
+     - CI wall and CPU time in design note 84: 1380 s for ``.ci/run`` on 8 cores,
+       124 CPU minutes (CI check of 30eff68), within the 25-minute aim (W1); the
+       plan's 50 CPU minutes missed: the extracted core tripled the transients'
+       time. Open against the plan's figure
    * - R9
      - low range lagged ~5 deg from the pins
      - serious
@@ -219,7 +220,8 @@ extracted) unless another run is named.
        doc/switching.md); func_all waits 5 ns and reads 3 ns; p1db's staircases
        start near the knee; the model's compression and two-tone at five corners
        move to ``make records``, the check keeping tt (design note 84)
-     - the CI run's wall time and each bench's CPU minutes in design note 84
+     - the CI run's wall time and each bench's minutes in design note 84: 1380 s
+       for ``.ci/run`` (CI check of 30eff68), no run over 6.3 minutes. Met
    * - W2
      - Magic's resistance extraction adds each finger's diffusion and contacts
        (about 100 ohm a 2 um finger) to the kit model's own rsh * nrs (34 ohm a

@@ -52,6 +52,13 @@ LABELS = {
     "bias_loop_pm": "vbn loop phase margin",
     "phase_rms_src": "RMS phase error, from the source EMF",
     "core_phase_rms": "core phase RMS, codes 2..15",
+    "model_band": "model agreement at 2.2 and 2.6 GHz",
+    "model_ip1db": "model IP1dB gap, (1, 15), (1, 8), (1, 1), (0, 15)",
+    "model_iip3": "model IIP3 gap, (1, 15)",
+    "model_gain_maxin": "model gain gap at the largest operating input",
+    "unit_current": "unit current against the replica",
+    "gain_max_rc": "maximum gain, high range, core with resistance",
+    "nf_rc": "noise figure, core with resistance",
 }
 
 DESIGN = """\
@@ -226,7 +233,7 @@ class Config:
         bench = spec["figure"].split(".")[0]
         cells = self.bench_cells(bench)
         drawn = [c for c in cells if c in self.drawn]
-        if bench == "model":
+        if bench.startswith("model"):
             return "model against the " + ("extracted channel" if drawn else "schematic channel")
         if self.kind == "analog":
             return "extracted core alone" if drawn else "schematic core alone"

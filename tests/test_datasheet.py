@@ -154,6 +154,13 @@ def test_settling_read_and_missing(tmp_path):
         ds.settling(str(path))
 
 
+def test_source_words():
+    cfg = ds.Config(CASES, "gibat")
+    assert cfg.source({"figure": "model.gain_err_db"}) == "model against the extracted channel"
+    assert cfg.source({"figure": "model_drive.iip3_err_db"}) == "model against the extracted channel"
+    assert cfg.source({"figure": "func.gain_err_db"}) == "extracted core"
+
+
 def test_fmt():
     assert [ds.fmt(v) for v in (135.955, 93.6274, 10.2555, -9.44044, 0.0156, 0.00100477)] == \
         ["136.0", "93.63", "10.26", "-9.44", "0.016", "0.001"]

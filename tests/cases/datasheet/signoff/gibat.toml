@@ -44,6 +44,11 @@ name = "model"
 command = "python3 benches/model.py"
 cell = ["gibat_att", "gibat_vga", "gibat_out", "gibat_sf", "gibat_bias"]
 
+[[bench]]
+name = "model_drive"
+command = "python3 benches/model.py drive"
+cell = ["gibat_att", "gibat_vga", "gibat_out", "gibat_sf", "gibat_bias"]
+
 [[spec]]
 name = "bias_loop_pm"
 figure = "bias_loop.pm_deg"

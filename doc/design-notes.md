@@ -569,6 +569,52 @@ How the command benches work:
     minutes. Not tried: shorter long holds (ss_cold's 45 ns leaves little room in
     80 ns).
 
+84. **The check back under its time** (review W1: `.ci/run` took 1883 s on an idle
+    8-core machine; twice loaded, benches func and p1db passed signoff's 30-minute
+    command time-out and the channel ended SIGNOFF FAIL). Causes: bench func carried
+    the four long holds (about 5 CPU minutes a corner, entry 71); bench p1db's coarse
+    staircases started 12 to 18 dB under the knee (11 levels a range, then 9 to 11 fine
+    ones); func_all waited 6 ns and read 4 ns in each of 32 states; bench model_p1db
+    ran at every corner. Fixes: the long holds are bench switching, outside the check
+    (`make switching`, doc/switching.md, which the datasheet states); p1db takes two
+    small-signal levels, five coarse levels from 12 dB under the knee and one fine
+    staircase of five levels 0.5 dB apart about the coarse estimate (moved out, at most
+    three times, while it misses the 1-dB point): IP1dB -9.68 against -9.66 dBm at tt,
+    5.7 against about 9 CPU minutes (runs of 2026-12-21 while designing); func_all waits
+    5 ns (code changes settle to 0.1 dB in 4.6 ns at tt) and reads 3 ns: 6.3 against
+    about 9 CPU minutes, its gap 0.035 against 0.033 dB; benches model_p1db and
+    model_drive run at tt in the check and at every corner in `make records`. The CI
+    run of commit 30eff68 (`.ci/run` on a clean clone, 2026-12-21, an otherwise idle
+    8-core machine; both configurations SIGNOFF PASS) took 1347 s for `make test` and
+    1380 s in all, 124 CPU minutes (user time of `.ci/run`). Each bench's minutes in
+    that run, the spans of its run folders (first to last file written; with the two
+    configurations side by side up to 16 runs shared the 8 cores, so a span can exceed
+    the run's CPU time):
+
+| bench | runs | minutes, all runs | longest run |
+|---|---|---|---|
+| ac (32 states, 2.2 to 2.6 GHz) | 5 corners + 30 mismatch samples | 35.9 | 1.6 (ss_cold) |
+| noise | 5 | 0.2 | 0.1 |
+| powerup | 5 | 1.2 | 0.3 |
+| bias_loop | 5 | 0.2 | 0.1 |
+| p1db (both ranges) | 5 | 26.2 | 5.4 (ss_hot) |
+| func (8 states with rest windows) | 5 | 24.9 | 5.5 (tt) |
+| func_all (32 states) | 1 (tt) | 6.3 | 6.3 |
+| model (small signal) | 5 | 6.2 | 1.7 (ss_cold) |
+| model_p1db | 1 (tt) | 5.7 | 5.7 |
+| model_drive | 1 (tt) | 4.5 | 4.5 |
+| core (gibat_vga.toml, resistive extraction) | 5 | 13.3 | 3.0 (ff_cold) |
+| core_noise (gibat_vga.toml, resistive extraction) | 5 | 11.7 | 3.3 (ss_cold) |
+| faults: g1_g2_crossed (bench model), lead_mim_w60 and shunt_in_phase (bench ac), five corners each | 15 | 12.2 | 1.6 |
+| fault bit3_unit_on_bit2 (LVS) | 1 | 0.1 | |
+
+    Outside the check, each a make target: bench switching about 5 CPU minutes a
+    corner (`make switching`, six corners), bench stress 4.3 to 6.0 (`make stress`,
+    three corners, entry 79), benches model_p1db and model_drive about 6 each at every
+    corner (`make records`, about 70 CPU minutes with the records' own model runs).
+    Room left: the check used 23 of its 25 minutes; 8 CPU minutes of new benches at
+    every corner add about 5 minutes of wall time on 8 cores.
+
 ## Model (model/gibat.va, bench model)
 
 39. **The model's transient stopped at its first step** ("timestep too small" on
