@@ -6,7 +6,7 @@ import pytest
 from gibat import stressdoc as sd
 from gibat.measure import MeasureError
 
-CASE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "stress_run", "tt.log")
+CASE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "stress_run", "tt_command.txt")
 
 
 def log_text():
