@@ -1,6 +1,7 @@
 GIBAT ac: all 32 states, 2.2 to 2.6 GHz
 .include spice/gibat.spice
 .include benches/fixture.inc
+.include benches/modes.inc
 .param p_rng=1 p_g3=1 p_g2=1 p_g1=1 p_g0=1
 Vdd  vdd  0 {vdd}
 Vs   ep   en dc 0 ac 1

@@ -6,6 +6,7 @@ GIBAT core: phase of v(op,on) over codes 15 to 2, in the channel at rng = 1; the
 .include spice/gibat_bias.spice
 .include spice/gibat.spice
 .include benches/fixture.inc
+.include benches/modes.inc
 .param p_g3=1 p_g2=1 p_g1=1 p_g0=1
 Vdd  vdd  0 {vdd}
 Vs   ep   en dc 0 ac 1

@@ -6,6 +6,7 @@ GIBAT core_noise: the channel's noise figure at (1, 15) on the drawn core
 .include spice/gibat_bias.spice
 .include spice/gibat.spice
 .include benches/fixture.inc
+.include benches/modes.inc
 Vdd  vdd  0 {vdd}
 Vs   ep   en dc 0 ac 1
 Vrng prng 0 {vdd}

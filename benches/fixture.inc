@@ -12,4 +12,9 @@ Rpg3  pg3  g3  1k
 Rpg2  pg2  g2  1k
 Rpg1  pg1  g1  1k
 Rpg0  pg0  g0  1k
-xdut inp inn outp outn rng g3 g2 g1 g0 vdd 0 gibat
+Rpb2  pb2  b2  1k
+Rpb1  pb1  b1  1k
+Rpb0  pb0  b0  1k
+Rpen  pen  ena 1k          ; enable (node en is the source's)
+* mode pins: benches/modes.inc drives them, or the bench itself
+xdut inp inn outp outn rng g3 g2 g1 g0 b2 b1 b0 ena vdd 0 gibat

@@ -72,7 +72,10 @@ def osdi():
 
 # each block's bias ports, fed by the copy's own bias block
 BIAS_PORTS = {"gibat_att": ("vatt",), "gibat_vga": ("vbn", "vlo", "rd"), "gibat_sf": ("vbsf",),
-              "gibat_out": ()}
+              "gibat_out": ("vlo",)}
+# mode pins of a block copy: enabled, the band at its nominal code (benches/modes.inc)
+MODE_PINS = {"gibat_out": "vdd 0 0", "gibat_sf": "", "gibat_att": "", "gibat_vga": ""}
+EN_PIN = {"gibat_sf": "vdd"}
 
 
 def gnd(cell, tag):
@@ -94,7 +97,7 @@ def block_copy(cell, tag, signal):
     ports = BIAS_PORTS[cell]
     if ports:
         g, strap = gnd("gibat_bias", tag)
-        lines += [f"Xb_{tag} vbn_{tag} vbsf_{tag} vatt_{tag} vlo_{tag} rd_{tag} vdd {g} gibat_bias"] + strap
+        lines += [f"Xb_{tag} vbn_{tag} vbsf_{tag} vatt_{tag} vlo_{tag} rd_{tag} vdd vdd {g} gibat_bias"] + strap
         if cell != "gibat_vga":
             lines += [f"XMrs_{tag} rd_{tag} vdd xr_{tag} 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 "
                       "ad=0.58 as=1.16 pd=4.58 ps=9.16",
@@ -102,7 +105,8 @@ def block_copy(cell, tag, signal):
                       "ad=1.16 as=1.74 pd=9.16 ps=13.74"]
     g, strap = gnd(cell, tag)
     bias = " ".join(f"{p}_{tag}" for p in ports)
-    lines += [f"X{cell[6:]}_{tag} {signal} {bias} vdd {g} {cell}".replace("  ", " ")] + strap
+    pins = " ".join(x for x in (MODE_PINS[cell], bias, EN_PIN.get(cell, "")) if x)
+    lines += [f"X{cell[6:]}_{tag} {signal} {pins} vdd {g} {cell}".replace("  ", " ")] + strap
     return lines
 
 
@@ -354,7 +358,7 @@ def dbv(lo, hi, step):
 def states_ac(name, top, pre):
     """The 32-state ac at 2.2, 2.4 and 2.6 GHz through the shared fixture."""
     deck = [f"GIBAT model: {name}, 32 states at 2.2, 2.4 and 2.6 GHz"] + top + [
-        f".include {ROOT}/benches/fixture.inc",
+        f".include {ROOT}/benches/fixture.inc", f".include {ROOT}/benches/modes.inc",
         ".param p_rng=1 p_g3=1 p_g2=1 p_g1=1 p_g0=1",
         "Vs ep en dc 0 ac 1", "Vrng prng 0 {vdd*p_rng}",
         "Vg3 pg3 0 {vdd*p_g3}", "Vg2 pg2 0 {vdd*p_g2}",

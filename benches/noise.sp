@@ -2,6 +2,7 @@ GIBAT noise: noise figure at maximum gain, attenuator bypassed
 * default solver: KLU breaks .noise
 .include spice/gibat.spice
 .include benches/fixture.inc
+.include benches/modes.inc
 Vdd  vdd  0 {vdd}
 Vs   ep   en dc 0 ac 1
 Vrng prng 0 {vdd}

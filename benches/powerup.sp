@@ -9,6 +9,11 @@ Vg3  pg3  0 pwl(0 0 1u {vdd})
 Vg2  pg2  0 pwl(0 0 1u {vdd})
 Vg1  pg1  0 pwl(0 0 1u {vdd})
 Vg0  pg0  0 pwl(0 0 1u {vdd})
+* enabled with the supply, nominal band code
+Ven  pen  0 pwl(0 0 1u {vdd})
+Vb2  pb2  0 pwl(0 0 1u {vdd})
+Vb1  pb1  0 0
+Vb0  pb0  0 0
 .control
 set num_threads=1
 save i(vdd) v(xdut.vss_vga) v(xdut.vss_sf) v(xdut.vss_bias) v(xdut.xbias.ns)

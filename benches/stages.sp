@@ -1,6 +1,7 @@
 GIBAT stages: gain of each block at maximum gain, 2.4 GHz
 .include spice/gibat.spice
 .include benches/fixture.inc
+.include benches/modes.inc
 Vdd  vdd  0 {vdd}
 Vs   ep   en dc 0 ac 1
 Vrng prng 0 {vdd}

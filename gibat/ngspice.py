@@ -24,9 +24,10 @@ T_RAMP = 0.3e-9
 FAILURE_WORDS = ("error", "aborted", "timestep too small", "singular matrix")
 
 
-def deck_head(root: str) -> List[str]:
+def deck_head(root: str, modes: bool = True) -> List[str]:
     """Lines that bring in the corner's models, the blocks, the top level, the bench
-    fixture and the supply."""
+    fixture and the supply; with modes, the mode pins as the locked rows take them
+    (benches/modes.inc), else the bench drives pen and pb2..pb0 itself."""
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError as exc:
@@ -34,7 +35,8 @@ def deck_head(root: str) -> List[str]:
     return [f".include {header}",
             f".include {netlist}",
             f".include {root}/spice/gibat.spice",
-            f".include {root}/benches/fixture.inc",
+            f".include {root}/benches/fixture.inc"] + (
+            [f".include {root}/benches/modes.inc"] if modes else []) + [
             "Vdd vdd 0 {vdd}"]
 
 
@@ -91,7 +93,7 @@ def channel_deck(name: str, top: List[str], pre: List[str], state: Tuple[int, in
     rng, k = state
     bits = [(k >> (3 - i)) & 1 for i in range(4)]
     deck = [f"GIBAT channel: {name}"] + top + [
-        f".include {root}/benches/fixture.inc", source,
+        f".include {root}/benches/fixture.inc", f".include {root}/benches/modes.inc", source,
         f"Vrng prng 0 {{vdd*{rng}}}"] + [
         f"Vg{3 - i} pg{3 - i} 0 {{vdd*{b}}}" for i, b in enumerate(bits)] + [
         ".control"] + pre + ["set num_threads=1",

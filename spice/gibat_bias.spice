@@ -1,5 +1,5 @@
 * gibat_bias: constant-gm core, vbn replica loop, flat branch, vatt and vlo
-.subckt gibat_bias vbn vbsf vatt vlo rd vdd vss
+.subckt gibat_bias vbn vbsf vatt vlo rd en vdd vss
 
 * constant-gm core, 28 uA a branch
 XM1 ng ng vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   ; a unit's 2 um fingers; L=1: DIBL moved L=0.15 by -17/+16 % over vdd

@@ -1,5 +1,5 @@
 * gibat_sf: source followers into the mixer, body tied to source in isolated p-wells
-.subckt gibat_sf op on outp outn vbsf vdd vss
+.subckt gibat_sf op on outp outn vbsf en vdd vss
 
 * followers
 XMFP vdd op outp outp sky130_fd_pr__nfet_01v8 L=0.15 W=140 nf=28 ad=20.3 as=21.75 pd=148.1 ps=158.7   ; 31 mS at 2.6 mA: -3.0 dB into 100 ohm || 300 fF
