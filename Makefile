@@ -31,7 +31,10 @@ tt: layout
 	signoff sim signoff/gibat.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/signoff/gibat.tt
 	@cat build/signoff/gibat.tt/spec/table.md
 
-test: model pytest signoff datasheet-check
+# pytest runs beside the sign-off runs, then the datasheet is built from them
+test: model
+	$(MAKE) --no-print-directory -j2 pytest signoff
+	$(MAKE) --no-print-directory datasheet-check
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -10,11 +10,14 @@ import numpy as np
 from . import measure as m
 from .measure import MeasureError
 
-# Transient grid of the RF benches: 8 ps written out (52 samples a 2.4 GHz cycle);
-# the largest step is kept at 7.77 ps, off the benches' edges, since a time point
+# Transient grid of the RF benches: 8 ps written out (52 samples a 2.4 GHz cycle).
+# Largest step 15.5 ps (27 a cycle) where gain is read: within 0.003 dB of gain and
+# 0.02 dB of IP1dB of 7.77 ps runs, a third less CPU (design note 100); 7.77 ps where
+# peaks are read (bench stress). Both lie off the benches' edges: a time point
 # landing on a pulse edge stopped ngspice with "timestep too small".
 DT = 8e-12
-TMAX = 7.77e-12
+TMAX = 15.5e-12
+TMAX_PEAK = 7.77e-12
 
 # Tone staircases: start and edges between levels
 T_START = 2e-9

@@ -35,15 +35,17 @@ Pins of `gibat` (`spice/gibat.spice`), and the ports of its blocks:
 | `outp outn` | RF output to the mixer (200 ohm in parallel with 150 fF differential), DC ~vdd - 0.8 V |
 | `rng` | 1 = high range (attenuator bypassed), 0 = low range |
 | `g3..g0` | gain code k = 0..15, gain ~ k/15; a state is (rng, k), maximum gain (1, 15) |
+| `b2..b0` | band code 0..7 on the tank; a set bit adds capacitance (7 tunes lowest); code 4 (1, 0, 0) centres 2.4 GHz at tt and is the code every locked row is judged at |
+| `en` | enable, active high; low stops every bias current (power-down) |
 | `vdd vss` | 1.62 to 1.98 V; -40 to 85 C |
 
 | block | ports | what they carry |
 |---|---|---|
 | `gibat_att` | `inp inn ap an rng vatt vdd vss` | pins in; `ap an` out to the core; `vatt` sets every signal node's DC |
 | `gibat_vga` | `ap an op on g3 g2 g1 g0 vbn vlo rd vdd vss` | `op on` steering outputs into the tank (DC at vdd); `vbn` gm gate bias; `vlo` the steering drivers' low rail; `rd` the drain of the bias block's replica half, drawn in the array |
-| `gibat_out` | `op on vdd vss` | tank nodes; inductor centre tap at vdd |
-| `gibat_sf` | `op on outp outn vbsf vdd vss` | gates on the tank, sources to the mixer; `vbsf` sets the sinks |
-| `gibat_bias` | `vbn vbsf vatt vlo rd vdd vss` | at tt: vbn 0.81 V, vbsf 0.90 V, vatt 0.35 V, vlo 0.45 V; no DC load on any; `rd` held at 1.36 V, where the replica's 136 uA comes in; 0.39 mA besides |
+| `gibat_out` | `op on b2 b1 b0 vlo vdd vss` | tank nodes; inductor centre tap at vdd; the band code's switched MIM pairs, their plates biased from `vlo` when off |
+| `gibat_sf` | `op on outp outn vbsf en vdd vss` | gates on the tank, sources to the mixer; `vbsf` sets the sinks |
+| `gibat_bias` | `vbn vbsf vatt vlo rd en vdd vss` | at tt: vbn 0.81 V, vbsf 0.90 V, vatt 0.35 V, vlo 0.45 V; no DC load on any; `rd` held at 1.36 V, where the replica's 136 uA comes in; 0.39 mA besides |
 
 The VGA core is drawn (`layout/gibat_vga.tcl`, Magic, from the kit's device
 generators): 35 half units at 4 um pitch, the bias block's replica half in the

@@ -615,6 +615,17 @@ How the command benches work:
     Room left: the check used 23 of its 25 minutes; 8 CPU minutes of new benches at
     every corner add about 5 minutes of wall time on 8 cores.
 
+100. **Room for the modes' benches** (the trim search and the wake-up add about 20 CPU
+    minutes at five corners). The RF transients took their largest step at 7.77 ps (54
+    a 2.4 GHz cycle), which bounded every step while a tone ran. At 15.5 ps (27 a cycle),
+    bench func at tt took 3.7 instead of 5.2 CPU minutes with the worst gap to the ac
+    gain 0.023 against 0.021 dB, and bench p1db 4.3 instead of 6.9 (two runs sharing a
+    loaded machine) with IP1dB -9.485 against -9.466 dBm (runs of 2026-12-21 on commit
+    5706ed9 while designing, extracted core). At 23.3 ps the gap grew to 0.041 dB and
+    IP1dB moved 0.12 dB, for 2.1 and 4.1 CPU minutes: not taken. Bench stress keeps
+    7.77 ps, since it reads peaks, not tones (a peak sampled 27 times a cycle reads up to
+    0.7 % low). `make test` runs pytest beside the two sign-off runs.
+
 ## Model (model/gibat.va, bench model)
 
 39. **The model's transient stopped at its first step** ("timestep too small" on
