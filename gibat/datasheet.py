@@ -73,7 +73,9 @@ load and the supply. Its bias, input impedance and load are the same in every st
 so the phase holds while the gain moves. A one-bit bridged-T attenuator in front
 gives the second range, with a lead MIM that holds its phase to the bypass state's.
 A source follower drives the mixer, and a constant-gm bias with a replica loop and a
-start-up device sets every level.
+start-up device sets every level. A three-bit bank of switched MIMs on the tank
+recentres it for the frequency in use and for the passive corner, and an enable pin
+powers the channel down between radar frames.
 """
 
 DIAGRAM = """\
@@ -81,13 +83,14 @@ DIAGRAM = """\
  inp ─┐ ┌──────────┐ ap ┌──────────────────┐ op ┌──────────┐ op ┌────────┐ outp
       ├─┤ gibat_att├────┤ gibat_vga        ├────┤ gibat_out├────┤gibat_sf├──── 200 ohm
  inn ─┘ │ bridged-T├────┤ 15 gm units a    ├────┤ LC load  ├────┤ source ├──── || 150 fF
-        │ + 100 ohm│ an │ side, cascode    │ on │ 4 nH Q=8 │ on │follower│ outn (mixer)
-        └────┬─────┘    │ steering, 4 bits │    └──────────┘    └───┬────┘
-        rng  │ vatt     └──┬─────────┬─────┘                        │ vbsf
-             │       g3..g0 pins     │ vbn, vlo                     │
-             └───────────────────────┴──────┬───────────────────────┘
+        │ + 100 ohm│ an │ side, cascode    │ on │ 4 nH Q=8,├────┤follower│ outn (mixer)
+        └────┬─────┘    │ steering, 4 bits │    │ band bank│    └───┬────┘
+        rng  │ vatt     └──┬─────────┬─────┘    └──┬───────┘        │ vbsf, en
+             │       g3..g0 pins     │ vbn, vlo    │ b2..b0 pins,   │
+             │                       │             │ vlo            │
+             └───────────────────────┴──────┬──────┴────────────────┘
                                       ┌─────┴──────┐
-                                      │ gibat_bias │ constant-gm core, replica loop,
+                                 en ──┤ gibat_bias │ constant-gm core, replica loop,
                                       └────────────┘ flat follower branch, start-up
 ```
 """
@@ -99,6 +102,8 @@ PINS = """\
 | `outp outn` | RF output to the mixer (200 ohm in parallel with 150 fF differential), DC about vdd - 0.8 V |
 | `rng` | 1 = high range (attenuator bypassed), 0 = low range |
 | `g3..g0` | gain code k = 0..15, gain about k/15; a state is (rng, k), maximum gain (1, 15) |
+| `b2..b0` | band code 0..7 on the tank; a set bit adds capacitance (7 tunes lowest); code 4 centres 2.4 GHz at tt, and every row is judged at it |
+| `en` | enable, active high; low stops every bias current (power-down) |
 | `vdd vss` | supply and ground |
 """
 

@@ -17,13 +17,14 @@ state's.
  inp ─┐ ┌──────────┐ ap ┌──────────────────┐ op ┌──────────┐ op ┌────────┐ outp
       ├─┤ gibat_att├────┤ gibat_vga        ├────┤ gibat_out├────┤gibat_sf├──── 200 ohm
  inn ─┘ │ bridged-T├────┤ 15 gm units a    ├────┤ LC load  ├────┤ source ├──── || 150 fF
-        │ + 100 ohm│ an │ side, cascode    │ on │ 4 nH Q=8 │ on │follower│ outn (mixer)
-        └────┬─────┘    │ steering, 4 bits │    └──────────┘    └───┬────┘
-        rng  │ vatt     └──┬─────────┬─────┘                        │ vbsf
-             │       g3..g0 pins     │ vbn, vlo                     │
-             └───────────────────────┴──────┬───────────────────────┘
+        │ + 100 ohm│ an │ side, cascode    │ on │ 4 nH Q=8,├────┤follower│ outn (mixer)
+        └────┬─────┘    │ steering, 4 bits │    │ band bank│    └───┬────┘
+        rng  │ vatt     └──┬─────────┬─────┘    └──┬───────┘        │ vbsf, en
+             │       g3..g0 pins     │ vbn, vlo    │ b2..b0 pins,   │
+             │                       │             │ vlo            │
+             └───────────────────────┴──────┬──────┴────────────────┘
                                       ┌─────┴──────┐
-                                      │ gibat_bias │ constant-gm core, replica loop,
+                                 en ──┤ gibat_bias │ constant-gm core, replica loop,
                                       └────────────┘ flat follower branch, start-up
 ```
 
