@@ -31,6 +31,21 @@ def rc_src_rows():
     return rows
 
 
+# band select: one tank a code, peaks as the scratch sweep's (tt), loaded Q 4
+TRIM_F0 = [2.671e9, 2.598e9, 2.531e9, 2.469e9, 2.406e9, 2.353e9, 2.302e9, 2.255e9]
+TRIM_FREQS = [2.2e9, 2.3e9, 2.4e9, 2.5e9, 2.6e9]
+
+
+def trim_rows(f0, freqs=TRIM_FREQS):
+    rows = []
+    for f in freqs:
+        vin = complex(0.4, -0.1)
+        vout = vin * 3.0 / complex(1.0, 4.0 * (f / f0 - f0 / f))
+        rows.append(f"{f:.12e} {vout.real:.12e} {vout.imag:.12e} "
+                    f"{f:.12e} {vin.real:.12e} {vin.imag:.12e}")
+    return rows
+
+
 def write(name, lines, end="\n"):
     with open(os.path.join(HERE, name), "w") as fh:
         fh.write("\n".join(lines) + end)
@@ -69,6 +84,10 @@ def main():
     write("rc_ac_garbled.txt", garbled)
     for name, lines in LOGS.items():
         write(name, lines)
+    os.makedirs(os.path.join(HERE, "trim"), exist_ok=True)
+    for code, f0 in enumerate(TRIM_F0):
+        write(f"trim/c{code}.txt", trim_rows(f0))
+    write("trim/short.txt", trim_rows(TRIM_F0[4], TRIM_FREQS[:-1]))   # 2.6 GHz missing
 
 
 if __name__ == "__main__":
