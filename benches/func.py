@@ -35,6 +35,16 @@ WALKS = {
 }
 PINS = ("rng", "g3", "g2", "g1", "g0")
 
+# Band rest windows (bench func): state (1, 15) stepped from code 4 through the codes
+# that bench trim picks at tt for 2.2, 2.3, 2.4, 2.5 and 2.6 GHz; the walk rests at
+# code 4. All eight codes would cost about 2.1 CPU minutes a corner, against 1.5.
+BAND_CODES = (7, 5, 3, 2, 0)
+BAND = ("b2", "b1", "b0")
+T_BURST = 1.5e-9          # tone after each band edge: 3 of the tank's 0.53 ns time constants
+# ring-down as the walk's; the window 4 ns (9.6 cycles), not 8: 0.4 CPU minutes less
+# a corner (a ring-down of 4 ns left the tone's tail, 39 uV, in the window)
+BAND_REST = (6e-9, 4e-9)
+
 
 def levels(state):
     rng, k = state
@@ -77,6 +87,53 @@ def ac_deck(states):
                   f"wrdata ac_r{s[0]}_k{s[1]}.txt v(outp,outn) v(inp,inn)", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def band_schedule(rest):
+    """Band edge, tone burst and rest window of each code, and the end time."""
+    plan, t = [], 2 * T_EDGE
+    for code in BAND_CODES:
+        on = t + 2 * T_EDGE
+        off = on + T_BURST
+        r0 = off + T_ENV + rest[0]
+        plan.append(dict(code=code, start=t, tone=(on, off), rest=(r0, r0 + rest[1])))
+        t = r0 + rest[1]
+    return plan, t
+
+
+def band_deck(plan, t_stop):
+    """State (1, 15) from the DC point at code 4; the band pins step with real edges
+    through the fixture's 1 kohm, each code rung with a tone burst, then rested."""
+    a = m.vemf_for_dbm(P_TONE_DBM)
+    env = [(0.0, 0)]
+    for st in plan:
+        on, off = st["tone"]
+        env += [(on, 0), (on + T_ENV, a), (off, a), (off + T_ENV, 0)]
+    pins = {}
+    for i, p in enumerate(BAND):
+        v = [("{vdd}" if (c >> (2 - i)) & 1 else "0") for c in (4,) + BAND_CODES]
+        pts = [(0.0, v[0])]
+        for n, st in enumerate(plan):
+            pts += [(st["start"], v[n]), (st["start"] + T_EDGE, v[n + 1])]
+        pins[p] = pts
+    lines = ["GIBAT func: the band pins step through the codes at (1, 15)"] + ngspice.deck_head(
+        ROOT, modes=False) + [
+        f"Venv env 0 {pwl(env)}",
+        f"Bs ep en v = v(env)*sin(2*pi*{F0:g}*time)",
+        "Ven pen 0 {vdd}"]
+    lines += [f"V{p} p{p} 0 {{vdd}}" for p in PINS]
+    lines += [f"V{p} p{p} 0 {pwl(pins[p])}" for p in BAND]
+    lines += [".control", "set num_threads=1",
+              f"tran {DT:g} {t_stop:.6e} 0 {TMAX:g}",
+              "linearize v(outp) v(outn) v(inp) v(inn)",
+              "wrdata band.txt v(outp) v(outn) v(inp) v(inn)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def rest_peaks(t, outp, outn, window):
+    """Differential and common-mode peaks, mean removed, over a rest window."""
+    sel = (t >= window[0]) & (t <= window[1])
+    return m.peak_dev(outp[sel] - outn[sel]), m.peak_dev(0.5 * (outp[sel] + outn[sel]))
 
 
 def walk_deck(plan, t_stop, gated):
@@ -184,11 +241,19 @@ def main(bench):
             print(f"# state rng={rng} k={k:2d} (measured {t0*1e9:.1f}..{t1*1e9:.1f} ns): "
                   f"ac {g_ac:8.3f} dB  transient {g_tr:8.3f} dB  gap {g_tr - g_ac:+.3f} dB")
         if st["rest"]:
-            sel = (t >= st["rest"][0]) & (t <= st["rest"][1])
-            dm, cm = m.peak_dev(vout[sel]), m.peak_dev(0.5 * (outp[sel] + outn[sel]))
+            dm, cm = rest_peaks(t, outp, outn, st["rest"])
             quiet[(rng, k)] = max(dm, cm) * 1e3
             print(f"# rest after rng={rng} k={k:2d}: differential {dm*1e3:.4f} mV  "
                   f"common mode {cm*1e3:.4f} mV")
+    if walk["rest"]:
+        band, t_band = band_schedule(BAND_REST)
+        ngspice.run("band.sp", band_deck(band, t_band))
+        t, outp, outn, _, _ = read_walk(os.path.join(run, "band.txt"), t_band)
+        for st in band:
+            dm, cm = rest_peaks(t, outp, outn, st["rest"])
+            quiet[("band", st["code"])] = max(dm, cm) * 1e3
+            print(f"# rest after band code {st['code']} at rng=1 k=15: differential "
+                  f"{dm*1e3:.4f} mV  common mode {cm*1e3:.4f} mV")
     err, where = m.worst(errs)
     print(m.fig("gain_err_db", err))
     print(f"# worst gain gap at rng={where[0]} k={where[1]}; settling allowed: "
@@ -197,7 +262,9 @@ def main(bench):
     if quiet:
         q, where = m.worst(quiet)
         print(m.fig("quiet_mv", q))
-        print(f"# largest rest-window peak after rng={where[0]} k={where[1]}")
+        print("# largest rest-window peak after " + (
+            f"band code {where[1]} at rng=1 k=15" if where[0] == "band"
+            else f"rng={where[0]} k={where[1]} (band code 4)"))
     return 0
 
 
