@@ -10,8 +10,9 @@ from gibat import trim  # noqa: E402
 
 PINS = ("rng", "g3", "g2", "g1", "g0")
 BAND = ("b2", "b1", "b0")
-STEP = 0.1e9              # trim.FREQS' spacing
 SPAN_MIN_DB = 0.1         # codes that differ less: the band pins did not reach the tank
+# every state over the whole band: 'ac lin 2 2.5e9 2.6e9' gave one point, 2.5 GHz
+SWEEP = f"ac lin {len(trim.FREQS)} {trim.FREQS[0]:g} {trim.FREQS[-1]:g}"
 
 
 def pin_levels(state, code):
@@ -38,8 +39,7 @@ def search_deck(vdd):
     lines = head("GIBAT trim: state (1, 15) at each band code")
     for code in trim.CODES:
         lines += alters(vdd, {p: v for p, v in pin_levels(m.MAX_STATE, code).items() if p in BAND})
-        lines += [f"ac lin {len(trim.FREQS)} {trim.FREQS[0]:g} {trim.FREQS[-1]:g}",
-                  f"wrdata search_c{code}.txt v(outp,outn) v(inp,inn)", "destroy all"]
+        lines += [SWEEP, f"wrdata search_c{code}.txt v(outp,outn) v(inp,inn)", "destroy all"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
@@ -47,20 +47,14 @@ def states():
     return [(r, k) for r in (1, 0) for k in range(15, -1, -1)]
 
 
-def sweep(freqs):
-    """An ac line over the run of 0.1 GHz points from the least to the largest of freqs."""
-    n = int(round((max(freqs) - min(freqs)) / STEP)) + 1
-    return f"ac lin {n} {min(freqs):g} {max(freqs):g}"
-
-
 def phase_deck(vdd, at):
-    """The 32 states at each chosen code, over the frequencies it was chosen for."""
+    """The 32 states at each chosen code; at is {code: the frequencies it was chosen for}."""
     lines, prev = head("GIBAT trim: the 32 states at each chosen band code"), None
-    for code, freqs in sorted(at.items()):
+    for code in sorted(at):
         for s in states():
             lv = pin_levels(s, code)
             lines += alters(vdd, lv, prev)
-            lines += [sweep(freqs), f"wrdata phase_c{code}_r{s[0]}_k{s[1]}.txt "
+            lines += [SWEEP, f"wrdata phase_c{code}_r{s[0]}_k{s[1]}.txt "
                       "v(outp,outn) v(inp,inn)", "destroy all"]
             prev = lv
     return "\n".join(lines + [".endc", ".end"]) + "\n"
