@@ -37,7 +37,7 @@ PINS = ("rng", "g3", "g2", "g1", "g0")
 
 # Band rest windows (bench func): state (1, 15) stepped from code 4 through the codes
 # that bench trim picks at tt for 2.2, 2.3, 2.4, 2.5 and 2.6 GHz; the walk rests at
-# code 4. All eight codes would cost about 2.1 CPU minutes a corner, against 1.5.
+# code 4. All eight codes would cost about 1.9 CPU minutes at tt, against 1.5.
 BAND_CODES = (7, 5, 3, 2, 0)
 BAND = ("b2", "b1", "b0")
 T_BURST = 1.5e-9          # tone after each band edge: 3 of the tank's 0.53 ns time constants

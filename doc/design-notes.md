@@ -1094,6 +1094,99 @@ core and tracks its resistor, and the tank sits off 2.4 GHz at the slow corners
 (entry 24). The coupling loses 0.2 dB more than on the schematic: the extracted gate
 nodes carry 226 fF each, 62 fF of it the MIMs' bottom plates.
 
+## Band select
+
+Three binary bits of switched MIM pairs sit across the tank (spice/gibat_out.spice):
+a bit on adds its pair's capacitance, so code 0 tunes highest and code 7 lowest, and
+code 4 centres the tank at 2.4 GHz at tt. Bench trim finds, at each corner, the code
+of most gain of state (1, 15) at 2.2, 2.3, 2.4, 2.5 and 2.6 GHz (input pins to load,
+as bench ac), then runs the 32 states at each chosen code and takes bench ac's phase
+RMS there. It moves the pins' DC sources with `alter` (an op and an ac sweep a state,
+no reset): one sweep a code for the search, then 32 states a distinct chosen code, all
+over the five frequencies. Bench func rests the channel after a band edge to each code
+that the search picks at tt.
+
+Results (schematic blocks, extracted core with capacitance; bench trim from
+`signoff sim ... trim --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on commit 9cfd669,
+bench func from the same command with func on commit 65bc1e7; CPU minutes a corner
+read from the runs' file times, two runs side by side on a busy machine):
+
+| corner | band_gain_min dB (>= 6, goal 7) | at | band_phase_rms deg (<= 4) | at | codes for 2.2 / 2.3 / 2.4 / 2.5 / 2.6 GHz | trim CPU min | func quiet_mv | func CPU min (band part) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 9.24 | 2.2 GHz | 1.26 | 2.6 GHz | 7 5 3 2 0 | 1.8 | 0.0042 | 8.2 (1.2) |
+| ss_cold | 8.03 | 2.2 GHz | 1.22 | 2.5 GHz | 5 3 1 0 0 | 2.3 | 0.0032 | 8.3 (1.2) |
+| ss_hot | 7.79 | 2.2 GHz | 1.65 | 2.5 GHz | 5 3 1 0 0 | 1.6 | 0.0040 | 6.6 (0.9) |
+| ff_cold | 9.93 | 2.2 GHz | 1.14 | 2.6 GHz | 7 7 6 4 3 | 2.2 | 0.0056 | 6.4 (0.9) |
+| ff_hot | 9.41 | 2.2 GHz | 1.26 | 2.6 GHz | 7 7 6 4 2 | 2.6 | 0.0053 | 4.7 (0.8) |
+
+86. **The bank's budget.** Each bit alone at 2.4 GHz (block deck, tt, schematic: op
+    and on at vdd, 1 V differential ac; on = gate at vdd and plates at vss, off = gate
+    at vss and plates at vlo, 0.454 V from the channel's operating point), and its
+    switch alone at the same bias:
+
+    | bit | C on fF | C off fF | step fF | switch R on ohm | switch C off fF | Q on | Q off | G on / off uS |
+    |---|---|---|---|---|---|---|---|---|
+    | 0 | 28.6 | 2.8 | 25.8 | 75.8 | 2.1 | 31.7 | 11.0 | 13.6 / 3.8 |
+    | 1 | 56.9 | 5.4 | 51.5 | 37.9 | 4.2 | 32.0 | 20.9 | 26.8 / 3.9 |
+    | 2 | 115.4 | 10.7 | 104.7 | 19.0 | 8.4 | 31.7 | 37.7 | 55.0 / 4.3 |
+
+    An on bit's Q is set by its switch (1 / (w C R) = 31 for bit 0); an off bit's loss
+    is the two 100 kohm plate feeds. The tank block (gibat_out alone, differential)
+    loads 2.149 mS at 2.4 GHz at code 4, of which the bank is 62.6 uS: 0.26 dB of gain
+    and a loaded Q of 3.86 against 3.97 without the bank's loss (w C = 1 / (w 8 nH)
+    = 8.29 mS). At code 7 the bank costs 0.39 dB, at code 0 0.05 dB; the core's and the
+    follower's loading are not counted, so the share in the channel is a little less.
+    The channel's gain peak of (1, 15) per code (scratch ac sweeps, 1.9 to 3.1 GHz in
+    10 MHz steps, peak by a parabola through the top three points; the same netlists
+    as the runs above):
+
+    | code | tt GHz / dB | ss_cold | ss_hot | ff_cold | ff_hot |
+    |---|---|---|---|---|---|
+    | 0 | 2.671 / 11.17 | 2.539 / 9.61 | 2.529 / 9.49 | 2.831 / 12.75 | 2.813 / 12.27 |
+    | 1 | 2.598 / 10.88 | 2.466 / 9.26 | 2.458 / 9.11 | 2.757 / 12.54 | 2.740 / 12.03 |
+    | 2 | 2.530 / 10.60 | 2.401 / 8.94 | 2.393 / 8.76 | 2.687 / 12.32 | 2.671 / 11.78 |
+    | 3 | 2.468 / 10.35 | 2.339 / 8.64 | 2.332 / 8.44 | 2.623 / 12.13 | 2.609 / 11.57 |
+    | 4 | 2.406 / 10.06 | 2.280 / 8.33 | 2.273 / 8.10 | 2.556 / 11.89 | 2.542 / 11.30 |
+    | 5 | 2.352 / 9.83 | 2.227 / 8.07 | 2.221 / 7.82 | 2.501 / 11.72 | 2.489 / 11.11 |
+    | 6 | 2.302 / 9.60 | 2.178 / 7.81 | 2.173 / 7.55 | 2.448 / 11.54 | 2.436 / 10.90 |
+    | 7 | 2.255 / 9.39 | 2.132 / 7.58 | 2.127 / 7.30 | 2.400 / 11.38 | 2.389 / 10.73 |
+
+    A code step moves the peak 2.0 to 2.7 % (47 to 73 MHz at tt); the range is 2.255 to
+    2.671 GHz at tt, -6.3 % and +11.0 % about code 4's 2.406 GHz. The peak gain falls 1.8 dB from code
+    0 to code 7 at tt: the inductor's parallel loss falls with frequency, and the bank
+    adds 0.34 dB of it. A block deck run outside signoff needs ngspice's
+    `ngbehavior=hsa`, which signoff's runs set: without it the bias block's nshort
+    model stopped on a negative Dsub.
+87. **The gain-best code sits one code above the centring code, and the corners run
+    off the bank's ends.** At tt the search takes code 3 for 2.4 GHz (10.129 dB)
+    over code 4 (10.053 dB), whose peak is at 2.406 GHz: since the peak gain rises
+    with the tank's frequency, the most gain at a given frequency comes from a code
+    tuned a little above it. So bench func rests at codes 7, 5, 3, 2 and 0 (the tt
+    picks), apart from the walk's code 4. At ff code 7 peaks at 2.39 to 2.40 GHz, so
+    2.2 and 2.3 GHz both take code 7 on the tank's skirt (9.93 dB at 2.2 GHz,
+    ff_cold); at ss code 0 peaks at 2.53 to 2.54 GHz, and 2.5 and 2.6 GHz both take
+    it. Neither end sets the row: the least gain is at 2.2 GHz at every corner, worst
+    at ss_hot (7.79 dB, code 5, which peaks at 2.221 GHz, inside the range), where the
+    slow corner's gm and the inductor's lower parallel resistance at 2.2 GHz set it.
+    Not changed: a wider bank would raise only the fast corners' 2.2 GHz gain, whose
+    least, 9.41 dB at ff_hot, clears the row by 3.4 dB.
+88. **The trim search read no 2.6 GHz point at ss and no 2.3 GHz point at ff**
+    (bench trim at the five corners on commit 65bc1e7: four corners ended with
+    "frequency 2.6e+09 Hz is not one point of the analysis"). Cause: the 32-state
+    runs swept only from the least to the largest frequency a code was chosen for,
+    and ngspice's `ac lin 2 2.5e9 2.6e9` gives one point, 2.5 GHz (its step adds up
+    past the stop). Fix: every state over the whole band, `ac lin 5 2.2e9 2.6e9`, as
+    the search (no cost seen: 1.8 CPU minutes at tt, 2.0 before, on a busy
+    machine); the reader still fails on any missing point.
+89. **Bench func's band rests over their CPU aim.** The first cut (a 0.5 ns lead,
+    a 2 ns tone burst and the walk's rest of 6 ns ring-down and an 8 ns window, five
+    codes, 83.5 ns) took 1.9 CPU minutes at tt against 1.5 (bench func, tt, a run of
+    2026-12-21 while designing). A 4 ns ring-down left the tone's tail in the window
+    (39 uV differential against 0.9 uV after 6 ns; the band part alone, tt). Fix: a
+    1.5 ns burst from 0.2 ns after the edge, the 6 ns ring-down kept and a 4 ns window
+    (9.6 cycles): 59.7 ns, 0.8 to 1.2 CPU minutes a corner. All eight codes would take
+    about 1.9 at tt.
+
 ## Open items met in this cut
 
 15. **Range change moves the gm gates.** A range change dumps the attenuator
