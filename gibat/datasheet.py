@@ -59,6 +59,9 @@ LABELS = {
     "unit_current": "unit current against the replica",
     "gain_max_rc": "maximum gain, high range, core with resistance",
     "nf_rc": "noise figure, core with resistance",
+    "band_gain_min": "least gain over 2.2 to 2.6 GHz, best band code",
+    "band_gain_min_stretch": "least gain over the band, goal",
+    "band_phase_rms": "RMS phase error at each chosen band code",
 }
 
 DESIGN = """\
@@ -517,6 +520,36 @@ def settling(path: str) -> Tuple[float, float, float, float]:
             need(figs, "gain_err_db", path))
 
 
+def read_band(path: str) -> Tuple[List[float], Dict[int, List[float]], Dict[float, Tuple[int, float, float]]]:
+    """Bench trim's comment lines: the band's frequencies (Hz), each code's gain of (1, 15)
+    there (dB), and each frequency's pick (code, gain dB, phase RMS deg)."""
+    text = read_text(path)
+    freqs, codes, picks = None, {}, {}
+    for ln in text.splitlines():
+        w = ln.split()
+        try:
+            if ln.startswith("# band gain of state") and "columns f_ghz" in ln:
+                freqs = [float(x) * 1e9 for x in ln.split("columns f_ghz", 1)[1].split()]
+            elif len(w) > 2 and w[1] == "band_code":
+                codes[int(w[2])] = [float(x) for x in w[3:]]
+            elif len(w) == 6 and w[1] == "band_pick" and w[2] != "f_ghz":
+                picks[float(w[2]) * 1e9] = (int(w[3]), float(w[4]), float(w[5]))
+            elif len(w) > 1 and w[1] in ("band_code", "band_pick") and w[2:3] != ["f_ghz"]:
+                raise ValueError(ln)
+        except ValueError:
+            raise DatasheetError(f"{path}: unparsed band line: {ln!r}") from None
+    if not freqs:
+        raise DatasheetError(f"{path}: no line of the band's frequencies")
+    if sorted(codes) != list(range(8)) or any(len(g) != len(freqs) for g in codes.values()):
+        raise DatasheetError(f"{path}: the code table is not eight codes of {len(freqs)} gains")
+    if sorted(picks) != sorted(freqs) or any(p[0] not in codes for p in picks.values()):
+        raise DatasheetError(f"{path}: picks {sorted(picks)} do not match the band {freqs}")
+    for f, (c, g, _) in picks.items():
+        if abs(codes[c][freqs.index(f)] - g) > 1e-3:
+            raise DatasheetError(f"{path}: the pick at {f / 1e9:.2f} GHz does not match code {c}'s gain")
+    return freqs, codes, picks
+
+
 def record_lines(path: str) -> Tuple[List[str], int]:
     """A generated record's lines and the index of its first table's first line."""
     text = read_text(path)
@@ -715,6 +748,18 @@ def plot_band(path: str, curves: Dict[str, Tuple[np.ndarray, np.ndarray]]) -> No
     ax.set(xlabel="frequency (GHz)", ylabel="gain, pins to load (dB)",
            title="maximum-gain state (1, 15) at every corner")
     ax.legend(fontsize=7)
+    save(fig, path)
+
+
+def plot_codes(path: str, freqs: List[float], codes: Dict[int, List[float]]) -> None:
+    plt = pyplot()
+    fig, ax = plt.subplots(figsize=(5.5, 3.4))
+    cmap = plt.cm.viridis
+    for c, g in sorted(codes.items()):
+        ax.plot(np.array(freqs) / 1e9, g, "o-", ms=3, color=cmap(c / 7), label=f"code {c}")
+    ax.set(xlabel="frequency (GHz)", ylabel="gain, pins to load (dB)",
+           title=f"state (1, 15) at each band code, {TYPICAL}")
+    ax.legend(fontsize=7, ncol=2)
     save(fig, path)
 
 
@@ -930,8 +975,9 @@ def band_md(sh: Sheet) -> str:
     plot_band(sh.plot("band_corners.png"), {c: (sh.ac[c][0], sh.ac[c][1][m.MAX_STATE]) for c in sh.corners})
     an, at_ = figures_by_corner(sh.run, "ac", "post.log", sh.corners)
     return "\n".join([
-        "\n## Band edges at every corner\n",
-        f"State (1, 15), bench ac, {sh.src_ac}; no row binds off 2.4 GHz.\n\n",
+        "\n## Band edges at every corner, nominal band code\n",
+        f"State (1, 15) at band code 4, bench ac, {sh.src_ac}. The band rows are judged at "
+        "the best code for each frequency (next section).\n\n",
         md_table(["corner", "2.2 GHz (dB)", "2.4 GHz (dB)", "2.6 GHz (dB)", "band minimum (dB)"], rows),
         "\n![band](plots/band_corners.png)\n\n`plots/band_corners.png`: gain of the "
         "maximum state over the band at every corner.\n",
@@ -939,6 +985,34 @@ def band_md(sh: Sheet) -> str:
         "least maximum-state gain over the band, the attenuator's low-range phase against "
         "bypass (from the pins to its output) and the worst input reflection over the 32 "
         "states.\n\n", figures_md(an, at_)])
+
+
+def modes_band_md(sh: Sheet) -> str:
+    rows, least, tables = [], {}, {}
+    for c in sh.corners:
+        freqs, codes, picks = read_band(sh.run.spec(CHANNEL, "trim", c, "command.log"))
+        tables[c] = (freqs, codes)
+        rows.append([c] + [f"{picks[f][0]} ({picks[f][1]:.2f})" for f in freqs]
+                    + [f"{min(p[1] for p in picks.values()):.2f}",
+                       f"{max(p[2] for p in picks.values()):.2f}"])
+    freqs, codes = tables[TYPICAL]
+    plot_codes(sh.plot("band_codes_tt.png"), freqs, codes)
+    src = sh.chan.source({"figure": "trim.x"})
+    return "\n".join([
+        "\n## Band select\n",
+        "The band code b2..b0 switches three binary MIM pairs across the tank; a set bit adds "
+        "capacitance, so code 0 tunes highest and code 7 lowest. Code 4 centres the tank on "
+        "2.4 GHz at tt and is the code every other table here was run at. A user picks the "
+        "code for the frequency in use and the part's corner from a calibration; bench trim "
+        f"makes that calibration at each corner ({src}): for each frequency, the code of most "
+        "gain in state (1, 15) and that gain (dB), the least of those, and the worst phase RMS "
+        "over the states within 20 dB at the chosen codes (deg).\n\n",
+        md_table(["corner"] + [f"{f / 1e9:.2f} GHz" for f in freqs] + ["least gain (dB)", "phase RMS (deg)"], rows),
+        f"\nGain of state (1, 15) at each code at {TYPICAL} (dB), bench trim:\n\n",
+        md_table(["code"] + [f"{f / 1e9:.2f} GHz" for f in freqs],
+                 [[str(c)] + [f"{g:.2f}" for g in codes[c]] for c in sorted(codes)]),
+        "\n![band codes](plots/band_codes_tt.png)\n\n`plots/band_codes_tt.png`: the gain of "
+        f"state (1, 15) over the band at each code at {TYPICAL}.\n"])
 
 
 def compression_md(sh: Sheet) -> Tuple[str, Dict]:
@@ -1026,7 +1100,8 @@ def layout_md(sh: Sheet) -> str:
 
 def build(build_dir: str, out: str, no_model: bool, command: str) -> str:
     sh = Sheet(build_dir, out, no_model)
-    parts = [head_md(sh, command), results_md(sh), states_md(sh), switching_md(sh), band_md(sh)]
+    parts = [head_md(sh, command), results_md(sh), states_md(sh), switching_md(sh), band_md(sh),
+             modes_band_md(sh)]
     text, p1 = compression_md(sh)
     parts += [text, stress_md(sh), noise_md(sh), startup_md(sh), "\n## Model\n"]
     parts.append("The model bench did not run in this run: no figure.\n" if no_model

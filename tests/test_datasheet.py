@@ -359,3 +359,46 @@ def test_a_missed_sample_keeps_the_stretch_word(tmp_path):
     path = values_file(tmp_path, edit=lambda ln: ln.replace("tt sample 2,1.16183", "tt sample 2,4.2"))
     assert rows(cfg, path)[1].split(" | ")[4:7] == [
         "4.20 (worst of 3; mean 2.09, sigma 1.83)", "extracted core", "missed; stretch missed"]
+
+
+def trim_case(tmp_path, dg=0.0):
+    path = tmp_path / "trim.log"
+    path.write_text(load_make_run().trim_log(dg))
+    return str(path)
+
+
+def test_band_table_read(tmp_path):
+    freqs, codes, picks = ds.read_band(trim_case(tmp_path))
+    assert [round(f / 1e9, 2) for f in freqs] == [2.2, 2.3, 2.4, 2.5, 2.6]
+    assert sorted(codes) == list(range(8))
+    # code c peaks at 2.67 (1 - 0.027 c) GHz: 2.6 GHz takes code 1, 2.2 GHz code 7
+    assert picks[2.6e9][0] == 1 and picks[2.2e9][0] == 7
+    assert picks[2.2e9][1] == pytest.approx(codes[7][0], abs=1e-6)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("# band_pick 2.60 1", "# band_pick 2.60 x"),       # garbled pick
+    ("# band_code 3 ", "# band_code three "),           # garbled code line
+    ("columns f_ghz", "columns"),                       # no frequencies
+    ("# band_pick 2.40", "# bandpick 2.40"),            # a pick missing
+    ("# band_code 5 ", "# bandcode 5 "),                # a code missing
+])
+def test_band_table_bad_lines_fail(tmp_path, old, new):
+    path = trim_case(tmp_path)
+    text = open(path).read()
+    assert old in text
+    open(path, "w").write(text.replace(old, new, 1))
+    with pytest.raises(ds.DatasheetError):
+        ds.read_band(path)
+
+
+def test_band_pick_not_the_codes_gain_fails(tmp_path):
+    path = trim_case(tmp_path)
+    lines = open(path).read().splitlines()
+    i = next(n for n, ln in enumerate(lines) if ln.startswith("# band_pick 2.30"))
+    w = lines[i].split()
+    w[4] = f"{float(w[4]) + 0.5:.3f}"
+    lines[i] = " ".join(w)
+    open(path, "w").write("\n".join(lines) + "\n")
+    with pytest.raises(ds.DatasheetError):
+        ds.read_band(path)

@@ -70,6 +70,25 @@ def powerup_txt(path, t_on, idd):
     write(path, "\n".join(" " + r for r in rows) + "\n")
 
 
+def trim_log(dg):
+    """Bench trim's figures and comment lines: code c peaks at 2.67 GHz less 2.7 % a code."""
+    freqs = (2.2, 2.3, 2.4, 2.5, 2.6)
+    lines = ["# band gain of state (1, 15), input pins to load, dB; columns f_ghz "
+             + " ".join(f"{f:.2f}" for f in freqs)]
+    gains = {}
+    for c in range(8):
+        fc = 2.67 * (1 - 0.027 * c)
+        gains[c] = [10.0 + dg - 40 * (f / fc - 1) ** 2 for f in freqs]
+        lines.append(f"# band_code {c} " + " ".join(f"{g:.3f}" for g in gains[c]))
+    lines.append("# band_pick f_ghz code gain_db phase_rms_deg")
+    least = None
+    for i, f in enumerate(freqs):
+        c = max(range(8), key=lambda k: gains[k][i])
+        lines.append(f"# band_pick {f:.2f} {c} {gains[c][i]:.3f} 1.100")
+        least = gains[c][i] if least is None else min(least, gains[c][i])
+    return f"band_gain_min_db = {least:.4f}\nband_phase_rms_deg = 1.1\n" + "\n".join(lines) + "\n"
+
+
 def make_run(dest, model=True):
     """A tree at dest (git, signoff/ configurations) with a finished run in build/signoff."""
     shutil.copytree(os.path.join(HERE, "signoff"), os.path.join(dest, "signoff"))
@@ -107,6 +126,7 @@ def make_run(dest, model=True):
               "# state rng=1 k=15 (measured 10.5..14.5 ns): ac 10.256 dB transient 10.246 dB gap -0.009 dB\n"
               "gain_err_db = 0.0875\n# worst gain gap at rng=0 k=15; settling allowed: "
               "10 ns after a code change, 60 ns after a range change; gain window 4 ns\nquiet_mv = 0.0156\n")
+        write(os.path.join(spec, "trim", c, "command.log"), trim_log(dg))
         if model:
             write(os.path.join(spec, "model_p1db", c, "command.log"), model_log(dg))
     write(os.path.join(spec, "func_all", "tt", "command.log"),
