@@ -245,13 +245,14 @@ def main(bench):
             quiet[(rng, k)] = max(dm, cm) * 1e3
             print(f"# rest after rng={rng} k={k:2d}: differential {dm*1e3:.4f} mV  "
                   f"common mode {cm*1e3:.4f} mV")
+    quiet_band = {}
     if walk["rest"]:
         band, t_band = band_schedule(BAND_REST)
         ngspice.run("band.sp", band_deck(band, t_band))
         t, outp, outn, _, _ = read_walk(os.path.join(run, "band.txt"), t_band)
         for st in band:
             dm, cm = rest_peaks(t, outp, outn, st["rest"])
-            quiet[("band", st["code"])] = max(dm, cm) * 1e3
+            quiet_band[st["code"]] = max(dm, cm) * 1e3
             print(f"# rest after band code {st['code']} at rng=1 k=15: differential "
                   f"{dm*1e3:.4f} mV  common mode {cm*1e3:.4f} mV")
     err, where = m.worst(errs)
@@ -262,9 +263,12 @@ def main(bench):
     if quiet:
         q, where = m.worst(quiet)
         print(m.fig("quiet_mv", q))
-        print("# largest rest-window peak after " + (
-            f"band code {where[1]} at rng=1 k=15" if where[0] == "band"
-            else f"rng={where[0]} k={where[1]} (band code 4)"))
+        print(f"# largest rest-window peak of the eight states after rng={where[0]} k={where[1]} "
+              "(band code 4)")
+    if quiet_band:
+        q, where = m.worst(quiet_band)
+        print(m.fig("quiet_band_mv", q))
+        print(f"# largest rest-window peak of the band codes after code {where} at rng=1 k=15")
     return 0
 
 
