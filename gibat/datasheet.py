@@ -62,6 +62,7 @@ LABELS = {
     "band_gain_min": "least gain over 2.2 to 2.6 GHz, best band code",
     "band_gain_min_stretch": "least gain over the band, goal",
     "band_phase_rms": "RMS phase error at each chosen band code",
+    "stability_band": "stability at the band codes, rest-window peak",
 }
 
 DESIGN = """\
