@@ -35,7 +35,9 @@ MAX_INPUT_DBM = {1: 2.32, 0: 9.06}
 MAXIN_STATES = [(0, 1), (0, 15), (1, 1)]
 IP1DB_HEAD = "ip1db rng k tr_dbm model_dbm gap_db"
 MAXIN_HEAD = "maxin rng k p_dbm gain_tr_db gain_model_db gap_db"
+CODE_HEAD = "code band GHz rng k gain_tr_db gain_model_db phase_tr_deg phase_model_deg"
 BAND_HEAD = "band GHz rng k gain_tr_db gain_model_db phase_tr_deg phase_model_deg"
+PINS = "inp inn outp outn rng g3 g2 g1 g0 b2 b1 b0 en vdd vss"
 CARD = mf.Card()
 STRAPS = {}
 
@@ -76,6 +78,12 @@ BIAS_PORTS = {"gibat_att": ("vatt",), "gibat_vga": ("vbn", "vlo", "rd"), "gibat_
 # mode pins of a block copy: enabled, the band at its nominal code (benches/modes.inc)
 MODE_PINS = {"gibat_out": "vdd 0 0", "gibat_sf": "", "gibat_att": "", "gibat_vga": ""}
 EN_PIN = {"gibat_sf": "vdd"}
+# the tank's block runs: every bit off, each bit alone, and two codes of several bits
+# that check that the bits add (the nominal code has one bit)
+TANK_CODES = (0, 1, 2, 4, 3, 7)
+# the band code compared besides the nominal one: the code the slow corners need at
+# 2.6 GHz (doc/records.md), two bits switched in
+OTHER_BAND = 1
 
 
 def gnd(cell, tag):
@@ -86,7 +94,12 @@ def gnd(cell, tag):
     return f"gv_{cell}_{tag}", [f"Rgv_{cell}_{tag} gv_{cell}_{tag} 0 {r:g}"]
 
 
-def block_copy(cell, tag, signal):
+def band_pins(code):
+    """Pins b2 b1 b0 of a band code, as a block copy takes them."""
+    return " ".join("vdd" if (code >> i) & 1 else "0" for i in (2, 1, 0))
+
+
+def block_copy(cell, tag, signal, modes=None):
     """One copy of a block for a block run: its signal ports on the nodes `signal`, its
     bias ports on its own bias block (nodes vbn_TAG, vbsf_TAG, vatt_TAG, vlo_TAG, rd_TAG),
     and each on its ground strap as spice/gibat.spice has them. The bias block's replica
@@ -105,7 +118,8 @@ def block_copy(cell, tag, signal):
                       "ad=1.16 as=1.74 pd=9.16 ps=13.74"]
     g, strap = gnd(cell, tag)
     bias = " ".join(f"{p}_{tag}" for p in ports)
-    pins = " ".join(x for x in (MODE_PINS[cell], bias, EN_PIN.get(cell, "")) if x)
+    modes = MODE_PINS[cell] if modes is None else modes
+    pins = " ".join(x for x in (modes, bias, EN_PIN.get(cell, "")) if x)
     lines += [f"X{cell[6:]}_{tag} {signal} {pins} vdd {g} {cell}".replace("  ", " ")] + strap
     return lines
 
@@ -134,7 +148,8 @@ def check_band(f, name):
 
 
 def blocks_ac():
-    """The attenuator in each range, the follower and the tank: one copy a driven port."""
+    """The attenuator in each range, the follower and the tank at each of TANK_CODES: one
+    copy a driven port; and the follower's output level (op)."""
     lines, runs = [], {}
     for r in (1, 0):
         tags = []
@@ -155,19 +170,25 @@ def blocks_ac():
         lines += port(t, 1, f"a_{t}", f"b_{t}", int(d == 1))
         lines += port(t, 2, f"c_{t}", f"e_{t}", int(d == 2))
     runs["sf"] = tags
-    lines += block_copy("gibat_out", "tank", "a_tank b_tank")
-    lines += port("tank", 1, "a_tank", "b_tank", 1)
+    for code in TANK_CODES:
+        t = f"tank{code}"
+        lines += block_copy("gibat_out", t, f"a_{t} b_{t}", band_pins(code))
+        lines += port(t, 1, f"a_{t}", f"b_{t}", 1)
     meters = [f"i(V{n}_{t})" for tags in runs.values() for t in tags for n in (1, 2)]
-    meters.append("i(V1_tank)")
+    meters += [f"i(V1_tank{code})" for code in TANK_CODES]
     deck = ["GIBAT model: block runs, small signal"] + blocks_head() + lines + [
-        ".control", "set num_threads=1", ac_line(),
-        "wrdata blocks_ac.txt " + " ".join(meters), ".endc", ".end"]
+        ".control", "set num_threads=1", "op", "wrdata blocks_op.txt v(c_sf1) v(e_sf1)",
+        ac_line(), "wrdata blocks_ac.txt " + " ".join(meters), ".endc", ".end"]
     ngspice.run("blocks_ac.sp", "\n".join(deck) + "\n", timeout_s=1800)
     f, vec = m.read_ac_vectors(os.path.join(run_dir(), "blocks_ac.txt"), len(meters))
     check_band(f, "blocks_ac.txt")
     cur = dict(zip(meters, vec))
     y = {name: mf.y_of(cur, *tags) for name, tags in runs.items()}
-    y["tank"] = -cur["i(V1_tank)"]
+    y["tank"] = {code: -cur[f"i(V1_tank{code})"] for code in TANK_CODES}
+    op = m.read_table(os.path.join(run_dir(), "blocks_op.txt"), 4, 1)
+    if op.shape[0] != 1:
+        raise m.MeasureError(f"blocks_op.txt: {op.shape[0]} rows, one expected")
+    y["sf_vo"] = 0.5 * (op[0, 1] + op[0, 3])
     return y
 
 
@@ -214,10 +235,13 @@ def small_signal(codes):
         print(mf.two_port(CARD, f"c{k}", FIT, yc[k], f"core, code {k}:",
                           f"block runs of gibat_vga at code {k}, each port driven "
                           f"(ac, 5 points over the band)"))
-    print(mf.tank(CARD, FIT, y["tank"], f"block run of gibat_out alone (ac, {FIT.size} points "
-                  f"over {FIT[0] / 1e9:g} to {FIT[-1] / 1e9:g} GHz)"))
+    for line in mf.tank_bank(CARD, FIT, y["tank"], f"block runs of gibat_out alone (ac, "
+                             f"{FIT.size} points over {FIT[0] / 1e9:g} to {FIT[-1] / 1e9:g} GHz)"):
+        print(line)
     print(mf.two_port(CARD, "s", FIT, y["sf"], "follower:", "block runs of gibat_sf, each port "
                       f"driven (ac, {FIT.size} points over the band)"))
+    CARD.add("s_vo", y["sf_vo"], "V", "follower's output level, enabled (each side to vss)",
+             "block run of gibat_sf (op)")
     print(mf.follower_line(FIT, y["sf"], F0))
     return yc
 
@@ -355,18 +379,23 @@ def dbv(lo, hi, step):
 
 # ---------------------------------------------------------------- the two channels
 
-def states_ac(name, top, pre):
-    """The 32-state ac at 2.2, 2.4 and 2.6 GHz through the shared fixture."""
-    deck = [f"GIBAT model: {name}, 32 states at 2.2, 2.4 and 2.6 GHz"] + top + [
+def states_ac(name, top, pre, band=mf.NOMINAL_BAND, states=STATES):
+    """The states' ac at 2.2, 2.4 and 2.6 GHz through the shared fixture, at one band
+    code."""
+    bb = [(band >> i) & 1 for i in (2, 1, 0)]
+    ks = " ".join(str(k) for k in sorted({k for _, k in states}, reverse=True))
+    rs = " ".join(str(r) for r in sorted({r for r, _ in states}, reverse=True))
+    deck = [f"GIBAT model: {name}, {len(states)} states at 2.2, 2.4 and 2.6 GHz, band code {band}"] + top + [
         f".include {ROOT}/benches/fixture.inc", f".include {ROOT}/benches/modes.inc",
         ".param p_rng=1 p_g3=1 p_g2=1 p_g1=1 p_g0=1",
         "Vs ep en dc 0 ac 1", "Vrng prng 0 {vdd*p_rng}",
         "Vg3 pg3 0 {vdd*p_g3}", "Vg2 pg2 0 {vdd*p_g2}",
         "Vg1 pg1 0 {vdd*p_g1}", "Vg0 pg0 0 {vdd*p_g0}",
         ".control"] + pre + ["set num_threads=1",
-        "foreach r 1 0", "foreach k 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0",
+        f"foreach r {rs}", f"foreach k {ks}",
         "let b3 = floor($k/8)", "let b2 = floor(($k - 8*b3)/4)",
         "let b1 = floor(($k - 8*b3 - 4*b2)/2)", "let b0 = $k - 8*b3 - 4*b2 - 2*b1",
+        f"alterparam p_b2 = {bb[0]}", f"alterparam p_b1 = {bb[1]}", f"alterparam p_b0 = {bb[2]}",
         "alterparam p_rng = $r", "alterparam p_g3 = $&b3", "alterparam p_g2 = $&b2",
         "alterparam p_g1 = $&b1", "alterparam p_g0 = $&b0", "reset",
         f"ac lin 3 {EDGES[0]:g} {EDGES[-1]:g}",
@@ -374,7 +403,7 @@ def states_ac(name, top, pre):
         "destroy all", "end", "end", ".endc", ".end"]
     ngspice.run(f"{name}.sp", "\n".join(deck) + "\n", timeout_s=3600)
     h = {}
-    for r, k in STATES:
+    for r, k in states:
         f, (vo, vi) = m.read_ac_vectors(os.path.join(run_dir(), f"{name}_r{r}_k{k}.txt"), 2)
         hr = m.ratio(vo, vi)
         h[(r, k)] = {fe: m.at_frequency(f, hr, fe) for fe in EDGES}
@@ -466,8 +495,7 @@ def main(part):
 
     header, netlist, vdd = blocks_head()
     pre = [f"pre_osdi {osdi_path}"]
-    model_top = [header, vdd, ".subckt gibat inp inn outp outn rng g3 g2 g1 g0 vdd vss",
-                 "Nm inp inn outp outn rng g3 g2 g1 g0 vdd vss gibat_m",
+    model_top = [header, vdd, f".subckt gibat {PINS}", f"Nm {PINS} gibat_m",
                  ".ends gibat", ".include gibat_model.inc"]
     tr_top = [header, netlist, vdd, f".include {ROOT}/spice/gibat.spice"]
     if part == "drive":
@@ -477,6 +505,7 @@ def main(part):
     ht = states_ac("tr_ac", tr_top, [])
     small_signal_gaps(hm, ht)
     if part == "ac":
+        other_band_gap(model_top, tr_top, pre)
         print("# small signal only: no compressor in this card (benches model_p1db, model_drive)")
         tables(hm, ht, {})
         return 0
@@ -530,6 +559,28 @@ def small_signal_gaps(hm, ht):
     print(f"# band edges: gain gap worst at rng={b_where[0]} k={b_where[1]}, {b_f / 1e9:g} GHz; "
           f"phase gap worst at rng={bp_where[0]} k={bp_where[1]}, {bp_f / 1e9:g} GHz (codes 1 to 15; "
           "code 0 apart, band_phase_err_k0_deg)")
+
+
+def other_band_gap(model_top, tr_top, pre):
+    """Row model_code: the model against transistors at band code OTHER_BAND."""
+    name = f"b{OTHER_BAND}"
+    hm = states_ac(f"model_ac_{name}", model_top, pre, OTHER_BAND, STATES)
+    ht = states_ac(f"tr_ac_{name}", tr_top, [], OTHER_BAND, STATES)
+    g = {(fe,) + s: m.gain_db(hm[s][fe]) - m.gain_db(ht[s][fe]) for s in STATES for fe in EDGES}
+    # phase: code 0 passes only the off units' leak, as in small_signal_gaps
+    p = {(fe,) + s: m.phase_diff_deg(hm[s][fe], ht[s][fe]) for s in STATES for fe in EDGES
+         if s[1] != 0}
+    (g_worst, g_where), (p_worst, p_where) = m.worst(g), m.worst(p)
+    print("\n".join([m.fig("code_err_db", g_worst), m.fig("code_phase_err_deg", p_worst)]))
+    print(f"# band code {OTHER_BAND}: gain gap worst at rng={g_where[1]} k={g_where[2]}, "
+          f"{g_where[0] / 1e9:g} GHz; phase gap worst at rng={p_where[1]} k={p_where[2]}, "
+          f"{p_where[0] / 1e9:g} GHz (codes 1 to 15); the 32 states at 2.2, 2.4 and 2.6 GHz")
+    print(f"# {CODE_HEAD}")
+    for fe in EDGES:
+        for s in STATES:
+            print(f"# code {OTHER_BAND} {fe / 1e9:.1f} {s[0]} {s[1]:2d} {m.gain_db(ht[s][fe]):8.3f} "
+                  f"{m.gain_db(hm[s][fe]):8.3f} {m.phase_deg(ht[s][fe]):9.3f} "
+                  f"{m.phase_deg(hm[s][fe]):9.3f}")
 
 
 def drive(model_top, tr_top, pre):

@@ -34,6 +34,26 @@ def gc(f, y) -> Tuple[float, float, float]:
     return g, c, float(np.max(np.abs(g + 1j * w * c - y)))
 
 
+def series_rc_y(f, r: float, c: float) -> np.ndarray:
+    w = 2 * math.pi * np.asarray(f, dtype=float)
+    return 1j * w * c / (1 + 1j * w * c * r)
+
+
+def series_rc(f, y) -> Tuple[float, float, float]:
+    """R and C of y = 1/(R + 1/(j w C)), least squares on 1/y over the points; and the
+    worst miss |fit - y| (S)."""
+    w, y = _check(f, y)
+    if np.any(y == 0):
+        raise MeasureError("series RC fit: a nil admittance")
+    z = 1 / y
+    r = float(np.mean(z.real))
+    inv_c = float(np.sum(-z.imag / w) / np.sum(1 / w ** 2))
+    if not inv_c > 0:
+        raise MeasureError(f"series RC fit: 1/C = {inv_c:g} (not a capacitor)")
+    c = 1 / inv_c
+    return r, c, float(np.max(np.abs(series_rc_y(w / (2 * math.pi), r, c) - y)))
+
+
 def tank_y(f, g: float, c: float, l: float, r: float) -> np.ndarray:
     w = 2 * math.pi * np.asarray(f, dtype=float)
     return g + 1j * w * c + 1.0 / (r + 1j * w * l)

@@ -18,6 +18,8 @@ WIRES = (("cw_in", ("inp", "inn")), ("cw_ap", ("ap", "an")),
          ("cw_op", ("op", "on")), ("cw_out", ("outp", "outn")))
 R_LOAD, C_LOAD = 200.0, 150e-15          # the mixer, as benches/fixture.inc has it
 R_SOURCE = 100.0
+NOMINAL_BAND = 4                         # band code of the locked rows (benches/modes.inc)
+BAND_BITS = 3
 # a block whose two-tone products lie under this at its output carries no cubic: the
 # two-tone does not resolve it there (the attenuator's rise 8 dB, not 12, for 6 dB more
 # drive), and it takes nothing from the channel's IIP3 (design notes, 72)
@@ -145,6 +147,48 @@ def tank(card: Card, f, yt, source: str) -> str:
             + f"; fit miss {miss:.3g} S")
 
 
+def band_y(card: Card, code: int, w) -> complex:
+    """The band bits switched in at a code: the sum of their series R and C."""
+    return sum(1j * w * card[f"t_b{i}_c"] / (1 + 1j * w * card[f"t_b{i}_c"] * card[f"t_b{i}_r"])
+               for i in range(BAND_BITS) if (code >> i) & 1)
+
+
+def tank_bank(card: Card, f, yt: Mapping[int, np.ndarray], source: str) -> List[str]:
+    """The tank with every band bit off (code 0) as G || C || (L + R), and each bit as the
+    series R and C it adds when switched in (its code's tank less code 0's: the MIM pair
+    through its switch; a constant g missed its loss's rise with w^2); yt holds the tank
+    at codes 0, 1, 2 and 4 and at least one code of several bits, which checks that the
+    bits add. Returns the log lines."""
+    need = [0] + [1 << i for i in range(BAND_BITS)]
+    for code in need:
+        if code not in yt:
+            raise MeasureError(f"tank at code {code} not run")
+    checks = [k for k in sorted(yt) if k not in need]
+    if not checks:
+        raise MeasureError("no tank of several bits: nothing checks that the bits add")
+    out = [tank(card, f, yt[0], f"{source}, band code 0 (every bit off)")]
+    for i in range(BAND_BITS):
+        r, c, miss = bandfit.series_rc(f, yt[1 << i] - yt[0])
+        card.add(f"t_b{i}_c", c, "F", f"band bit {i} switched in, capacitance",
+                 f"{source}, band code {1 << i} less code 0")
+        card.add(f"t_b{i}_r", r, "ohm", f"band bit {i} switched in, series resistance",
+                 f"{source}, band code {1 << i} less code 0")
+        q = 1 / (2 * math.pi * 2.4e9 * c * r) if r > 0 else float("inf")
+        out.append(f"# band bit {i}: {c * 1e15:.2f} fF through {r:.1f} ohm (Q {q:.0f} at "
+                   f"2.4 GHz); fit miss {miss:.3g} S")
+    w = 2 * math.pi * np.asarray(f, dtype=float)
+    base = bandfit.tank_y(f, card["t_g"], card["t_c"], card["t_l"], card["t_r"])
+    for code in sorted(yt):
+        model = base + band_y(card, code, w)
+        miss = float(np.max(np.abs(model - yt[code])))
+        c_all = card["t_c"] + sum(card[f"t_b{i}_c"] for i in range(BAND_BITS) if (code >> i) & 1)
+        f_res = 1 / (2 * math.pi * math.sqrt(c_all * card["t_l"]))
+        out.append(f"# tank at band code {code}: resonance {f_res / 1e9:.3f} GHz (lossless); "
+                   f"the bits' sum against its own run, worst miss {miss:.3g} S "
+                   f"({100 * miss / float(np.max(np.abs(yt[code]))):.2f} % of its largest |y|)")
+    return out
+
+
 def follower_line(f, ys: Mapping[str, np.ndarray], f0: float) -> str:
     """The follower's open-circuit gain and output impedance at f0."""
     i0 = int(np.argmin(np.abs(np.asarray(f) - f0)))
@@ -157,17 +201,19 @@ def _y(card: Card, name: str, w: float) -> complex:
     return card[f"{name}_g"] + 1j * w * card[f"{name}_c"]
 
 
-def levels(card: Card, state: Tuple[int, int], emf: float, f0: float) -> Dict[str, complex]:
+def levels(card: Card, state: Tuple[int, int], emf: float, f0: float,
+           band: int = NOMINAL_BAND) -> Dict[str, complex]:
     """Small-signal amplitudes (peak, differential) at the pins, ap-an, op-on and the
-    load of the model's network in one state, from a source of EMF emf and 100 ohm
-    through the benches' fixture into the mixer load: the node equations the model
-    writes, solved at f0."""
+    load of the model's network in one state and band code, from a source of EMF emf and
+    100 ohm through the benches' fixture into the mixer load: the node equations the
+    model writes, solved at f0."""
     rng, k = state
     w = 2 * math.pi * f0
     a, c, s = f"a{rng}", f"c{k}", "s"
     # wire loads each side to vss: half of that across the pair
     cw = {key: 0.5 * card[key] for key, _ in WIRES}
-    y_t = card["t_g"] + 1j * w * card["t_c"] + 1 / (card["t_r"] + 1j * w * card["t_l"])
+    y_t = (card["t_g"] + 1j * w * card["t_c"] + 1 / (card["t_r"] + 1j * w * card["t_l"])
+           + band_y(card, band, w))
     y_in = _y(card, f"{a}_y11", w) + 1j * w * cw["cw_in"] + 1 / R_SOURCE
     y_ap = _y(card, f"{a}_y22", w) + _y(card, f"{c}_y11", w) + 1j * w * cw["cw_ap"]
     y_op = _y(card, f"{c}_y22", w) + y_t + _y(card, f"{s}_y11", w) + 1j * w * cw["cw_op"]

@@ -24,11 +24,11 @@
     y21g = y21g + (w)*(p21g); y21c = y21c + (w)*(p21c); \
     y22g = y22g + (w)*(p22g); y22c = y22c + (w)*(p22c);
 
-module gibat(inp, inn, outp, outn, rng, g3, g2, g1, g0, vdd, vss);
+module gibat(inp, inn, outp, outn, rng, g3, g2, g1, g0, b2, b1, b0, en, vdd, vss);
     inout inp, inn, outp, outn, vdd, vss;
-    input rng, g3, g2, g1, g0;
-    electrical inp, inn, outp, outn, rng, g3, g2, g1, g0, vdd, vss;
-    electrical ap, an, op, on;
+    input rng, g3, g2, g1, g0, b2, b1, b0, en;
+    electrical inp, inn, outp, outn, rng, g3, g2, g1, g0, b2, b1, b0, en, vdd, vss;
+    electrical ap, an, op, on, xb0, xb1, xb2;
 
     parameter real vpin = 0.05 from (0:inf);      // pin threshold width (V)
     parameter real rdc = 1e6 from (0:inf);        // DC reference of floating nodes
@@ -61,20 +61,24 @@ module gibat(inp, inn, outp, outn, rng, g3, g2, g1, g0, vdd, vss);
     parameter real c15_y11_g = 0, c15_y11_c = 0, c15_y12_g = 0, c15_y12_c = 0, c15_y21_g = 0, c15_y21_c = 0, c15_y22_g = 0, c15_y22_c = 0;
     parameter real c_k3 = 0 from [0:inf), c_h = 0 from [0:0.2), c_vs = 0 from [0:inf), c_p = 2 from [0.5:20];     // gm units, at ap-an
 
-    // tank, differential: G || C || (L + R), L centre-tapped to vdd
+    // tank, differential, every band bit off: G || C || (L + R), L centre-tapped to vdd
     parameter real t_g = 1e-3 from [0:inf), t_c = 1e-12 from [0:inf);
     parameter real t_l = 8e-9 from (0:inf), t_r = 15 from [0:inf);
+    // band bit i switched in: its MIM pair through the switch, C in series with R
+    parameter real t_b0_c = 0 from [0:inf), t_b1_c = 0 from [0:inf), t_b2_c = 0 from [0:inf);
+    parameter real t_b0_r = 1 from (0:inf), t_b1_r = 1 from (0:inf), t_b2_r = 1 from (0:inf);
 
     // follower: two-port op-on to outp-outn (Thevenin source: Av = -y21/y22, Zo = 1/y22)
     parameter real s_y11_g = 0, s_y11_c = 0, s_y12_g = 0, s_y12_c = 0;
     parameter real s_y21_g = 0, s_y21_c = 0, s_y22_g = 0.02, s_y22_c = 0;
     parameter real s_k3 = 0 from [0:inf), s_h = 0 from [0:0.2), s_vs = 0 from [0:inf), s_p = 2 from [0.5:20];     // at op-on
+    parameter real s_vo = 0;                      // outputs' DC level, enabled (V to vss)
 
     // wire loads, each side to vss
     parameter real cw_in = 0 from [0:inf), cw_ap = 0 from [0:inf);
     parameter real cw_op = 0 from [0:inf), cw_out = 0 from [0:inf);
 
-    real r, l3, l2, l1, l0, v1, v2, v3, v4, v2c, v3c;
+    real r, l3, l2, l1, l0, lb2, lb1, lb0, e, vo, v1, v2, v3, v4, v2c, v3c;
     real y11g, y11c, y12g, y12c, y21g, y21c, y22g, y22c;
 
     analog begin
@@ -89,6 +93,10 @@ module gibat(inp, inn, outp, outn, rng, g3, g2, g1, g0, vdd, vss);
         l2 = `LVL(g2);
         l1 = `LVL(g1);
         l0 = `LVL(g0);
+        lb2 = `LVL(b2);
+        lb1 = `LVL(b1);
+        lb0 = `LVL(b0);
+        e = `LVL(en);
 
         // attenuator: each range's two-port, its forward transfer compressed
         I(inp, inn) <+ r*(`Y(a1_y11_g, a1_y11_c, v1) + `Y(a1_y12_g, a1_y12_c, v2))
@@ -96,7 +104,7 @@ module gibat(inp, inn, outp, outn, rng, g3, g2, g1, g0, vdd, vss);
         I(ap, an) <+ r*(`Y(a1_y21_g, a1_y21_c, `SAT(v1, a1_k3, a1_h, a1_vs, a1_p)) + `Y(a1_y22_g, a1_y22_c, v2))
                    + (1 - r)*(`Y(a0_y21_g, a0_y21_c, `SAT(v1, a0_k3, a0_h, a0_vs, a0_p)) + `Y(a0_y22_g, a0_y22_c, v2));
 
-        // core: the two-port of the code on the pins
+        // core: the two-port of the code on the pins; its gm off with en
         y11g = 0; y11c = 0; y12g = 0; y12c = 0; y21g = 0; y21c = 0; y22g = 0; y22c = 0;
         `CODE(`W(0,0,0,0), c0_y11_g, c0_y11_c, c0_y12_g, c0_y12_c, c0_y21_g, c0_y21_c, c0_y22_g, c0_y22_c)
         `CODE(`W(0,0,0,1), c1_y11_g, c1_y11_c, c1_y12_g, c1_y12_c, c1_y21_g, c1_y21_c, c1_y22_g, c1_y22_c)
@@ -116,17 +124,24 @@ module gibat(inp, inn, outp, outn, rng, g3, g2, g1, g0, vdd, vss);
         `CODE(`W(1,1,1,1), c15_y11_g, c15_y11_c, c15_y12_g, c15_y12_c, c15_y21_g, c15_y21_c, c15_y22_g, c15_y22_c)
         v2c = `SAT(v2, c_k3, c_h, c_vs, c_p);
         I(ap, an) <+ `Y(y11g, y11c, v2) + `Y(y12g, y12c, v3);
-        I(op, on) <+ `Y(y21g, y21c, v2c) + `Y(y22g, y22c, v3);
+        I(op, on) <+ e*`Y(y21g, y21c, v2c) + `Y(y22g, y22c, v3);
 
         // tank: G and C across, each inductor half L/2 + R/2 to vdd
         I(op, on) <+ t_g*v3 + t_c*ddt(v3);
+        // band select: each bit's C, switched in by its pin, then its R to on
+        I(op, xb2) <+ lb2*t_b2_c*ddt(V(op, xb2));
+        I(xb2, on) <+ V(xb2, on)/t_b2_r;
+        I(op, xb1) <+ lb1*t_b1_c*ddt(V(op, xb1));
+        I(xb1, on) <+ V(xb1, on)/t_b1_r;
+        I(op, xb0) <+ lb0*t_b0_c*ddt(V(op, xb0));
+        I(xb0, on) <+ V(xb0, on)/t_b0_r;
         V(op, vdd) <+ 0.5*t_l*ddt(I(op, vdd)) + 0.5*t_r*I(op, vdd);
         V(on, vdd) <+ 0.5*t_l*ddt(I(on, vdd)) + 0.5*t_r*I(on, vdd);
 
-        // follower, in Norton form: i_out = y22 v_out + y21 v_in
+        // follower, in Norton form: i_out = y22 v_out + y21 v_in; off with en
         v3c = `SAT(v3, s_k3, s_h, s_vs, s_p);
         I(op, on) <+ `Y(s_y11_g, s_y11_c, v3) + `Y(s_y12_g, s_y12_c, v4);
-        I(outp, outn) <+ `Y(s_y21_g, s_y21_c, v3c) + `Y(s_y22_g, s_y22_c, v4);
+        I(outp, outn) <+ e*`Y(s_y21_g, s_y21_c, v3c) + `Y(s_y22_g, s_y22_c, v4);
 
         // wire loads
         I(inp, vss) <+ cw_in*ddt(V(inp, vss));
@@ -138,12 +153,13 @@ module gibat(inp, inn, outp, outn, rng, g3, g2, g1, g0, vdd, vss);
         I(outp, vss) <+ cw_out*ddt(V(outp, vss));
         I(outn, vss) <+ cw_out*ddt(V(outn, vss));
 
-        // DC reference of floating nodes
+        // DC reference of floating nodes; the outputs at their level, vdd when off
+        vo = e*s_vo + (1 - e)*V(vdd, vss);
         I(inp, vss) <+ V(inp, vss)/rdc;
         I(inn, vss) <+ V(inn, vss)/rdc;
         I(ap, vss) <+ V(ap, vss)/rdc;
         I(an, vss) <+ V(an, vss)/rdc;
-        I(outp, vss) <+ V(outp, vss)/rdc;
-        I(outn, vss) <+ V(outn, vss)/rdc;
+        I(outp, vss) <+ (V(outp, vss) - vo)/rdc;
+        I(outn, vss) <+ (V(outn, vss) - vo)/rdc;
     end
 endmodule
