@@ -56,12 +56,14 @@ datasheet-check:
 	$(PYTHON) -m gibat.datasheet --build build/signoff --out build/datasheet
 
 # long records on the model: benches model_p1db and model_drive at every corner (the
-# check runs them at tt), then the model's own records from model_p1db's cards (a missed
-# row does not stop it; records.py fails on any missing or short log)
+# check runs them at tt) and bench model at the crossings (the band code table's cards,
+# about 1.7 CPU minutes a crossing), then the model's own records from their cards (a
+# missed row does not stop it; records.py fails on any missing card or short log)
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 records: layout model
 	-signoff sim signoff/gibat.toml model_p1db model_drive --corner $(CORNERS) -j $(JOBS) --out build/records
-	$(PYTHON) -m gibat.records --runs build/records/spec --osdi build/gibat.osdi --out doc/records.md --jobs $(JOBS)
+	-signoff sim signoff/crossed/gibat_crossed.toml model --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/records.crossed
+	$(PYTHON) -m gibat.records --runs build/records/spec --crossed build/records.crossed/spec --crossings $(CROSSED) --osdi build/gibat.osdi --out doc/records.md --jobs $(JOBS)
 
 corners: layout
 	signoff sim signoff/gibat.toml $(BENCHES) -j $(JOBS) --out build/signoff/gibat.corners

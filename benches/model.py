@@ -81,9 +81,10 @@ EN_PIN = {"gibat_sf": "vdd"}
 # the tank's block runs: every bit off, each bit alone, and two codes of several bits
 # that check that the bits add (the nominal code has one bit)
 TANK_CODES = (0, 1, 2, 4, 3, 7)
-# the band code compared besides the nominal one: the code the slow corners need at
-# 2.6 GHz (doc/records.md), two bits switched in
-OTHER_BAND = 1
+# the band code compared besides the nominal one: 3 has every bit opposite to code 4,
+# so each bit's fit is in the channel once switched in and once out (and it is tt's
+# code of most gain at 2.4 GHz, doc/records.md)
+OTHER_BAND = 3
 
 
 def gnd(cell, tag):

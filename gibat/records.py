@@ -41,17 +41,37 @@ def corner_setup(folder: str) -> List[str]:
     return [f".temp {temp[1]}", f".param vdd={vdd[1]}"]
 
 
+PINS = "inp inn outp outn rng g3 g2 g1 g0 b2 b1 b0 en vdd vss"
+NOMINAL_BAND = 4                            # benches/modes.inc
+BAND_CODES = range(8)
+BEST_STATE = (1, 15)
+
+
 def fixture(root: str) -> List[str]:
     """The benches' fixture as a subcircuit, one copy a state."""
     body = open(os.path.join(root, "benches", "fixture.inc")).read().splitlines()
-    return [".subckt fixt ep en prng pg3 pg2 pg1 pg0 vdd"] + body + [".ends fixt"]
+    return [".subckt fixt ep en prng pg3 pg2 pg1 pg0 pb2 pb1 pb0 pen vdd"] + body + [".ends fixt"]
+
+
+def pin_sources(tag: str, state: Tuple[int, int], band: int = NOMINAL_BAND) -> List[str]:
+    """The pins of one fixture copy: range, gain code, band code, enabled."""
+    r, k = state
+    lines = [f"Vr_{tag} pr_{tag} 0 {{vdd*{r}}}", f"Ven_{tag} pen_{tag} 0 {{vdd}}"]
+    lines += [f"Vg{i}_{tag} pg{i}_{tag} 0 {{vdd*{(k >> i) & 1}}}" for i in (3, 2, 1, 0)]
+    lines += [f"Vb{i}_{tag} pb{i}_{tag} 0 {{vdd*{(band >> i) & 1}}}" for i in (2, 1, 0)]
+    return lines
+
+
+def fixture_copy(tag: str) -> str:
+    return (f"X_{tag} ep_{tag} en_{tag} pr_{tag} pg3_{tag} pg2_{tag} pg1_{tag} pg0_{tag} "
+            f"pb2_{tag} pb1_{tag} pb0_{tag} pen_{tag} vdd fixt")
 
 
 def model_top(folder: str) -> List[str]:
     """The corner's supply and temperature, and the model as the top level gibat."""
     return corner_setup(folder) + [
-        ".subckt gibat inp inn outp outn rng g3 g2 g1 g0 vdd vss",
-        "Nm inp inn outp outn rng g3 g2 g1 g0 vdd vss gibat_m",
+        f".subckt gibat {PINS}",
+        f"Nm {PINS} gibat_m",
         ".ends gibat",
         f".include {os.path.abspath(os.path.join(folder, 'gibat_model.inc'))}",
         "Vdd vdd 0 {vdd}"]
@@ -62,10 +82,7 @@ def sweeps(folder: str, root: str, osdi: str) -> Dict[Tuple[int, int], np.ndarra
     lines, vecs = model_top(folder) + fixture(root), []
     for r, k in STATES:
         t = f"r{r}k{k}"
-        bits = [(k >> (3 - i)) & 1 for i in range(4)]
-        lines += [f"Vs_{t} ep_{t} en_{t} dc 0 ac 1", f"Vr_{t} pr_{t} 0 {{vdd*{r}}}"]
-        lines += [f"Vg{3 - i}_{t} pg{3 - i}_{t} 0 {{vdd*{b}}}" for i, b in enumerate(bits)]
-        lines += [f"X_{t} ep_{t} en_{t} pr_{t} pg3_{t} pg2_{t} pg1_{t} pg0_{t} vdd fixt"]
+        lines += [f"Vs_{t} ep_{t} en_{t} dc 0 ac 1"] + pin_sources(t, (r, k)) + [fixture_copy(t)]
         vecs += [f"v(x_{t}.outp,x_{t}.outn)", f"v(x_{t}.inp,x_{t}.inn)"]
     deck = ["GIBAT records: sweeps"] + lines + [
         ".control", f"pre_osdi {osdi}", "set num_threads=1",
@@ -76,6 +93,68 @@ def sweeps(folder: str, root: str, osdi: str) -> Dict[Tuple[int, int], np.ndarra
     if f.size != BAND.size:
         raise m.MeasureError(f"sweeps.txt: {f.size} frequencies")
     return {s: m.ratio(v[2 * i], v[2 * i + 1]) for i, s in enumerate(STATES)}, f
+
+
+def band_sweeps(folder: str, root: str, osdi: str) -> Tuple[Dict[int, np.ndarray], np.ndarray]:
+    """Gain pins-to-load of state BEST_STATE at every band code, at EDGES: one copy a code."""
+    lines, vecs = model_top(folder) + fixture(root), []
+    for b in BAND_CODES:
+        t = f"b{b}"
+        lines += [f"Vs_{t} ep_{t} en_{t} dc 0 ac 1"] + pin_sources(t, BEST_STATE, b) + [fixture_copy(t)]
+        vecs += [f"v(x_{t}.outp,x_{t}.outn)", f"v(x_{t}.inp,x_{t}.inn)"]
+    deck = ["GIBAT records: band codes"] + lines + [
+        ".control", f"pre_osdi {osdi}", "set num_threads=1",
+        f"ac lin {len(EDGES)} {EDGES[0]:g} {EDGES[-1]:g}",
+        "wrdata band_codes.txt " + " ".join(vecs), ".endc", ".end"]
+    ngspice.run("band_codes.sp", "\n".join(deck) + "\n", folder=folder)
+    f, v = m.read_ac_vectors(os.path.join(folder, "band_codes.txt"), len(vecs))
+    if f.size != len(EDGES) or not np.allclose(f, EDGES, rtol=1e-9):
+        raise m.MeasureError(f"{folder}/band_codes.txt: frequencies {f}")
+    return {b: m.ratio(v[2 * i], v[2 * i + 1]) for i, b in enumerate(BAND_CODES)}, f
+
+
+def best_codes(h: Dict[int, np.ndarray], f, edges=EDGES) -> Dict[float, Tuple[int, float]]:
+    """At each frequency of edges, the band code of the most gain and that gain (dB); a
+    tie goes to the lower code."""
+    if not h:
+        raise m.MeasureError("no band code swept")
+    f = np.asarray(f, dtype=float)
+    out = {}
+    for fe in edges:
+        i = np.flatnonzero(np.isclose(f, fe, rtol=1e-9))
+        if i.size != 1:
+            raise m.MeasureError(f"{fe / 1e9:g} GHz not swept")
+        gains = {b: m.gain_db(complex(h[b][i[0]])) for b in sorted(h)}
+        for b, g in gains.items():
+            if not math.isfinite(g):
+                raise m.MeasureError(f"band code {b}: gain {g} at {fe / 1e9:g} GHz")
+        best = max(sorted(gains), key=lambda b: (gains[b], -b))
+        out[fe] = (best, gains[best])
+    return out
+
+
+CROSSED_FIGS = ("gain_err_db", "band_err_db", "code_err_db")
+
+
+def crossed_log(folder: str) -> Dict[str, float]:
+    """Bench model's figures at one crossing, and that its card is there."""
+    if not os.path.isfile(os.path.join(folder, "gibat_model.inc")):
+        raise m.MeasureError(f"{folder}: no gibat_model.inc (run bench model there first)")
+    path = os.path.join(folder, "command.log")
+    if not os.path.isfile(path):
+        raise m.MeasureError(f"{path}: no such file (run bench model there first)")
+    figs = {}
+    for ln in open(path).read().splitlines():
+        f = ln.split()
+        if len(f) == 3 and f[1] == "=" and not ln.startswith("#"):
+            try:
+                figs[f[0]] = float(f[2])
+            except ValueError:
+                raise m.MeasureError(f"{path}: garbled line {ln!r}") from None
+    for name in CROSSED_FIGS:
+        if name not in figs:
+            raise m.MeasureError(f"{path}: no figure {name}")
+    return figs
 
 
 def compression(folder: str, root: str, osdi: str) -> Dict[Tuple[int, int], float]:
@@ -177,7 +256,13 @@ def main(argv=None) -> int:
     ap.add_argument("--osdi", required=True)
     ap.add_argument("--out", required=True)
     ap.add_argument("--jobs", type=int, default=1)
+    ap.add_argument("--crossed", required=True,
+                    help="the crossed run's spec folder: model/CROSSING")
+    ap.add_argument("--crossings", required=True, help="the crossings, comma-separated")
     args = ap.parse_args(argv)
+    crossings = [c for c in args.crossings.split(",") if c]
+    if not crossings:
+        raise m.MeasureError("no crossing named")
     root = os.getcwd()
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                             text=True, check=True).stdout.strip()
@@ -193,9 +278,21 @@ def main(argv=None) -> int:
             raise m.MeasureError(f"{folder}: no gibat_model.inc (run the model bench first)")
     logs = [bench_log(folder) for folder in folders]
     drives = [drive_log(os.path.join(args.runs, "model_drive", c)) for c in CORNERS]
+    x_folders = [os.path.join(args.crossed, "model", c) for c in crossings]
+    x_figs = [crossed_log(folder) for folder in x_folders]
+    b_folders = folders + x_folders
     with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
         swept = list(pool.map(sweeps, folders, [root] * 5, [osdi] * 5))
         compressed = list(pool.map(compression, folders, [root] * 5, [osdi] * 5))
+        banded = list(pool.map(band_sweeps, b_folders, [root] * len(b_folders),
+                               [osdi] * len(b_folders)))
+    code_rows = []
+    for name, (h, f) in zip(CORNERS + crossings, banded):
+        best = best_codes(h, f)
+        code_rows.append(f"| {name} | " + " | ".join(
+            f"{best[fe][0]} | {best[fe][1]:.2f}" for fe in EDGES) + " |")
+    x_rows = [f"| {c} | {fg['gain_err_db']:.3f} | {fg['band_err_db']:.3f} | {fg['code_err_db']:.3f} |"
+              for c, fg in zip(crossings, x_figs)]
     left_out = []
     for c, (h, f), p1, log, drv in zip(CORNERS, swept, compressed, logs, drives):
         left_out += [f"{c}: {x}" for x in log["left"]]
@@ -278,6 +375,27 @@ def main(argv=None) -> int:
         "",
         "| corner | gain gap, 2.4 GHz (dB) | gain gap, 2.2 and 2.6 GHz (dB) | IP1dB gap, worst of four (dB) | IP1dB gap by state (dB) | IIP3 gap (dB) | gain gap at the largest input (dB) |",
         "|---|---|---|---|---|---|---|"] + sum_rows + [
+        "",
+        "## Band code",
+        "",
+        f"The band code (b2 b1 b0) that gives state ({BEST_STATE[0]}, {BEST_STATE[1]}) the most gain, "
+        "and that gain (dB, pins to load), at each frequency: the calibration a user runs. On "
+        "the model, at the five corners from bench model_p1db's cards and at the crossings "
+        "from bench model's cards (`signoff sim signoff/crossed/gibat_crossed.toml model`, each "
+        f"crossing's block runs). Code {NOMINAL_BAND} is nominal (the locked rows' code); a set bit "
+        "adds capacitance, so code 7 tunes lowest.",
+        "",
+        "| corner | " + " | ".join(f"{fe / 1e9:.1f} GHz: code | gain (dB)" for fe in EDGES) + " |",
+        "|---|" + "---|---|" * len(EDGES)] + code_rows + [
+        "",
+        "Bench model's own figures at each crossing, model against the transistor channel "
+        "(the extracted core): worst gain gap over the 32 states at 2.4 GHz (row `model`), at "
+        "2.2 and 2.6 GHz (row `model_band`), and over the 32 states at 2.2, 2.4 and 2.6 GHz at "
+        "the bench's second band code (row `model_code`). The rows bind at the five corners; "
+        "here they are recorded.",
+        "",
+        "| crossing | gain gap, 2.4 GHz (dB) | gain gap, 2.2 and 2.6 GHz (dB) | gain gap, second band code (dB) |",
+        "|---|---|---|---|"] + x_rows + [
         "",
         "## Two-tone and the largest operating input",
         "",

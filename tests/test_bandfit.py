@@ -58,3 +58,22 @@ def test_garbled_input_fails(bad):
         f = f[::-1]
     with pytest.raises(MeasureError):
         b.gc(f, y)
+
+
+def test_series_rc_of_a_known_bit():
+    # a band bit: 104 fF through 21.4 ohm; its loss rises with w^2, which g + j w c misses
+    y = b.series_rc_y(F, 21.4, 104e-15)
+    r, c, miss = b.series_rc(F, y)
+    assert (r, c) == pytest.approx((21.4, 104e-15), rel=1e-9)
+    assert miss < 1e-15
+    assert b.gc(F, y)[2] > 1e-7
+
+
+def test_series_rc_refuses_an_inductor():
+    with pytest.raises(MeasureError, match="not a capacitor"):
+        b.series_rc(F, 1 / (10 + 2j * math.pi * F * 1e-9))
+
+
+def test_series_rc_refuses_a_short_input():
+    with pytest.raises(MeasureError):
+        b.series_rc(F[:2], b.series_rc_y(F[:2], 20.0, 1e-13))

@@ -26,8 +26,13 @@ def core(k):
 
 CORE = {k: core(k) for k in range(16)}
 TANK = {"g": 1.1e-3, "c": 4.4e-13, "l": 8.0e-9, "r": 15.1}
+# band bits: (R, C) a bit, unequal so that a bit read from the wrong pin shows
+BITS = {0: (70.0, 25e-15), 1: (40.0, 51e-15), 2: (21.0, 104e-15)}
 SF = {"y11": (3e-6, 8.6e-14), "y12": (-4e-6, -6.6e-14), "y21": (-0.0152, 5e-14), "y22": (0.0162, 2e-13)}
-CASES = [(1, 15), (1, 8), (1, 6), (0, 15), (0, 1), (1, 0)]
+S_VO = 0.99
+# (rng, k, band)
+CASES = [(1, 15, 4), (1, 8, 4), (1, 6, 4), (0, 15, 4), (0, 1, 4), (1, 0, 4), (1, 15, 3), (1, 15, 0),
+         (0, 8, 5), (1, 15, 7)]
 
 
 def card():
@@ -39,8 +44,11 @@ def card():
         for key, (g, c) in ys.items():
             p += [f"c{k}_{key}_g={g:.9g}", f"c{k}_{key}_c={c:.9g}"]
     p += [f"t_{n}={v}" for n, v in TANK.items()]
+    for i, (r, c) in BITS.items():
+        p += [f"t_b{i}_r={r}", f"t_b{i}_c={c}"]
     for key, (g, c) in SF.items():
         p += [f"s_{key}_g={g}", f"s_{key}_c={c}"]
+    p += [f"s_vo={S_VO}"]
     p += [f"rdc={RDC}"]
     return ".model gm gibat\n" + "\n".join("+ " + x for x in p)
 
@@ -49,11 +57,24 @@ def y(pair, w):
     return pair[0] + 1j * w * pair[1]
 
 
-def expected(rng, k, f):
+def pins(k, band, en=1):
+    """Sources of the gain code, band code and enable pins."""
+    return ([f"Vg{i} g{i} 0 {1.8 * ((k >> i) & 1)}" for i in (3, 2, 1, 0)]
+            + [f"Vb{i} b{i} 0 {1.8 * ((band >> i) & 1)}" for i in (2, 1, 0)]
+            + [f"Ven en 0 {1.8 * en}"])
+
+
+INST = "N1 inp inn outp outn rng g3 g2 g1 g0 b2 b1 b0 en vdd 0 gm"
+
+
+def expected(rng, k, f, band=4):
     """V(out)/V(in) of the model's network: node equations at ap, op and out."""
     w = 2 * math.pi * f
     a, c, s = ATT[rng], CORE[k], SF
     yt = TANK["g"] + 1j * w * TANK["c"] + 1 / (TANK["r"] + 1j * w * TANK["l"])
+    for i, (r, cb) in BITS.items():
+        if (band >> i) & 1:
+            yt += 1j * w * cb / (1 + 1j * w * cb * r)
     g_dc = 1 / (2 * RDC)                 # one resistor a side to vss
     m = np.array([
         [y(a["y22"], w) + y(c["y11"], w) + g_dc, y(c["y12"], w), 0],
@@ -72,39 +93,63 @@ def osdi(tmp_path_factory):
     return str(out)
 
 
-@pytest.mark.parametrize("rng,k", CASES)
-def test_small_signal_matches_equations(osdi, tmp_path, rng, k):
-    bits = [(k >> (3 - i)) & 1 for i in range(4)]
+def ac_rows(osdi, tmp_path, rng, k, band, en=1):
+    """The model's v(outp,outn)/v(inp,inn) at 2.2, 2.4 and 2.6 GHz, and its outputs' DC."""
     deck = "\n".join([
         "model equations", card(),
         "Vdd vdd 0 1.8",
         "Vin inp inn dc 0 ac 1", "Rref inn 0 1e9",
-        f"Vr rng 0 {1.8 * rng}"] +
-        [f"Vg{3 - i} g{3 - i} 0 {1.8 * b}" for i, b in enumerate(bits)] + [
-        "Rl outp outn 200",
-        "N1 inp inn outp outn rng g3 g2 g1 g0 vdd 0 gm",
-        ".control", f"pre_osdi {osdi}", "ac lin 3 2.2e9 2.6e9",
+        f"Vr rng 0 {1.8 * rng}"] + pins(k, band, en) + [
+        "Rl outp outn 200", INST,
+        ".control", f"pre_osdi {osdi}", "op", "print v(outp) v(outn)", "ac lin 3 2.2e9 2.6e9",
         "let h = v(outp,outn)/v(inp,inn)",
         "print real(h) imag(h)", ".endc", ".end"])
     path = tmp_path / "m.sp"
     path.write_text(deck + "\n")
     out = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
                          cwd=tmp_path, timeout=120).stdout
-    rows = []
+    rows, dc = [], {}
     for ln in out.splitlines():
         f = ln.split()
         if len(f) == 4 and f[0].isdigit():
             rows.append((float(f[1]), float(f[2]) + 1j * float(f[3])))
+        elif len(f) == 3 and f[1] == "=" and f[0] in ("v(outp)", "v(outn)"):
+            dc[f[0]] = float(f[2])
     assert [r[0] for r in rows] == pytest.approx([2.2e9, 2.4e9, 2.6e9]), out
+    assert len(dc) == 2, out
+    return rows, dc
+
+
+@pytest.mark.parametrize("rng,k,band", CASES)
+def test_small_signal_matches_equations(osdi, tmp_path, rng, k, band):
+    rows, dc = ac_rows(osdi, tmp_path, rng, k, band)
     for freq, h in rows:
-        want = expected(rng, k, freq)
+        want = expected(rng, k, freq, band)
         assert abs(h - want) <= 1e-4 * abs(want), (freq, h, want)
+    # enabled: the outputs at the follower's level
+    assert dc["v(outp)"] == pytest.approx(S_VO, abs=1e-3)
+    assert dc["v(outn)"] == pytest.approx(S_VO, abs=1e-3)
+
+
+def test_disabled_nil_gain_outputs_at_vdd(osdi, tmp_path):
+    rows, dc = ac_rows(osdi, tmp_path, 1, 15, 4, en=0)
+    on = abs(expected(1, 15, 2.4e9))
+    for _, h in rows:
+        assert abs(h) < 1e-4 * on              # the core's y12 and the follower's leak alone
+    assert dc["v(outp)"] == pytest.approx(1.8, abs=1e-3)
+    assert dc["v(outn)"] == pytest.approx(1.8, abs=1e-3)
 
 
 def test_codes_are_told_apart():
     # the check above would miss a code mixed up with its neighbour only if these met
     for k in range(1, 16):
         assert abs(expected(1, k, 2.4e9) - expected(1, k - 1, 2.4e9)) > 1e-3 * abs(expected(1, k, 2.4e9))
+    # and a band code with another of one bit flipped
+    for band in range(8):
+        for i in range(3):
+            other = band ^ (1 << i)
+            assert abs(expected(1, 15, 2.4e9, band) - expected(1, 15, 2.4e9, other)) > 1e-2 * abs(
+                expected(1, 15, 2.4e9, band))
 
 
 def run_tran(osdi, tmp_path, extra, source, t_stop, name):
@@ -112,9 +157,8 @@ def run_tran(osdi, tmp_path, extra, source, t_stop, name):
     deck = "\n".join([
         "model compressor", card() + "\n" + "\n".join("+ " + x for x in extra),
         "Vdd vdd 0 1.8", f"Bin inp inn v = {source}", "Rref inn 0 1e9",
-        "Vr rng 0 1.8", "Vg3 g3 0 1.8", "Vg2 g2 0 1.8", "Vg1 g1 0 1.8", "Vg0 g0 0 1.8",
-        "Rl outp outn 200",
-        "N1 inp inn outp outn rng g3 g2 g1 g0 vdd 0 gm",
+        "Vr rng 0 1.8"] + pins(15, 4) + [
+        "Rl outp outn 200", INST,
         ".control", f"pre_osdi {osdi}", "option method=gear",
         f"tran 8e-12 {t_stop:g} 0 7.77e-12", "linearize",
         f"wrdata {name}.txt v(outp,outn)", ".endc", ".end"])
@@ -165,18 +209,16 @@ def test_levels_solve_the_model(osdi, tmp_path, rng, k):
     c = mf.Card()
     for line in card().splitlines()[1:]:
         name, value = line[2:].split("=")
-        if name != "rdc":
+        if name not in ("rdc", "s_vo"):
             c.add(name, float(value), "", "", "")
     for name, value in wires.items():
         c.add(name, value, "F", "", "")
     want = mf.levels(c, (rng, k), 0.05, 2.4e9)
-    bits = [(k >> (3 - i)) & 1 for i in range(4)]
     deck = "\n".join([
         "levels", card() + "\n" + "\n".join(f"+ {n}={v}" for n, v in wires.items()),
         "Vdd vdd 0 1.8", "Vs ep en dc 0 ac 0.05", "Rsp ep inp 50", "Rsn en inn 50", "Rref en 0 1e9",
-        f"Vr rng 0 {1.8 * rng}"] + [f"Vg{3 - i} g{3 - i} 0 {1.8 * b}" for i, b in enumerate(bits)] + [
-        "Rl outp outn 200", "Cl outp outn 150f",
-        "N1 inp inn outp outn rng g3 g2 g1 g0 vdd 0 gm",
+        f"Vr rng 0 {1.8 * rng}"] + pins(k, 4) + [
+        "Rl outp outn 200", "Cl outp outn 150f", INST,
         ".control", f"pre_osdi {osdi}", "ac lin 1 2.4e9 2.4e9",
         "let vi = v(inp,inn)", "let vo = v(outp,outn)",
         "print real(vi) imag(vi) real(vo) imag(vo)", ".endc", ".end"])

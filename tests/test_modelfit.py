@@ -120,3 +120,38 @@ def test_cubic_under_the_floor_left_out_and_said():
     card = mf.Card()
     mf.compressor(card, "a1", lv, g, complex(0.0144, 0.004), -89.0, "attenuator", "stairs", "two-tone")
     assert card["a1_k3"] == pytest.approx(0.0144)
+
+
+def bank_runs(bits):
+    """Tank runs at codes 0, 1, 2, 4 and 7 of a made-up bank: (R, C) a bit."""
+    from gibat import bandfit
+    base = bandfit.tank_y(F5, 1.08e-3, 0.355e-12, 8e-9, 15.1)
+    return {code: base + sum(bandfit.series_rc_y(F5, *bits[i]) for i in range(3) if (code >> i) & 1)
+            for code in (0, 1, 2, 4, 7)}
+
+
+F5 = np.linspace(2.2e9, 2.6e9, 5)
+BITS = {0: (70.0, 25e-15), 1: (40.0, 51e-15), 2: (21.0, 104e-15)}
+
+
+def test_tank_bank_from_its_codes():
+    card = mf.Card()
+    lines = mf.tank_bank(card, F5, bank_runs(BITS), "runs")
+    for i, (r, c) in BITS.items():
+        assert card[f"t_b{i}_r"] == pytest.approx(r, rel=1e-6)
+        assert card[f"t_b{i}_c"] == pytest.approx(c, rel=1e-6)
+    assert card["t_c"] == pytest.approx(0.355e-12, rel=1e-6)
+    # code 7 is the bits' sum; the nominal code takes bit 2 alone
+    assert any("code 7" in ln and "(0.00 %" in ln for ln in lines)
+    w = 2 * math.pi * 2.4e9
+    y4 = mf.band_y(card, 4, w)
+    assert y4 == pytest.approx(1j * w * 104e-15 / (1 + 1j * w * 104e-15 * 21.0), rel=1e-6)
+    assert mf.band_y(card, 0, w) == 0
+
+
+def test_tank_bank_needs_each_bit_and_a_check():
+    runs = bank_runs(BITS)
+    with pytest.raises(MeasureError, match="code 2"):
+        mf.tank_bank(mf.Card(), F5, {k: v for k, v in runs.items() if k != 2}, "runs")
+    with pytest.raises(MeasureError, match="several bits"):
+        mf.tank_bank(mf.Card(), F5, {k: v for k, v in runs.items() if k != 7}, "runs")

@@ -1,4 +1,5 @@
 """Reading bench model's log into the records."""
+import numpy as np
 import pytest
 
 from gibat import measure as m
@@ -75,3 +76,79 @@ def test_drive_log_read(tmp_path):
 def test_drive_log_garbled_fails(tmp_path, edit):
     with pytest.raises(m.MeasureError):
         records.drive_log(write(tmp_path, drive_text().replace(*edit)))
+
+
+# ---------------------------------------------------------------- band codes
+
+def peaks(centres, f):
+    """A made-up gain per band code: a resonance at each code's centre, peak 10 dB."""
+    f = np.asarray(f)
+    return {b: 10 ** 0.5 / (1 + 1j * 4 * (f / fc - fc / f)) for b, fc in centres.items()}
+
+
+F5 = [2.2e9, 2.3e9, 2.4e9, 2.5e9, 2.6e9]
+
+
+def test_best_code_known_table():
+    # code b centred at 2.6 GHz less 0.1 GHz a code: code 4 best at 2.2 GHz, code 0 at 2.6
+    centres = {b: 2.6e9 - 0.1e9 * b for b in range(5)}
+    best = records.best_codes(peaks(centres, F5), F5)
+    assert [best[fe][0] for fe in F5] == [4, 3, 2, 1, 0]
+    assert all(best[fe][1] == pytest.approx(10.0) for fe in F5)
+    # the codes in the other order: the same picks
+    rev = dict(reversed(list(peaks(centres, F5).items())))
+    assert records.best_codes(rev, F5) == best
+
+
+def test_best_code_unequal_gains_both_orders():
+    h = {0: np.array([1.0, 2.0]), 1: np.array([2.0, 1.0])}
+    best = records.best_codes(h, [2.2e9, 2.6e9], edges=(2.2e9, 2.6e9))
+    assert best[2.2e9] == (1, pytest.approx(6.0206, abs=1e-3))
+    assert best[2.6e9] == (0, pytest.approx(6.0206, abs=1e-3))
+    h2 = {1: np.array([2.0, 1.0]), 0: np.array([1.0, 2.0])}
+    assert records.best_codes(h2, [2.2e9, 2.6e9], edges=(2.2e9, 2.6e9)) == best
+
+
+def test_best_code_tie_to_the_lower():
+    h = {3: np.array([2.0]), 1: np.array([2.0])}
+    assert records.best_codes(h, [2.4e9], edges=(2.4e9,))[2.4e9][0] == 1
+
+
+def test_best_code_missing_frequency_fails():
+    with pytest.raises(m.MeasureError, match="not swept"):
+        records.best_codes({0: np.array([1.0])}, [2.4e9], edges=(2.4e9, 2.6e9))
+
+
+def crossed_text():
+    return "gain_err_db = 0.004\nband_err_db = 0.07\ncode_err_db = 0.08\n# band code 3: worst\n"
+
+
+def test_crossed_log_read(tmp_path):
+    (tmp_path / "gibat_model.inc").write_text(".model gibat_m gibat\n")
+    got = records.crossed_log(write(tmp_path, crossed_text()))
+    assert got["code_err_db"] == 0.08 and got["gain_err_db"] == 0.004
+
+
+def test_crossed_log_without_card_fails(tmp_path):
+    with pytest.raises(m.MeasureError, match="gibat_model.inc"):
+        records.crossed_log(write(tmp_path, crossed_text()))
+
+
+@pytest.mark.parametrize("cut", ["code_err_db", "band_err_db", "gain_err_db"])
+def test_crossed_short_log_fails(tmp_path, cut):
+    (tmp_path / "gibat_model.inc").write_text(".model gibat_m gibat\n")
+    text = "".join(ln + "\n" for ln in crossed_text().splitlines() if not ln.startswith(cut))
+    with pytest.raises(m.MeasureError, match=cut):
+        records.crossed_log(write(tmp_path, text))
+
+
+def test_crossed_garbled_log_fails(tmp_path):
+    (tmp_path / "gibat_model.inc").write_text(".model gibat_m gibat\n")
+    with pytest.raises(m.MeasureError, match="garbled"):
+        records.crossed_log(write(tmp_path, crossed_text().replace("0.08", "0.0x8")))
+
+
+def test_crossed_log_absent_fails(tmp_path):
+    (tmp_path / "gibat_model.inc").write_text(".model gibat_m gibat\n")
+    with pytest.raises(m.MeasureError, match="no such file"):
+        records.crossed_log(str(tmp_path))
