@@ -85,6 +85,9 @@ TANK_CODES = (0, 1, 2, 4, 3, 7)
 # so each bit's fit is in the channel once switched in and once out (and it is tt's
 # code of most gain at 2.4 GHz, doc/records.md)
 OTHER_BAND = 3
+# its states: both ranges at four codes (the tank moves every state alike; (0, 15) held
+# the worst gap at code 4)
+OTHER_STATES = [(r, k) for r in (1, 0) for k in (15, 8, 4, 1)]
 
 
 def gnd(cell, tag):
@@ -565,20 +568,19 @@ def small_signal_gaps(hm, ht):
 def other_band_gap(model_top, tr_top, pre):
     """Row model_code: the model against transistors at band code OTHER_BAND."""
     name = f"b{OTHER_BAND}"
-    hm = states_ac(f"model_ac_{name}", model_top, pre, OTHER_BAND, STATES)
-    ht = states_ac(f"tr_ac_{name}", tr_top, [], OTHER_BAND, STATES)
-    g = {(fe,) + s: m.gain_db(hm[s][fe]) - m.gain_db(ht[s][fe]) for s in STATES for fe in EDGES}
-    # phase: code 0 passes only the off units' leak, as in small_signal_gaps
-    p = {(fe,) + s: m.phase_diff_deg(hm[s][fe], ht[s][fe]) for s in STATES for fe in EDGES
-         if s[1] != 0}
+    hm = states_ac(f"model_ac_{name}", model_top, pre, OTHER_BAND, OTHER_STATES)
+    ht = states_ac(f"tr_ac_{name}", tr_top, [], OTHER_BAND, OTHER_STATES)
+    g = {(fe,) + s: m.gain_db(hm[s][fe]) - m.gain_db(ht[s][fe]) for s in OTHER_STATES for fe in EDGES}
+    p = {(fe,) + s: m.phase_diff_deg(hm[s][fe], ht[s][fe]) for s in OTHER_STATES for fe in EDGES}
     (g_worst, g_where), (p_worst, p_where) = m.worst(g), m.worst(p)
     print("\n".join([m.fig("code_err_db", g_worst), m.fig("code_phase_err_deg", p_worst)]))
     print(f"# band code {OTHER_BAND}: gain gap worst at rng={g_where[1]} k={g_where[2]}, "
           f"{g_where[0] / 1e9:g} GHz; phase gap worst at rng={p_where[1]} k={p_where[2]}, "
-          f"{p_where[0] / 1e9:g} GHz (codes 1 to 15); the 32 states at 2.2, 2.4 and 2.6 GHz")
+          f"{p_where[0] / 1e9:g} GHz; states " + ", ".join(f"({r}, {k})" for r, k in OTHER_STATES)
+          + " at 2.2, 2.4 and 2.6 GHz")
     print(f"# {CODE_HEAD}")
     for fe in EDGES:
-        for s in STATES:
+        for s in OTHER_STATES:
             print(f"# code {OTHER_BAND} {fe / 1e9:.1f} {s[0]} {s[1]:2d} {m.gain_db(ht[s][fe]):8.3f} "
                   f"{m.gain_db(hm[s][fe]):8.3f} {m.phase_deg(ht[s][fe]):9.3f} "
                   f"{m.phase_deg(hm[s][fe]):9.3f}")

@@ -390,8 +390,8 @@ def main(argv=None) -> int:
         "",
         "Bench model's own figures at each crossing, model against the transistor channel "
         "(the extracted core): worst gain gap over the 32 states at 2.4 GHz (row `model`), at "
-        "2.2 and 2.6 GHz (row `model_band`), and over the 32 states at 2.2, 2.4 and 2.6 GHz at "
-        "the bench's second band code (row `model_code`). The rows bind at the five corners; "
+        "2.2 and 2.6 GHz (row `model_band`), and over states (1, k) and (0, k), k = 15, 8, 4, 1, "
+        "at 2.2, 2.4 and 2.6 GHz at the bench's second band code, 3 (row `model_code`). The rows bind at the five corners; "
         "here they are recorded.",
         "",
         "| crossing | gain gap, 2.4 GHz (dB) | gain gap, 2.2 and 2.6 GHz (dB) | gain gap, second band code (dB) |",

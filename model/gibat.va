@@ -2,8 +2,11 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-// admittance g + j w c applied to signal x
-`define Y(g, c, x) ((g)*(x) + (c)*ddt(x))
+// admittance g + j w c applied to signal x, weighted by w (a pin's level): the charge
+// w c x under ddt, since a level times ddt() made implicit equations that stopped the
+// transient at its first steps
+`define YW(w, g, c, x) ((w)*(g)*(x) + ddt((w)*(c)*(x)))
+`define Y(g, c, x) `YW(1, g, c, x)
 // pin read as a level
 `define LVL(x) (0.5*(1 + tanh((V(x, vss) - 0.5*V(vdd, vss))/vpin)))
 // compressor, small-signal gain 1; f = x - k3 x^3 + ... at small x; vs, p Rapp's level
@@ -99,10 +102,10 @@ module gibat(inp, inn, outp, outn, rng, g3, g2, g1, g0, b2, b1, b0, en, vdd, vss
         e = `LVL(en);
 
         // attenuator: each range's two-port, its forward transfer compressed
-        I(inp, inn) <+ r*(`Y(a1_y11_g, a1_y11_c, v1) + `Y(a1_y12_g, a1_y12_c, v2))
-                     + (1 - r)*(`Y(a0_y11_g, a0_y11_c, v1) + `Y(a0_y12_g, a0_y12_c, v2));
-        I(ap, an) <+ r*(`Y(a1_y21_g, a1_y21_c, `SAT(v1, a1_k3, a1_h, a1_vs, a1_p)) + `Y(a1_y22_g, a1_y22_c, v2))
-                   + (1 - r)*(`Y(a0_y21_g, a0_y21_c, `SAT(v1, a0_k3, a0_h, a0_vs, a0_p)) + `Y(a0_y22_g, a0_y22_c, v2));
+        I(inp, inn) <+ `YW(r, a1_y11_g, a1_y11_c, v1) + `YW(r, a1_y12_g, a1_y12_c, v2)
+                     + `YW(1 - r, a0_y11_g, a0_y11_c, v1) + `YW(1 - r, a0_y12_g, a0_y12_c, v2);
+        I(ap, an) <+ `YW(r, a1_y21_g, a1_y21_c, `SAT(v1, a1_k3, a1_h, a1_vs, a1_p)) + `YW(r, a1_y22_g, a1_y22_c, v2)
+                   + `YW(1 - r, a0_y21_g, a0_y21_c, `SAT(v1, a0_k3, a0_h, a0_vs, a0_p)) + `YW(1 - r, a0_y22_g, a0_y22_c, v2);
 
         // core: the two-port of the code on the pins; its gm off with en
         y11g = 0; y11c = 0; y12g = 0; y12c = 0; y21g = 0; y21c = 0; y22g = 0; y22c = 0;
@@ -124,16 +127,16 @@ module gibat(inp, inn, outp, outn, rng, g3, g2, g1, g0, b2, b1, b0, en, vdd, vss
         `CODE(`W(1,1,1,1), c15_y11_g, c15_y11_c, c15_y12_g, c15_y12_c, c15_y21_g, c15_y21_c, c15_y22_g, c15_y22_c)
         v2c = `SAT(v2, c_k3, c_h, c_vs, c_p);
         I(ap, an) <+ `Y(y11g, y11c, v2) + `Y(y12g, y12c, v3);
-        I(op, on) <+ e*`Y(y21g, y21c, v2c) + `Y(y22g, y22c, v3);
+        I(op, on) <+ `YW(e, y21g, y21c, v2c) + `Y(y22g, y22c, v3);
 
         // tank: G and C across, each inductor half L/2 + R/2 to vdd
         I(op, on) <+ t_g*v3 + t_c*ddt(v3);
         // band select: each bit's C, switched in by its pin, then its R to on
-        I(op, xb2) <+ lb2*t_b2_c*ddt(V(op, xb2));
+        I(op, xb2) <+ ddt(lb2*t_b2_c*V(op, xb2));
         I(xb2, on) <+ V(xb2, on)/t_b2_r;
-        I(op, xb1) <+ lb1*t_b1_c*ddt(V(op, xb1));
+        I(op, xb1) <+ ddt(lb1*t_b1_c*V(op, xb1));
         I(xb1, on) <+ V(xb1, on)/t_b1_r;
-        I(op, xb0) <+ lb0*t_b0_c*ddt(V(op, xb0));
+        I(op, xb0) <+ ddt(lb0*t_b0_c*V(op, xb0));
         I(xb0, on) <+ V(xb0, on)/t_b0_r;
         V(op, vdd) <+ 0.5*t_l*ddt(I(op, vdd)) + 0.5*t_r*I(op, vdd);
         V(on, vdd) <+ 0.5*t_l*ddt(I(on, vdd)) + 0.5*t_r*I(on, vdd);
@@ -141,7 +144,7 @@ module gibat(inp, inn, outp, outn, rng, g3, g2, g1, g0, b2, b1, b0, en, vdd, vss
         // follower, in Norton form: i_out = y22 v_out + y21 v_in; off with en
         v3c = `SAT(v3, s_k3, s_h, s_vs, s_p);
         I(op, on) <+ `Y(s_y11_g, s_y11_c, v3) + `Y(s_y12_g, s_y12_c, v4);
-        I(outp, outn) <+ e*`Y(s_y21_g, s_y21_c, v3c) + `Y(s_y22_g, s_y22_c, v4);
+        I(outp, outn) <+ `YW(e, s_y21_g, s_y21_c, v3c) + `Y(s_y22_g, s_y22_c, v4);
 
         // wire loads
         I(inp, vss) <+ cw_in*ddt(V(inp, vss));
