@@ -933,15 +933,82 @@ should be.
     model_iip3 and model_gain_maxin hold at every corner in the same run: 0.97 dB
     worst (ff_cold) and 0.89 dB worst (ss_hot, (0, 15) at +9.06 dBm).
 
+96. **The model reads the band code and the enable.** The tank is the tank with every
+    band bit off (code 0), G || C || (L + R) as before, and each bit adds a capacitance
+    in series with a resistance across op-on (its MIM pair through its switch), switched
+    in by the level of its pin: `ddt(lb C V(op, xb))` and `V(xb, on)/R` on an inner node
+    of each bit. Each bit's R and C are fitted over the five points from 2.2 to 2.6 GHz
+    to the block runs of gibat_out at its own code less code 0 (codes 1, 2, 4); codes 3
+    and 7 are run as well and check that the bits add: the sum misses each run by at
+    most 0.07 % of its largest |y| (five corners). The enable's level multiplies the
+    core's and the follower's forward admittances (nil gain when low) and moves the
+    outputs' DC reference from the follower's output level, `s_vo` (its block run's
+    operating point: 0.99 V at tt), to vdd. The wake-up is not modelled. The bits at the
+    five corners (bench model, run build/signoff/model5 on commit 2d8b158, block runs of
+    the schematic gibat_out):
+
+| corner | bit 0 | bit 1 | bit 2 | tank alone, code 4 (lossless) |
+|---|---|---|---|---|
+| tt | 25.5 fF, 70.5 ohm | 51.2 fF, 40.4 ohm | 104.5 fF, 21.4 ohm | 2.624 GHz |
+| ss_cold | 29.6 fF, 77.3 ohm | 58.9 fF, 41.7 ohm | 119.2 fF, 21.6 ohm | 2.462 GHz |
+| ss_hot | 29.6 fF, 116.0 ohm | 58.8 fF, 60.7 ohm | 119.0 fF, 30.9 ohm | 2.462 GHz |
+| ff_cold | 21.8 fF, 21.2 ohm | 44.2 fF, 19.9 ohm | 91.0 fF, 12.2 ohm | 2.809 GHz |
+| ff_hot | 21.7 fF, 77.5 ohm | 44.2 fF, 47.5 ohm | 90.9 fF, 25.8 ohm | 2.809 GHz |
+
+    A bit's R is that of the difference between its code and code 0, so it holds the
+    off state's loss as well as the switch's: Q 30 for bit 2 at tt and 18 at ss_hot, not
+    the 55 that spice/gibat_out.spice gives the switch with its MIMs.
+97. **Band bits fitted as g + j w c: the band gap rose from 0.068 to 0.092 dB** (bench
+    model, tt, a run of 2026-12-21 while designing). Cause: a bit's loss is that of a
+    series R and C, w^2 C^2 R, which rises 40 % from 2.2 to 2.6 GHz; a constant g missed
+    bit 2 by 9.7 uS, 1 % of the tank's conductance. Fix: each bit as its series R and C
+    (entry 96); the miss fell to 0.7 uS, the same as the tank's own fit at code 4, and
+    row model_band went back to 0.068 dB at tt.
+98. **The model's transient stopped again at its first steps, on implicit equations** ("timestep too small" at
+    about 0.1 ps on an implicit equation of the model, benches model_p1db at (1, 15)
+    and model_drive at (0, 1), tt; bench model's ac ran). Cause: OpenVAF writes a
+    pin's level times ddt() as an implicit equation; the model had several (the
+    range's and the gain code's weights), and the start failed or ran on changes that
+    should not matter: with the bits' capacitances set to zero it ran, with bit 2 as a
+    plain parallel capacitor it failed, with `lb C ddt(v)` in place of `ddt(lb C v)` it
+    ran. Fix: every weighted reactance is a charge under ddt, the weight inside
+    (`YW(w, g, c, x)`: w g x + ddt(w c x)); with the pins held the equations are the
+    same. Both benches then ran at tt (run build/signoff/m4 on commit 2d8b158): rows
+    model_ip1db 0.76 dB, model_iip3 0.78 dB, model_gain_maxin 0.20 dB, all met. The
+    datasheet of 30eff68, before the band bank, had 0.73, 0.51 and 0.14 dB: the IIP3
+    gap grew by 0.27 dB (model 1.74 dBm, transistors 0.96 dBm); whether from the
+    bank's switches in the circuit or from the model was not separated.
+99. **The fit's gap at the two band codes** (bench model, `signoff sim
+    signoff/gibat.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, run
+    build/signoff/model5 on commit 2d8b158, 7.3 CPU minutes for the five corners;
+    model against the channel with the extracted core). Code 4 is the locked rows'
+    code; the bench compares code 3 as well (row model_code, 0.5 dB at every corner),
+    since code 3 has every bit opposite to code 4: between the two, each bit's fit is
+    in the channel once switched in and once out. Code 3 runs states (1, k) and (0, k),
+    k = 15, 8, 4, 1, at 2.2, 2.4 and 2.6 GHz (the tank moves every state alike; the
+    32 states at a second code cost 0.45 CPU minutes a corner, eight cost about 0.1).
+    Worst gain gaps, model minus transistors:
+
+| corner | code 4, 2.4 GHz, 32 states (row model) | code 4, 2.2 and 2.6 GHz (row model_band) | code 3, 2.2 to 2.6 GHz (row model_code) | worst of code 3 at |
+|---|---|---|---|---|
+| tt | 0.004 | 0.068 | 0.072 | (0, 15), 2.6 GHz |
+| ss_cold | 0.006 | 0.092 | 0.094 | (0, 15), 2.6 GHz |
+| ss_hot | 0.006 | 0.098 | 0.101 | (0, 15), 2.6 GHz |
+| ff_cold | 0.010 | 0.050 | 0.051 | (0, 15), 2.2 GHz |
+| ff_hot | 0.013 | 0.054 | 0.055 | (0, 15), 2.2 GHz |
+
+    The code-3 gap tracks the code-4 band gap: both are the low range's (0, 15) at the
+    band edge away from the tank's peak, not the bits.
+
 How the model benches work (`benches/model.py`; the fits in `gibat/modelfit.py`):
-one ac deck holds the attenuator in each range, the follower and the tank, each
-block copy with its own bias block and its own ground strap (one function,
+one ac deck holds the attenuator in each range, the follower and the tank at band
+codes 0, 1, 2, 4, 3 and 7 (and the follower's operating point), each block copy with its own bias block and its own ground strap (one function,
 block_copy, writes every copy), each port driven in turn by a floating 1 V source
 and the other shorted through 1 uF, metered (differential Y parameters at five points
 from 2.2 to 2.6 GHz); a second deck holds the core twice (one copy a driven port) and
 steps its pins through the 16 codes (codes 1 and 15 in bench model_drive). Every Y
-parameter is fitted as g + j w c over the five points, the tank as G || C || (L + R),
-and the follower's as a Thevenin source (the log prints its gain -y21/y22 and
+parameter is fitted as g + j w c over the five points, the tank at code 0 as
+G || C || (L + R) and each band bit as a series R and C (entry 96), and the follower's as a Thevenin source (the log prints its gain -y21/y22 and
 impedance 1/y22). Benches model_p1db and model_drive then run transient staircases
 of the attenuator in each range (from the 100 ohm source to +26 dBm, the core's
 code-15 input as load), the core at code 15 (driven at ap-an, outputs held at vdd)
@@ -951,7 +1018,8 @@ channel's two-tone: each compressor takes the block's small-signal cubic from it
 two-tone and its knee from its staircase (entries 80 to 82), or none where the sweep
 never falls 1 dB. The model card goes into the run folder; the model and the
 transistor channel then run through benches/fixture.inc: the 32-state ac at 2.2, 2.4
-and 2.6 GHz (benches model and model_p1db: rows model and model_band), one staircase
+and 2.6 GHz at band code 4 (benches model and model_p1db: rows model and model_band)
+and eight states at code 3 (bench model: row model_code), one staircase
 a state for the IP1dB of (1, 15), (1, 8), (1, 1) and (0, 15) (model_p1db: the
 model's in 0.5 dB steps, then the transistors' at two small-signal levels and two
 levels 0.75 dB either side of the model's knee, 8 ns each, measured over their last
