@@ -964,11 +964,12 @@ should be.
     bit 2 by 9.7 uS, 1 % of the tank's conductance. Fix: each bit as its series R and C
     (entry 96); the miss fell to 0.7 uS, the same as the tank's own fit at code 4, and
     row model_band went back to 0.068 dB at tt.
-98. **The model's transient stopped again at its first steps, on implicit equations** ("timestep too small" at
-    about 0.1 ps on an implicit equation of the model, benches model_p1db at (1, 15)
-    and model_drive at (0, 1), tt; bench model's ac ran). Cause: OpenVAF writes a
-    pin's level times ddt() as an implicit equation; the model had several (the
-    range's and the gain code's weights), and the start failed or ran on changes that
+98. **The model's transient stopped again at its first steps, on implicit equations**
+    ("timestep too small" at about 0.1 ps on an implicit equation of the model, benches
+    model_p1db at (1, 15) and model_drive at (0, 1), tt; bench model's ac ran).
+    Cause: OpenVAF writes a pin's level times ddt() as an implicit equation; the model
+    had several (the range's and the gain code's weights), and the start failed or ran
+    on changes that
     should not matter: with the bits' capacitances set to zero it ran, with bit 2 as a
     plain parallel capacitor it failed, with `lb C ddt(v)` in place of `ddt(lb C v)` it
     ran. Fix: every weighted reactance is a charge under ddt, the weight inside
