@@ -978,7 +978,21 @@ should be.
     model_ip1db 0.76 dB, model_iip3 0.78 dB, model_gain_maxin 0.20 dB, all met. The
     datasheet of 30eff68, before the band bank, had 0.73, 0.51 and 0.14 dB: the IIP3
     gap grew by 0.27 dB (model 1.74 dBm, transistors 0.96 dBm); whether from the
-    bank's switches in the circuit or from the model was not separated.
+    bank's switches in the circuit or from the model was not separated. `make records`
+    (JOBS=2, doc/records.md of commit 87e779d, the model's code that of 2d8b158) ran both
+    benches at the five corners; rows judged at tt, the other corners recorded (dB):
+
+| corner | model_ip1db (worst state) | model_iip3 | model_gain_maxin |
+|---|---|---|---|
+| tt | 0.76 (1, 1) | 0.77 | 0.20 |
+| ss_cold | **1.19** (1, 8) | 0.05 | 0.75 |
+| ss_hot | 0.93 (1, 1) | 0.21 | 0.76 |
+| ff_cold | 0.84 (1, 8) | **1.17** | 0.83 |
+| ff_hot | 0.60 (1, 8) | 0.79 | 0.60 |
+
+    Not fixed: ss_cold's IP1dB miss is entry 85's (1.01 dB there), and ff_cold's IIP3
+    gap rose from 0.97 dB (entry 85); the circuit moved under the model (the band bank)
+    and the split between the two was not measured.
 99. **The fit's gap at the two band codes** (bench model, `signoff sim
     signoff/gibat.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, run
     build/signoff/model5 on commit 2d8b158, 7.3 CPU minutes for the five corners;
@@ -1000,6 +1014,11 @@ should be.
 
     The code-3 gap tracks the code-4 band gap: both are the low range's (0, 15) at the
     band edge away from the tank's peak, not the bits.
+    At the 21 crossings (`make records`, 36 CPU minutes) the three rows lie within
+    0.016, 0.099 and 0.102 dB (ss_cold_rhcl). doc/records.md holds the band code table
+    (the code of most gain in (1, 15) at 2.2 to 2.6 GHz): at 2.6 GHz the slow corners
+    take code 0 (ss_hot 9.33 dB, where code 4 gives 4.51 dB on the model), the fast
+    ones code 2 or 3; no corner or crossing runs out of codes at 2.2 GHz (code 7 or 5).
 
 How the model benches work (`benches/model.py`; the fits in `gibat/modelfit.py`):
 one ac deck holds the attenuator in each range, the follower and the tank at band
