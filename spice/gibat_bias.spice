@@ -24,6 +24,7 @@ XMDT sg ng vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.5
 XMS1 pg sg su_a vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; two in series leak less
 XRSU su_a su_b sky130_fd_pr__res_generic_po W=1 L=20   ; sense, 1.02 kohm
 XMS2 su_b sg vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; limits the kick: at full supply W=2, L=0.5 overshot the core 70 %
+XDSU su_b enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; left floating, entry pulled it to -0.14 V: MS1 then drew 1.5 uA
 
 * replica loop: the replica unit half is drawn in gibat_vga's array (port rd);
 * its current I(PBG) - I(NSK) = 5 x core
@@ -31,6 +32,7 @@ XPBG rd pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=96 nf=24 ad=13.92 as=15.08 pd=1
 XPCG vbn pc rd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=48 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06   ; fold, 1 x core; L=0.15 and wide: lowest Vsg
 XNSK vbn ng vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   ; 1 x M1
 XPPC pc pc vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; pc: PBG, PCG, NPC 120 mV or more above Vdsat
+XDPC pc en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; fold off; floating, pc crept up for microseconds
 XNPC pc ng vss vss sky130_fd_pr__nfet_01v8 L=4 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   ; 9 uA for PPC
 XCBN1 vbn vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30   ; 3.6 pF: dominant pole
 XCBN2 vbn vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30

@@ -31,6 +31,19 @@ def rc_src_rows():
     return rows
 
 
+def wake_rows(t_stop):
+    """A wake-up record as wrdata writes it (time, value for each of idd, outp, outn):
+    en rises at 20 ns; idd = 10 mA (1 - exp(-t/50 ns)), settling within 1 % at
+    50 ln(100) = 230.26 ns after the edge; outputs at 1.0 V."""
+    rows, t = [], 0.0
+    while t <= t_stop * (1 + 1e-9):
+        x = max(0.0, t - 20e-9)
+        idd = 1e-2 * (1.0 - math.exp(-x / 50e-9))
+        rows.append(" ".join(f"{t:.12e} {v:.12e}" for v in (idd, 1.0, 1.0)))
+        t += 2e-9
+    return rows
+
+
 def write(name, lines, end="\n"):
     with open(os.path.join(HERE, name), "w") as fh:
         fh.write("\n".join(lines) + end)
@@ -67,6 +80,8 @@ def main():
     garbled[1] = " ".join(f)
     garbled[2] = " ".join(garbled[2].split()[:5])
     write("rc_ac_garbled.txt", garbled)
+    write("wake_record.txt", wake_rows(800e-9))   # 401 rows to 800 ns
+    write("wake_record_short.txt", wake_rows(300e-9))
     for name, lines in LOGS.items():
         write(name, lines)
 
