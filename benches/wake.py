@@ -144,7 +144,7 @@ def main():
         tg = np.arange(t[0], tm["tone_off"], 8e-12)
         vout = np.interp(tg, t, c["outp"] - c["outn"])
         vin = np.interp(tg, t, c["inp"] - c["inn"])
-        ends, g = m.gain_track(tg, vout, vin, F0, T_EDGE, tm["tone_off"] - 1e-12)
+        ends, g = m.gain_track(tg, vout, vin, F0, T_EDGE, tg[-1])
         try:
             t_gain = m.settle_time(ends, g - g_ac, T_EDGE, TOL_DB, T_GAIN_TAIL)
             break
