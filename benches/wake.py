@@ -1,5 +1,6 @@
 """Bench wake: power-down current, wake-up and sleep entry at state (1, 15), band code 4."""
 import os
+import resource
 import sys
 
 import numpy as np
@@ -39,9 +40,10 @@ TRIES = 2                  # tone lengths tried: planned, then 1.5 x
 # Planning from a run without the tone: the VGA core's current within this band
 CORE_BAND = 0.05
 
-# Steps: ngspice's own. The tone holds them at 23 to 32 ps (checked against the
-# benches' 7.77 ps largest step at tt: settled gain 0.04 dB apart); once the tone
-# ends they grow. At most 2 ns.
+# Steps: ngspice's own, at most 2 ns. The tone holds them at 23 ps on average (39 ps
+# at most) and they grow once it ends. Settled at tt, this step read the gain 0.05 dB
+# under the ac value (0.01 dB with the benches' 7.77 ps largest step): low, so the
+# wake-up reads late, never early.
 TSTEP = 2e-9
 
 SAVE = ["i(vdd)", "v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(xdut.vss_vga)",
@@ -199,6 +201,8 @@ def main():
           f"{t_sleep * 1e9:.1f} ns")
     print(f"# output at entry: common mode {gl['cm_before']:.3f} V before, {gl['cm_after']:.3f} V "
           f"{T_GLITCH * 1e9:.0f} ns after")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# CPU in ngspice: {cpu.ru_utime + cpu.ru_stime:.0f} s (ac, planning and wake runs)")
     return 0
 
 
