@@ -34,11 +34,12 @@ T_ASLEEP = 1.0e-6          # en low after the falling edge
 BAND_OFF = 1e-6            # power-down level: within 1 uA of the settled current
 T_OFF_TAIL = 200e-9
 T_GLITCH = 100e-9          # output glitch window after the falling edge
-TONE_MARGIN = 10e-9        # tone kept past the planned settling
-TRIES = 2                  # tone lengths tried: planned, then 1.5 x
+TONE_MARGIN = 20e-9        # tone kept past the planned settling
 
-# Planning from a run without the tone: the VGA core's current within this band
-CORE_BAND = 0.05
+# Planning from a run without the tone: the VGA core's current within this band.
+# At 5 % the gain still read 0.6 dB low at ss_cold; 1 % holds a few tens of ns past
+# the gain's settling at tt.
+CORE_BAND = 0.01
 
 # Steps: ngspice's own, at most 2 ns. The tone holds them at 23 ps on average (39 ps
 # at most) and they grow once it ends. Settled at tt, this step read the gain 0.05 dB
@@ -138,23 +139,19 @@ def main():
 
     t_core = plan(run)
     t_tone = t_core + TONE_MARGIN
-    for attempt in range(TRIES):
-        deck, tm = tran_deck("wake", t_tone)
-        ngspice.run("wake.sp", deck)
-        t, c = read_run(run, "wake", tm["end"])
-        # gain in windows of two cycles, one cycle apart, from the edge to the tone's end
-        tg = np.arange(t[0], tm["tone_off"], 8e-12)
-        vout = np.interp(tg, t, c["outp"] - c["outn"])
-        vin = np.interp(tg, t, c["inp"] - c["inn"])
-        ends, g = m.gain_track(tg, vout, vin, F0, T_EDGE, tg[-1])
-        try:
-            t_gain = m.settle_time(ends, g - g_ac, T_EDGE, TOL_DB, T_GAIN_TAIL)
-            break
-        except m.NotSettled as exc:
-            print(f"# tone of {t_tone * 1e9:.0f} ns after the edge: gain {exc}")
-            if attempt == TRIES - 1:
-                raise
-            t_tone *= 1.5
+    deck, tm = tran_deck("wake", t_tone)
+    ngspice.run("wake.sp", deck)
+    t, c = read_run(run, "wake", tm["end"])
+    # gain in windows of two cycles, one cycle apart, from the edge to the tone's end;
+    # a gain not in its band for T_GAIN_TAIL before the tone ends fails the bench
+    tg = np.arange(t[0], tm["tone_off"], 8e-12)
+    vout = np.interp(tg, t, c["outp"] - c["outn"])
+    vin = np.interp(tg, t, c["inp"] - c["inn"])
+    ends, g = m.gain_track(tg, vout, vin, F0, T_EDGE, tg[-1])
+    try:
+        t_gain = m.settle_time(ends, g - g_ac, T_EDGE, TOL_DB, T_GAIN_TAIL)
+    except m.NotSettled as exc:
+        raise m.NotSettled(f"tone of {t_tone * 1e9:.0f} ns after the edge: gain {exc}") from None
 
     # supply current and bias currents in one-cycle averages (the tone's ripple out)
     ti, idd = w.cycle_means(t, c["idd"], PERIOD, T_EDGE, tm["fall"])
