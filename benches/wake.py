@@ -33,6 +33,7 @@ T_SETTLED = 200e-9         # averages: the last 200 ns before each edge and the 
 T_ASLEEP = 1.0e-6          # en low after the falling edge
 BAND_OFF = 1e-6            # power-down level: within 1 uA of the settled current
 T_OFF_TAIL = 200e-9
+T_OFF_AVG = 10e-9          # supply current in 10 ns averages after the entry
 T_GLITCH = 100e-9          # output glitch window after the falling edge
 TONE_MARGIN = 20e-9        # tone kept past the planned settling
 
@@ -169,7 +170,7 @@ def main():
     # power-down: the settled current at the end, then the entry
     idd_off = w.mean(t, c["idd"], tm["end"] - T_SETTLED, tm["end"])
     idd_pre = w.mean(t, c["idd"], T_EDGE - 1.5e-9, T_EDGE)
-    t_sleep = w.sleep_time(tm["fall"], t, c["idd"], idd_off, BAND_OFF, T_OFF_TAIL)
+    t_sleep = w.sleep_time(tm["fall"], t, c["idd"], idd_off, BAND_OFF, T_OFF_TAIL, T_OFF_AVG)
     gl = w.glitch(t, c["outp"], c["outn"], tm["fall"], 20e-9, T_GLITCH)
 
     g_end = float(np.mean(g[ends >= ends[-1] - T_GAIN_TAIL]))
@@ -194,7 +195,7 @@ def main():
           f"{TOL_IDD * 100:g} % at {t_idd * 1e9:.0f} ns; overshoot worst in {which} "
           f"(constant-gm core {over['icgm']:.2f} %, replica {over['irep']:.2f} %)")
     print(f"# power-down: {idd_off * 1e6:.4f} uA at the end, {idd_pre * 1e6:.4f} uA from the DC "
-          f"point before the edge; entry: within {BAND_OFF * 1e6:g} uA of it at "
+          f"point before the edge; entry: within {BAND_OFF * 1e6:g} uA of it (10 ns averages) at "
           f"{t_sleep * 1e9:.1f} ns")
     print(f"# output at entry: common mode {gl['cm_before']:.3f} V before, {gl['cm_after']:.3f} V "
           f"{T_GLITCH * 1e9:.0f} ns after")

@@ -105,14 +105,16 @@ def wake_time(t_edge: float, gain_ends: np.ndarray, gain_err_db: np.ndarray, tol
 
 
 def sleep_time(t_fall: float, t: np.ndarray, idd: np.ndarray, idd_off: float, band: float,
-               tail: float) -> float:
-    """Time from en's falling edge until the supply current stays within +/- band of
-    its power-down value idd_off, for at least tail at the record's end."""
+               tail: float, t_avg: float) -> float:
+    """Time from en's falling edge until the supply current, in averages over windows
+    of t_avg, stays within +/- band of its power-down value idd_off, for at least tail
+    at the record's end. (At large steps the trapezoidal rule rings the supply
+    current by microamperes from one point to the next; the averages take it out.)"""
     if not (math.isfinite(band) and band > 0):
         raise MeasureError("band must be positive")
     t, idd = _record(t, idd)
-    sel = t >= t_fall
-    return m.settle_time(t[sel], idd[sel] - idd_off, t_fall, band, tail)
+    ends, means = cycle_means(t, idd, t_avg, t_fall, t[-1])
+    return m.settle_time(ends, means - idd_off, t_fall, band, tail)
 
 
 def glitch(t: np.ndarray, outp: np.ndarray, outn: np.ndarray, t_edge: float,

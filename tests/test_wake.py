@@ -59,8 +59,21 @@ def test_sleep_time_known_decay():
     t = np.arange(0.0, 2e-6, 1e-9)
     t_fall = 100e-9
     idd = np.where(t < t_fall, 1e-2, 1e-8 + 1e-2 * np.exp(-(t - t_fall) / 20e-9))
-    ts = w.sleep_time(t_fall, t, idd, 1e-8, 1e-6, 200e-9)
+    ts = w.sleep_time(t_fall, t, idd, 1e-8, 1e-6, 200e-9, 1e-9)
     assert ts == pytest.approx(20e-9 * math.log(1e4), abs=1.1e-9)        # 184.2 ns
+
+
+def test_sleep_time_through_ringing():
+    # +/-2 uA point to point, as the trapezoidal rule rings at 2 ns steps
+    t = np.arange(0.0, 2e-6, 2e-9)
+    t_fall = 100e-9
+    ring = 2e-6 * (-1.0) ** np.arange(t.size)
+    idd = np.where(t < t_fall, 1e-2, 1e-8 + 1e-2 * np.exp(-(t - t_fall) / 20e-9)) + ring
+    sel = t >= t_fall
+    with pytest.raises(m.NotSettled):                              # raw points ring out
+        m.settle_time(t[sel], idd[sel] - 1e-8, t_fall, 1e-6, 200e-9)
+    ts = w.sleep_time(t_fall, t, idd, 1e-8, 1e-6, 200e-9, 20e-9)
+    assert 180e-9 <= ts <= 200e-9
 
 
 # ----------------------------------------------------------------- overshoot
@@ -134,7 +147,7 @@ def test_gain_that_never_settles_fails():
 def test_settled_too_briefly_fails():
     t, idd, _ = curve(tau_idd=150e-9)                # within 1 % only at 711 ns
     with pytest.raises(m.NotSettled):
-        w.sleep_time(T_EDGE, t, idd, 1e-2, 1e-4, 400e-9)
+        w.sleep_time(T_EDGE, t, idd, 1e-2, 1e-4, 400e-9, 10e-9)
 
 
 def test_missing_record_fails(tmp_path):
