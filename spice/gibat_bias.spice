@@ -20,7 +20,7 @@ XDNG ng enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 
 * start-up, sensed across su_a-su_b
 XMPU sg enb vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; weak pull-up, 2.9 uA; off in power-down
 XDSG sg enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; start-up off: pg stays up
-XMDT sg ng vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; ng up ends start-up
+XMDT sg ng vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   ; ng up ends start-up; short and wide: a full-supply wake-up overshot 23 % at ff_cold with L=0.5
 XMS1 pg sg su_a vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; two in series leak less
 XRSU su_a su_b sky130_fd_pr__res_generic_po W=1 L=20   ; sense, 1.02 kohm
 XMS2 su_b sg vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; limits the kick: at full supply W=2, L=0.5 overshot the core 70 %
