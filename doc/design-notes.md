@@ -516,9 +516,9 @@ drawn core. Two small pfets in gibat_sf hold outp and outn at vdd, so the follow
 carry nothing. Figures below are from bench wake on the schematic blocks with the
 core extracted (capacitance only), unless an entry names another run.
 
-90. **Devices added and why.** gibat_bias: XIEP/XIEN, the enable inverter (about
-    ten gates, under 1 ns). XDPG (pg to vdd) and XDNG (ng to vss): every mirror and
-    sink off. XMPU's gate moved from vss to enb, so the start-up's weak pull-up stops
+90. **Devices added and why.** gibat_bias: XIEP/XIEN, the enable inverter (about ten
+    gates, under 1 ns). XDPG (pg to vdd) and XDNG (ng to vss): every mirror and sink
+    off. XMPU's gate moved from vss to enb, so the start-up's weak pull-up stops
     with the rest, and XDSG holds sg (the start-up) off; XDSU holds the start-up's
     series node (entry 94). XDHD holds hold at vdd: the clamp XNCL keeps vbn at vss
     and releases it after the flat branch runs, the power-up sequence. XDVA (va) and
@@ -530,56 +530,67 @@ core extracted (capacitance only), unless an entry names another run.
     XDOP/XDON, pfet W = 1, L = 0.15 from each output to vdd, about 1 fF on a 300 fF
     output, and far stronger than the sinks' off leakage.
 91. **Power-down current by where it leaks** (tt, DC point with en low, scratch deck
-    on the bench's netlists): 5.9 nA in all; the bias block 1.8 nA, the VGA core
-    0.7 nA, the followers 0.03 nA (their sinks see no drain voltage, the outputs
-    being at vdd), and 3.4 nA in the blocks grounded directly (attenuator and tank).
-    Bench wake reads its figure at the end of a microsecond after the entry:
-    IDD_OFF_TT nA at tt, since the core's internal steering nodes are still
-    recharging through their off devices; the five corners are in the table below.
+    on the bench's netlists): 5.9 nA in all; the bias block 1.8 nA, the VGA core 0.7
+    nA, the followers 0.03 nA (with the outputs at vdd the followers see no drain
+    voltage; the off sinks pass it), and 3.4 nA in the blocks grounded directly
+    (attenuator and tank). Bench wake reads its figure at the end of a microsecond
+    after the entry: 17.5 nA at tt, since the core's internal steering nodes are
+    still recharging through their off devices; the five corners are in the table
+    below.
 92. **Wake-up sequence** (tt, bench wake's planning run): en's edge; the start-up
     pulls pg from vdd and the constant-gm core is up by about 70 ns; the flat loop
     (va, vb, vx) and with it vbsf, vatt and vlo follow by about 110 ns; vx turns
-    XNHD on and hold releases vbn; the replica loop then brings vbn up in about
-    30 ns, but the gm gates follow it through the core's 10 kohm feeds and 3.2 pF
+    XNHD on and hold releases vbn; the replica loop then brings vbn up in about 30
+    ns, but the gm gates follow it through the core's 10 kohm feeds and 3.2 pF
     coupling MIMs, and the gain comes within 0.5 dB only when the gates are within
-    about 10 mV, some 200 ns later (about 4.5 of the feed's 45 ns time constant,
-    the loop's share of the gate current included). The supply current comes within
-    1 % last. The gate feed is inside the drawn core, so it sets the floor of the
-    wake-up here.
-    The input pins' DC: with en low, vatt (the pins' DC through the attenuator's 50
-    ohm terminations) is at vss; at wake-up it returns to 0.35 V, and a coupling
-    capacitor C between the source and a pin recharges through the source and the
-    termination, 100 ohm a side with a 50 ohm source: tau = 100 ohm x C. The
-    benches' 100 nF blocks give 10 us (and draw 3.5 mA from the vatt follower at
-    first), so bench wake uses 5 pF a side, an on-chip coupling from an LNA (13 ohm
-    at 2.4 GHz, tau 0.5 ns). An external coupling capacitor adds about 5 x 100 ohm x
-    C to the wake-up (the pins within 1 % of their DC): 0.5 us for 1 nF, 50 us for
-    100 nF; not simulated beyond the 5 pF case.
+    about 10 mV, some 200 ns later (about 4.5 of the feed's 45 ns time constant, the
+    loop's share of the gate current included). The supply current comes within 1 %
+    last. The gate feed is inside the drawn core, so it sets the floor of the
+    wake-up here. The input pins' DC: with en low, vatt (the pins' DC through the
+    attenuator's 50 ohm terminations) is at vss; at wake-up it returns to 0.35 V,
+    and a coupling capacitor C between the source and a pin recharges through the
+    source and the termination, 100 ohm a side with a 50 ohm source: tau = 100 ohm x
+    C. The benches' 100 nF blocks give 10 us (and draw 3.5 mA from the vatt follower
+    at first), so bench wake uses 5 pF a side, an on-chip coupling from an LNA (13
+    ohm at 2.4 GHz, tau 0.5 ns). An external coupling capacitor adds about 5 x 100
+    ohm x C to the wake-up (the pins within 1 % of their DC): 0.5 us for 1 nF, 50 us
+    for 100 nF; not simulated beyond the 5 pF case.
 93. **The start-up overshot 70 % on a full-supply wake-up** (scratch decks, tt, no
     tone: the constant-gm core 70 %, the replica 43 %). At power-up the supply ramp
     paces the start-up; waking with vdd already up, XMS1/XMS2 (W = 2, L = 0.5)
     pulled pg to 0.38 V (settled 0.59 V) before ng rose enough to end the start-up.
-    Fix: XMS2 W = 0.42, L = 2: 1.9 % at tt (L = 1 left 7.7 %). Two slow steps met on
-    the way, with fixes: the flat loop's vb (about 1 pF of mirror gates) was slewed
-    by XMN3 at I(RV)/4, which took 50 ns after the core was up; XMN3 and XPB3 now run
-    at I(RV) (+13 uA on the supply). And the hold released about 230 ns after vx (XNHD a
-    quarter of MN1 on 0.2 pF); XNHD now equals MN1 and XCH is 0.05 pF (at power-up the
-    ramp, not XCH, sets the release). Bench powerup after the change: bias overshoot
-    2.88 % worst (ss_cold), start-up 1.36 us worst.
-94. **Current after the entry 2 uA instead of nanoamperes** (bench wake's first
-    run, tt). Two nodes floated: the start-up's series node su_a/su_b was pulled to
-    -0.14 V at the entry, so XMS1 conducted 1.5 uA from pg (at vdd); and pc, the
-    fold's gate, crept up for microseconds. Fix: XDSU (su_b to vss) and XDPC (pc to
-    vdd): IDD_OFF_TT nA at the end of the sleep, against 6 nA at the DC point.
-95. **Bench wake's cost.** The tone makes every nanosecond cost, whatever the step:
-    at tt the benches' 7.77 ps largest step took 1.3 to 1.8 CPU s a nanosecond, the
-    own step 0.9 to 1.2 with the core on and far less while it sleeps; the
-    bench takes ngspice's own step (23 ps on average with the tone, read 0.05 dB
-    under the ac value when settled: the wake-up reads late, not early). A first
-    planning of the tone's length (the core's current within 5 %) ended it with the
-    gain still 0.6 dB low at ss_cold; the retry at 1.5 times the length would have
-    taken about 10 CPU minutes there. Fix: one run, planned to the core's current
-    within 1 % and 20 ns more; a gain not settled by then fails the bench.
+    Fix: XMS2 W = 0.42, L = 2: 1.9 % at tt (L = 1 left 7.7 %). At the five corners
+    (bench wake) ff_cold still overshot 23 %: the start-up ended late there. Fix:
+    XMDT, which ends it when ng rises, at L = 0.15, W = 4 (was L = 0.5, W = 2): 4.3
+    % at ff_cold in a planning run, with no slower start at ss_cold (XMS2 at L = 4
+    instead left 7.2 % at ff_cold and started 70 ns later at ss_cold). Two slow
+    steps met on the way, with fixes: the flat loop's vb (about 1 pF of mirror
+    gates) was slewed by XMN3 at I(RV)/4, which took 50 ns after the core was up;
+    XMN3 and XPB3 now run at I(RV) (+13 uA on the supply). And the hold released
+    about 230 ns after vx (XNHD a quarter of MN1 on 0.2 pF); XNHD now equals MN1 and
+    XCH is 0.05 pF (at power-up the ramp, not XCH, sets the release). Bench powerup
+    on the final circuit: bias overshoot 2.66 % worst (ss_cold), start-up 1.37 us
+    worst (table below).
+94. **Current after the entry 2 uA instead of nanoamperes** (bench wake's first run,
+    tt). Two nodes floated: the start-up's series node su_a/su_b was pulled to -0.14
+    V at the entry, so XMS1 conducted 1.5 uA from pg (at vdd); and pc, the fold's
+    gate, crept up for microseconds. Fix: XDSU (su_b to vss) and XDPC (pc to vdd):
+    17.5 nA at the end of the sleep, against 6 nA at the DC point.
+95. **Bench wake's cost, not met at the slow corners.** The tone makes every
+    nanosecond cost, whatever the step: at tt the benches' 7.77 ps largest step took
+    1.3 to 1.8 CPU s a nanosecond with the core on, ngspice's own step 0.9 to 1.2,
+    and far less while the core sleeps. The bench takes the own step (23 ps on
+    average with the tone; settled, it read the gain 0.05 dB under the ac value, so
+    the wake-up reads late, not early). A first planning of the tone's length (the
+    core's current within 5 %) ended it with the gain still 0.6 dB low at ss_cold,
+    and a retry at 1.5 times the length would have cost about 10 CPU minutes there.
+    Fix: one run, planned to the core's current within 1 % and 20 ns more; a gain
+    not settled by then fails the bench. Still open: the tone lasts 0.44 us at tt
+    and 0.6 us at ss_cold, and the bench took 241 and 344 CPU s there in one run
+    (2026-12-21, commit ea461b4, before the XMDT change) and 368 and 556 s in the
+    final run (table below): CPU time moved by half with the shared machine's load,
+    and ss_cold is over the 6-minute ceiling. The wake-up's length is set by the
+    core's gate feed (entry 92), which this change does not touch.
 
 ## Benches
 
