@@ -592,6 +592,20 @@ core extracted (capacitance only), unless an entry names another run.
     and ss_cold is over the 6-minute ceiling. The wake-up's length is set by the
     core's gate feed (entry 92), which this change does not touch.
 
+Five corners (benches wake, powerup, bias_loop and ac; commit 890aaf5, run of
+2026-12-21; the four blocks as schematics, the core extracted, capacitance only).
+Idd off is read at the end of the microsecond after the entry; bench CPU is what
+bench wake's ngspice runs took at that corner on a shared machine. Not run here:
+noise, p1db, func, the mismatch samples and the crossed corners.
+
+| corner | idd off (nA) | wake-up (us) | gain in 0.5 dB (us) | supply in 1 % (us) | wake overshoot (%) | sleep entry (us) | entry glitch, diff. (mV) | entry step, common mode (mV) | bench CPU (s) | start-up (us) | power-up overshoot (%) | vbn loop PM (deg) | gain max (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 17.5 | 0.375 | 0.321 | 0.375 | 0.58 | 0.05 | 0.011 | 821 | 368 | 1.120 | 0.00 | 93.3 | 10.05 |
+| ss_cold | 9.7 | 0.536 | 0.536 | 0.528 | 3.20 | 0.06 | 0.005 | 864 | 556 | 1.366 | 2.66 | 94.2 | 7.59 |
+| ss_hot | 29.2 | 0.505 | 0.505 | 0.502 | 0.02 | 0.07 | 0.005 | 825 | 409 | 1.278 | 0.01 | 93.7 | 7.27 |
+| ff_cold | 1.9 | 0.283 | 0.231 | 0.283 | 4.30 | 0.04 | 0.021 | 786 | 216 | 1.004 | 0.48 | 92.9 | 11.08 |
+| ff_hot | 1153.8 | 0.279 | 0.215 | 0.279 | 0.01 | 0.05 | 0.018 | 788 | 264 | 1.016 | 0.44 | 92.6 | 10.58 |
+
 ## Benches
 
 14. **ngspice stopped with "timestep too small"** in the func and func_all
