@@ -589,8 +589,9 @@ core extracted (capacitance only), unless an entry names another run.
     and 0.6 us at ss_cold, and the bench took 241 and 344 CPU s there in one run
     (2026-12-21, commit ea461b4, before the XMDT change) and 368 and 556 s in the
     final run (table below): CPU time moved by half with the shared machine's load,
-    and ss_cold is over the 6-minute ceiling. The wake-up's length is set by the
-    core's gate feed (entry 92), which this change does not touch.
+    and ss_cold (556 s) and ss_hot (409 s) are over the 6-minute ceiling. The
+    wake-up's length is set by the core's gate feed (entry 92), which this change
+    does not touch.
 
 Five corners (benches wake, powerup, bias_loop and ac; commit 890aaf5, run of
 2026-12-21; the four blocks as schematics, the core extracted, capacitance only).
