@@ -59,6 +59,7 @@ LABELS = {
     "unit_current": "unit current against the replica",
     "gain_max_rc": "maximum gain, high range, core with resistance",
     "nf_rc": "noise figure, core with resistance",
+    "model_code": "model agreement at band code 3",
     "band_gain_min": "least gain over 2.2 to 2.6 GHz, best band code",
     "band_gain_min_stretch": "least gain over the band, goal",
     "band_phase_rms": "RMS phase error at each chosen band code",

@@ -36,8 +36,8 @@ XB2 op on b2 vlo vdd vss gibat_out_bit2
 XCa op xa sky130_fd_pr__cap_mim_m3_1 W=5.2 L=5.2   ; 62 fF a plate
 XCb on xb sky130_fd_pr__cap_mim_m3_1 W=5.2 L=5.2
 XMS xa g xb vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16   ; 76 ohm on: Q ~ 32, the bank 0.26 dB at code 4
-XRa xa d vss sky130_fd_pr__res_xhigh_po W=0.35 L=15   ; 100 kohm: 0.18 % of the tank loss an off bit
-XRb xb d vss sky130_fd_pr__res_xhigh_po W=0.35 L=15
+XRa xa d vss sky130_fd_pr__res_high_po W=0.35 L=100   ; 100 kohm: 0.18 % of the tank loss an off bit
+XRb xb d vss sky130_fd_pr__res_high_po W=0.35 L=100
 XI1N bn b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI1P bn b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI2N g bn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -51,8 +51,8 @@ XDS d g vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 
 XCa op xa sky130_fd_pr__cap_mim_m3_1 W=7.4 L=7.4   ; 120 fF a plate
 XCb on xb sky130_fd_pr__cap_mim_m3_1 W=7.4 L=7.4
 XMS xa g xb vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74   ; twice bit 0: the same Q
-XRa xa d vss sky130_fd_pr__res_xhigh_po W=0.35 L=15
-XRb xb d vss sky130_fd_pr__res_xhigh_po W=0.35 L=15
+XRa xa d vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRb xb d vss sky130_fd_pr__res_high_po W=0.35 L=100
 XI1N bn b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI1P bn b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI2N g bn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -66,8 +66,8 @@ XDS d g vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 
 XCa op xa sky130_fd_pr__cap_mim_m3_1 W=10.6 L=10.6   ; 241 fF a plate
 XCb on xb sky130_fd_pr__cap_mim_m3_1 W=10.6 L=10.6
 XMS xa g xb vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XRa xa d vss sky130_fd_pr__res_xhigh_po W=0.35 L=15
-XRb xb d vss sky130_fd_pr__res_xhigh_po W=0.35 L=15
+XRa xa d vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRb xb d vss sky130_fd_pr__res_high_po W=0.35 L=100
 XI1N bn b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI1P bn b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI2N g bn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
