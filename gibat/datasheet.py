@@ -64,6 +64,11 @@ LABELS = {
     "band_gain_min_stretch": "least gain over the band, goal",
     "band_phase_rms": "RMS phase error at each chosen band code",
     "stability_band": "stability at the band codes, rest-window peak",
+    "idd_off_typical": "supply current, enable low",
+    "idd_off": "supply current, enable low, every corner",
+    "wake_up": "wake-up, enable edge to gain and current settled",
+    "wake_overshoot": "bias loop overshoot on wake-up",
+    "sleep_entry": "power-down entry",
 }
 
 DESIGN = """\
@@ -1017,6 +1022,27 @@ def modes_band_md(sh: Sheet) -> str:
         f"state (1, 15) over the band at each code at {TYPICAL}.\n"])
 
 
+def modes_power_md(sh: Sheet) -> str:
+    wn, wt = figures_by_corner(sh.run, "wake", "command.log", sh.corners)
+    src = sh.chan.source({"figure": "wake.x"})
+    return "\n".join([
+        "\n## Power-down\n",
+        "With en low every bias current stops and every bias node is pulled to its off rail; "
+        "the outputs sit at vdd and the input pins' DC (vatt) at vss. Bench wake "
+        f"({src}): state (1, 15) at band code 4, a -25 dBm tone at 2.4 GHz on from before en's "
+        "rising edge until the gain has settled, the supply already up. `idd_off_ua` is the "
+        "supply current 1 us after en falls; `t_wake_us` runs from en's rising edge until the "
+        "supply current stays within 1 % of its settled value and the gain within 0.5 dB of its "
+        "ac value (`t_wake_gain_us`, `t_wake_idd_us` each alone); `wake_overshoot_pct` is the "
+        "bias loops' overshoot; `t_sleep_us` runs from en's falling edge until the supply "
+        "current stays within 1 uA of its power-down level; `glitch_dm_mv` and `glitch_cm_mv` "
+        "are the output's differential and common-mode peaks after the entry (the common mode "
+        "moves to vdd). The bench couples the source through 5 pF a side, an on-chip coupling "
+        "from an LNA; an external coupling capacitor C recharges the pins' DC through 100 ohm "
+        "and adds about 5 x 100 ohm x C to the wake-up (0.5 us for 1 nF).\n\n",
+        figures_md(wn, wt)])
+
+
 def compression_md(sh: Sheet) -> Tuple[str, Dict]:
     p1log = sh.run.spec(CHANNEL, "p1db", TYPICAL, "command.log")
     p1figs, _ = read_figures(p1log)
@@ -1103,7 +1129,7 @@ def layout_md(sh: Sheet) -> str:
 def build(build_dir: str, out: str, no_model: bool, command: str) -> str:
     sh = Sheet(build_dir, out, no_model)
     parts = [head_md(sh, command), results_md(sh), states_md(sh), switching_md(sh), band_md(sh),
-             modes_band_md(sh)]
+             modes_band_md(sh), modes_power_md(sh)]
     text, p1 = compression_md(sh)
     parts += [text, stress_md(sh), noise_md(sh), startup_md(sh), "\n## Model\n"]
     parts.append("The model bench did not run in this run: no figure.\n" if no_model

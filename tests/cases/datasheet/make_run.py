@@ -127,6 +127,10 @@ def make_run(dest, model=True):
               "gain_err_db = 0.0875\n# worst gain gap at rng=0 k=15; settling allowed: "
               "10 ns after a code change, 60 ns after a range change; gain window 4 ns\nquiet_mv = 0.0156\n")
         write(os.path.join(spec, "trim", c, "command.log"), trim_log(dg))
+        write(os.path.join(spec, "wake", c, "command.log"),
+              f"idd_off_ua = {0.02 + dg / 100:.4f}\nt_wake_us = {0.4 - dg / 20:.3f}\n"
+              "wake_overshoot_pct = 0.6\nt_sleep_us = 0.05\nglitch_dm_mv = 0.01\n"
+              "glitch_cm_mv = 820\n# ac gain 10.054 dB\n")
         if model:
             write(os.path.join(spec, "model_p1db", c, "command.log"), model_log(dg))
     write(os.path.join(spec, "func_all", "tt", "command.log"),

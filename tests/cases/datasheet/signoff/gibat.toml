@@ -40,6 +40,11 @@ command = "python3 benches/func.py func"
 cell = ["gibat_att", "gibat_vga", "gibat_out", "gibat_sf", "gibat_bias"]
 
 [[bench]]
+name = "wake"
+command = "python3 benches/wake.py"
+cell = ["gibat_att", "gibat_vga", "gibat_out", "gibat_sf", "gibat_bias"]
+
+[[bench]]
 name = "trim"
 command = "python3 benches/trim.py"
 cell = ["gibat_att", "gibat_vga", "gibat_out", "gibat_sf", "gibat_bias"]
