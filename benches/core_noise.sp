@@ -1,5 +1,8 @@
 GIBAT core_noise: the channel's noise figure at (1, 15) on the drawn core
 * default solver: KLU breaks .noise
+* straight to gmin stepping: the direct Newton try fails on the resistive core
+* and cost half the run (the same operating point)
+.options noopiter
 .include spice/gibat_att.spice
 .include spice/gibat_out.spice
 .include spice/gibat_sf.spice
