@@ -726,7 +726,17 @@ How the command benches work:
     5706ed9 while designing, extracted core). At 23.3 ps the gap grew to 0.041 dB and
     IP1dB moved 0.12 dB, for 2.1 and 4.1 CPU minutes: not taken. Bench stress keeps
     7.77 ps, since it reads peaks, not tones (a peak sampled 27 times a cycle reads up to
-    0.7 % low). `make test` runs pytest beside the two sign-off runs.
+    0.7 % low). `make test` runs pytest beside the two sign-off runs. Two more cuts
+    with the same figures: bench ac alters the pins' sources in place instead of
+    re-reading the netlist for each state (23 against 28 s at tt, every figure equal
+    to the printed digit); bench core_noise goes straight to gmin stepping, since
+    the direct Newton try always failed on the resistive core (40 against 96 s at
+    tt, the same operating point and noise to the printed digit). The same on bench
+    core saved nothing (KLU). Tried and not taken: bench wake at reltol 1e-3, whose
+    steps grew until the settled gain read 2.1 dB low at ss_cold. signoff starts
+    bench runs in the order of the rows, so the modes' rows stand first among the
+    project's rows: bench wake's runs are the longest (4.5 to 5 CPU minutes at the
+    slow corners on an idle machine).
 
 ## Model (model/gibat.va, bench model)
 
