@@ -66,9 +66,41 @@ ac and noise with it; doc/design-notes.md, entries 49 to 54, 68, 70 and 72 to 76
 
 ![gibat_vga layout](doc/plots/gibat_vga_layout.png)
 
-There is no logic: the pins drive CMOS inverters inside gibat_att and gibat_vga,
-which are transistors in the netlist. So there is no logic bench, no OpenROAD flow
+There is no logic: the pins drive CMOS inverters inside gibat_att, gibat_vga,
+gibat_out, gibat_bias and gibat_sf, which are transistors in the netlist. So there is no logic bench, no OpenROAD flow
 and no logic fault.
+
+## Modes
+
+**Band select.** Three binary bits of switched MIM pairs sit across the tank
+(`gibat_out`): each bit is a MIM from op, an nfet switch and a MIM to on, so the
+switch sees the differential swing halved, and its plates are fed through 100 kohm
+from vss when on and from vlo when off, which keeps an off switch's gate-drain
+voltage under the kit's rating at full tank swing and its junctions reversed. A set
+bit adds capacitance; code 0 tunes highest and code 7 lowest, 2.0 to 2.7 % a code,
+and code 4 (b2 b1 b0 = 1 0 0) centres the tank on 2.4 GHz at tt. Every locked row is
+judged at code 4. The MIM's high corner and the slow devices tune the tank about 6 %
+low, the fast corners 6 % high, so a user picks the code for the frequency in use
+and the part's corner from a calibration: bench `trim` makes it at each corner
+(the code of most gain of (1, 15) at 2.2, 2.3, 2.4, 2.5 and 2.6 GHz), and
+`make records` makes it on the model at every corner and crossing
+(doc/records.md). The switches (10, 20 and 40 um) give each bit a Q of about 32;
+the bank costs 0.26 dB of gain at code 4 (design note 86).
+
+**Power-down.** With en low every bias current stops: the constant-gm core and its
+start-up, the replica loop, the flat branch, the vatt and vlo followers, and with
+vbn and vbsf at vss the gm units and the followers' sinks. Every bias node is pulled
+to its off rail (pg, vb, pc and the clamp's hold node to vdd; ng, vbn, vbsf, vatt,
+vlo and the branches' inner nodes to vss), the outputs sit at vdd through two small
+pfets and the input pins' DC at vss. On en's rising edge the start-up kicks the
+core, the flat branch and the followers follow, and the clamp releases vbn once the
+flat branch runs, as at power-up. The wake-up's length is set by the gm gates'
+10 kohm feeds and 3.2 pF coupling MIMs inside the drawn core. An input coupling
+capacitor C recharges the pins' DC through 100 ohm at every wake-up: bench wake
+couples through 5 pF a side (an on-chip coupling from an LNA), and a larger external
+C adds about 5 x 100 ohm x C (0.5 us for 1 nF; design note 92).
+
+MODES_TABLE
 
 ## Model
 
@@ -91,7 +123,10 @@ A block whose sweep never compresses by 1 dB (the attenuator's low range, whose 
 only rises) has no compressor, a block whose two-tone products lie under -90 dBc (the
 attenuator) no cubic, and the bench's log says so. Every admittance is g + j w c
 fitted over 2.2 to 2.6 GHz. The pins are read as levels; the model is
-continuous-time only. `gibat/modelfit.py` turns the block runs into the model card
+continuous-time only. The band code's bits each add a series R and C across the
+tank (fitted from the tank's block runs at codes 0, 1, 2 and 4, and checked at codes
+3 and 7); en gates the core's and the follower's forward admittance and moves the
+outputs to vdd when low (the wake-up's transient is not modelled). `gibat/modelfit.py` turns the block runs into the model card
 (`gibat/bandfit.py` and `gibat/compress.py` its fits, `gibat/twotone.py` the
 two-tone's lines and intercept).
 
@@ -99,7 +134,9 @@ Three benches in `benches/model.py` take every parameter from block runs at the
 corner they run at, with the core extracted, and run the model and the transistor
 channel through the same fixture. Bench `model` (`model.py ac`, small signal) runs
 the 32 states at 2.2, 2.4 and 2.6 GHz: the locked row `model` is the worst gain gap
-at 2.4 GHz, the project row `model_band` the worst at 2.2 and 2.6 GHz. Bench
+at 2.4 GHz, the project row `model_band` the worst at 2.2 and 2.6 GHz, both at
+band code 4, and the project row `model_code` the worst over eight states at band
+code 3 (every bit the opposite of code 4's). Bench
 `model_p1db` (`model.py p1db`) adds the blocks' staircases and two-tones, then the
 input 1-dB point of states (1, 15), (1, 8), (1, 1) and (0, 15) on both channels, one
 tone staircase a state (row `model_ip1db`). Bench `model_drive` (`model.py drive`)
@@ -240,8 +277,10 @@ each bench took in the CI run is in doc/design-notes.md, entry 84.
 - `make layout`: build/gds/gibat_vga.gds from layout/gibat_vga.tcl.
 - `make model`: build/gibat.osdi from model/gibat.va.
 - `make datasheet`: doc/datasheet.md and its plots from the last `make test` run.
-- `make records`: benches model_p1db and model_drive at every corner, then the long
-  records on the model into doc/records.md (about 70 CPU minutes, 35 minutes on 2 cores).
+- `make records`: benches model_p1db and model_drive at every corner and bench model
+  at the crossed corners, then the long records on the model into doc/records.md,
+  the band code table at every corner and crossing among them (about 100 CPU
+  minutes).
 - `make switching`: bench switching (the long holds: range and code changes under a
   tone) at the five corners and sf_cold_lo_rchi, then doc/switching.md from that run
   (about 5 CPU minutes a corner).
@@ -259,9 +298,10 @@ each bench took in the CI run is in doc/design-notes.md, entry 84.
   `gibat_bias`) and the top level `gibat.spice`, hand-written SPICE on kit devices.
 - `layout/gibat_vga.tcl`: the drawn core; `doc/plots/`: its picture and generator.
 - `benches/`: ngspice decks and the command benches (p1db, func, bias_loop, stress,
-  and model.py for benches model, model_p1db and model_drive) with their post scripts;
-  `fixture.inc` is the source, load and pin drive every bench shares; `core.sp` is
-  the drawn core's bench.
+  trim, wake, and model.py for benches model, model_p1db and model_drive) with their
+  post scripts; `fixture.inc` is the source, load and pin drive every bench shares,
+  `modes.inc` the mode pins as the locked rows take them (enabled, band code 4);
+  `core.sp` is the drawn core's bench.
 - `model/gibat.va`: the Verilog-A model.
 - `gibat/measure.py`: the measurement code the benches print through;
   `gibat/ngspice.py`, which writes and runs the command benches' decks;
@@ -269,6 +309,7 @@ each bench took in the CI run is in doc/design-notes.md, entry 84.
   its compressors; `gibat/modelfit.py`, which turns the block runs into the model
   card; `gibat/twotone.py`, a two-tone's lines, intercept and a block's cubic;
   `gibat/stress.py`, bench stress's device voltages against the kit's ratings;
+  `gibat/trim.py`, bench trim's code search; `gibat/wake.py`, bench wake's readings;
   `gibat/datasheet.py`, `gibat/records.py`, `gibat/stressdoc.py` and
   `gibat/switching.py`, the generators of doc/datasheet.md, doc/records.md,
   doc/stress.md and doc/switching.md. `tests/` holds their tests, with their inputs in
