@@ -1479,6 +1479,16 @@ met at every crossing.
 | fs_cold_lo_rchi | 7.46 | 24.61 | 1.57 | 0.83 | 0.93 | 0.23 | 0.98 | 0.02 | 1.31 | 7.11 | 94.7 | 4.74 | 0.05 |
 
 
+101. **Start-up at the crossings after the power-down's changes** (the start-up's
+    series device XMS2 at W = 0.42, L = 2 and its ender XMDT at L = 0.15, W = 4,
+    entry 93): benches powerup and bias_loop at the 21 crossings (`signoff sim
+    signoff/crossed/gibat_crossed.toml powerup bias_loop`, commit 912f182 on
+    2026-12-21; schematic blocks, extracted core): start-up 0.98 to 1.378 us (worst
+    sf_cold_lo_rchi), bias overshoot at most 3.14 % (sf_cold_lo_rchi; 1.24 % before),
+    vbn loop phase margin 92.4 deg or more. The row idd that signoff judged there is
+    the specification's tt-only row (14.8 mA at ss, 1.98 V, 85 C, res low), printed
+    at every corner named by --corner.
+
 ## Checks made once (block decks, tt)
 
 - The on bypass switch (nfet_01v8, W=300 um, Ron 3.3 ohm) in .noise: positive,
