@@ -8,7 +8,7 @@ ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 from gibat import measure as m  # noqa: E402
 from gibat import ngspice  # noqa: E402
-from gibat.ngspice import DT, TMAX  # noqa: E402
+from gibat.ngspice import DT, TMAX, TMAX_FINE  # noqa: E402
 
 F0 = 2.4e9
 P_TONE_DBM = -25.0
@@ -175,7 +175,7 @@ def hold_deck(name, first, second, hold):
         v0, v1 = ("{vdd}" if lv[p] else "0" for lv in (a_lv, b_lv))
         lines.append(f"V{p} p{p} 0 {pwl([(0.0, v0), (T_CHANGE, v0), (T_CHANGE + T_EDGE, v1)])}")
     lines += [".control", "set num_threads=1",
-              f"tran {DT:g} {T_CHANGE + hold:.6e} 0 {TMAX:g}",
+              f"tran {DT:g} {T_CHANGE + hold:.6e} 0 {TMAX_FINE:g}",
               "linearize v(outp) v(outn) v(inp) v(inn)",
               f"wrdata {name}.txt v(outp) v(outn) v(inp) v(inn)", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -74,7 +74,7 @@ def osdi():
 
 # each block's bias ports, fed by the copy's own bias block
 BIAS_PORTS = {"gibat_att": ("vatt",), "gibat_vga": ("vbn", "vlo", "rd"), "gibat_sf": ("vbsf",),
-              "gibat_out": ("vlo",)}
+              "gibat_out": ("vbsf",)}
 # mode pins of a block copy: enabled, the band at its nominal code (benches/modes.inc)
 MODE_PINS = {"gibat_out": "vdd 0 0", "gibat_sf": "", "gibat_att": "", "gibat_vga": ""}
 EN_PIN = {"gibat_sf": "vdd"}

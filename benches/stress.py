@@ -12,7 +12,7 @@ sys.path.insert(0, ROOT)
 from gibat import measure as m  # noqa: E402
 from gibat import ngspice  # noqa: E402
 from gibat import stress as st  # noqa: E402
-from gibat.ngspice import DT, TMAX_PEAK as TMAX  # noqa: E402
+from gibat.ngspice import DT, TMAX_FINE as TMAX  # noqa: E402
 
 F0 = 2.4e9
 T_START = 2e-9

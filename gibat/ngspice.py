@@ -11,13 +11,15 @@ from . import measure as m
 from .measure import MeasureError
 
 # Transient grid of the RF benches: 8 ps written out (52 samples a 2.4 GHz cycle).
-# Largest step 15.5 ps (27 a cycle) where gain is read: within 0.003 dB of gain and
-# 0.02 dB of IP1dB of 7.77 ps runs, a third less CPU (design note 100); 7.77 ps where
-# peaks are read (bench stress). Both lie off the benches' edges: a time point
-# landing on a pulse edge stopped ngspice with "timestep too small".
+# Largest step 15.5 ps (27 a cycle) where gain is read against 0.5 dB: within 0.003
+# dB of gain and 0.02 dB of IP1dB of 7.77 ps runs at tt, a third less CPU (design
+# note 100); 7.77 ps where peaks or 0.1 dB are read (benches stress and switching:
+# the rule's frequency warping read a detuned tank 0.13 dB low at 15.5 ps, note 102).
+# Both lie off the benches' edges: a time point landing on a pulse edge stopped
+# ngspice with "timestep too small".
 DT = 8e-12
 TMAX = 15.5e-12
-TMAX_PEAK = 7.77e-12
+TMAX_FINE = 7.77e-12
 
 # Tone staircases: start and edges between levels
 T_START = 2e-9

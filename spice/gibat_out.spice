@@ -1,5 +1,5 @@
 * gibat_out: LC load of the steering outputs, with a three-bit band select
-.subckt gibat_out op on b2 b1 b0 vlo vdd vss
+.subckt gibat_out op on b2 b1 b0 vbsf vdd vss
 
 * inductor: lumped, outside the drawn core
 * 4 nH a side, Q = 8 at 2.4 GHz: 2 pi f L / Q = 7.54 ohm; written as two
@@ -23,16 +23,17 @@ XRqn on vdd vss sky130_fd_pr__res_high_po W=2.85 L=2.86
 
 * band select: binary switched MIM pairs across the tank, MIM - switch - MIM
 * bit on: gate at vdd, plates at vss through the 100 kohm feeds
-* bit off: gate at vss, plates at vlo: the off switch keeps its
-* gate-drain under the rating at full tank swing, and its junctions reversed
-XB0 op on b0 vlo vdd vss gibat_out_bit0
-XB1 op on b1 vlo vdd vss gibat_out_bit1
-XB2 op on b2 vlo vdd vss gibat_out_bit2
+* bit off: gate at vss, plates at vbsf (0.9 V, no DC load): midway between a
+* junction 0.3 V forward and a gate-drain at the rating under the tank's swing
+* (at vlo, 0.45 V, the junctions went forward first: note 102)
+XB0 op on b0 vbsf vdd vss gibat_out_bit0
+XB1 op on b1 vbsf vdd vss gibat_out_bit1
+XB2 op on b2 vbsf vdd vss gibat_out_bit2
 
 .ends gibat_out
 
 * bit 0: 31 fF differential
-.subckt gibat_out_bit0 op on b vlo vdd vss
+.subckt gibat_out_bit0 op on b vb vdd vss
 XCa op xa sky130_fd_pr__cap_mim_m3_1 W=5.2 L=5.2   ; 62 fF a plate
 XCb on xb sky130_fd_pr__cap_mim_m3_1 W=5.2 L=5.2
 XMS xa g xb vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16   ; 76 ohm on: Q ~ 32, the bank 0.26 dB at code 4
@@ -42,12 +43,12 @@ XI1N bn b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.5
 XI1P bn b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI2N g bn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI2P g bn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDL d bn vlo vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; plates to vlo when off
+XDL d bn vb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; plates to vbsf when off
 XDS d g vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; plates to vss when on
 .ends gibat_out_bit0
 
 * bit 1: 60 fF differential
-.subckt gibat_out_bit1 op on b vlo vdd vss
+.subckt gibat_out_bit1 op on b vb vdd vss
 XCa op xa sky130_fd_pr__cap_mim_m3_1 W=7.4 L=7.4   ; 120 fF a plate
 XCb on xb sky130_fd_pr__cap_mim_m3_1 W=7.4 L=7.4
 XMS xa g xb vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74   ; twice bit 0: the same Q
@@ -55,14 +56,14 @@ XRa xa d vss sky130_fd_pr__res_high_po W=0.35 L=100
 XRb xb d vss sky130_fd_pr__res_high_po W=0.35 L=100
 XI1N bn b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI1P bn b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XI2N g bn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XI2P g bn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDL d bn vlo vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI2N g bn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI2P g bn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDL d bn vb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDS d g vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends gibat_out_bit1
 
 * bit 2: 120 fF differential
-.subckt gibat_out_bit2 op on b vlo vdd vss
+.subckt gibat_out_bit2 op on b vb vdd vss
 XCa op xa sky130_fd_pr__cap_mim_m3_1 W=10.6 L=10.6   ; 241 fF a plate
 XCb on xb sky130_fd_pr__cap_mim_m3_1 W=10.6 L=10.6
 XMS xa g xb vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
@@ -70,8 +71,8 @@ XRa xa d vss sky130_fd_pr__res_high_po W=0.35 L=100
 XRb xb d vss sky130_fd_pr__res_high_po W=0.35 L=100
 XI1N bn b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI1P bn b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XI2N g bn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XI2P g bn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDL d bn vlo vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI2N g bn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XI2P g bn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   ; holds g to vdd against the switch's channel swing
+XDL d bn vb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDS d g vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends gibat_out_bit2
