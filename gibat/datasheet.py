@@ -19,6 +19,7 @@ from typing import Dict, List, Optional, Sequence, Tuple
 import numpy as np
 
 from . import measure as m
+from . import wake as wk
 
 F0 = 2.4e9
 BAND = (2.2e9, 2.6e9)
@@ -822,6 +823,27 @@ def plot_startup(path: str, runs: Dict[str, Tuple[np.ndarray, Dict[str, np.ndarr
     save(fig, path)
 
 
+
+WAKE_COLS = ["idd", "outp", "outn", "inp", "inn", "icore", "icgm", "irep"]   # benches/wake.py
+WAKE_EDGE = 2e-9
+
+
+def plot_wake(path: str, runs: Dict[str, Tuple[np.ndarray, Dict[str, np.ndarray], float]]) -> None:
+    plt = pyplot()
+    fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(9, 3.4))
+    t_end = 2.0 * max(tw for _, _, tw in runs.values())
+    for corner, (t, cur, tw) in runs.items():
+        sel = (t >= WAKE_EDGE) & (t <= WAKE_EDGE + t_end * 1e-6)
+        x = (t[sel] - WAKE_EDGE) * 1e6
+        line, = ax1.plot(x, cur["idd"][sel] * 1e3, label=corner)
+        ax1.axvline(tw, color=line.get_color(), lw=0.6, ls=":")
+        ax2.plot(x, cur["icore"][sel] * 1e3, color=line.get_color(), label=corner)
+    ax1.set(xlabel="time from en's rising edge (us)", ylabel="supply current (mA)",
+            title="wake-up under the tone (dotted: wake-up time)")
+    ax2.set(xlabel="time from en's rising edge (us)", ylabel="VGA core current (mA)", title="gm units")
+    ax1.legend(fontsize=7)
+    save(fig, path)
+
 # -------------------------------------------------------------------- sections
 
 def figures_by_corner(run: Run, bench: str, log: str, corners: List[str]) -> Tuple[List[str], Dict]:
@@ -1025,6 +1047,13 @@ def modes_band_md(sh: Sheet) -> str:
 def modes_power_md(sh: Sheet) -> str:
     wn, wt = figures_by_corner(sh.run, "wake", "command.log", sh.corners)
     src = sh.chan.source({"figure": "wake.x"})
+    temps = [c["temp"] for c in sh.chan.corners]
+    ends = [c["name"] for c in sh.chan.corners if c["temp"] in (min(temps), max(temps))]
+    runs = {}
+    for c in ends:
+        t, cur = wk.read_record(sh.run.spec(CHANNEL, "wake", c, "wake.txt"), WAKE_COLS, 1e-6, min_rows=100)
+        runs[c] = (t, cur, need(wt[c], "t_wake_us", f"wake {c} command.log"))
+    plot_wake(sh.plot("wakeup.png"), runs)
     return "\n".join([
         "\n## Power-down\n",
         "With en low every bias current stops and every bias node is pulled to its off rail; "
@@ -1040,7 +1069,10 @@ def modes_power_md(sh: Sheet) -> str:
         "moves to vdd). The bench couples the source through 5 pF a side, an on-chip coupling "
         "from an LNA; an external coupling capacitor C recharges the pins' DC through 100 ohm "
         "and adds about 5 x 100 ohm x C to the wake-up (0.5 us for 1 nF).\n\n",
-        figures_md(wn, wt)])
+        figures_md(wn, wt),
+        "\n![wake-up](plots/wakeup.png)\n\n`plots/wakeup.png`: supply and VGA core current after "
+        f"en's rising edge at both temperature ends ({', '.join(ends)}); start-up from the supply "
+        "ramp is in the section on start-up.\n"])
 
 
 def compression_md(sh: Sheet) -> Tuple[str, Dict]:

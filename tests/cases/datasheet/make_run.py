@@ -89,6 +89,14 @@ def trim_log(dg):
     return f"band_gain_min_db = {least:.4f}\nband_phase_rms_deg = 1.1\n" + "\n".join(lines) + "\n"
 
 
+def wake_txt(path, t_wake, idd):
+    """Bench wake's record: eight columns as benches/wake.py writes them, en rising at 2 ns."""
+    t = np.linspace(0, 1.2e-6, 301)
+    on = np.clip((t - 2e-9) / (t_wake * 1e-6), 0, 1)
+    cols = [idd * on, 1.0 + 0 * t, 1.0 + 0 * t, 0.35 * on, 0.35 * on, 4e-3 * on, 2e-5 * on, 1.3e-4 * on]
+    write(path, "\n".join(" ".join(f"{ti:.6e} {c[i]:.6e}" for c in cols) for i, ti in enumerate(t)) + "\n")
+
+
 def make_run(dest, model=True):
     """A tree at dest (git, signoff/ configurations) with a finished run in build/signoff."""
     shutil.copytree(os.path.join(HERE, "signoff"), os.path.join(dest, "signoff"))
@@ -127,6 +135,7 @@ def make_run(dest, model=True):
               "gain_err_db = 0.0875\n# worst gain gap at rng=0 k=15; settling allowed: "
               "10 ns after a code change, 60 ns after a range change; gain window 4 ns\nquiet_mv = 0.0156\n")
         write(os.path.join(spec, "trim", c, "command.log"), trim_log(dg))
+        wake_txt(os.path.join(spec, "wake", c, "wake.txt"), 0.4 - dg / 20, 9.7e-3)
         write(os.path.join(spec, "wake", c, "command.log"),
               f"idd_off_ua = {0.02 + dg / 100:.4f}\nt_wake_us = {0.4 - dg / 20:.3f}\n"
               "wake_overshoot_pct = 0.6\nt_sleep_us = 0.05\nglitch_dm_mv = 0.01\n"
