@@ -505,6 +505,27 @@ test deck, run while the block was designed and not kept in the project.
     at 2.4 GHz): 0.004 dB, band 0.067 dB (bench model, tt, 355fd9e); planted fault 1
     still reads 5.99 dB there.
 
+102. **The bank lowered the high range's largest operating input** (`make stress`:
+    +5.16 dBm at tt and +2.32 at ss_cold before the bank, set by the steering
+    devices' drain to source). With the off plates at vlo (0.45 V) an off switch's
+    junction went 0.3 V forward first (at tt and ss_cold), and the on switch's
+    coupled gate lifted bit 2's plate driver's gate 0.15 V above vdd. Fix: the off
+    plates at vbsf (0.9 V, no DC load, at vss in power-down), which sits between a
+    junction 0.3 V forward and a gate-drain at 1.95 V for the plates' swing, and
+    gate drivers of 4 and 8 um on bits 1 and 2. Left (bench stress on commit fdfdd92,
+    the same circuit as 6700f34; doc/stress.md): +2.67 dBm at tt, set by an off
+    switch's drain to source (the differential swing across it, twice the plate's),
+    and +0.89 dBm at ss_cold, set by the on switch's junction under the tank's
+    common-mode swing; the low range is unchanged (+9.05 dBm worst). The high range
+    still takes 10 dB over its 1-dB point. Not tried: two switches in series a bit
+    (each sees half the swing: about +0.6 dB, for four times the switch area) and
+    on plates above vss (a higher on resistance). Bench model_drive's largest inputs
+    follow the record (+0.89 and +9.05 dBm). The same runs found the long holds of
+    bench switching 0.12 to 0.15 dB under their ac gain at ss_cold at the end of
+    every hold: the trapezoidal rule's frequency warping at a 15.5 ps step (0.4 %)
+    on the skirt of a tank tuned 5 % low there. Bench switching, which reads 0.1 dB,
+    and bench stress, which reads peaks, step at most 7.77 ps again.
+
 ## Power-down
 
 Pin en (1 = on) stops every bias current. Inside gibat_bias one inverter makes enb;

@@ -18,27 +18,27 @@ Ratings and their sources: doc/design-notes.md, section "Stress bench".
 
 | run | corner | source | largest operating input, high range (dBm) | absolute maximum, high range (dBm) | largest operating input, low range (dBm) | absolute maximum, low range (dBm) |
 |---|---|---|---|---|---|---|
-| bench stress, commit 2c7418e | tt | extracted core | -2.00 | 0.99 | 8.70 | 11.08 |
-| bench stress, commit 2c7418e | ss_cold | extracted core | 0.29 | 3.35 | 9.20 | 13.56 |
-| bench stress, commit 2c7418e | ss_hot | extracted core | 1.81 | 7.69 | 9.05 | 13.94 |
+| bench stress, commit fdfdd92 | tt | extracted core | 2.67 | 2.67 | 9.77 | 12.58 |
+| bench stress, commit fdfdd92 | ss_cold | extracted core | 0.89 | 3.56 | 9.20 | 13.80 |
+| bench stress, commit fdfdd92 | ss_hot | extracted core | 2.58 | 7.03 | 9.05 | 13.98 |
 
-Least over the corners run: maxin_high -2.00 dBm (tt); absmax_high 0.99 dBm (tt); maxin_low 8.70 dBm (tt); absmax_low 11.08 dBm (tt).
+Least over the corners run: maxin_high 0.89 dBm (ss_cold); absmax_high 2.67 dBm (tt); maxin_low 9.05 dBm (ss_hot); absmax_low 12.58 dBm (tt).
 
 What sets each figure (the device as the netlist names it; the core's inner
 nets are named by extraction):
 
 | corner | figure | state | device and quantity | limit (V) |
 |---|---|---|---|---|
-| tt | maxin_high | (1, 15) | xdut.xout.xb1.xms drain junction (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0) | 0.3 |
-| tt | absmax_high | (1, 15) | xdut.xout.xb2.xds gate to source (nfet_01v8 d=xdut.xout.xb2.d g=xdut.xout.xb2.g s=0 b=0) | 1.95 |
-| tt | maxin_low | (0, 15) | xdut.xout.xb1.xms drain junction (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0) | 0.3 |
-| tt | absmax_low | (0, 15) | xdut.xout.xb2.xds gate to source (nfet_01v8 d=xdut.xout.xb2.d g=xdut.xout.xb2.g s=0 b=0) | 1.95 |
-| ss_cold | maxin_high | (1, 15) | xdut.xout.xb1.xms drain junction (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0) | 0.3 |
-| ss_cold | absmax_high | (1, 15) | xdut.xvga.x154 drain to source (nfet_01v8 d=xdut.xvga.xu0a_xn g=xdut.xvga.s0 s=xdut.on b=xdut.vss_vga) | 1.95 |
+| tt | maxin_high | (1, 15) | xdut.xout.xb1.xms drain to source (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0) | 1.95 |
+| tt | absmax_high | (1, 15) | xdut.xout.xb1.xms drain to source (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0) | 1.95 |
+| tt | maxin_low | (0, 15) | xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0) | 0.3 |
+| tt | absmax_low | (0, 15) | xdut.xout.xb2.xms gate to source (nfet_01v8 d=xdut.xout.xb2.xa g=xdut.xout.xb2.g s=xdut.xout.xb2.xb b=0) | 1.95 |
+| ss_cold | maxin_high | (1, 15) | xdut.xout.xb2.xms source junction (nfet_01v8 d=xdut.xout.xb2.xa g=xdut.xout.xb2.g s=xdut.xout.xb2.xb b=0) | 0.3 |
+| ss_cold | absmax_high | (1, 15) | xdut.xout.xb1.xms gate to drain (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0) | 1.95 |
 | ss_cold | maxin_low | (0, 15) | xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0) | 0.3 |
-| ss_cold | absmax_low | (0, 15) | xdut.xvga.x154 drain to source (nfet_01v8 d=xdut.xvga.xu0a_xn g=xdut.xvga.s0 s=xdut.on b=xdut.vss_vga) | 1.95 |
-| ss_hot | maxin_high | (1, 15) | xdut.xout.xb1.xms drain junction (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0) | 0.3 |
-| ss_hot | absmax_high | (1, 15) | xdut.xout.xb1.xms drain to source (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0) | 1.95 |
+| ss_cold | absmax_low | (0, 15) | xdut.xout.xb1.xms gate to drain (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0) | 1.95 |
+| ss_hot | maxin_high | (1, 15) | xdut.xout.xb2.xms source junction (nfet_01v8 d=xdut.xout.xb2.xa g=xdut.xout.xb2.g s=xdut.xout.xb2.xb b=0) | 0.3 |
+| ss_hot | absmax_high | (1, 15) | xdut.xout.xb1.xms gate to drain (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0) | 1.95 |
 | ss_hot | maxin_low | (0, 15) | xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0) | 0.3 |
 | ss_hot | absmax_low | (0, 15) | xdut.xvga.x154 drain to source (nfet_01v8 d=xdut.xvga.xu0a_xn g=xdut.xvga.s0 s=xdut.on b=xdut.vss_vga) | 1.95 |
 
@@ -46,12 +46,12 @@ Largest quantity of each kind at the largest operating input (V):
 
 | corner | range | junction forward | junction reverse | gate to source | gate to drain | drain to source | across a MIM |
 |---|---|---|---|---|---|---|---|
-| tt | high | 0.301 | 2.382 | 1.888 | 1.887 | 1.888 | 2.485 |
-| tt | low | 0.301 | 2.374 | 1.896 | 1.896 | 1.896 | 2.474 |
-| ss_cold | high | 0.301 | 2.511 | 1.796 | 1.796 | 1.796 | 2.362 |
-| ss_cold | low | 0.301 | 2.338 | 1.759 | 1.758 | 1.759 | 2.223 |
-| ss_hot | high | 0.301 | 2.558 | 1.780 | 1.778 | 1.780 | 2.438 |
-| ss_hot | low | 0.301 | 2.300 | 1.714 | 1.713 | 1.714 | 2.229 |
+| tt | high | 0.256 | 2.689 | 1.943 | 1.944 | 1.951 | 2.838 |
+| tt | low | 0.301 | 2.431 | 1.912 | 1.914 | 1.876 | 2.543 |
+| ss_cold | high | 0.301 | 2.560 | 1.810 | 1.810 | 1.753 | 2.408 |
+| ss_cold | low | 0.301 | 2.329 | 1.748 | 1.748 | 1.712 | 2.222 |
+| ss_hot | high | 0.301 | 2.597 | 1.813 | 1.813 | 1.749 | 2.482 |
+| ss_hot | low | 0.301 | 2.293 | 1.721 | 1.721 | 1.681 | 2.229 |
 
 Where each of those lies:
 
@@ -59,38 +59,38 @@ Where each of those lies:
 |---|---|---|---|
 | tt | high | junction forward | xdut.xout.xb1.xms drain junction (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0) |
 | tt | high | junction reverse | xdut.xvga.x115 source junction (nfet_01v8 d=xdut.xvga.net_18_575_2_2 g=xdut.xvga.s2 s=xdut.on b=xdut.vss_vga) |
-| tt | high | gate to source | xdut.xout.xb2.xds gate to source (nfet_01v8 d=xdut.xout.xb2.d g=xdut.xout.xb2.g s=0 b=0) |
-| tt | high | gate to drain | xdut.xout.xb2.xi2n gate to drain (nfet_01v8 d=xdut.xout.xb2.g g=xdut.xout.xb2.bn s=0 b=0) |
-| tt | high | drain to source | xdut.xout.xb2.xi2n drain to source (nfet_01v8 d=xdut.xout.xb2.g g=xdut.xout.xb2.bn s=0 b=0) |
+| tt | high | gate to source | xdut.xout.xb2.xms gate to source (nfet_01v8 d=xdut.xout.xb2.xa g=xdut.xout.xb2.g s=xdut.xout.xb2.xb b=0) |
+| tt | high | gate to drain | xdut.xout.xb2.xms gate to drain (nfet_01v8 d=xdut.xout.xb2.xa g=xdut.xout.xb2.g s=xdut.xout.xb2.xb b=0) |
+| tt | high | drain to source | xdut.xout.xb1.xms drain to source (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0) |
 | tt | high | across a MIM | xdut.xout.xb2.xcb across (cap_mim_m3_1 xdut.on xdut.xout.xb2.xb) |
-| tt | low | junction forward | xdut.xout.xb1.xms drain junction (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0) |
+| tt | low | junction forward | xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0) |
 | tt | low | junction reverse | xdut.xvga.x115 source junction (nfet_01v8 d=xdut.xvga.net_18_575_2_2 g=xdut.xvga.s2 s=xdut.on b=xdut.vss_vga) |
-| tt | low | gate to source | xdut.xout.xb2.xds gate to source (nfet_01v8 d=xdut.xout.xb2.d g=xdut.xout.xb2.g s=0 b=0) |
-| tt | low | gate to drain | xdut.xout.xb2.xi2n gate to drain (nfet_01v8 d=xdut.xout.xb2.g g=xdut.xout.xb2.bn s=0 b=0) |
+| tt | low | gate to source | xdut.xout.xb2.xms gate to source (nfet_01v8 d=xdut.xout.xb2.xa g=xdut.xout.xb2.g s=xdut.xout.xb2.xb b=0) |
+| tt | low | gate to drain | xdut.xout.xb2.xms gate to drain (nfet_01v8 d=xdut.xout.xb2.xa g=xdut.xout.xb2.g s=xdut.xout.xb2.xb b=0) |
 | tt | low | drain to source | xdut.xout.xb2.xi2n drain to source (nfet_01v8 d=xdut.xout.xb2.g g=xdut.xout.xb2.bn s=0 b=0) |
 | tt | low | across a MIM | xdut.xout.xb2.xcb across (cap_mim_m3_1 xdut.on xdut.xout.xb2.xb) |
-| ss_cold | high | junction forward | xdut.xout.xb1.xms drain junction (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0) |
+| ss_cold | high | junction forward | xdut.xout.xb2.xms source junction (nfet_01v8 d=xdut.xout.xb2.xa g=xdut.xout.xb2.g s=xdut.xout.xb2.xb b=0) |
 | ss_cold | high | junction reverse | xdut.xvga.x115 source junction (nfet_01v8 d=xdut.xvga.net_18_575_2_2 g=xdut.xvga.s2 s=xdut.on b=xdut.vss_vga) |
-| ss_cold | high | gate to source | xdut.xout.xb2.xds gate to source (nfet_01v8 d=xdut.xout.xb2.d g=xdut.xout.xb2.g s=0 b=0) |
-| ss_cold | high | gate to drain | xdut.xout.xb2.xi2n gate to drain (nfet_01v8 d=xdut.xout.xb2.g g=xdut.xout.xb2.bn s=0 b=0) |
-| ss_cold | high | drain to source | xdut.xout.xb2.xi2n drain to source (nfet_01v8 d=xdut.xout.xb2.g g=xdut.xout.xb2.bn s=0 b=0) |
+| ss_cold | high | gate to source | xdut.xout.xb2.xms gate to source (nfet_01v8 d=xdut.xout.xb2.xa g=xdut.xout.xb2.g s=xdut.xout.xb2.xb b=0) |
+| ss_cold | high | gate to drain | xdut.xout.xb2.xms gate to drain (nfet_01v8 d=xdut.xout.xb2.xa g=xdut.xout.xb2.g s=xdut.xout.xb2.xb b=0) |
+| ss_cold | high | drain to source | xdut.xvga.x154 drain to source (nfet_01v8 d=xdut.xvga.xu0a_xn g=xdut.xvga.s0 s=xdut.on b=xdut.vss_vga) |
 | ss_cold | high | across a MIM | xdut.xout.xb2.xcb across (cap_mim_m3_1 xdut.on xdut.xout.xb2.xb) |
 | ss_cold | low | junction forward | xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0) |
 | ss_cold | low | junction reverse | xdut.xvga.x115 source junction (nfet_01v8 d=xdut.xvga.net_18_575_2_2 g=xdut.xvga.s2 s=xdut.on b=xdut.vss_vga) |
-| ss_cold | low | gate to source | xdut.xout.xb2.xds gate to source (nfet_01v8 d=xdut.xout.xb2.d g=xdut.xout.xb2.g s=0 b=0) |
-| ss_cold | low | gate to drain | xdut.xout.xb2.xi2n gate to drain (nfet_01v8 d=xdut.xout.xb2.g g=xdut.xout.xb2.bn s=0 b=0) |
+| ss_cold | low | gate to source | xdut.xout.xb2.xms gate to source (nfet_01v8 d=xdut.xout.xb2.xa g=xdut.xout.xb2.g s=xdut.xout.xb2.xb b=0) |
+| ss_cold | low | gate to drain | xdut.xout.xb2.xms gate to drain (nfet_01v8 d=xdut.xout.xb2.xa g=xdut.xout.xb2.g s=xdut.xout.xb2.xb b=0) |
 | ss_cold | low | drain to source | xdut.xout.xb2.xi2n drain to source (nfet_01v8 d=xdut.xout.xb2.g g=xdut.xout.xb2.bn s=0 b=0) |
 | ss_cold | low | across a MIM | xdut.xout.xb2.xcb across (cap_mim_m3_1 xdut.on xdut.xout.xb2.xb) |
-| ss_hot | high | junction forward | xdut.xout.xb1.xms drain junction (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0) |
+| ss_hot | high | junction forward | xdut.xout.xb2.xms source junction (nfet_01v8 d=xdut.xout.xb2.xa g=xdut.xout.xb2.g s=xdut.xout.xb2.xb b=0) |
 | ss_hot | high | junction reverse | xdut.xvga.x115 source junction (nfet_01v8 d=xdut.xvga.net_18_575_2_2 g=xdut.xvga.s2 s=xdut.on b=xdut.vss_vga) |
-| ss_hot | high | gate to source | xdut.xout.xb2.xds gate to source (nfet_01v8 d=xdut.xout.xb2.d g=xdut.xout.xb2.g s=0 b=0) |
-| ss_hot | high | gate to drain | xdut.xout.xb2.xi2n gate to drain (nfet_01v8 d=xdut.xout.xb2.g g=xdut.xout.xb2.bn s=0 b=0) |
-| ss_hot | high | drain to source | xdut.xout.xb2.xi2n drain to source (nfet_01v8 d=xdut.xout.xb2.g g=xdut.xout.xb2.bn s=0 b=0) |
+| ss_hot | high | gate to source | xdut.xout.xb2.xms gate to source (nfet_01v8 d=xdut.xout.xb2.xa g=xdut.xout.xb2.g s=xdut.xout.xb2.xb b=0) |
+| ss_hot | high | gate to drain | xdut.xout.xb2.xms gate to drain (nfet_01v8 d=xdut.xout.xb2.xa g=xdut.xout.xb2.g s=xdut.xout.xb2.xb b=0) |
+| ss_hot | high | drain to source | xdut.xvga.x154 drain to source (nfet_01v8 d=xdut.xvga.xu0a_xn g=xdut.xvga.s0 s=xdut.on b=xdut.vss_vga) |
 | ss_hot | high | across a MIM | xdut.xout.xb2.xcb across (cap_mim_m3_1 xdut.on xdut.xout.xb2.xb) |
 | ss_hot | low | junction forward | xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0) |
 | ss_hot | low | junction reverse | xdut.xvga.x115 source junction (nfet_01v8 d=xdut.xvga.net_18_575_2_2 g=xdut.xvga.s2 s=xdut.on b=xdut.vss_vga) |
-| ss_hot | low | gate to source | xdut.xout.xb2.xds gate to source (nfet_01v8 d=xdut.xout.xb2.d g=xdut.xout.xb2.g s=0 b=0) |
-| ss_hot | low | gate to drain | xdut.xout.xb2.xi2n gate to drain (nfet_01v8 d=xdut.xout.xb2.g g=xdut.xout.xb2.bn s=0 b=0) |
+| ss_hot | low | gate to source | xdut.xout.xb2.xms gate to source (nfet_01v8 d=xdut.xout.xb2.xa g=xdut.xout.xb2.g s=xdut.xout.xb2.xb b=0) |
+| ss_hot | low | gate to drain | xdut.xout.xb2.xms gate to drain (nfet_01v8 d=xdut.xout.xb2.xa g=xdut.xout.xb2.g s=xdut.xout.xb2.xb b=0) |
 | ss_hot | low | drain to source | xdut.xout.xb2.xi2n drain to source (nfet_01v8 d=xdut.xout.xb2.g g=xdut.xout.xb2.bn s=0 b=0) |
 | ss_hot | low | across a MIM | xdut.xout.xb2.xcb across (cap_mim_m3_1 xdut.on xdut.xout.xb2.xb) |
 
@@ -113,41 +113,41 @@ pfet's source or drain junction first passes 0.1 V:
 
 | corner | range | level (dBm) | device |
 |---|---|---|---|
-| tt | high | -1.30 | state (1, 15), xdut.xout.xb2.xi2p drain junction (pfet_01v8 d=xdut.xout.xb2.g g=xdut.xout.xb2.bn s=vdd b=vdd) passes the kit's 0.1 V for pfet_01v8 |
-| tt | low | 8.94 | state (0, 15), xdut.xout.xb2.xi2p drain junction (pfet_01v8 d=xdut.xout.xb2.g g=xdut.xout.xb2.bn s=vdd b=vdd) passes the kit's 0.1 V for pfet_01v8 |
-| ss_cold | high |  | state (1, 15), xdut.xout.xb2.xi2p drain junction (pfet_01v8 d=xdut.xout.xb2.g g=xdut.xout.xb2.bn s=vdd b=vdd) is over the kit's 0.1 V for pfet_01v8 at the lowest level, -2 dBm |
-| ss_cold | low | 7.54 | state (0, 15), xdut.xout.xb2.xi2p drain junction (pfet_01v8 d=xdut.xout.xb2.g g=xdut.xout.xb2.bn s=vdd b=vdd) passes the kit's 0.1 V for pfet_01v8 |
-| ss_hot | high | -0.41 | state (1, 15), xdut.xout.xb2.xi2p drain junction (pfet_01v8 d=xdut.xout.xb2.g g=xdut.xout.xb2.bn s=vdd b=vdd) passes the kit's 0.1 V for pfet_01v8 |
-| ss_hot | low | 9.34 | state (0, 15), xdut.xout.xb2.xi2p drain junction (pfet_01v8 d=xdut.xout.xb2.g g=xdut.xout.xb2.bn s=vdd b=vdd) passes the kit's 0.1 V for pfet_01v8 |
+| tt | high | 1.77 | state (1, 15), xdut.xout.xb2.xi2p drain junction (pfet_01v8 d=xdut.xout.xb2.g g=xdut.xout.xb2.bn s=vdd b=vdd) passes the kit's 0.1 V for pfet_01v8 |
+| tt | low | 11.69 | state (0, 15), xdut.xout.xb2.xi2p drain junction (pfet_01v8 d=xdut.xout.xb2.g g=xdut.xout.xb2.bn s=vdd b=vdd) passes the kit's 0.1 V for pfet_01v8 |
+| ss_cold | high | -0.50 | state (1, 15), xdut.xout.xb2.xi2p drain junction (pfet_01v8 d=xdut.xout.xb2.g g=xdut.xout.xb2.bn s=vdd b=vdd) passes the kit's 0.1 V for pfet_01v8 |
+| ss_cold | low | 9.66 | state (0, 15), xdut.xout.xb2.xi2p drain junction (pfet_01v8 d=xdut.xout.xb2.g g=xdut.xout.xb2.bn s=vdd b=vdd) passes the kit's 0.1 V for pfet_01v8 |
+| ss_hot | high | 2.07 | state (1, 15), xdut.xout.xb2.xi2p drain junction (pfet_01v8 d=xdut.xout.xb2.g g=xdut.xout.xb2.bn s=vdd b=vdd) passes the kit's 0.1 V for pfet_01v8 |
+| ss_hot | low | 11.41 | state (0, 15), xdut.xout.xb2.xi2p drain junction (pfet_01v8 d=xdut.xout.xb2.g g=xdut.xout.xb2.bn s=vdd b=vdd) passes the kit's 0.1 V for pfet_01v8 |
 
 Each state's own crossings (fine: refined with its own fine staircase;
 coarse: 4 dB staircase only, more than 1 dB above its range's lowest):
 
 - tt:
-  - state (1, 15) maxin -2.00 dBm (fine): xdut.xout.xb1.xms drain junction (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0)
-  - state (1, 15) absmax 0.99 dBm (fine): xdut.xout.xb2.xds gate to source (nfet_01v8 d=xdut.xout.xb2.d g=xdut.xout.xb2.g s=0 b=0)
+  - state (1, 15) maxin 2.67 dBm (fine): xdut.xout.xb1.xms drain to source (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0)
+  - state (1, 15) absmax 2.67 dBm (fine): xdut.xout.xb1.xms drain to source (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0)
   - state (1, 1) maxin 9.65 dBm (coarse): xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0)
   - state (1, 1) absmax: over no limit up to 10 dBm
-  - state (0, 15) maxin 8.70 dBm (fine): xdut.xout.xb1.xms drain junction (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0)
-  - state (0, 15) absmax 11.08 dBm (fine): xdut.xout.xb2.xds gate to source (nfet_01v8 d=xdut.xout.xb2.d g=xdut.xout.xb2.g s=0 b=0)
+  - state (0, 15) maxin 9.77 dBm (fine): xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0)
+  - state (0, 15) absmax 12.58 dBm (fine): xdut.xout.xb2.xms gate to source (nfet_01v8 d=xdut.xout.xb2.xa g=xdut.xout.xb2.g s=xdut.xout.xb2.xb b=0)
   - state (0, 1) maxin 9.78 dBm (fine): xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0)
   - state (0, 1) absmax 14.55 dBm (fine): xdut.xatt.xmbn source junction (nfet_01v8 d=xdut.an g=xdut.xatt.gbnx s=inn b=0)
 - ss_cold:
-  - state (1, 15) maxin 0.29 dBm (fine): xdut.xout.xb1.xms drain junction (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0)
-  - state (1, 15) absmax 3.35 dBm (fine): xdut.xvga.x154 drain to source (nfet_01v8 d=xdut.xvga.xu0a_xn g=xdut.xvga.s0 s=xdut.on b=xdut.vss_vga)
+  - state (1, 15) maxin 0.89 dBm (fine): xdut.xout.xb2.xms source junction (nfet_01v8 d=xdut.xout.xb2.xa g=xdut.xout.xb2.g s=xdut.xout.xb2.xb b=0)
+  - state (1, 15) absmax 3.56 dBm (fine): xdut.xout.xb1.xms gate to drain (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0)
   - state (1, 1) maxin 9.12 dBm (coarse): xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0)
   - state (1, 1) absmax: over no limit up to 10 dBm
   - state (0, 15) maxin 9.20 dBm (fine): xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0)
-  - state (0, 15) absmax 13.56 dBm (fine): xdut.xvga.x154 drain to source (nfet_01v8 d=xdut.xvga.xu0a_xn g=xdut.xvga.s0 s=xdut.on b=xdut.vss_vga)
+  - state (0, 15) absmax 13.80 dBm (fine): xdut.xout.xb1.xms gate to drain (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0)
   - state (0, 1) maxin 9.21 dBm (fine): xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0)
   - state (0, 1) absmax 13.90 dBm (fine): xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0)
 - ss_hot:
-  - state (1, 15) maxin 1.81 dBm (fine): xdut.xout.xb1.xms drain junction (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0)
-  - state (1, 15) absmax 7.69 dBm (fine): xdut.xout.xb1.xms drain to source (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0)
-  - state (1, 1) maxin 9.01 dBm (coarse): xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0)
+  - state (1, 15) maxin 2.58 dBm (fine): xdut.xout.xb2.xms source junction (nfet_01v8 d=xdut.xout.xb2.xa g=xdut.xout.xb2.g s=xdut.xout.xb2.xb b=0)
+  - state (1, 15) absmax 7.03 dBm (fine): xdut.xout.xb1.xms gate to drain (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0)
+  - state (1, 1) maxin 9.00 dBm (coarse): xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0)
   - state (1, 1) absmax: over no limit up to 10 dBm
   - state (0, 15) maxin 9.05 dBm (fine): xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0)
-  - state (0, 15) absmax 13.94 dBm (fine): xdut.xvga.x154 drain to source (nfet_01v8 d=xdut.xvga.xu0a_xn g=xdut.xvga.s0 s=xdut.on b=xdut.vss_vga)
+  - state (0, 15) absmax 13.98 dBm (fine): xdut.xvga.x154 drain to source (nfet_01v8 d=xdut.xvga.xu0a_xn g=xdut.xvga.s0 s=xdut.on b=xdut.vss_vga)
   - state (0, 1) maxin 9.06 dBm (fine): xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0)
   - state (0, 1) absmax 15.29 dBm (fine): xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0)
 
@@ -157,9 +157,9 @@ level of the coarse one (history), the ratings applied, and the cost.
 
 | corner | halves agree within (dB) | history (mV) | run |
 |---|---|---|---|
-| tt | 0.005 | 1.4 | corner tt, vdd 1.8 V, 27 C; commit 2c7418e; the core extracted, drawn; 410 kit devices, 2284 quantities, 108 nodes; ngspice CPU 405 s |
-| ss_cold | 0.005 | 0.9 | corner ss_cold, vdd 1.62 V, -40 C; commit 2c7418e; the core extracted, drawn; 410 kit devices, 2284 quantities, 108 nodes; ngspice CPU 467 s |
-| ss_hot | 0.029 | 1.1 | corner ss_hot, vdd 1.62 V, 85 C; commit 2c7418e; the core extracted, drawn; 410 kit devices, 2284 quantities, 108 nodes; ngspice CPU 452 s |
+| tt | 0.021 | 2.7 | corner tt, vdd 1.8 V, 27 C; commit fdfdd92; the core extracted, drawn; 410 kit devices, 2284 quantities, 108 nodes; ngspice CPU 451 s |
+| ss_cold | 0.004 | 0.9 | corner ss_cold, vdd 1.62 V, -40 C; commit fdfdd92; the core extracted, drawn; 410 kit devices, 2284 quantities, 108 nodes; ngspice CPU 480 s |
+| ss_hot | 0.029 | 1.8 | corner ss_hot, vdd 1.62 V, 85 C; commit fdfdd92; the core extracted, drawn; 410 kit devices, 2284 quantities, 108 nodes; ngspice CPU 475 s |
 
 Ratings applied:
 
