@@ -260,6 +260,9 @@ commit 30eff68 (2026-12-21) or the record they come from.
      - bench stress (``make stress``, doc/stress.md, design notes 77 to 79): the
        largest operating input +2.32 dBm high range (ss_cold), +9.06 dBm low range
        (ss_hot); absolute maximum +2.32 and +12.75 dBm; stated in the datasheet.
+       Since the band select (design note 102, commit fdfdd92): +0.89 dBm high
+       range (ss_cold), set by the bank's switches, +9.05 dBm low range; absolute
+       maximum +2.67 and +12.58 dBm.
        Row model_ip1db_low1 retired: its figure, (0, 1)'s 1-dB point near +19
        dBm, lies beyond the low range's absolute maximum input, where the bypass
        switches and the pins' junctions are already overstressed. The model is
@@ -273,7 +276,7 @@ commit 30eff68 (2026-12-21) or the record they come from.
        ns; input common mode to the output's at +16.2 dB at 6.3 GHz
      - minor
      - the switching record runs that crossing and names the worst of the corners
-       run (47.9 ns, range 1 to 0, sf_cold_lo_rchi); the gate tracks cross over
+       run (48.8 ns, range 1 to 0, sf_cold_lo_rchi, commit 66d93fe); the gate tracks cross over
        once beside the replica (design note 74). The supply step and the common
        mode: not addressed in this cut
      - ``make switching`` (doc/switching.md); DRC and LVS in ``gibat_vga.toml``.

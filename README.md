@@ -144,7 +144,7 @@ makes the same block runs (the core at codes 1 and 15 only) and gives row
 `model_iip3`, the IIP3 of (1, 15) from tones at 2.400 and 2.410 GHz of -25 dBm each,
 by DFT of the settled output over one beat period, and row `model_gain_maxin`, the
 gain of (0, 1), (0, 15) and (1, 1) at each range's largest operating input:
-+2.32 dBm in the high range and +9.06 dBm in the low, the least of bench stress's
++0.89 dBm in the high range and +9.05 dBm in the low, the least of bench stress's
 corners (`doc/stress.md`; one constant in `benches/model.py`). The small-signal bench stands apart so that
 planted fault 1 reruns only it; the check runs benches model_p1db and model_drive at
 tt, and `make records` at every corner. Each log says what each parameter is and
@@ -234,18 +234,20 @@ capacitance only):
 
 | record | figure | tt | worst |
 |---|---|---|---|
-| doc/stress.md (`make stress`, commit d12288d) | largest operating input, high range (dBm) | +5.16 | +2.32 (ss_cold) |
-| | largest operating input, low range (dBm) | +9.76 | +9.06 (ss_hot) |
-| | absolute maximum input, high range (dBm) | +5.16 | +2.32 (ss_cold) |
-| | absolute maximum input, low range (dBm) | +14.52 | +12.75 (ss_cold) |
-| doc/switching.md (`make switching`, commit 2f5afc2) | range 0 to 1 at code 15 (ns) | 19.6 | 43.8 (sf_cold_lo_rchi) |
-| | range 1 to 0 at code 15 (ns) | 25.0 | 47.9 (sf_cold_lo_rchi) |
-| | code 7 to 8 (ns) | 4.6 | 12.1 (ss_cold) |
+| doc/stress.md (`make stress`, commit fdfdd92) | largest operating input, high range (dBm) | +2.67 | +0.89 (ss_cold) |
+| | largest operating input, low range (dBm) | +9.77 | +9.05 (ss_hot) |
+| | absolute maximum input, high range (dBm) | +2.67 | +2.67 (tt) |
+| | absolute maximum input, low range (dBm) | +12.58 | +12.58 (tt) |
+| doc/switching.md (`make switching`, commit 66d93fe) | range 0 to 1 at code 15 (ns) | 19.6 | 44.2 (sf_cold_lo_rchi) |
+| | range 1 to 0 at code 15 (ns) | 25.0 | 48.8 (sf_cold_lo_rchi) |
+| | code 7 to 8 (ns) | 4.6 | 11.7 (ss_cold) |
 | | code 0 to 15 (ns) | 4.6 | 14.6 (ss_cold) |
 
-In the high range the steering devices reach the kit's 1.95 V drain to source first,
-so both of its input figures are that level; in the low range the bypass switches'
-junctions at the pins go 0.3 V forward first. A switching time runs from the pins'
+In the high range the band select's switches set both input figures: an off
+switch's drain to source (the tank's differential swing across it) at tt, the on
+switch's junction under the tank's common-mode swing at ss_cold (design note 102;
+before the band select the steering devices' 1.95 V set +2.32 dBm there); in the low
+range the bypass switches' junctions at the pins go 0.3 V forward first. A switching time runs from the pins'
 edge until the gain stays within 0.1 dB of its ac value under a -25 dBm tone; a dummy
 switch on vatt takes back the range switches' channel charge (entry 55).
 
