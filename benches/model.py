@@ -12,7 +12,7 @@ from gibat import measure as m  # noqa: E402
 from gibat import modelfit as mf  # noqa: E402
 from gibat import ngspice  # noqa: E402
 from gibat import twotone  # noqa: E402
-from gibat.ngspice import DT, TMAX  # noqa: E402
+from gibat.ngspice import DT, TMAX, TMAX_FINE  # noqa: E402
 
 F0 = 2.4e9
 W0 = 2 * math.pi * F0
@@ -74,7 +74,7 @@ def osdi():
 
 # each block's bias ports, fed by the copy's own bias block
 BIAS_PORTS = {"gibat_att": ("vatt",), "gibat_vga": ("vbn", "vlo", "rd"), "gibat_sf": ("vbsf",),
-              "gibat_out": ("vbsf",)}
+              "gibat_out": ("vlo",)}
 # mode pins of a block copy: enabled, the band at its nominal code (benches/modes.inc)
 MODE_PINS = {"gibat_out": "vdd 0 0", "gibat_sf": "", "gibat_att": "", "gibat_vga": ""}
 EN_PIN = {"gibat_sf": "vdd"}
@@ -321,7 +321,7 @@ def block_cubic(name, lines, vecs, what):
     t_stop = BLOCK_START + 1 / abs(f2 - f1)
     deck = [f"GIBAT model: {name}"] + lines + [
         ".control", "set num_threads=1",
-        f"tran {DT:g} {t_stop:.4e} 0 {TMAX:g}", "linearize",
+        f"tran {DT:g} {t_stop:.4e} 0 {TMAX_FINE:g}", "linearize",
         f"wrdata {name}.txt " + " ".join(vecs), ".endc", ".end"]
     ngspice.run(f"{name}.sp", "\n".join(deck) + "\n", timeout_s=1800)
     d = m.read_table(os.path.join(run_dir(), f"{name}.txt"), 4, 100)

@@ -13,8 +13,9 @@ from .measure import MeasureError
 # Transient grid of the RF benches: 8 ps written out (52 samples a 2.4 GHz cycle).
 # Largest step 15.5 ps (27 a cycle) where gain is read against 0.5 dB: within 0.003
 # dB of gain and 0.02 dB of IP1dB of 7.77 ps runs at tt, a third less CPU (design
-# note 100); 7.77 ps where peaks or 0.1 dB are read (benches stress and switching:
-# the rule's frequency warping read a detuned tank 0.13 dB low at 15.5 ps, note 102).
+# note 100); 7.77 ps where peaks, 0.1 dB or two-tone products are read (benches
+# stress and switching, the model's two-tones: at 15.5 ps the rule's frequency warping
+# read a detuned tank 0.13 dB low, and the two-tones' products moved IIP3 4 dB, note 103).
 # Both lie off the benches' edges: a time point landing on a pulse edge stopped
 # ngspice with "timestep too small".
 DT = 8e-12
@@ -89,8 +90,8 @@ def run(name: str, text: str, timeout_s: int = 3600, folder: Optional[str] = Non
 
 
 def channel_deck(name: str, top: List[str], pre: List[str], state: Tuple[int, int],
-                 source: str, t_stop: float, root: str, folder: Optional[str] = None
-                 ) -> Tuple[np.ndarray, np.ndarray]:
+                 source: str, t_stop: float, root: str, folder: Optional[str] = None,
+                 tmax: float = TMAX) -> Tuple[np.ndarray, np.ndarray]:
     """One state through the benches' fixture, driven by the source line `source` (a
     B source between ep and en), from the start to t_stop: the record of v(outp,outn).
     top defines the models, vdd and gibat; pre holds control lines run before the
@@ -102,7 +103,7 @@ def channel_deck(name: str, top: List[str], pre: List[str], state: Tuple[int, in
         f"Vrng prng 0 {{vdd*{rng}}}"] + [
         f"Vg{3 - i} pg{3 - i} 0 {{vdd*{b}}}" for i, b in enumerate(bits)] + [
         ".control"] + pre + ["set num_threads=1",
-        f"tran {DT:g} {t_stop:.4e} 0 {TMAX:g}", "linearize",
+        f"tran {DT:g} {t_stop:.4e} 0 {tmax:g}", "linearize",
         f"wrdata {name}.txt v(outp,outn)", ".endc", ".end"]
     path = run(f"{name}.sp", "\n".join(deck) + "\n", timeout_s=1800, folder=folder)
     d = m.read_table(os.path.splitext(path)[0] + ".txt", 2, 100)
@@ -132,4 +133,4 @@ def channel_two_tone(name: str, top: List[str], pre: List[str], state: Tuple[int
     start: the record of v(outp,outn) (time, volts)."""
     a = m.vemf_for_dbm(p_dbm)
     source = f"Bs ep en v = {a:.6e}*(sin(2*pi*{f1:g}*time) + sin(2*pi*{f2:g}*time))"
-    return channel_deck(name, top, pre, state, source, t_stop, root, folder)
+    return channel_deck(name, top, pre, state, source, t_stop, root, folder, TMAX_FINE)

@@ -2,7 +2,7 @@
 .subckt gibat inp inn outp outn rng g3 g2 g1 g0 b2 b1 b0 en vdd vss
 Xatt  inp inn ap an rng vatt vdd vss                     gibat_att
 Xvga  ap an op on g3 g2 g1 g0 vbn vlo rd vdd vss_vga      gibat_vga
-Xout  op on b2 b1 b0 vbsf vdd vss                        gibat_out
+Xout  op on b2 b1 b0 vlo vdd vss                         gibat_out
 Xsf   op on outp outn vbsf en vdd vss_sf                  gibat_sf
 Xbias vbn vbsf vatt vlo rd en vdd vss_bias                gibat_bias
 
