@@ -49,7 +49,7 @@ def deck(netlist, models):
         f".include {header}",
         f".include {netlist}",
         "Vdd vdd 0 {vdd}",
-        "Xb vbn vbsf vatt vlo rdb vdd vdd 0 gibat_bias",
+        "Xb vbn vbsf vatt vlo vpl rdb vdd vdd 0 gibat_bias",
         "* the core at code 15, inputs at vatt and outputs at vdd as the attenuator and",
         "* the tank hold them",
         "Xc vatt vatt vdd vdd vdd vdd vdd vdd vbn vlo rdc vdd 0 gibat_vga",

@@ -74,7 +74,7 @@ def osdi():
 
 # each block's bias ports, fed by the copy's own bias block
 BIAS_PORTS = {"gibat_att": ("vatt",), "gibat_vga": ("vbn", "vlo", "rd"), "gibat_sf": ("vbsf",),
-              "gibat_out": ("vlo",)}
+              "gibat_out": ("vpl",)}
 # mode pins of a block copy: enabled, the band at its nominal code (benches/modes.inc)
 MODE_PINS = {"gibat_out": "vdd 0 0", "gibat_sf": "", "gibat_att": "", "gibat_vga": ""}
 EN_PIN = {"gibat_sf": "vdd"}
@@ -105,7 +105,7 @@ def band_pins(code):
 
 def block_copy(cell, tag, signal, modes=None):
     """One copy of a block for a block run: its signal ports on the nodes `signal`, its
-    bias ports on its own bias block (nodes vbn_TAG, vbsf_TAG, vatt_TAG, vlo_TAG, rd_TAG),
+    bias ports on its own bias block (nodes vbn_TAG, vbsf_TAG, vatt_TAG, vlo_TAG, vpl_TAG, rd_TAG),
     and each on its ground strap as spice/gibat.spice has them. The bias block's replica
     half is drawn in gibat_vga: a copy with the core takes the core's (port rd); one
     without takes a schematic half of its own, which only closes the loop (vbn feeds
@@ -114,7 +114,8 @@ def block_copy(cell, tag, signal, modes=None):
     ports = BIAS_PORTS[cell]
     if ports:
         g, strap = gnd("gibat_bias", tag)
-        lines += [f"Xb_{tag} vbn_{tag} vbsf_{tag} vatt_{tag} vlo_{tag} rd_{tag} vdd vdd {g} gibat_bias"] + strap
+        lines += [f"Xb_{tag} vbn_{tag} vbsf_{tag} vatt_{tag} vlo_{tag} vpl_{tag} rd_{tag} vdd vdd {g} "
+                  "gibat_bias"] + strap
         if cell != "gibat_vga":
             lines += [f"XMrs_{tag} rd_{tag} vdd xr_{tag} 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 "
                       "ad=0.58 as=1.16 pd=4.58 ps=9.16",

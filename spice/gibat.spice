@@ -2,9 +2,9 @@
 .subckt gibat inp inn outp outn rng g3 g2 g1 g0 b2 b1 b0 en vdd vss
 Xatt  inp inn ap an rng vatt vdd vss                     gibat_att
 Xvga  ap an op on g3 g2 g1 g0 vbn vlo rd vdd vss_vga      gibat_vga
-Xout  op on b2 b1 b0 vlo vdd vss                         gibat_out
+Xout  op on b2 b1 b0 vpl vdd vss                         gibat_out
 Xsf   op on outp outn vbsf en vdd vss_sf                  gibat_sf
-Xbias vbn vbsf vatt vlo rd en vdd vss_bias                gibat_bias
+Xbias vbn vbsf vatt vlo vpl rd en vdd vss_bias            gibat_bias
 
 * wire loads, RF runs between blocks (estimated)
 Cw_inp  inp  vss 30f
@@ -20,6 +20,7 @@ Cw_vbn  vbn  vss 20f
 Cw_rd   rd   vss 20f
 Cw_vbsf vbsf vss 20f
 Cw_vatt vatt vss 20f
+Cw_vpl  vpl  vss 20f
 Cw_rng  rng  vss 10f
 Cw_en   en   vss 20f
 Cw_b2   b2   vss 10f

@@ -1,5 +1,5 @@
 * gibat_bias: constant-gm core, vbn replica loop, flat branch, vatt and vlo
-.subckt gibat_bias vbn vbsf vatt vlo rd en vdd vss
+.subckt gibat_bias vbn vbsf vatt vlo vpl rd en vdd vss
 
 * constant-gm core, 28 uA a branch
 XM1 ng ng vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   ; a unit's 2 um fingers; L=1: DIBL moved L=0.15 by -17/+16 % over vdd
@@ -84,4 +84,9 @@ XCL1 vlo vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30   ; 3.6 pF: holds the drivers'
 XCL2 vlo vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XDGL gl enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; follower off
 XDLO vlo enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; steering inverters off
+* vpl ~0.9 V: the band bank's off plates, a node of their own (no DC load)
+XPPL vpl pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 1 pg finger, 7 uA
+XNPL vpl vpl vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; diode: Vth + 0.3 V at 7 uA
+XCPL vpl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20   ; 0.8 pF: an off edge's plate charge
+XDPL vpl enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; power-down
 .ends gibat_bias

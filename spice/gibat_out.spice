@@ -1,5 +1,5 @@
 * gibat_out: LC load of the steering outputs, with a three-bit band select
-.subckt gibat_out op on b2 b1 b0 vlo vdd vss
+.subckt gibat_out op on b2 b1 b0 vpl vdd vss
 
 * inductor: lumped, outside the drawn core
 * 4 nH a side, Q = 8 at 2.4 GHz: 2 pi f L / Q = 7.54 ohm; written as two
@@ -23,12 +23,13 @@ XRqn on vdd vss sky130_fd_pr__res_high_po W=2.85 L=2.86
 
 * band select: binary switched MIM pairs across the tank, MIM - switch - MIM
 * bit on: gate at vdd, plates at vss through the 100 kohm feeds
-* bit off: gate at vss, plates at vlo (0.45 V, no DC load): its junctions
-* reversed; at vbsf (0.9 V) an off edge's plate charge moved the followers'
-* bias and their outputs by 2 mV (note 103)
-XB0 op on b0 vlo vdd vss gibat_out_bit0
-XB1 op on b1 vlo vdd vss gibat_out_bit1
-XB2 op on b2 vlo vdd vss gibat_out_bit2
+* bit off: gate at vss, plates at vpl (about 0.9 V, a node of their own):
+* between a junction 0.3 V forward and a gate-drain at the rating under the
+* tank's swing (vlo, 0.45 V, let the junctions go forward under -2 dBm at tt;
+* vbsf moved the followers' bias at an off edge: notes 102, 103)
+XB0 op on b0 vpl vdd vss gibat_out_bit0
+XB1 op on b1 vpl vdd vss gibat_out_bit1
+XB2 op on b2 vpl vdd vss gibat_out_bit2
 
 .ends gibat_out
 
@@ -43,7 +44,7 @@ XI1N bn b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.5
 XI1P bn b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI2N g bn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI2P g bn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDL d bn vb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; plates to vlo when off
+XDL d bn vb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; plates to vpl when off
 XDS d g vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; plates to vss when on
 .ends gibat_out_bit0
 
