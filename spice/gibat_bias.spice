@@ -86,7 +86,7 @@ XDGL gl enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 
 XDLO vlo enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; steering inverters off
 * vpl ~0.9 V: the band bank's off plates, a node of their own (no DC load)
 XPPL vpl pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 1 pg finger, 7 uA
-XNPL vpl vpl vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; diode: Vth + 0.3 V at 7 uA
+XNPL vpl vpl vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; diode: 0.92 V at 7 uA, tt
 XCPL vpl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20   ; 0.8 pF: an off edge's plate charge
 XDPL vpl enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; power-down
 .ends gibat_bias
