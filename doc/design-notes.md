@@ -508,23 +508,39 @@ test deck, run while the block was designed and not kept in the project.
 102. **The bank lowered the high range's largest operating input** (`make stress`:
     +5.16 dBm at tt and +2.32 at ss_cold before the bank, set by the steering
     devices' drain to source). With the off plates at vlo (0.45 V) an off switch's
-    junction went 0.3 V forward first (at tt and ss_cold), and the on switch's
-    coupled gate lifted bit 2's plate driver's gate 0.15 V above vdd. Fix: the off
-    plates at vbsf (0.9 V, no DC load, at vss in power-down), which sits between a
-    junction 0.3 V forward and a gate-drain at 1.95 V for the plates' swing, and
-    gate drivers of 4 and 8 um on bits 1 and 2. Left (bench stress on commit fdfdd92,
-    the same circuit as 6700f34; doc/stress.md): +2.67 dBm at tt, set by an off
-    switch's drain to source (the differential swing across it, twice the plate's),
-    and +0.89 dBm at ss_cold, set by the on switch's junction under the tank's
-    common-mode swing; the low range is unchanged (+9.05 dBm worst). The high range
-    still takes 10 dB over its 1-dB point. Not tried: two switches in series a bit
-    (each sees half the swing: about +0.6 dB, for four times the switch area) and
-    on plates above vss (a higher on resistance). Bench model_drive's largest inputs
-    follow the record (+0.89 and +9.05 dBm). The same runs found the long holds of
-    bench switching 0.12 to 0.15 dB under their ac gain at ss_cold at the end of
-    every hold: the trapezoidal rule's frequency warping at a 15.5 ps step (0.4 %)
-    on the skirt of a tank tuned 5 % low there. Bench switching, which reads 0.1 dB,
-    and bench stress, which reads peaks, step at most 7.77 ps again.
+    junction went 0.3 V forward first (+0.29 dBm at ss_cold), and the on switch's
+    channel lifted bit 2's gate, and its plate driver's gate, 0.15 V over vdd. Fixes:
+    gate drivers of 4 and 8 um on bits 1 and 2, and the off plates on a bias between
+    a junction 0.3 V forward and a gate-drain at 1.95 V under the plates' swing. On
+    vbsf (0.9 V) that gave +2.67 dBm at tt, set by an off switch's drain to source
+    (the differential swing across it, twice the plate's), and +0.89 dBm at ss_cold,
+    set by the on switch's junction under the tank's common-mode swing (bench stress
+    on commit fdfdd92); but vbsf failed the band codes' rest windows (entry 103), and
+    back on vlo the bench found a junction over 0.3 V at its lowest level, -2 dBm, at
+    tt. Final: vpl, a node of its own in gibat_bias (one pg finger, 7 uA, into a
+    diode-connected nfet at L = 2, 0.8 pF; 0.92 V at tt; pulled to vss in
+    power-down). At L = 4 the diode gave 1.07 V, which took the gate-drain margin.
+    Bench stress on vpl: the table in doc/stress.md. Not tried: two switches in series
+    a bit (each sees half the swing, about +0.6 dB, for four times the switch area) and
+    on plates above vss (a higher on resistance). The same runs found the long holds
+    of bench switching 0.12 to 0.15 dB under their ac gain at ss_cold at the end of
+    every hold: the trapezoidal rule's frequency warping at a 15.5 ps step (0.4 %) on
+    the skirt of a tank tuned 5 % low there. Bench switching, which reads 0.1 dB, and
+    bench stress, which reads peaks, step at most 7.77 ps again.
+103. **The CI check of commit afb1699 ended SIGNOFF FAIL** (`.ci/run` on a clean
+    clone, 2026-12-21, 1404 s). (a) Row stability_band read 0.92 to 2.10 mV (ff_hot)
+    with the off plates on vbsf: an off edge charges a bit's plates to 0.9 V through
+    their 100 kohm feeds, and that charge, drawn from the followers' sink bias, moved
+    the outputs' common mode for tens of ns. Fix: vpl (entry 102), which nothing else
+    reads. (b) Row model_iip3 read 4.46 dB at tt: at the 15.5 ps step (entry 100) the
+    blocks' and the channel's two-tones read their third-order products high, the
+    model's IIP3 -3.57 against the channel's +0.89 dBm. Fix: every two-tone steps at
+    most 7.77 ps: 0.82 dB at tt (bench model_drive on commit 5628586). (c) Planted
+    fault 1's patch no longer applied to the top level with the mode pins, and
+    signoff reported the fault as an error: the patch is regenerated on each change of
+    spice/gibat.spice's first lines. (d) The tail: bench model_p1db's single run
+    started last and ran alone for 200 s; the model's compression and two-tone rows
+    now stand first among the project's rows.
 
 ## Power-down
 
