@@ -31,7 +31,7 @@ BLOCK_TONES, BLOCK_START = (2.4e9, 2.5e9), 4e-9
 # Largest operating input of each range (dBm available from the 100 ohm source):
 # doc/stress.md, the least over bench stress's corners (high range ss_cold, low range
 # ss_hot)
-MAX_INPUT_DBM = {1: 0.89, 0: 9.05}
+MAX_INPUT_DBM = {1: 0.90, 0: 9.05}
 MAXIN_STATES = [(0, 1), (0, 15), (1, 1)]
 IP1DB_HEAD = "ip1db rng k tr_dbm model_dbm gap_db"
 MAXIN_HEAD = "maxin rng k p_dbm gain_tr_db gain_model_db gap_db"

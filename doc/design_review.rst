@@ -260,9 +260,9 @@ commit 30eff68 (2026-12-21) or the record they come from.
      - bench stress (``make stress``, doc/stress.md, design notes 77 to 79): the
        largest operating input +2.32 dBm high range (ss_cold), +9.06 dBm low range
        (ss_hot); absolute maximum +2.32 and +12.75 dBm; stated in the datasheet.
-       Since the band select (design note 102, commit fdfdd92): +0.89 dBm high
+       Since the band select (design note 102, commit 1828278): +0.90 dBm high
        range (ss_cold), set by the bank's switches, +9.05 dBm low range; absolute
-       maximum +2.67 and +12.58 dBm.
+       maximum +2.66 and +12.58 dBm.
        Row model_ip1db_low1 retired: its figure, (0, 1)'s 1-dB point near +19
        dBm, lies beyond the low range's absolute maximum input, where the bypass
        switches and the pins' junctions are already overstressed. The model is

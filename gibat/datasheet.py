@@ -98,7 +98,7 @@ DIAGRAM = """\
         └────┬─────┘    │ steering, 4 bits │    │ band bank│    └───┬────┘
         rng  │ vatt     └──┬─────────┬─────┘    └──┬───────┘        │ vbsf, en
              │       g3..g0 pins     │ vbn, vlo    │ b2..b0 pins,   │
-             │                       │             │ vlo            │
+             │                       │             │ vpl            │
              └───────────────────────┴──────┬──────┴────────────────┘
                                       ┌─────┴──────┐
                                  en ──┤ gibat_bias │ constant-gm core, replica loop,

@@ -21,7 +21,7 @@ state's.
         └────┬─────┘    │ steering, 4 bits │    │ band bank│    └───┬────┘
         rng  │ vatt     └──┬─────────┬─────┘    └──┬───────┘        │ vbsf, en
              │       g3..g0 pins     │ vbn, vlo    │ b2..b0 pins,   │
-             │                       │             │ vlo            │
+             │                       │             │ vpl            │
              └───────────────────────┴──────┬──────┴────────────────┘
                                       ┌─────┴──────┐
                                  en ──┤ gibat_bias │ constant-gm core, replica loop,
@@ -44,9 +44,9 @@ Pins of `gibat` (`spice/gibat.spice`), and the ports of its blocks:
 |---|---|---|
 | `gibat_att` | `inp inn ap an rng vatt vdd vss` | pins in; `ap an` out to the core; `vatt` sets every signal node's DC |
 | `gibat_vga` | `ap an op on g3 g2 g1 g0 vbn vlo rd vdd vss` | `op on` steering outputs into the tank (DC at vdd); `vbn` gm gate bias; `vlo` the steering drivers' low rail; `rd` the drain of the bias block's replica half, drawn in the array |
-| `gibat_out` | `op on b2 b1 b0 vlo vdd vss` | tank nodes; inductor centre tap at vdd; the band code's switched MIM pairs, their plates biased from `vlo` when off |
+| `gibat_out` | `op on b2 b1 b0 vpl vdd vss` | tank nodes; inductor centre tap at vdd; the band code's switched MIM pairs, their plates biased from `vpl` when off |
 | `gibat_sf` | `op on outp outn vbsf en vdd vss` | gates on the tank, sources to the mixer; `vbsf` sets the sinks |
-| `gibat_bias` | `vbn vbsf vatt vlo rd en vdd vss` | at tt: vbn 0.81 V, vbsf 0.90 V, vatt 0.35 V, vlo 0.45 V; no DC load on any; `rd` held at 1.36 V, where the replica's 136 uA comes in; 0.39 mA besides |
+| `gibat_bias` | `vbn vbsf vatt vlo vpl rd en vdd vss` | at tt: vbn 0.81 V, vbsf 0.90 V, vatt 0.35 V, vlo 0.45 V; no DC load on any; `rd` held at 1.36 V, where the replica's 136 uA comes in; 0.39 mA besides |
 
 The VGA core is drawn (`layout/gibat_vga.tcl`, Magic, from the kit's device
 generators): 35 half units at 4 um pitch, the bias block's replica half in the
@@ -75,8 +75,9 @@ and no logic fault.
 **Band select.** Three binary bits of switched MIM pairs sit across the tank
 (`gibat_out`): each bit is a MIM from op, an nfet switch and a MIM to on, so the
 switch sees the differential swing halved, and its plates are fed through 100 kohm
-from vss when on and from vlo when off, which keeps an off switch's gate-drain
-voltage under the kit's rating at full tank swing and its junctions reversed. A set
+from vss when on and from vpl when off (about 0.9 V, a node of its own in
+gibat_bias), which keeps an off switch's junctions reversed and its gate-drain
+voltage under the kit's rating at full tank swing. A set
 bit adds capacitance; code 0 tunes highest and code 7 lowest, 2.0 to 2.7 % a code,
 and code 4 (b2 b1 b0 = 1 0 0) centres the tank on 2.4 GHz at tt. Every locked row is
 judged at code 4. The MIM's high corner and the slow devices tune the tank about 6 %
@@ -144,7 +145,7 @@ makes the same block runs (the core at codes 1 and 15 only) and gives row
 `model_iip3`, the IIP3 of (1, 15) from tones at 2.400 and 2.410 GHz of -25 dBm each,
 by DFT of the settled output over one beat period, and row `model_gain_maxin`, the
 gain of (0, 1), (0, 15) and (1, 1) at each range's largest operating input:
-+0.89 dBm in the high range and +9.05 dBm in the low, the least of bench stress's
++0.90 dBm in the high range and +9.05 dBm in the low, the least of bench stress's
 corners (`doc/stress.md`; one constant in `benches/model.py`). The small-signal bench stands apart so that
 planted fault 1 reruns only it; the check runs benches model_p1db and model_drive at
 tt, and `make records` at every corner. Each log says what each parameter is and
@@ -234,9 +235,9 @@ capacitance only):
 
 | record | figure | tt | worst |
 |---|---|---|---|
-| doc/stress.md (`make stress`, commit fdfdd92) | largest operating input, high range (dBm) | +2.67 | +0.89 (ss_cold) |
+| doc/stress.md (`make stress`, commit 1828278) | largest operating input, high range (dBm) | +2.66 | +0.90 (ss_cold) |
 | | largest operating input, low range (dBm) | +9.77 | +9.05 (ss_hot) |
-| | absolute maximum input, high range (dBm) | +2.67 | +2.67 (tt) |
+| | absolute maximum input, high range (dBm) | +2.66 | +2.66 (tt) |
 | | absolute maximum input, low range (dBm) | +12.58 | +12.58 (tt) |
 | doc/switching.md (`make switching`, commit 66d93fe) | range 0 to 1 at code 15 (ns) | 19.6 | 44.2 (sf_cold_lo_rchi) |
 | | range 1 to 0 at code 15 (ns) | 25.0 | 48.8 (sf_cold_lo_rchi) |

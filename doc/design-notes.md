@@ -520,7 +520,8 @@ test deck, run while the block was designed and not kept in the project.
     tt. Final: vpl, a node of its own in gibat_bias (one pg finger, 7 uA, into a
     diode-connected nfet at L = 2, 0.8 pF; 0.92 V at tt; pulled to vss in
     power-down). At L = 4 the diode gave 1.07 V, which took the gate-drain margin.
-    Bench stress on vpl: the table in doc/stress.md. Not tried: two switches in series
+    Bench stress on vpl (commit 1828278, doc/stress.md): +2.66 dBm at tt, +0.90 at
+    ss_cold, +2.58 at ss_hot, set as on vbsf; the low range +9.05 dBm worst. Not tried: two switches in series
     a bit (each sees half the swing, about +0.6 dB, for four times the switch area) and
     on plates above vss (a higher on resistance). The same runs found the long holds
     of bench switching 0.12 to 0.15 dB under their ac gain at ss_cold at the end of

@@ -18,11 +18,11 @@ Ratings and their sources: doc/design-notes.md, section "Stress bench".
 
 | run | corner | source | largest operating input, high range (dBm) | absolute maximum, high range (dBm) | largest operating input, low range (dBm) | absolute maximum, low range (dBm) |
 |---|---|---|---|---|---|---|
-| bench stress, commit fdfdd92 | tt | extracted core | 2.67 | 2.67 | 9.77 | 12.58 |
-| bench stress, commit fdfdd92 | ss_cold | extracted core | 0.89 | 3.56 | 9.20 | 13.80 |
-| bench stress, commit fdfdd92 | ss_hot | extracted core | 2.58 | 7.03 | 9.05 | 13.98 |
+| bench stress, commit 1828278 | tt | extracted core | 2.66 | 2.66 | 9.77 | 12.58 |
+| bench stress, commit 1828278 | ss_cold | extracted core | 0.90 | 3.87 | 9.20 | 13.88 |
+| bench stress, commit 1828278 | ss_hot | extracted core | 2.58 | 5.81 | 9.05 | 13.75 |
 
-Least over the corners run: maxin_high 0.89 dBm (ss_cold); absmax_high 2.67 dBm (tt); maxin_low 9.05 dBm (ss_hot); absmax_low 12.58 dBm (tt).
+Least over the corners run: maxin_high 0.90 dBm (ss_cold); absmax_high 2.66 dBm (tt); maxin_low 9.05 dBm (ss_hot); absmax_low 12.58 dBm (tt).
 
 What sets each figure (the device as the netlist names it; the core's inner
 nets are named by extraction):
@@ -34,23 +34,23 @@ nets are named by extraction):
 | tt | maxin_low | (0, 15) | xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0) | 0.3 |
 | tt | absmax_low | (0, 15) | xdut.xout.xb2.xms gate to source (nfet_01v8 d=xdut.xout.xb2.xa g=xdut.xout.xb2.g s=xdut.xout.xb2.xb b=0) | 1.95 |
 | ss_cold | maxin_high | (1, 15) | xdut.xout.xb2.xms source junction (nfet_01v8 d=xdut.xout.xb2.xa g=xdut.xout.xb2.g s=xdut.xout.xb2.xb b=0) | 0.3 |
-| ss_cold | absmax_high | (1, 15) | xdut.xout.xb1.xms gate to drain (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0) | 1.95 |
+| ss_cold | absmax_high | (1, 15) | xdut.xvga.x154 drain to source (nfet_01v8 d=xdut.xvga.xu0a_xn g=xdut.xvga.s0 s=xdut.on b=xdut.vss_vga) | 1.95 |
 | ss_cold | maxin_low | (0, 15) | xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0) | 0.3 |
-| ss_cold | absmax_low | (0, 15) | xdut.xout.xb1.xms gate to drain (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0) | 1.95 |
+| ss_cold | absmax_low | (0, 15) | xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0) | 0.729 |
 | ss_hot | maxin_high | (1, 15) | xdut.xout.xb2.xms source junction (nfet_01v8 d=xdut.xout.xb2.xa g=xdut.xout.xb2.g s=xdut.xout.xb2.xb b=0) | 0.3 |
 | ss_hot | absmax_high | (1, 15) | xdut.xout.xb1.xms gate to drain (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0) | 1.95 |
 | ss_hot | maxin_low | (0, 15) | xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0) | 0.3 |
-| ss_hot | absmax_low | (0, 15) | xdut.xvga.x154 drain to source (nfet_01v8 d=xdut.xvga.xu0a_xn g=xdut.xvga.s0 s=xdut.on b=xdut.vss_vga) | 1.95 |
+| ss_hot | absmax_low | (0, 15) | xdut.xout.xb1.xms gate to drain (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0) | 1.95 |
 
 Largest quantity of each kind at the largest operating input (V):
 
 | corner | range | junction forward | junction reverse | gate to source | gate to drain | drain to source | across a MIM |
 |---|---|---|---|---|---|---|---|
-| tt | high | 0.256 | 2.689 | 1.943 | 1.944 | 1.951 | 2.838 |
+| tt | high | 0.237 | 2.688 | 1.943 | 1.944 | 1.951 | 2.837 |
 | tt | low | 0.301 | 2.431 | 1.912 | 1.914 | 1.876 | 2.543 |
 | ss_cold | high | 0.301 | 2.560 | 1.810 | 1.810 | 1.753 | 2.408 |
 | ss_cold | low | 0.301 | 2.329 | 1.748 | 1.748 | 1.712 | 2.222 |
-| ss_hot | high | 0.301 | 2.597 | 1.813 | 1.813 | 1.749 | 2.482 |
+| ss_hot | high | 0.301 | 2.597 | 1.813 | 1.814 | 1.749 | 2.482 |
 | ss_hot | low | 0.301 | 2.293 | 1.721 | 1.721 | 1.681 | 2.229 |
 
 Where each of those lies:
@@ -84,7 +84,7 @@ Where each of those lies:
 | ss_hot | high | junction forward | xdut.xout.xb2.xms source junction (nfet_01v8 d=xdut.xout.xb2.xa g=xdut.xout.xb2.g s=xdut.xout.xb2.xb b=0) |
 | ss_hot | high | junction reverse | xdut.xvga.x115 source junction (nfet_01v8 d=xdut.xvga.net_18_575_2_2 g=xdut.xvga.s2 s=xdut.on b=xdut.vss_vga) |
 | ss_hot | high | gate to source | xdut.xout.xb2.xms gate to source (nfet_01v8 d=xdut.xout.xb2.xa g=xdut.xout.xb2.g s=xdut.xout.xb2.xb b=0) |
-| ss_hot | high | gate to drain | xdut.xout.xb2.xms gate to drain (nfet_01v8 d=xdut.xout.xb2.xa g=xdut.xout.xb2.g s=xdut.xout.xb2.xb b=0) |
+| ss_hot | high | gate to drain | xdut.xout.xb1.xms gate to drain (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0) |
 | ss_hot | high | drain to source | xdut.xvga.x154 drain to source (nfet_01v8 d=xdut.xvga.xu0a_xn g=xdut.xvga.s0 s=xdut.on b=xdut.vss_vga) |
 | ss_hot | high | across a MIM | xdut.xout.xb2.xcb across (cap_mim_m3_1 xdut.on xdut.xout.xb2.xb) |
 | ss_hot | low | junction forward | xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0) |
@@ -113,7 +113,7 @@ pfet's source or drain junction first passes 0.1 V:
 
 | corner | range | level (dBm) | device |
 |---|---|---|---|
-| tt | high | 1.77 | state (1, 15), xdut.xout.xb2.xi2p drain junction (pfet_01v8 d=xdut.xout.xb2.g g=xdut.xout.xb2.bn s=vdd b=vdd) passes the kit's 0.1 V for pfet_01v8 |
+| tt | high | 1.76 | state (1, 15), xdut.xout.xb2.xi2p drain junction (pfet_01v8 d=xdut.xout.xb2.g g=xdut.xout.xb2.bn s=vdd b=vdd) passes the kit's 0.1 V for pfet_01v8 |
 | tt | low | 11.69 | state (0, 15), xdut.xout.xb2.xi2p drain junction (pfet_01v8 d=xdut.xout.xb2.g g=xdut.xout.xb2.bn s=vdd b=vdd) passes the kit's 0.1 V for pfet_01v8 |
 | ss_cold | high | -0.50 | state (1, 15), xdut.xout.xb2.xi2p drain junction (pfet_01v8 d=xdut.xout.xb2.g g=xdut.xout.xb2.bn s=vdd b=vdd) passes the kit's 0.1 V for pfet_01v8 |
 | ss_cold | low | 9.66 | state (0, 15), xdut.xout.xb2.xi2p drain junction (pfet_01v8 d=xdut.xout.xb2.g g=xdut.xout.xb2.bn s=vdd b=vdd) passes the kit's 0.1 V for pfet_01v8 |
@@ -124,8 +124,8 @@ Each state's own crossings (fine: refined with its own fine staircase;
 coarse: 4 dB staircase only, more than 1 dB above its range's lowest):
 
 - tt:
-  - state (1, 15) maxin 2.67 dBm (fine): xdut.xout.xb1.xms drain to source (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0)
-  - state (1, 15) absmax 2.67 dBm (fine): xdut.xout.xb1.xms drain to source (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0)
+  - state (1, 15) maxin 2.66 dBm (fine): xdut.xout.xb1.xms drain to source (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0)
+  - state (1, 15) absmax 2.66 dBm (fine): xdut.xout.xb1.xms drain to source (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0)
   - state (1, 1) maxin 9.65 dBm (coarse): xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0)
   - state (1, 1) absmax: over no limit up to 10 dBm
   - state (0, 15) maxin 9.77 dBm (fine): xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0)
@@ -133,21 +133,21 @@ coarse: 4 dB staircase only, more than 1 dB above its range's lowest):
   - state (0, 1) maxin 9.78 dBm (fine): xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0)
   - state (0, 1) absmax 14.55 dBm (fine): xdut.xatt.xmbn source junction (nfet_01v8 d=xdut.an g=xdut.xatt.gbnx s=inn b=0)
 - ss_cold:
-  - state (1, 15) maxin 0.89 dBm (fine): xdut.xout.xb2.xms source junction (nfet_01v8 d=xdut.xout.xb2.xa g=xdut.xout.xb2.g s=xdut.xout.xb2.xb b=0)
-  - state (1, 15) absmax 3.56 dBm (fine): xdut.xout.xb1.xms gate to drain (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0)
+  - state (1, 15) maxin 0.90 dBm (fine): xdut.xout.xb2.xms source junction (nfet_01v8 d=xdut.xout.xb2.xa g=xdut.xout.xb2.g s=xdut.xout.xb2.xb b=0)
+  - state (1, 15) absmax 3.87 dBm (fine): xdut.xvga.x154 drain to source (nfet_01v8 d=xdut.xvga.xu0a_xn g=xdut.xvga.s0 s=xdut.on b=xdut.vss_vga)
   - state (1, 1) maxin 9.12 dBm (coarse): xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0)
   - state (1, 1) absmax: over no limit up to 10 dBm
   - state (0, 15) maxin 9.20 dBm (fine): xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0)
-  - state (0, 15) absmax 13.80 dBm (fine): xdut.xout.xb1.xms gate to drain (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0)
+  - state (0, 15) absmax 13.88 dBm (fine): xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0)
   - state (0, 1) maxin 9.21 dBm (fine): xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0)
   - state (0, 1) absmax 13.90 dBm (fine): xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0)
 - ss_hot:
   - state (1, 15) maxin 2.58 dBm (fine): xdut.xout.xb2.xms source junction (nfet_01v8 d=xdut.xout.xb2.xa g=xdut.xout.xb2.g s=xdut.xout.xb2.xb b=0)
-  - state (1, 15) absmax 7.03 dBm (fine): xdut.xout.xb1.xms gate to drain (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0)
+  - state (1, 15) absmax 5.81 dBm (fine): xdut.xout.xb1.xms gate to drain (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0)
   - state (1, 1) maxin 9.00 dBm (coarse): xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0)
   - state (1, 1) absmax: over no limit up to 10 dBm
   - state (0, 15) maxin 9.05 dBm (fine): xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0)
-  - state (0, 15) absmax 13.98 dBm (fine): xdut.xvga.x154 drain to source (nfet_01v8 d=xdut.xvga.xu0a_xn g=xdut.xvga.s0 s=xdut.on b=xdut.vss_vga)
+  - state (0, 15) absmax 13.75 dBm (fine): xdut.xout.xb1.xms gate to drain (nfet_01v8 d=xdut.xout.xb1.xa g=xdut.xout.xb1.g s=xdut.xout.xb1.xb b=0)
   - state (0, 1) maxin 9.06 dBm (fine): xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0)
   - state (0, 1) absmax 15.29 dBm (fine): xdut.xatt.xmbp source junction (nfet_01v8 d=xdut.ap g=xdut.xatt.gbpx s=inp b=0)
 
@@ -157,9 +157,9 @@ level of the coarse one (history), the ratings applied, and the cost.
 
 | corner | halves agree within (dB) | history (mV) | run |
 |---|---|---|---|
-| tt | 0.021 | 2.7 | corner tt, vdd 1.8 V, 27 C; commit fdfdd92; the core extracted, drawn; 410 kit devices, 2284 quantities, 108 nodes; ngspice CPU 451 s |
-| ss_cold | 0.004 | 0.9 | corner ss_cold, vdd 1.62 V, -40 C; commit fdfdd92; the core extracted, drawn; 410 kit devices, 2284 quantities, 108 nodes; ngspice CPU 480 s |
-| ss_hot | 0.029 | 1.8 | corner ss_hot, vdd 1.62 V, 85 C; commit fdfdd92; the core extracted, drawn; 410 kit devices, 2284 quantities, 108 nodes; ngspice CPU 475 s |
+| tt | 0.021 | 2.9 | corner tt, vdd 1.8 V, 27 C; commit 1828278; the core extracted, drawn; 414 kit devices, 2302 quantities, 109 nodes; ngspice CPU 350 s |
+| ss_cold | 0.005 | 0.9 | corner ss_cold, vdd 1.62 V, -40 C; commit 1828278; the core extracted, drawn; 414 kit devices, 2302 quantities, 109 nodes; ngspice CPU 385 s |
+| ss_hot | 0.020 | 1.8 | corner ss_hot, vdd 1.62 V, 85 C; commit 1828278; the core extracted, drawn; 414 kit devices, 2302 quantities, 109 nodes; ngspice CPU 344 s |
 
 Ratings applied:
 
