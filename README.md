@@ -46,7 +46,7 @@ Pins of `gibat` (`spice/gibat.spice`), and the ports of its blocks:
 | `gibat_vga` | `ap an op on g3 g2 g1 g0 vbn vlo rd vdd vss` | `op on` steering outputs into the tank (DC at vdd); `vbn` gm gate bias; `vlo` the steering drivers' low rail; `rd` the drain of the bias block's replica half, drawn in the array |
 | `gibat_out` | `op on b2 b1 b0 vpl vdd vss` | tank nodes; inductor centre tap at vdd; the band code's switched MIM pairs, their plates biased from `vpl` when off |
 | `gibat_sf` | `op on outp outn vbsf en vdd vss` | gates on the tank, sources to the mixer; `vbsf` sets the sinks |
-| `gibat_bias` | `vbn vbsf vatt vlo vpl rd en vdd vss` | at tt: vbn 0.81 V, vbsf 0.90 V, vatt 0.35 V, vlo 0.45 V; no DC load on any; `rd` held at 1.36 V, where the replica's 136 uA comes in; 0.39 mA besides |
+| `gibat_bias` | `vbn vbsf vatt vlo vpl rd en vdd vss` | at tt: vbn 0.81 V, vbsf 0.90 V, vatt 0.35 V, vlo 0.45 V, vpl 0.92 V; no DC load on any; with `en` low every current stops and each node goes to its off rail; `rd` held at 1.36 V, where the replica's 136 uA comes in; 0.39 mA besides |
 
 The VGA core is drawn (`layout/gibat_vga.tcl`, Magic, from the kit's device
 generators): 35 half units at 4 um pitch, the bias block's replica half in the
@@ -92,8 +92,8 @@ the bank costs 0.26 dB of gain at code 4 (design note 86).
 start-up, the replica loop, the flat branch, the vatt and vlo followers, and with
 vbn and vbsf at vss the gm units and the followers' sinks. Every bias node is pulled
 to its off rail (pg, vb, pc and the clamp's hold node to vdd; ng, vbn, vbsf, vatt,
-vlo and the branches' inner nodes to vss), the outputs sit at vdd through two small
-pfets and the input pins' DC at vss. On en's rising edge the start-up kicks the
+vlo, vpl and the branches' inner nodes to vss), the outputs sit at vdd
+through two small pfets and the input pins' DC at vss. On en's rising edge the start-up kicks the
 core, the flat branch and the followers follow, and the clamp releases vbn once the
 flat branch runs, as at power-up. The wake-up's length is set by the gm gates'
 10 kohm feeds and 3.2 pF coupling MIMs inside the drawn core. An input coupling
