@@ -329,11 +329,13 @@ def summarise(cfg: Config, values: Dict[str, List[Value]], no_model: bool) -> Li
     order: List[str] = []
     for s in cfg.specs:
         kind = "stretch" if s.get("stretch") else "samples" if s.get("samples") else "main"
-        g = groups.setdefault(s["figure"], {})
+        # a row held at fewer corners (a tighter limit at tt) is a line of its own
+        key = s["figure"] + ("@" + ",".join(s["corners"]) if s.get("corners") else "")
+        g = groups.setdefault(key, {})
         if not g:
-            order.append(s["figure"])
+            order.append(key)
         if kind in g:
-            raise DatasheetError(f"{cfg.name}: two {kind} rows for {s['figure']}")
+            raise DatasheetError(f"{cfg.name}: two {kind} rows for {key}")
         g[kind] = s
     out = []
     corners = cfg.corner_names()
