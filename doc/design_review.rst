@@ -105,9 +105,12 @@ commit 30eff68 (2026-12-21) or the record they come from.
    * - H3
      - gain at 2.6 GHz at the slow corners: 4.44 dB at ss_hot
      - minor
-     - tank centred between the slow corners and the low-capacitance crossings;
-       a wider band would cost the slow corners' peak gain (design note 24)
-     - ac prints ``gain_band_min_db`` (unlocked): 4.96 dB worst, ss_hot
+     - a three-bit band select of switched MIM pairs on the tank (pins b2..b0; code 4
+       centres 2.4 GHz at tt; design notes 86 to 89, 102, 103); bench trim picks the
+       code of most gain for each frequency and corner
+     - rows band_gain_min (>= 6 dB; stretch 7), band_phase_rms and stability_band
+       at every corner: 7.79 dB least (ss_hot, 2.2 GHz), 1.65 deg, 0.009 mV (CI check
+       of commit 3406ab0). Met
    * - H4
      - XPBG 42 mV above saturation at ss_cold, XNPC in triode at ss_hot
      - serious

@@ -101,7 +101,23 @@ capacitor C recharges the pins' DC through 100 ohm at every wake-up: bench wake
 couples through 5 pF a side (an on-chip coupling from an LNA), and a larger external
 C adds about 5 x 100 ohm x C (0.5 us for 1 nF; design note 92).
 
-MODES_TABLE
+| mode figure | limit | tt | worst corner |
+|---|---|---|---|
+| model agreement at band code 3 (dB), project row | <= 0.5 | 0.0724 | 0.10 (ss_hot) |
+| least gain over 2.2 to 2.6 GHz at the best band code (dB), project row | >= 6 (stretch 7) | 9.24 | 7.79 (ss_hot) |
+| RMS phase error at each chosen band code (deg), project row | <= 4 | 1.26 | 1.65 (ss_hot) |
+| stability at the band codes, rest-window peak (mV), project row | <= 1 | 0.00809 | 0.00893 (ff_hot) |
+| supply current, enable low (uA), project row | <= 1 at tt | 0.0148 | (tt only) |
+| supply current, enable low, every corner (uA), project row | <= 10 | 0.0148 | 1.21 (ff_hot) |
+| wake-up (us), project row | <= 2 | 0.38 | 0.54 (ss_cold) |
+| bias loop overshoot on wake-up (%), project row | <= 10 | 0.51 | 4.33 (ff_cold) |
+| power-down entry (us), project row | <= 1 | 0.06 | 0.07 (ss_hot) |
+| band codes for 2.2 / 2.3 / 2.4 / 2.5 / 2.6 GHz (bench trim) | | 7 5 3 2 0 | ss: 5 3 1 0 0; ff: 7 7 6 4 3 (ff_cold), 7 7 6 4 2 (ff_hot) |
+
+All from the CI check of commit 3406ab0 (extracted core, capacitance only; the other
+blocks as schematics). The power-down current is read 1 us after en falls (14.8 nA at
+tt, 1.21 uA at ff_hot); the wake-up runs from en's edge with the supply up, under a
+-25 dBm tone; the entry's output glitch is printed in the datasheet.
 
 ## Model
 
@@ -171,52 +187,62 @@ Every channel row runs on the extracted core (Magic, capacitance only) with the
 other four blocks as schematics; the rows of `signoff/gibat_vga.toml` run on the core
 extracted with resistance in the channel's circuit; the model rows compare the model
 with the channel. Every figure in this table is from one run: the CI check (`.ci/run`
-on a clean clone of commit 30eff68, 2026-12-21, exit 0, 1347 s for `make test` and
-1380 s in all on 8 cores): five corners and 30 fixed-seed mismatch samples at tt. Its
-tables are `build/signoff/gibat/spec/table.md` and `values.csv`. signoff's row lines
-read "on the schematic" in a configuration of kind models even where a cell is
-extracted; its notes list the blocks that were simulated from the schematic, and
-gibat_vga is not among them.
+on a clean clone of commit 3406ab0, 2026-12-21, exit 0, 1874 s for `make test` and
+31 min 52 s in all on 8 cores, over the 30 minutes it must keep: see below): five
+corners and 30 fixed-seed mismatch samples at tt, the mode pins at band code 4 and
+enabled except in benches trim and wake. Its tables are `build/signoff/gibat/spec/table.md` and `values.csv`.
+signoff's row lines read "on the schematic" in a configuration of kind models even
+where a cell is extracted; its notes list the blocks that were simulated from the
+schematic, and gibat_vga is not among them.
 
-| row | limit | tt | worst corner | source |
-|---|---|---|---|---|
-| maximum gain, high range (dB) | >= 6 | 10.37 | 8.13 (ss_hot) | extracted core |
-| span (dB) | >= 20 | 24.56 | 24.19 (ss_hot); 24.00 (mismatch) | extracted core |
-| largest step (dB) | <= 3 | 1.57 | 1.92 (ss_hot); 2.00 (mismatch) | extracted core |
-| RMS phase error, from the pins (deg) | <= 4 (stretch 2) | 1.05 | 1.23 (ff_hot); 1.19 (mismatch) | extracted core |
-| RMS phase error, from the source EMF (deg), project row | <= 4 | 1.10 | 1.38 (ff_hot); 1.18 (mismatch) | extracted core |
-| input 1-dB compression (dBm) | >= -15 | -9.59 | -9.87 (ss_hot) | extracted core |
-| noise figure (dB) | <= 13 (stretch 9) | 10.54 | 11.81 (ss_hot) | extracted core |
-| supply current (mA) | <= 11 at tt | 9.81 | (tt only) | extracted core |
-| function, all 32 states (dB) | <= 0.5 at tt | 0.034 | (tt only) | extracted core |
-| function, 8 states (dB) | <= 0.5 | 0.019 | 0.059 (ss_hot) | extracted core |
-| stability, rest-window peak (mV) | <= 1 | 0.0038 | 0.0056 (ff_cold) | extracted core |
-| start-up (us) | <= 5 | 1.05 | 1.36 (ss_cold) | extracted core |
-| bias loop overshoot (%) | <= 10 | 0.001 | 0.71 (ff_cold) | extracted core |
-| gain law, codes 2..15 (dB), project row | <= 1 | 0.20 | 0.23 (ss_hot) | extracted core |
-| vbn loop phase margin (deg), project row | >= 60 | 93.3 | 92.6 (ff_hot) | extracted core (bias block and core, loop broken in the rd wire) |
-| model agreement, 32 states at 2.4 GHz (dB) | <= 0.5 | 0.004 | 0.013 (ff_hot) | model against the extracted channel |
-| model agreement at 2.2 and 2.6 GHz (dB), project row | <= 0.5 | 0.067 | 0.098 (ss_hot) | model against the extracted channel |
-| model IP1dB gap, (1, 15), (1, 8), (1, 1), (0, 15) (dB), project row, tt in the check | <= 1 | 0.73 | **1.01 (ss_cold), missed, in `make records`** | model against the extracted channel |
-| model IIP3 gap, (1, 15) (dB), project row, tt in the check | <= 1 | 0.51 | 0.97 (ff_cold), in `make records` | model against the extracted channel |
-| model gain gap at the largest operating input (dB), project row, tt in the check | <= 1 | 0.14 | 0.89 (ss_hot), in `make records` | model against the extracted channel |
-| core phase RMS, codes 2..15 (deg), `gibat_vga.toml` | <= 4 | 1.51 | 1.77 (ff_hot) | extracted core alone, with resistance |
-| unit current against the replica (%), `gibat_vga.toml`, project row | <= 3 | 1.42 | 2.09 (ff_hot) | extracted core alone, with resistance |
-| maximum gain, high range (dB), `gibat_vga.toml`, project row | >= 6 | 9.89 | 7.69 (ss_hot) | channel, core extracted with resistance |
-| noise figure (dB), `gibat_vga.toml`, project row | <= 13 | 11.57 | 12.66 (ss_hot) | channel, core extracted with resistance |
-
-The worst-corner figures marked "in `make records`" are from `make records` on commit
-a3acd19 (its benches; doc/records.md written on 077cd2d, the same circuit), not from
-the CI run, which judges those three rows at tt.
+| row | limit | tt | worst corner |
+|---|---|---|---|
+| maximum gain, high range (dB) | >= 6 | 10.05 | 7.25 (ss_hot) |
+| span (dB) | >= 20 | 24.54 | 24.20 (ss_hot); 23.98 (mismatch) |
+| largest step (dB) | <= 3 | 1.57 | 1.92 (ss_hot); 2.01 (mismatch) |
+| RMS phase error, from the pins (deg) | <= 4 (stretch 2) | 0.95 | 1.19 (ff_hot); 1.11 (mismatch) |
+| RMS phase error, from the source EMF (deg), project row | <= 4 | 1.00 | 1.33 (ff_hot); 1.10 (mismatch) |
+| input 1-dB compression (dBm) | >= -15 | -9.51 | -9.51 (tt) |
+| noise figure (dB) | <= 13 (stretch 9) | 10.57 | 11.90 (ss_hot) |
+| supply current (mA) | <= 11 at tt | 9.83 | (tt only) |
+| function, all 32 states (dB) | <= 0.5 at tt | 0.0295 | (tt only) |
+| function, 8 states (dB) | <= 0.5 | 0.0243 | 0.16 (ss_hot) |
+| stability, rest-window peak (mV) | <= 1 | 0.00347 | 0.00571 (ff_cold) |
+| start-up (us) | <= 5 | 1.12 | 1.37 (ss_cold) |
+| bias loop overshoot (%) | <= 10 | 0.00354 | 2.82 (ss_cold) |
+| gain law, codes 2..15 (dB), project row | <= 1 | 0.22 | 0.22 (tt) |
+| vbn loop phase margin (deg), project row | >= 60 | 93.31 | 92.63 (ff_hot) |
+| model agreement, 32 states at 2.4 GHz (dB) | <= 0.5 | 0.00389 | 0.0129 (ff_hot) |
+| model agreement at 2.2 and 2.6 GHz (dB), project row | <= 0.5 | 0.0681 | 0.0985 (ss_hot) |
+| model agreement at band code 3 (dB), project row | <= 0.5 | 0.0724 | 0.10 (ss_hot) |
+| model IP1dB gap (dB), project row, tt | <= 1 at tt | 0.91 | (tt only) |
+| model IIP3 gap, (1, 15) (dB), project row, tt | <= 1 at tt | 0.81 | (tt only) |
+| model gain gap at the largest operating input (dB), project row, tt | <= 1 at tt | 0.24 | (tt only) |
+| least gain over 2.2 to 2.6 GHz at the best band code (dB), project row | >= 6 (stretch 7) | 9.24 | 7.79 (ss_hot) |
+| RMS phase error at each chosen band code (deg), project row | <= 4 | 1.26 | 1.65 (ss_hot) |
+| stability at the band codes, rest-window peak (mV), project row | <= 1 | 0.00809 | 0.00893 (ff_hot) |
+| supply current, enable low (uA), project row | <= 1 at tt | 0.0148 | (tt only) |
+| supply current, enable low, every corner (uA), project row | <= 10 | 0.0148 | 1.21 (ff_hot) |
+| wake-up (us), project row | <= 2 | 0.38 | 0.54 (ss_cold) |
+| bias loop overshoot on wake-up (%), project row | <= 10 | 0.51 | 4.33 (ff_cold) |
+| power-down entry (us), project row | <= 1 | 0.06 | 0.07 (ss_hot) |
+| core phase RMS, codes 2..15 (deg), `gibat_vga.toml` | <= 4 | 1.40 | 1.73 (ff_hot) |
+| unit current against the replica (%), `gibat_vga.toml`, project row | <= 3 | 1.42 | 2.09 (ff_hot) |
+| maximum gain, high range (dB), `gibat_vga.toml`, project row | >= 6 | 9.57 | 6.81 (ss_hot) |
+| noise figure (dB), `gibat_vga.toml`, project row | <= 13 | 11.60 | 12.74 (ss_hot) |
 
 Both configurations end **SIGNOFF PASS**: every row of the check met at every corner
-it runs at, the three planted circuit faults caught (with g1 and g2 crossed the model
-row fails), DRC zero and LVS match on the core, the planted layout fault caught.
-`signoff/pending` is empty. One project row misses outside the check: model_ip1db at
-ss_cold reads 1.01 dB in `make records` (state (1, 8); 0.96 dB before the replica was
-drawn), after three recorded attempts (doc/design-notes.md, entries 69, 81, 82 and
-85); the check holds it at tt. The stretch noise figure (9 dB) is missed at every
-corner (9.22 to 11.81 dB); the stretch phase row is met.
+it runs at, the three planted circuit faults caught, DRC zero and LVS match on the
+core, the planted layout fault caught. `signoff/pending` holds one item: the check's
+time. The CI check took 31 min 52 s on an otherwise idle 8-core machine, over its 30
+minutes; the modes' benches (trim, wake, func's band rests) added about 40 CPU minutes
+and the cuts that keep every figure took back about 15 (doc/design-notes.md, entries
+100 and 104). The stretch noise figure (9 dB) is missed at every corner; the stretch
+phase row and the band's 7 dB goal are met. Rows model_ip1db, model_iip3 and
+model_gain_maxin are judged at tt in the check; `make records` runs them at every
+corner, and its last run (doc/records.md, commit ffe3744, before the power-down and
+the bank's final plate bias) read model_ip1db 1.19 dB at ss_cold and model_iip3 1.17
+dB at ff_cold, over their 1 dB; the records were not rerun on the final circuit.
 
 The rows of `signoff/gibat_vga.toml` run on the core extracted with resistance, and
 those figures are conservative: Magic's resistance extraction adds each finger's
@@ -252,12 +278,10 @@ range the bypass switches' junctions at the pins go 0.3 V forward first. A switc
 edge until the gain stays within 0.1 dB of its ac value under a -25 dBm tone; a dummy
 switch on vatt takes back the range switches' channel charge (entry 55).
 
-Unlocked figures of the CI run: the least maximum-state gain over 2.2 to 2.6 GHz is
-8.12 dB at tt and 5.27 dB at ss_hot (5.61 at ss_cold), so the slow corners fall under
-6 dB at the band's top edge; the attenuator's low range sits within -1.30 to +1.06
-deg of bypass; S11 is -10.55 dB or better in every state; the low range compresses
-at +0.89 to +3.66 dBm; the followers draw 2.20 to 3.14 mA each. The CPU
-each bench took in the CI run is in doc/design-notes.md, entry 84.
+Unlocked figures of the CI run (the band edges at the nominal code, the attenuator's
+low range against bypass, S11, the low range's compression, the followers' current)
+are in the datasheet, each with its corner. The CPU each bench took is in
+doc/design-notes.md, entries 84 and 104.
 
 ## Tools the project needs
 

@@ -776,6 +776,20 @@ How the command benches work:
     project's rows: bench wake's runs are the longest (4.5 to 5 CPU minutes at the
     slow corners on an idle machine).
 
+104. **The check over its 30 minutes with the modes' benches** (`.ci/run` on clean
+    clones, 2026-12-21, otherwise idle 8-core machine: 33 min 16 s on 8869bf3, whose
+    datasheet step then failed on two rows of one figure, and 31 min 52 s on 3406ab0,
+    exit 0, both configurations SIGNOFF PASS). The spec phase took 1490 s and the
+    faults 369 s (fault 1 reruns bench model at five corners, two runs at a time). Each
+    bench's seconds in the run of 8869bf3, summed over its runs (run folders' file
+    times, up to 18 runs sharing the 8 cores): ac 2544 (35 runs), wake 2335, p1db 1786,
+    func 1730, trim 966, model 746, model_p1db 557, model_drive 421, func_all 409,
+    powerup 119, bias_loop and noise 47; 11660 s in all, 1458 s on 8 cores. Cuts that
+    keep every figure are in entry 100. Next, not yet made: the low range's staircases
+    of bench p1db at tt only (no row reads them; about 800 s), bench wake's awake and
+    asleep spans cut to what its rows read, shorter rest windows in bench func, and the
+    faults' runs at more than two a time.
+
 ## Model (model/gibat.va, bench model)
 
 39. **The model's transient stopped at its first step** ("timestep too small" on
