@@ -3,6 +3,8 @@ GIBAT ac: all 32 states, 2.2 to 2.6 GHz
 .include benches/fixture.inc
 .include benches/modes.inc
 Vdd  vdd  0 {vdd}
+* KLU: a third less CPU at the slow corners (design note 105)
+.options klu
 Vs   ep   en dc 0 ac 1
 Vrng prng 0 {vdd}
 Vg3  pg3  0 {vdd}

@@ -75,7 +75,7 @@ def pwl(points):
 
 
 def ac_deck(states):
-    lines = ["GIBAT func: ac reference of every state"] + ngspice.deck_head(ROOT) + [
+    lines = ["GIBAT func: ac reference of every state"] + ngspice.deck_head(ROOT, klu=True) + [
         "Vs ep en dc 0 ac 1",
         ".param p_rng=1 p_g3=1 p_g2=1 p_g1=1 p_g0=1"]
     lines += [f"V{p} p{p} 0 {{vdd*p_{p}}}" for p in PINS]

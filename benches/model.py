@@ -49,13 +49,15 @@ def run_dir():
     return d
 
 
-def blocks_head():
-    """Corner models and the five blocks, as this corner's netlist has them."""
+def blocks_head(klu=False):
+    """Corner models and the five blocks, as this corner's netlist has them; with klu,
+    the op and ac decks' solver."""
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError as exc:
         raise m.MeasureError(f"not run by signoff: {exc.args[0]} is not set") from None
-    return [f".include {header}", f".include {netlist}", "Vdd vdd 0 {vdd}"]
+    return [f".include {header}", f".include {netlist}", "Vdd vdd 0 {vdd}"] + (
+        [ngspice.SOLVER] if klu else [])
 
 
 def osdi():
@@ -181,7 +183,7 @@ def blocks_ac():
         lines += port(t, 1, f"a_{t}", f"b_{t}", 1)
     meters = [f"i(V{n}_{t})" for tags in runs.values() for t in tags for n in (1, 2)]
     meters += [f"i(V1_tank{code})" for code in TANK_CODES]
-    deck = ["GIBAT model: block runs, small signal"] + blocks_head() + lines + [
+    deck = ["GIBAT model: block runs, small signal"] + blocks_head(klu=True) + lines + [
         ".control", "set num_threads=1", "op", "wrdata blocks_op.txt v(c_sf1) v(e_sf1)",
         ac_line(), "wrdata blocks_ac.txt " + " ".join(meters), ".endc", ".end"]
     ngspice.run("blocks_ac.sp", "\n".join(deck) + "\n", timeout_s=1800)
@@ -211,7 +213,7 @@ def core_ac(codes):
         lines += port(t, 1, f"a_{t}", f"b_{t}", int(d == 1))
         lines += port(t, 2, f"c_{t}", f"e_{t}", int(d == 2))
     meters = [f"i(V{n}_{t})" for t in tags for n in (1, 2)]
-    deck = ["GIBAT model: the core at each code, small signal"] + blocks_head() + lines + [
+    deck = ["GIBAT model: the core at each code, small signal"] + blocks_head(klu=True) + lines + [
         ".control", "set num_threads=1",
         "foreach k " + " ".join(str(k) for k in codes),
         "let b3 = floor($k/8)", "let b2 = floor(($k - 8*b3)/4)",
@@ -392,7 +394,7 @@ def states_ac(name, top, pre, band=mf.NOMINAL_BAND, states=STATES):
     rs = " ".join(str(r) for r in sorted({r for r, _ in states}, reverse=True))
     deck = [f"GIBAT model: {name}, {len(states)} states at 2.2, 2.4 and 2.6 GHz, band code {band}"] + top + [
         f".include {ROOT}/benches/fixture.inc", f".include {ROOT}/benches/modes.inc",
-        ".param p_rng=1 p_g3=1 p_g2=1 p_g1=1 p_g0=1",
+        ngspice.SOLVER, ".param p_rng=1 p_g3=1 p_g2=1 p_g1=1 p_g0=1",
         "Vs ep en dc 0 ac 1", "Vrng prng 0 {vdd*p_rng}",
         "Vg3 pg3 0 {vdd*p_g3}", "Vg2 pg2 0 {vdd*p_g2}",
         "Vg1 pg1 0 {vdd*p_g1}", "Vg0 pg0 0 {vdd*p_g0}",

@@ -25,7 +25,7 @@ def pin_levels(state, code):
 def head(title):
     """Source, enable and pins at (1, 15), code 4; control lines then alter the pins'
     DC sources (an op + ac a state, no reset)."""
-    lines = [title] + ngspice.deck_head(ROOT, modes=False) + [
+    lines = [title] + ngspice.deck_head(ROOT, modes=False, klu=True) + [
         "Vs ep en dc 0 ac 1", "Ven pen 0 {vdd}"]
     lines += [f"V{p} p{p} 0 {{vdd*{v}}}" for p, v in pin_levels(m.MAX_STATE, 4).items()]
     return lines + [".control", "set num_threads=1"]

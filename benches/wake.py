@@ -71,7 +71,8 @@ def couple():
 
 
 def ac_deck():
-    lines = ["GIBAT wake: ac reference of (1, 15), enabled"] + ngspice.deck_head(ROOT, modes=False) + [
+    lines = ["GIBAT wake: ac reference of (1, 15), enabled"] + ngspice.deck_head(
+        ROOT, modes=False, klu=True) + [
         "Vs ep en dc 0 ac 1", "Ven pen 0 {vdd}"] + fixed_pins() + [
         ".control", "set num_threads=1"] + couple() + [
         f"ac lin 1 {F0:g} {F0:g}", "wrdata wake_ac.txt v(outp,outn) v(inp,inn)", ".endc", ".end"]

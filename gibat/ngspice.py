@@ -26,14 +26,20 @@ TMAX_FINE = 7.77e-12
 T_START = 2e-9
 T_RAMP = 0.3e-9
 
+# Solver of the decks that run op and ac only: KLU, a third less CPU than Sparse at
+# the slow corners with the same figures. Transients stay on Sparse (bench wake's
+# stopped on KLU) and .noise too (KLU breaks it): design note 105.
+SOLVER = ".options klu"
+
 # Words in an ngspice log that mean the run did not do what it was asked.
 FAILURE_WORDS = ("error", "aborted", "timestep too small", "singular matrix")
 
 
-def deck_head(root: str, modes: bool = True) -> List[str]:
+def deck_head(root: str, modes: bool = True, klu: bool = False) -> List[str]:
     """Lines that bring in the corner's models, the blocks, the top level, the bench
     fixture and the supply; with modes, the mode pins as the locked rows take them
-    (benches/modes.inc), else the bench drives pen and pb2..pb0 itself."""
+    (benches/modes.inc), else the bench drives pen and pb2..pb0 itself; with klu,
+    the op and ac decks' solver."""
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError as exc:
@@ -43,7 +49,7 @@ def deck_head(root: str, modes: bool = True) -> List[str]:
             f".include {root}/spice/gibat.spice",
             f".include {root}/benches/fixture.inc"] + (
             [f".include {root}/benches/modes.inc"] if modes else []) + [
-            "Vdd vdd 0 {vdd}"]
+            "Vdd vdd 0 {vdd}"] + ([SOLVER] if klu else [])
 
 
 def staircase_pwl(amps: Sequence[float], t_start: float, t_level: float,
