@@ -89,6 +89,14 @@ def ac_deck(states):
     return "\n".join(lines) + "\n"
 
 
+def tran_tail(name, t_stop, tmax=TMAX):
+    """The transient, its pins and output written to name.txt."""
+    return [".control", "set num_threads=1",
+            f"tran {DT:g} {t_stop:.6e} 0 {tmax:g}",
+            "linearize v(outp) v(outn) v(inp) v(inn)",
+            f"wrdata {name}.txt v(outp) v(outn) v(inp) v(inn)", ".endc", ".end"]
+
+
 def band_schedule(rest):
     """Band edge, tone burst and rest window of each code, and the end time."""
     plan, t = [], 2 * T_EDGE
@@ -123,11 +131,7 @@ def band_deck(plan, t_stop):
         "Ven pen 0 {vdd}"]
     lines += [f"V{p} p{p} 0 {{vdd}}" for p in PINS]
     lines += [f"V{p} p{p} 0 {pwl(pins[p])}" for p in BAND]
-    lines += [".control", "set num_threads=1",
-              f"tran {DT:g} {t_stop:.6e} 0 {TMAX:g}",
-              "linearize v(outp) v(outn) v(inp) v(inn)",
-              "wrdata band.txt v(outp) v(outn) v(inp) v(inn)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + tran_tail("band", t_stop)) + "\n"
 
 
 def rest_peaks(t, outp, outn, window):
@@ -158,11 +162,7 @@ def walk_deck(plan, t_stop, gated):
         f"Venv env 0 {pwl(env)}",
         f"Bs ep en v = v(env)*sin(2*pi*{F0:g}*time)"]
     lines += [f"V{p} p{p} 0 {pwl(pins[p])}" for p in PINS]
-    lines += [".control", "set num_threads=1",
-              f"tran {DT:g} {t_stop:.6e} 0 {TMAX:g}",
-              "linearize v(outp) v(outn) v(inp) v(inn)",
-              "wrdata walk.txt v(outp) v(outn) v(inp) v(inn)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + tran_tail("walk", t_stop)) + "\n"
 
 
 def hold_deck(name, first, second, hold):
@@ -174,11 +174,7 @@ def hold_deck(name, first, second, hold):
     for p in PINS:
         v0, v1 = ("{vdd}" if lv[p] else "0" for lv in (a_lv, b_lv))
         lines.append(f"V{p} p{p} 0 {pwl([(0.0, v0), (T_CHANGE, v0), (T_CHANGE + T_EDGE, v1)])}")
-    lines += [".control", "set num_threads=1",
-              f"tran {DT:g} {T_CHANGE + hold:.6e} 0 {TMAX_FINE:g}",
-              "linearize v(outp) v(outn) v(inp) v(inn)",
-              f"wrdata {name}.txt v(outp) v(outn) v(inp) v(inn)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + tran_tail(name, T_CHANGE + hold, TMAX_FINE)) + "\n"
 
 
 def read_walk(path, t_stop):

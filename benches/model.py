@@ -541,6 +541,13 @@ def main(part):
     return 0
 
 
+def table_row(tag, fe, s, ht, hm):
+    """One state at one frequency: transistor and model gain and phase."""
+    return (f"# {tag} {fe / 1e9:.1f} {s[0]} {s[1]:2d} {m.gain_db(ht[s][fe]):8.3f} "
+            f"{m.gain_db(hm[s][fe]):8.3f} {m.phase_deg(ht[s][fe]):9.3f} "
+            f"{m.phase_deg(hm[s][fe]):9.3f}")
+
+
 def small_signal_gaps(hm, ht):
     """Rows model and model_band: the worst gain gaps over the 32 states."""
     def gaps(fe, codes=range(16)):
@@ -584,9 +591,7 @@ def other_band_gap(model_top, tr_top, pre):
     print(f"# {CODE_HEAD}")
     for fe in EDGES:
         for s in OTHER_STATES:
-            print(f"# code {OTHER_BAND} {fe / 1e9:.1f} {s[0]} {s[1]:2d} {m.gain_db(ht[s][fe]):8.3f} "
-                  f"{m.gain_db(hm[s][fe]):8.3f} {m.phase_deg(ht[s][fe]):9.3f} "
-                  f"{m.phase_deg(hm[s][fe]):9.3f}")
+            print(table_row(f"code {OTHER_BAND}", fe, s, ht, hm))
 
 
 def drive(model_top, tr_top, pre):
@@ -637,9 +642,7 @@ def tables(hm, ht, p1):
     print(f"# {BAND_HEAD}")
     for fe in EDGES:
         for s in STATES:
-            print(f"# band {fe / 1e9:.1f} {s[0]} {s[1]:2d} {m.gain_db(ht[s][fe]):8.3f} "
-                  f"{m.gain_db(hm[s][fe]):8.3f} {m.phase_deg(ht[s][fe]):9.3f} "
-                  f"{m.phase_deg(hm[s][fe]):9.3f}")
+            print(table_row("band", fe, s, ht, hm))
     print("# rng k gain_tr_db gain_model_db phase_tr_deg phase_model_deg")
     for s in STATES:
         print(f"# {s[0]} {s[1]:2d} {m.gain_db(ht[s][F0]):8.3f} {m.gain_db(hm[s][F0]):8.3f} "

@@ -6,7 +6,7 @@ from typing import Dict, Sequence, Tuple
 
 import numpy as np
 
-from .measure import MeasureError
+from .measure import MeasureError, power_sweep
 
 # The compressor, odd and memoryless, small-signal gain 1, in one of two forms:
 #     f(x) = x / (1 + 2 p k3 x^2 + (x/vs)^(2p))^(1/(2p))                  (h = 0)
@@ -34,14 +34,7 @@ def drops(levels_db: Sequence[float], gains_db: Sequence[float],
     of `want` dB under its small-signal value (the mean of the n_ref lowest levels),
     interpolated linearly between levels. Raises NotReached, naming the deepest drop
     and the top level, if the sweep ends first."""
-    p = np.asarray(levels_db, dtype=float)
-    g = np.asarray(gains_db, dtype=float)
-    if p.size != g.size or p.size < n_ref + 2:
-        raise MeasureError("power sweep too short")
-    if np.any(np.diff(p) <= 0):
-        raise MeasureError("levels must rise")
-    if not (np.all(np.isfinite(g)) and np.all(np.isfinite(p))):
-        raise MeasureError("level or gain is not finite")
+    p, g = power_sweep(levels_db, gains_db, n_ref)
     if abs(g[0] - g[n_ref - 1]) > 0.1:
         raise MeasureError("the lowest levels are not small-signal (gain moves >0.1 dB)")
     drop = float(np.mean(g[:n_ref])) - g

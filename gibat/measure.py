@@ -361,6 +361,20 @@ def vemf_for_dbm(p_dbm: float, rs: float = 100.0) -> float:
     return math.sqrt(8.0 * rs * 1e-3 * 10.0 ** (p_dbm / 10.0))
 
 
+def power_sweep(levels, gains, n_ref: int = 2):
+    """Levels and gains of a power sweep as arrays: as many of each, n_ref small-signal
+    levels and two more at least, levels rising, all finite."""
+    p = np.asarray(levels, dtype=float)
+    g = np.asarray(gains, dtype=float)
+    if p.size != g.size or p.size < n_ref + 2:
+        raise MeasureError("power sweep too short")
+    if np.any(np.diff(p) <= 0):
+        raise MeasureError("power levels must rise")
+    if not (np.all(np.isfinite(g)) and np.all(np.isfinite(p))):
+        raise MeasureError("level or gain is not finite")
+    return p, g
+
+
 def p1db(p_in_dbm: Sequence[float], gain: Sequence[float], n_ref: int = 2) -> float:
     """Input 1-dB compression point from a power sweep.
 
@@ -369,14 +383,7 @@ def p1db(p_in_dbm: Sequence[float], gain: Sequence[float], n_ref: int = 2) -> fl
     linearly between the last level above and the first below the line 1 dB under
     that gain. Fails if the sweep never compresses by 1 dB, or starts compressed.
     """
-    p = np.asarray(p_in_dbm, dtype=float)
-    g = np.asarray(gain, dtype=float)
-    if p.size != g.size or p.size < n_ref + 2:
-        raise MeasureError("power sweep too short")
-    if np.any(np.diff(p) <= 0):
-        raise MeasureError("power levels must rise")
-    if not np.all(np.isfinite(g)):
-        raise MeasureError("gain is not finite")
+    p, g = power_sweep(p_in_dbm, gain, n_ref)
     g0 = float(np.mean(g[:n_ref]))
     if abs(g[0] - g[n_ref - 1]) > 0.1:
         raise MeasureError("the lowest levels are not small-signal (gain moves >0.1 dB)")

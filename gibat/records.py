@@ -77,19 +77,27 @@ def model_top(folder: str) -> List[str]:
         "Vdd vdd 0 {vdd}"]
 
 
+def copies_ac(folder: str, root: str, osdi: str, name: str, copies: Dict[str, List[str]],
+              sweep: str):
+    """Model channels side by side, one a tag with its pin sources, in one ac run:
+    the frequencies and each copy's output and input, in the copies' order."""
+    lines, vecs = model_top(folder) + fixture(root), []
+    for t, pins in copies.items():
+        lines += [f"Vs_{t} ep_{t} en_{t} dc 0 ac 1"] + pins + [fixture_copy(t)]
+        vecs += [f"v(x_{t}.outp,x_{t}.outn)", f"v(x_{t}.inp,x_{t}.inn)"]
+    title = name.replace("_", " ")
+    deck = [f"GIBAT records: {title}"] + lines + [
+        ".control", f"pre_osdi {osdi}", "set num_threads=1", sweep,
+        f"wrdata {name}.txt " + " ".join(vecs), ".endc", ".end"]
+    ngspice.run(f"{name}.sp", "\n".join(deck) + "\n", folder=folder)
+    return m.read_ac_vectors(os.path.join(folder, f"{name}.txt"), len(vecs))
+
+
 def sweeps(folder: str, root: str, osdi: str) -> Dict[Tuple[int, int], np.ndarray]:
     """Gain pins-to-load of every state over 2.2 to 2.6 GHz, all states side by side."""
-    lines, vecs = model_top(folder) + fixture(root), []
-    for r, k in STATES:
-        t = f"r{r}k{k}"
-        lines += [f"Vs_{t} ep_{t} en_{t} dc 0 ac 1"] + pin_sources(t, (r, k)) + [fixture_copy(t)]
-        vecs += [f"v(x_{t}.outp,x_{t}.outn)", f"v(x_{t}.inp,x_{t}.inn)"]
-    deck = ["GIBAT records: sweeps"] + lines + [
-        ".control", f"pre_osdi {osdi}", "set num_threads=1",
-        f"ac lin {BAND.size} {BAND[0]:g} {BAND[-1]:g}",
-        "wrdata sweeps.txt " + " ".join(vecs), ".endc", ".end"]
-    ngspice.run("sweeps.sp", "\n".join(deck) + "\n", folder=folder)
-    f, v = m.read_ac_vectors(os.path.join(folder, "sweeps.txt"), len(vecs))
+    copies = {f"r{r}k{k}": pin_sources(f"r{r}k{k}", (r, k)) for r, k in STATES}
+    f, v = copies_ac(folder, root, osdi, "sweeps", copies,
+                     f"ac lin {BAND.size} {BAND[0]:g} {BAND[-1]:g}")
     if f.size != BAND.size:
         raise m.MeasureError(f"sweeps.txt: {f.size} frequencies")
     return {s: m.ratio(v[2 * i], v[2 * i + 1]) for i, s in enumerate(STATES)}, f
@@ -97,17 +105,9 @@ def sweeps(folder: str, root: str, osdi: str) -> Dict[Tuple[int, int], np.ndarra
 
 def band_sweeps(folder: str, root: str, osdi: str) -> Tuple[Dict[int, np.ndarray], np.ndarray]:
     """Gain pins-to-load of state BEST_STATE at every band code, at EDGES: one copy a code."""
-    lines, vecs = model_top(folder) + fixture(root), []
-    for b in BAND_CODES:
-        t = f"b{b}"
-        lines += [f"Vs_{t} ep_{t} en_{t} dc 0 ac 1"] + pin_sources(t, BEST_STATE, b) + [fixture_copy(t)]
-        vecs += [f"v(x_{t}.outp,x_{t}.outn)", f"v(x_{t}.inp,x_{t}.inn)"]
-    deck = ["GIBAT records: band codes"] + lines + [
-        ".control", f"pre_osdi {osdi}", "set num_threads=1",
-        f"ac lin {len(EDGES)} {EDGES[0]:g} {EDGES[-1]:g}",
-        "wrdata band_codes.txt " + " ".join(vecs), ".endc", ".end"]
-    ngspice.run("band_codes.sp", "\n".join(deck) + "\n", folder=folder)
-    f, v = m.read_ac_vectors(os.path.join(folder, "band_codes.txt"), len(vecs))
+    copies = {f"b{b}": pin_sources(f"b{b}", BEST_STATE, b) for b in BAND_CODES}
+    f, v = copies_ac(folder, root, osdi, "band_codes", copies,
+                     f"ac lin {len(EDGES)} {EDGES[0]:g} {EDGES[-1]:g}")
     if f.size != len(EDGES) or not np.allclose(f, EDGES, rtol=1e-9):
         raise m.MeasureError(f"{folder}/band_codes.txt: frequencies {f}")
     return {b: m.ratio(v[2 * i], v[2 * i + 1]) for i, b in enumerate(BAND_CODES)}, f

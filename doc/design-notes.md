@@ -790,6 +790,24 @@ How the command benches work:
     asleep spans cut to what its rows read, shorter rest windows in bench func, and the
     faults' runs at more than two a time.
 
+105. **Sparse spent its time on the slow corners' operating points.** Every operating
+    point of the channel at ss_cold went through dynamic gmin stepping, about 1.8 s each
+    on the C-extracted core (tt: 13 of bench ac's 32 states). Bench ac's deck alone at
+    ss_cold, four runs side by side (2026-12-21, commit 3a5b541, while designing): 47.7 s
+    on Sparse, 25.9 s with KLU, 42.4 s with `noopiter` and 27.6 s with both (at tt 19.5,
+    18.7, 19.4 and 19.8 s). Altering the pins' sources in place instead of `reset`
+    made bench model's 32 states slower (76 against 65 s): gmin stepping ran at every
+    state either way. Taken: KLU on the decks that run op and ac only (bench ac, bench
+    trim, bench model's block and channel ac decks, func's and wake's ac references).
+    Whole benches at ss_cold, each beside its Sparse run: ac 36.5 against 51.1 s, model
+    104 against 150 s, trim 129 against 209 s; the figures moved in the fourth digit
+    at most (gain_law 0.19199 against 0.19183 dB, phase_rms 0.77654 against 0.77661
+    deg, model_band 0.0923 against 0.0921 dB). Not taken: KLU on the transients. It
+    cut p1db to 216 from 270 s with the same figures, but bench wake's transient
+    stopped at 617 ns ("timestep too small", at the tone's end), so transients and
+    .noise (which KLU breaks) stay on Sparse. The low range's staircases in bench p1db
+    keep every corner: the attenuator's compression is the product's second concern.
+
 ## Model (model/gibat.va, bench model)
 
 39. **The model's transient stopped at its first step** ("timestep too small" on
