@@ -1243,6 +1243,26 @@ operating input in (0, 1), (0, 15) and (1, 1) (row model_gain_maxin). The logs p
 every parameter with the block run it came from, the compressors and cubics left
 out, both channels' figures; `make records` reads the transistors' figures there.
 
+106. **The model's IIP3 over its 1 dB at ff_cold** (`make records` on commit 921ecb0,
+    2026-12-21: gap 1.20 dB at ff_cold, 0.80 at ff_hot, 0.81 at tt, 0.16 and 0.24 at
+    the ss corners; the model's IIP3 is always the higher). The channel's two-tone at
+    ff_cold with the core's output current metered (a scratch copy of the top level,
+    while designing): -110.6 dBc at ap-an, -66.3 dBc in the core's output current,
+    -66.8 dBc at op-on and -57.0 dBc at the load. The core alone with its outputs held
+    at vdd gives -72.1 dBc, the follower alone -60.6 dBc, and -66.8 with -60.6 dBc add
+    to the load's -57.0: the follower's block run holds, and the missing products are
+    the gm units' own under their outputs' swing. Attempt 1: the core's staircase and
+    two-tone (at the channel's tones, since the tank would weigh products 100 MHz off
+    unlike the tones) with its outputs metered into the tank at code 4, the follower
+    and the mixer load. The IIP3 gap at ff_cold fell to 0.54 dB, but the IP1dB gap of
+    (1, 1) at ss_hot went from +0.33 to -1.56 dB: the outputs' swing scales with the
+    code, and a compressor on the units' input applies code 15's swing at every code.
+    Both benches also took 12 CPU minutes (the loaded staircase alone 5). Not taken.
+    The fix needs a term in the tank's voltage (the units' current falling with the
+    outputs' swing), fitted from a run that swings the outputs at a small code. Row
+    model_iip3 stays judged at tt in the check (0.81 dB there) and the miss at
+    ff_cold stands in signoff/pending.
+
 ## Datasheet generator
 
 44. **Mismatch bars crashed the phase-error plot** ("yerr must not contain
