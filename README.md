@@ -114,7 +114,7 @@ C adds about 5 x 100 ohm x C (0.5 us for 1 nF; design note 92).
 | power-down entry (us), project row | <= 1 | 0.06 | 0.07 (ss_hot) |
 | band codes for 2.2 / 2.3 / 2.4 / 2.5 / 2.6 GHz (bench trim) | | 7 5 3 2 0 | ss: 5 3 1 0 0; ff: 7 7 6 4 3 (ff_cold), 7 7 6 4 2 (ff_hot) |
 
-All from the CI check of commit 3406ab0 (extracted core, capacitance only; the other
+All from the CI check of commit 8b3db70 (extracted core, capacitance only; the other
 blocks as schematics). The power-down current is read 1 us after en falls (14.8 nA at
 tt, 1.21 uA at ff_hot); the wake-up runs from en's edge with the supply up, under a
 -25 dBm tone; the entry's output glitch is printed in the datasheet.
@@ -187,8 +187,8 @@ Every channel row runs on the extracted core (Magic, capacitance only) with the
 other four blocks as schematics; the rows of `signoff/gibat_vga.toml` run on the core
 extracted with resistance in the channel's circuit; the model rows compare the model
 with the channel. Every figure in this table is from one run: the CI check (`.ci/run`
-on a clean clone of commit 3406ab0, 2026-12-21, exit 0, 1874 s for `make test` and
-31 min 52 s in all on 8 cores, over the 30 minutes it must keep: see below): five
+on a clean clone of commit 8b3db70, 2026-12-21, exit 0, 1608 s for `make test` and
+27 min 23 s in all on an otherwise idle 8-core machine): five
 corners and 30 fixed-seed mismatch samples at tt, the mode pins at band code 4 and
 enabled except in benches trim and wake. Its tables are `build/signoff/gibat/spec/table.md` and `values.csv`.
 signoff's row lines read "on the schematic" in a configuration of kind models even
@@ -215,7 +215,7 @@ schematic, and gibat_vga is not among them.
 | model agreement, 32 states at 2.4 GHz (dB) | <= 0.5 | 0.00389 | 0.0129 (ff_hot) |
 | model agreement at 2.2 and 2.6 GHz (dB), project row | <= 0.5 | 0.0681 | 0.0985 (ss_hot) |
 | model agreement at band code 3 (dB), project row | <= 0.5 | 0.0724 | 0.10 (ss_hot) |
-| model IP1dB gap (dB), project row, tt | <= 1 at tt | 0.91 | (tt only) |
+| model IP1dB gap (dB), project row, tt | <= 1 at tt | 0.90 | (tt only) |
 | model IIP3 gap, (1, 15) (dB), project row, tt | <= 1 at tt | 0.81 | (tt only) |
 | model gain gap at the largest operating input (dB), project row, tt | <= 1 at tt | 0.24 | (tt only) |
 | least gain over 2.2 to 2.6 GHz at the best band code (dB), project row | >= 6 (stretch 7) | 9.24 | 7.79 (ss_hot) |
@@ -233,16 +233,19 @@ schematic, and gibat_vga is not among them.
 
 Both configurations end **SIGNOFF PASS**: every row of the check met at every corner
 it runs at, the three planted circuit faults caught, DRC zero and LVS match on the
-core, the planted layout fault caught. `signoff/pending` holds one item: the check's
-time. The CI check took 31 min 52 s on an otherwise idle 8-core machine, over its 30
-minutes; the modes' benches (trim, wake, func's band rests) added about 40 CPU minutes
-and the cuts that keep every figure took back about 15 (doc/design-notes.md, entries
-100 and 104). The stretch noise figure (9 dB) is missed at every corner; the stretch
-phase row and the band's 7 dB goal are met. Rows model_ip1db, model_iip3 and
-model_gain_maxin are judged at tt in the check; `make records` runs them at every
-corner, and its last run (doc/records.md, commit ffe3744, before the power-down and
-the bank's final plate bias) read model_ip1db 1.19 dB at ss_cold and model_iip3 1.17
-dB at ff_cold, over their 1 dB; the records were not rerun on the final circuit.
+core, the planted layout fault caught. The CI check took 27 min 23 s on an otherwise
+idle 8-core machine (spec 1318 s and faults 276 s in the channel's configuration),
+within its 30 minutes and over the 25 it aims at: the modes' benches (trim, wake,
+func's band rests) added about 40 CPU minutes, and the cuts that keep every figure
+(doc/design-notes.md, entries 100 and 105) took back part: KLU on the op and ac decks
+brought the check from 31 min 52 s (commit 3406ab0) to 27 min 23 s. The
+stretch noise figure (9 dB) is missed at every corner; the stretch phase row and the
+band's 7 dB goal are met. Rows model_ip1db, model_iip3 and model_gain_maxin are
+judged at tt in the check; `make records` runs them at every corner, and its run on
+this circuit (doc/records.md, commit d81961f) reads model_ip1db 0.95 dB at worst
+(ss_hot) and model_gain_maxin 0.85 dB (ff_cold), within their 1 dB, and model_iip3
+1.20 dB at ff_cold, over it: the model leaves out the gm units' products under their
+outputs' swing (entry 106). That miss is the one item in `signoff/pending`.
 
 The rows of `signoff/gibat_vga.toml` run on the core extracted with resistance, and
 those figures are conservative: Magic's resistance extraction adds each finger's
@@ -265,7 +268,7 @@ capacitance only):
 | | largest operating input, low range (dBm) | +9.77 | +9.05 (ss_hot) |
 | | absolute maximum input, high range (dBm) | +2.66 | +2.66 (tt) |
 | | absolute maximum input, low range (dBm) | +12.58 | +12.58 (tt) |
-| doc/switching.md (`make switching`, commit 66d93fe) | range 0 to 1 at code 15 (ns) | 19.6 | 44.2 (sf_cold_lo_rchi) |
+| doc/switching.md (`make switching`, commit d81961f) | range 0 to 1 at code 15 (ns) | 19.6 | 44.2 (sf_cold_lo_rchi) |
 | | range 1 to 0 at code 15 (ns) | 25.0 | 48.8 (sf_cold_lo_rchi) |
 | | code 7 to 8 (ns) | 4.6 | 11.7 (ss_cold) |
 | | code 0 to 15 (ns) | 4.6 | 14.6 (ss_cold) |
@@ -281,7 +284,7 @@ switch on vatt takes back the range switches' channel charge (entry 55).
 Unlocked figures of the CI run (the band edges at the nominal code, the attenuator's
 low range against bypass, S11, the low range's compression, the followers' current)
 are in the datasheet, each with its corner. The CPU each bench took is in
-doc/design-notes.md, entries 84 and 104.
+doc/design-notes.md, entries 84, 104 and 105.
 
 ## Tools the project needs
 

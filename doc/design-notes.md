@@ -805,8 +805,23 @@ How the command benches work:
     deg, model_band 0.0923 against 0.0921 dB). Not taken: KLU on the transients. It
     cut p1db to 216 from 270 s with the same figures, but bench wake's transient
     stopped at 617 ns ("timestep too small", at the tone's end), so transients and
-    .noise (which KLU breaks) stay on Sparse. The low range's staircases in bench p1db
-    keep every corner: the attenuator's compression is the product's second concern.
+    .noise (which KLU breaks) stay on Sparse. Entry 104's other cuts, not made: the low
+    range's staircases in bench p1db keep every corner, since the attenuator's
+    compression is the product's second concern; bench wake's spans stay, since at
+    ss_cold its runs took 3 s (ac), 18 s (the plan, no tone, 3.5 us) and 313 s (the
+    tone's 614 ns and the rest), so the tone sets its time, not the spans; func's rest
+    windows stay as long, since a shorter window would see less of a slow ringing; the
+    faults' runs at a time are signoff's to set.
+    The CI check of commit 8b3db70 (`.ci/run` on a clean clone, 2026-12-21, otherwise
+    idle 8-core machine; both configurations SIGNOFF PASS) took 27 min 23 s against 31
+    min 52 s on 3406ab0: `make test` 1608 s, the channel's spec 1318 s (1490) and its
+    faults 276 s (369). Each bench's seconds summed over its runs (run folders' file
+    times, runs sharing the cores): wake 2236 (2335 on 8869bf3), ac 1800 (2544), func
+    1626 (1730), p1db 1497 (1786), model 612 (746), trim 585 (966), model_p1db 515,
+    model_drive 378, func_all 337, powerup 111; core 951 and core_noise 814 in
+    gibat_vga.toml. Bench wake is now the largest: its tone must run until the gain
+    settles (0.54 us at ss_cold): 592 s of wall time at ss_cold in this run, 338 s
+    alone on an idle machine (while designing, the same day).
 
 ## Model (model/gibat.va, bench model)
 
