@@ -245,7 +245,8 @@ judged at tt in the check; `make records` runs them at every corner, and its run
 this circuit (doc/records.md, commit d81961f) reads model_ip1db 0.95 dB at worst
 (ss_hot) and model_gain_maxin 0.85 dB (ff_cold), within their 1 dB, and model_iip3
 1.20 dB at ff_cold, over it: the model leaves out the gm units' products under their
-outputs' swing (entry 106). That miss is the one item in `signoff/pending`.
+outputs' swing (entry 106). `signoff/pending` holds that miss and the check's time
+over its 25-minute aim.
 
 The rows of `signoff/gibat_vga.toml` run on the core extracted with resistance, and
 those figures are conservative: Magic's resistance extraction adds each finger's
