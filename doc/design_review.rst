@@ -254,7 +254,9 @@ commit 30eff68 (2026-12-21) or the record they come from.
        the 1 and 3 dB points, the cubic levelling off before it where the block's
        staircase does (design notes 80 to 82)
      - row model_iip3 (limit 1 dB, tt; five corners in doc/records.md); tests of
-       gibat/twotone.py and of the model's products. Met at tt
+       gibat/twotone.py and of the model's products. Met at tt (0.81 dB); 1.20 dB
+       at ff_cold in ``make records`` (commit d81961f): the gm units' products
+       under their outputs' swing are not modelled (design note 106), pending
    * - W5
      - (0, 1)'s 1-dB point (+17 to +19.5 dBm) lies beyond the devices' rating
        (bypass switches 2.62 V gate to source, the pins' junctions 0.84 V forward)
@@ -279,7 +281,7 @@ commit 30eff68 (2026-12-21) or the record they come from.
        ns; input common mode to the output's at +16.2 dB at 6.3 GHz
      - minor
      - the switching record runs that crossing and names the worst of the corners
-       run (48.8 ns, range 1 to 0, sf_cold_lo_rchi, commit 66d93fe); the gate tracks cross over
+       run (48.8 ns, range 1 to 0, sf_cold_lo_rchi, commit d81961f); the gate tracks cross over
        once beside the replica (design note 74). The supply step and the common
        mode: not addressed in this cut
      - ``make switching`` (doc/switching.md); DRC and LVS in ``gibat_vga.toml``.

@@ -1,4 +1,4 @@
-* gibat_bias: constant-gm core, vbn replica loop, flat branch, vatt and vlo
+* gibat_bias: constant-gm core, vbn replica loop, flat branch, vatt, vlo and vpl
 .subckt gibat_bias vbn vbsf vatt vlo vpl rd en vdd vss
 
 * constant-gm core, 28 uA a branch
