@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS   ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise stages p1db powerup wake bias_loop func_all func trim switching model model_p1db model_drive
+BENCHES := ac noise stages p1db powerup wake bias_loop flat_loop func_all func trim switching model model_p1db model_drive
 CROSSED := sf_cold_lo,sf_cold_hi,sf_hot_lo,sf_hot_hi,fs_cold_lo,fs_cold_hi,fs_hot_lo,fs_hot_hi,ff_hot_lo,ss_cold_hi,ss_cold_rclo,ss_hot_rclo,ff_cold_rchi,ff_hot_rchi,ss_cold_rhcl,ss_hot_rlch,ff_cold_rhcl,ff_hot_rlch,sf_cold_lo_rchi,fs_cold_lo_rchi,ss_hot_hi_rclo
 # the five sign-off corners and the crossing where a range change was slowest
 SWITCHING_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot,sf_cold_lo_rchi
@@ -94,6 +94,6 @@ clean:
 	rm -rf build
 
 crossed: layout
-	-signoff sim signoff/crossed/gibat_crossed.toml ac powerup bias_loop --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/signoff/gibat.crossed
+	-signoff sim signoff/crossed/gibat_crossed.toml ac powerup bias_loop flat_loop --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/signoff/gibat.crossed
 	-signoff sim signoff/crossed/gibat_vga_crossed.toml core --corner $(CROSSED) -j $(JOBS) --out build/signoff/gibat_vga.crossed
 	@cat build/signoff/gibat.crossed/spec/table.md build/signoff/gibat_vga.crossed/spec/table.md

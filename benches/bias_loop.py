@@ -7,6 +7,7 @@ import numpy as np
 
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
+from gibat import loop  # noqa: E402
 from gibat import measure as m  # noqa: E402
 from gibat import ngspice  # noqa: E402
 
@@ -81,27 +82,6 @@ def op_values(log, names):
     return vals
 
 
-def margins(f, t):
-    """Unity-gain frequency, phase margin and gain margin of loop gain t."""
-    mag = 20 * np.log10(np.abs(t))
-    ph = np.degrees(np.unwrap(np.angle(t)))
-    if abs(ph[0]) > 45 or mag[0] < 20:
-        raise m.MeasureError(f"not a negative loop at {f[0]:g} Hz: {mag[0]:.1f} dB, {ph[0]:.1f} deg")
-    down = np.flatnonzero((mag[:-1] > 0) & (mag[1:] <= 0))
-    if down.size == 0:
-        raise m.MeasureError("loop gain never crosses 0 dB")
-    i = down[0]
-    # log-linear interpolation between the two points
-    x = mag[i] / (mag[i] - mag[i + 1])
-    lf = np.log(f[i]) + x * (np.log(f[i + 1]) - np.log(f[i]))
-    ugf = float(np.exp(lf))
-    pm = 180.0 + float(ph[i] + x * (ph[i + 1] - ph[i]))
-    cross = np.flatnonzero((ph[:-1] > -180) & (ph[1:] <= -180))
-    gm = -float(np.interp(-180, [ph[cross[0] + 1], ph[cross[0]]],
-                          [mag[cross[0] + 1], mag[cross[0]]])) if cross.size else float("nan")
-    return ugf, pm, gm, float(mag[0])
-
-
 def main():
     run = os.environ.get("SIGNOFF_DIR")
     if not run:
@@ -123,7 +103,7 @@ def main():
         raise m.MeasureError(f"ac sweep covers {f[0]:g} to {f[-1]:g} Hz")
     # the current into the bias side is what the core returns plus the 1 A injected
     t = -m.ratio(iy, iy + 1.0)
-    ugf, pm, gm, t0 = margins(f, t)
+    ugf, pm, gm, t0 = loop.margins(f, t)
     print(m.fig("pm_deg", pm))
     print(m.fig("ugf_mhz", ugf / 1e6))
     if np.isfinite(gm):
