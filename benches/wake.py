@@ -157,7 +157,7 @@ def main():
 
     # supply current and bias currents in one-cycle averages (the tone's ripple out)
     ti, idd = w.cycle_means(t, c["idd"], PERIOD, T_EDGE, tm["fall"])
-    idd_on = w.mean(t, c["idd"], tm["fall"] - T_SETTLED, tm["fall"])
+    idd_on = w.charge_mean(t, c["idd"], tm["fall"] - T_SETTLED, tm["fall"])
     if not idd_on > 0:
         raise m.MeasureError("settled supply current is not positive")
     t_idd = m.settle_time(ti, (idd - idd_on) / idd_on, T_EDGE, TOL_IDD, T_IDD_TAIL)
@@ -169,8 +169,8 @@ def main():
     ov, which = m.worst(over)
 
     # power-down: the settled current at the end, then the entry
-    idd_off = w.mean(t, c["idd"], tm["end"] - T_SETTLED, tm["end"])
-    idd_pre = w.mean(t, c["idd"], T_EDGE - 1.5e-9, T_EDGE)
+    idd_off = w.charge_mean(t, c["idd"], tm["end"] - T_SETTLED, tm["end"])
+    idd_pre = w.charge_mean(t, c["idd"], T_EDGE - 1.5e-9, T_EDGE)
     t_sleep = w.sleep_time(tm["fall"], t, c["idd"], idd_off, BAND_OFF, T_OFF_TAIL, T_OFF_AVG)
     gl = w.glitch(t, c["outp"], c["outn"], tm["fall"], 20e-9, T_GLITCH)
 

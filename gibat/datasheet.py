@@ -51,6 +51,8 @@ LABELS = {
     "model": "model agreement",
     "gain_law": "gain law, codes 2..15",
     "bias_loop_pm": "vbn loop phase margin",
+    "flat_loop_pm": "flat branch loop phase margin",
+    "flat_loop_gm": "flat branch loop gain margin",
     "phase_rms_src": "RMS phase error, from the source EMF",
     "core_phase_rms": "core phase RMS, codes 2..15",
     "model_band": "model agreement at 2.2 and 2.6 GHz",
@@ -1139,6 +1141,7 @@ def startup_md(sh: Sheet) -> str:
     plot_startup(sh.plot("startup.png"), pu)
     un, ut = figures_by_corner(sh.run, "powerup", "post.log", sh.corners)
     bn, bt = figures_by_corner(sh.run, "bias_loop", "command.log", sh.corners)
+    fn, ft = figures_by_corner(sh.run, "flat_loop", "command.log", sh.corners)
     return "\n".join([
         "\n## Start-up and bias\n",
         f"Bench powerup, {sh.chan.source({'figure': 'powerup.x'})}: settled currents (mA, "
@@ -1147,6 +1150,10 @@ def startup_md(sh: Sheet) -> str:
         f"\nBench bias_loop, {sh.chan.source({'figure': 'bias_loop.x'})}: the loop that sets "
         "vbn, broken in the rd wire between the bias block and the replica half in the core.\n\n",
         figures_md(bn, bt),
+        f"\nBench flat_loop, {sh.chan.source({'figure': 'flat_loop.x'})}: the flat branch's loop "
+        "(vx, va, vb), which sets vbsf, vatt and vlo, in the whole channel at (1, 15), cut at "
+        "XMN3's gate with a voltage and a current injected there (Middlebrook's method).\n\n",
+        figures_md(fn, ft),
         "\n![start-up](plots/startup.png)\n\n`plots/startup.png`: supply and bias-core current "
         f"after the supply ramp at both temperature ends ({', '.join(ends)}).\n"])
 

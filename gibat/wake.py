@@ -58,6 +58,18 @@ def mean(t: np.ndarray, x: np.ndarray, t0: float, t1: float) -> float:
     return float(np.sum(0.5 * (xg[1:] + xg[:-1]) * np.diff(tg)) / (t1 - t0))
 
 
+def charge_mean(t: np.ndarray, x: np.ndarray, t0: float, t1: float) -> float:
+    """Time average of a current x over the record's whole steps inside [t0, t1]: each
+    step carries the charge (x_i + x_i+1) h / 2, as the trapezoidal rule integrates
+    it. The rule's step-to-step alternation (+a, -a, ...) cancels within every whole
+    step; a window edge inside a step would take half a step of it as current."""
+    t, x = _record(t, x)
+    window(t, x, t0, t1)
+    sel = (t >= t0) & (t <= t1)
+    ts, xs = t[sel], x[sel]
+    return float(np.sum(0.5 * (xs[1:] + xs[:-1]) * np.diff(ts)) / (ts[-1] - ts[0]))
+
+
 def cycle_means(t: np.ndarray, x: np.ndarray, period: float, t0: float,
                 t1: float) -> Tuple[np.ndarray, np.ndarray]:
     """Averages of x over consecutive windows of one period from t0 to t1 (the supply

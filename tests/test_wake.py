@@ -113,6 +113,41 @@ def test_mean_on_uneven_points():
     assert w.mean(t, x, 1e-9, 9e-9) == pytest.approx(2.0 * 5e-9, rel=1e-12)
 
 
+def test_charge_mean_cancels_the_trapezoidal_alternation():
+    # 10 nA under a +/-4.7 uA step-to-step alternation (bench wake's record in power-down
+    # at ff_cold), the window's edges inside steps
+    t = np.arange(0.0, 1.002e-6, 2e-9)
+    x = 10e-9 + 4.7e-6 * (-1.0) ** np.arange(t.size)
+    for t0, t1 in [(0.801e-6, 0.999e-6), (0.8005e-6, 0.9995e-6)]:
+        assert w.charge_mean(t, x, t0, t1) == pytest.approx(10e-9, rel=1e-6)
+        # interpolated edges read it negative
+        assert w.mean(t, x, t0, t1) < 0
+
+
+def test_charge_mean_whole_steps_on_uneven_points():
+    t = np.array([0.0, 1e-9, 1.5e-9, 4e-9, 10e-9])
+    x = 2.0 * t
+    # steps 1..1.5 and 1.5..4 ns lie inside 0.9..9 ns: the mean of 2t over 1..4 ns
+    assert w.charge_mean(t, x, 0.9e-9, 9e-9) == pytest.approx(5e-9, rel=1e-12)
+    x = np.array([1.0, 3.0, -1.0, 5.0, 0.0])
+    # charges 0.5 ns x 1 + 2.5 ns x 2 over 3 ns
+    assert w.charge_mean(t, x, 1e-9, 4e-9) == pytest.approx((0.5 * 1 + 2.5 * 2) / 3, rel=1e-12)
+    assert w.charge_mean(t[::-1] * -1 + 10e-9, x[::-1], 6e-9, 9e-9) == pytest.approx(
+        (0.5 * 1 + 2.5 * 2) / 3, rel=1e-12)
+
+
+def test_charge_mean_bad_window_fails():
+    t = np.arange(0.0, 20e-9, 2e-9)
+    x = np.ones_like(t)
+    with pytest.raises(m.MeasureError):
+        w.charge_mean(t, x, -1e-9, 10e-9)        # starts before the record
+    with pytest.raises(m.MeasureError):
+        w.charge_mean(t, x, 3e-9, 6.5e-9)        # fewer than three points inside
+    x[4] = np.nan
+    with pytest.raises(m.MeasureError):
+        w.charge_mean(t, x, 1e-9, 15e-9)
+
+
 def test_glitch_known_pulse_and_step():
     t = np.arange(0.0, 200e-9, 0.1e-9)
     t_fall = 50e-9

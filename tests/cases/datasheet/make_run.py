@@ -130,6 +130,8 @@ def make_run(dest, model=True):
               f"idd_ma = {9.7 + dg:.3f}\nt_start_us = {t_on * 1e6 + 0.4:.3f}\novershoot_pct = 0.4\n"
               "# isf_ma is per follower\n")
         write(os.path.join(spec, "bias_loop", c, "command.log"), "pm_deg = 93.6\nugf_mhz = 58.3\n")
+        write(os.path.join(spec, "flat_loop", c, "command.log"),
+              f"pm_deg = {73.6 + dg:.1f}\ngm_db = 13.9\nugf_mhz = 28.7\n")
         write(os.path.join(spec, "func", c, "command.log"),
               "# state rng=1 k=15 (measured 10.5..14.5 ns): ac 10.256 dB transient 10.246 dB gap -0.009 dB\n"
               "gain_err_db = 0.0875\n# worst gain gap at rng=0 k=15; settling allowed: "

@@ -26,6 +26,11 @@ command = "python3 benches/bias_loop.py"
 cell = ["gibat_bias"]
 
 [[bench]]
+name = "flat_loop"
+command = "python3 benches/flat_loop.py"
+cell = ["gibat_att", "gibat_vga", "gibat_out", "gibat_sf", "gibat_bias"]
+
+[[bench]]
 name = "powerup"
 deck = "benches/powerup.sp"
 
