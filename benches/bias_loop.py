@@ -72,30 +72,14 @@ def deck(netlist, models):
     return "\n".join(lines) + "\n", names
 
 
-def op_values(log, names):
-    vals = {}
-    for name in ["v(vbn)", "v(xb.hold)"] + names:
-        mm = re.search(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log, re.M | re.I)
-        if not mm:
-            raise m.MeasureError(f"{name} not printed by the operating point")
-        vals[name] = float(mm.group(1))
-    return vals
-
-
 def main():
-    run = os.environ.get("SIGNOFF_DIR")
-    if not run:
-        raise m.MeasureError("not run by signoff: SIGNOFF_DIR is not set")
-    try:
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError:
-        raise m.MeasureError("not run by signoff: SIGNOFF_NETLIST is not set") from None
+    run, netlist = ngspice.signoff_env("DIR", "NETLIST")
     with open(netlist) as fh:
         models = headroom_models(fh.read())
     text, names = deck(netlist, models)
     path = ngspice.run("bias_loop.sp", text, timeout_s=600)
     with open(os.path.splitext(path)[0] + ".log") as fh:
-        op = op_values(fh.read(), names)
+        op = ngspice.printed(fh.read(), ["v(vbn)", "v(xb.hold)"] + names)
     if op["v(xb.hold)"] > 0.2:
         raise m.MeasureError(f"vbn clamp not released at the operating point: hold {op['v(xb.hold)']:.3f} V")
     f, (iy,) = m.read_ac_vectors(os.path.join(run, "bias_loop.txt"), 1)

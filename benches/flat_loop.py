@@ -1,6 +1,5 @@
 """Bench flat_loop: the flat branch's loop gain in the whole channel, cut at XMN3's gate."""
 import os
-import re
 import sys
 
 ROOT = os.getcwd()
@@ -40,25 +39,8 @@ def deck(netlist, netlist_cut):
     return "\n".join(lines) + "\n"
 
 
-def op_values(log):
-    vals = {}
-    for n in OP_NODES:
-        name = f"v(xdut.{n})"
-        mm = re.search(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log, re.M | re.I)
-        if not mm:
-            raise m.MeasureError(f"{name} not printed by the operating point")
-        vals[n] = float(mm.group(1))
-    return vals
-
-
 def main():
-    run = os.environ.get("SIGNOFF_DIR")
-    if not run:
-        raise m.MeasureError("not run by signoff: SIGNOFF_DIR is not set")
-    try:
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError:
-        raise m.MeasureError("not run by signoff: SIGNOFF_NETLIST is not set") from None
+    run, netlist = ngspice.signoff_env("DIR", "NETLIST")
     with open(netlist) as fh:
         cut = loop.cut(fh.read(), CELL, CUT_DEV, CUT_NODE)
     cut_path = os.path.join(run, "netlist_cut.spice")
@@ -66,7 +48,7 @@ def main():
         fh.write(cut)
     path = ngspice.run("flat_loop.sp", deck(netlist, cut_path), timeout_s=1200)
     with open(os.path.splitext(path)[0] + ".log") as fh:
-        op = op_values(fh.read())
+        op = ngspice.printed(fh.read(), [f"v(xdut.{n})" for n in OP_NODES])
     fv, (v_drv, v_load) = m.read_ac_vectors(os.path.join(run, "flat_v.txt"), 2)
     fi, (i_vlbv,) = m.read_ac_vectors(os.path.join(run, "flat_i.txt"), 1)
     if fv.shape != fi.shape or not (fv == fi).all():
@@ -79,7 +61,7 @@ def main():
     print(m.fig("ugf_mhz", ugf / 1e6))
     print(m.fig("t0_db", t0))
     for n in OP_NODES:
-        print(m.fig(f"{n.split('.')[-1]}_v", op[n]))
+        print(m.fig(f"{n.split('.')[-1]}_v", op[f"v(xdut.{n})"]))
     print(f"# loop gain of the flat branch (vx, XMN1, va, XMN3, vb, XPB2), cut at {CUT_DEV}'s "
           "gate, from a series voltage and a shunt current injection (Middlebrook), in the "
           f"whole channel at (1, 15), band code 4; DC gain at {fv[0]:g} Hz")

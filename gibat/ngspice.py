@@ -2,8 +2,9 @@
 from __future__ import annotations
 
 import os
+import re
 import subprocess
-from typing import List, Optional, Sequence, Tuple
+from typing import Dict, List, Optional, Sequence, Tuple
 
 import numpy as np
 
@@ -33,6 +34,17 @@ SOLVER = ".options klu"
 
 # Words in an ngspice log that mean the run did not do what it was asked.
 FAILURE_WORDS = ("error", "aborted", "timestep too small", "singular matrix")
+
+
+def signoff_env(*names: str) -> List[str]:
+    """The values of signoff's variables SIGNOFF_<name>, failing where one is not set."""
+    vals = []
+    for name in names:
+        value = os.environ.get(f"SIGNOFF_{name}")
+        if not value:
+            raise MeasureError(f"not run by signoff: SIGNOFF_{name} is not set")
+        vals.append(value)
+    return vals
 
 
 def deck_head(root: str, modes: bool = True, klu: bool = False) -> List[str]:
@@ -72,6 +84,23 @@ def check_log(text: str, where: str) -> None:
             raise MeasureError(f"ngspice: '{word}' in {where}")
     if "simulation executed" not in low and "data rows" not in low:
         raise MeasureError(f"ngspice: no analysis ran in {where}")
+
+
+def printed(log: str, names: Sequence[str]) -> Dict[str, float]:
+    """The values that `print NAME` wrote into a log (a line "NAME = value"), by name;
+    fails on a name not printed or a value that is not a finite number."""
+    vals = {}
+    for name in names:
+        mm = re.search(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.M | re.I)
+        if not mm:
+            raise MeasureError(f"{name} not printed in the log")
+        try:
+            vals[name] = float(mm.group(1))
+        except ValueError:
+            raise MeasureError(f"{name} printed as {mm.group(1)!r}") from None
+        if not np.isfinite(vals[name]):
+            raise MeasureError(f"{name} printed as {mm.group(1)!r}")
+    return vals
 
 
 def run(name: str, text: str, timeout_s: int = 3600, folder: Optional[str] = None) -> str:

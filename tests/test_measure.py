@@ -221,6 +221,40 @@ def test_ngspice_log_that_failed_fails(name):
         ngspice.check_log(read_case(name), name)
 
 
+PRINTED = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+v(vbn) = 8.121700e-01
+v(xb.hold) = 1.234000e-06
+h_xpbg = 2.262500e-01
+"""
+
+
+def test_printed_values_by_name():
+    from gibat import ngspice
+    got = ngspice.printed(PRINTED, ["v(xb.hold)", "v(vbn)"])
+    assert got == {"v(xb.hold)": 1.234e-06, "v(vbn)": 0.81217}
+
+
+@pytest.mark.parametrize("text,names", [
+    (PRINTED, ["v(vb)"]),                                         # not printed
+    (PRINTED.replace("8.121700e-01", "nan"), ["v(vbn)"]),         # not finite
+    (PRINTED.replace("8.121700e-01", "8.12e-01x"), ["v(vbn)"]),   # garbled
+    (PRINTED.replace("v(vbn) = 8.121700e-01", "v(vbn) ="), ["v(vbn)"])])
+def test_printed_missing_or_garbled_fails(text, names):
+    from gibat import ngspice
+    with pytest.raises(m.MeasureError):
+        ngspice.printed(text, names)
+
+
+def test_signoff_env_missing_fails(monkeypatch):
+    from gibat import ngspice
+    monkeypatch.setenv("SIGNOFF_DIR", "/tmp/run")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/tmp/run/cells.spice")
+    assert ngspice.signoff_env("NETLIST", "DIR") == ["/tmp/run/cells.spice", "/tmp/run"]
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(m.MeasureError, match="SIGNOFF_NETLIST"):
+        ngspice.signoff_env("DIR", "NETLIST")
+
+
 # ------------------------------------------------------- source-referred ratio
 
 def test_source_referred_rc():
