@@ -4,7 +4,7 @@ GIBAT review table
 Every finding of the plan's review (R1 to R11), of the second review of the plan
 (S1), of the review of the first channel (H1 to H6), of the review of the drawn
 core (V1 to V7) and of the review of the resistive core, the model and the
-switching times (W1 to W6), and the findings met while building (N1, N2;
+switching times (W1 to W6), and the findings met while building (N1 to N3;
 M1 and M2 of the model's construction): the failing case, its severity, the fix or the reason
 for none, and the test or run that keeps it. Figures are from the CI check of commit 6bda8ad
 (``.ci/run`` on a clean clone, 2026-12-20; channel benches with the VGA core
@@ -140,6 +140,12 @@ commit 30eff68 (2026-12-21) or the record they come from.
      - minor
      - none yet: the on/off steering devices load op differently (design note 21)
      - row core_phase_rms (RMS, locked) and the channel's phase rows. Met
+   * - N3
+     - flat branch's loop (vbsf, vatt, vlo): 14.7 deg, 1.8 dB at ss_cold
+     - serious
+     - RZ 11.4 kohm: CC's zero back on vb's pole (design note 107)
+     - rows flat_loop_pm, flat_loop_gm at every corner; 62.7 deg, 10.0 dB worst
+       crossed. Met
    * - M1
      - ground-strap DC drops between blocks move the channel's gain by 0.13 dB at
        tt; block runs on plain vss missed it (design note 40)

@@ -103,19 +103,20 @@ C adds about 5 x 100 ohm x C (0.5 us for 1 nF; design note 92).
 
 | mode figure | limit | tt | worst corner |
 |---|---|---|---|
-| model agreement at band code 3 (dB), project row | <= 0.5 | 0.0724 | 0.10 (ss_hot) |
+| model agreement at band code 3 (dB), project row | <= 0.5 | 0.0724 | 0.101 (ss_hot) |
 | least gain over 2.2 to 2.6 GHz at the best band code (dB), project row | >= 6 (stretch 7) | 9.24 | 7.79 (ss_hot) |
 | RMS phase error at each chosen band code (deg), project row | <= 4 | 1.26 | 1.65 (ss_hot) |
 | stability at the band codes, rest-window peak (mV), project row | <= 1 | 0.00809 | 0.00893 (ff_hot) |
-| supply current, enable low (uA), project row | <= 1 at tt | 0.0148 | (tt only) |
-| supply current, enable low, every corner (uA), project row | <= 10 | 0.0148 | 1.21 (ff_hot) |
-| wake-up (us), project row | <= 2 | 0.38 | 0.54 (ss_cold) |
-| bias loop overshoot on wake-up (%), project row | <= 10 | 0.51 | 4.33 (ff_cold) |
-| power-down entry (us), project row | <= 1 | 0.06 | 0.07 (ss_hot) |
+| supply current, enable low (uA), project row | <= 1 at tt | 0.0182 | (tt only) |
+| supply current, enable low, every corner (uA), project row | <= 10 | 0.0182 | 1.21 (ff_hot) |
+| wake-up (us), project row | <= 2 | 0.38 | 0.55 (ss_cold) |
+| bias loop overshoot on wake-up (%), project row | <= 10 | 1.27 | 4.33 (ff_cold) |
+| power-down entry (us), project row | <= 1 | 0.06 | 0.07 (ss_cold) |
 | band codes for 2.2 / 2.3 / 2.4 / 2.5 / 2.6 GHz (bench trim) | | 7 5 3 2 0 | ss: 5 3 1 0 0; ff: 7 7 6 4 3 (ff_cold), 7 7 6 4 2 (ff_hot) |
 
-All from the CI check of commit 8b3db70 (extracted core, capacitance only; the other
-blocks as schematics). The power-down current is read 1 us after en falls (14.8 nA at
+All from the CI check of commit 26bcbc4 (extracted core, capacitance only; the other
+blocks as schematics). The power-down current is read over the last 200 ns of the
+microsecond after en falls, as the charge of the simulator's whole steps (18.2 nA at
 tt, 1.21 uA at ff_hot); the wake-up runs from en's edge with the supply up, under a
 -25 dBm tone; the entry's output glitch is printed in the datasheet.
 
@@ -187,8 +188,8 @@ Every channel row runs on the extracted core (Magic, capacitance only) with the
 other four blocks as schematics; the rows of `signoff/gibat_vga.toml` run on the core
 extracted with resistance in the channel's circuit; the model rows compare the model
 with the channel. Every figure in this table is from one run: the CI check (`.ci/run`
-on a clean clone of commit 8b3db70, 2026-12-21, exit 0, 1608 s for `make test` and
-27 min 23 s in all on an otherwise idle 8-core machine): five
+on a clean clone of commit 26bcbc4, 2026-12-21, exit 0, 482 s for `make test` and
+8 min 16 s in all on an otherwise idle 8-core machine): five
 corners and 30 fixed-seed mismatch samples at tt, the mode pins at band code 4 and
 enabled except in benches trim and wake. Its tables are `build/signoff/gibat/spec/table.md` and `values.csv`.
 signoff's row lines read "on the schematic" in a configuration of kind models even
@@ -205,27 +206,29 @@ schematic, and gibat_vga is not among them.
 | input 1-dB compression (dBm) | >= -15 | -9.51 | -9.51 (tt) |
 | noise figure (dB) | <= 13 (stretch 9) | 10.57 | 11.90 (ss_hot) |
 | supply current (mA) | <= 11 at tt | 9.83 | (tt only) |
-| function, all 32 states (dB) | <= 0.5 at tt | 0.0295 | (tt only) |
-| function, 8 states (dB) | <= 0.5 | 0.0243 | 0.16 (ss_hot) |
-| stability, rest-window peak (mV) | <= 1 | 0.00347 | 0.00571 (ff_cold) |
-| start-up (us) | <= 5 | 1.12 | 1.37 (ss_cold) |
-| bias loop overshoot (%) | <= 10 | 0.00354 | 2.82 (ss_cold) |
+| function, all 32 states (dB) | <= 0.5 at tt | 0.0293 | (tt only) |
+| function, 8 states (dB) | <= 0.5 | 0.0242 | 0.16 (ss_hot) |
+| stability, rest-window peak (mV) | <= 1 | 0.00335 | 0.00566 (ff_cold) |
+| start-up (us) | <= 5 | 1.13 | 1.38 (ss_cold) |
+| bias loop overshoot (%) | <= 10 | 0.00394 | 3.09 (ss_cold) |
 | gain law, codes 2..15 (dB), project row | <= 1 | 0.22 | 0.22 (tt) |
-| vbn loop phase margin (deg), project row | >= 60 | 93.31 | 92.63 (ff_hot) |
+| vbn loop phase margin (deg), project row | >= 60 | 93.33 | 92.61 (ff_hot) |
+| flat branch loop phase margin (deg), project row | >= 45 | 77.29 | 68.74 (ff_cold) |
+| flat branch loop gain margin (dB), project row | >= 6 | 12.95 | 10.66 (ss_cold) |
 | model agreement, 32 states at 2.4 GHz (dB) | <= 0.5 | 0.00389 | 0.0129 (ff_hot) |
 | model agreement at 2.2 and 2.6 GHz (dB), project row | <= 0.5 | 0.0681 | 0.0985 (ss_hot) |
-| model agreement at band code 3 (dB), project row | <= 0.5 | 0.0724 | 0.10 (ss_hot) |
-| model IP1dB gap (dB), project row, tt | <= 1 at tt | 0.90 | (tt only) |
+| model agreement at band code 3 (dB), project row | <= 0.5 | 0.0724 | 0.101 (ss_hot) |
+| model IP1dB gap (dB), project row, tt | <= 1 at tt | 0.91 | (tt only) |
 | model IIP3 gap, (1, 15) (dB), project row, tt | <= 1 at tt | 0.81 | (tt only) |
 | model gain gap at the largest operating input (dB), project row, tt | <= 1 at tt | 0.24 | (tt only) |
 | least gain over 2.2 to 2.6 GHz at the best band code (dB), project row | >= 6 (stretch 7) | 9.24 | 7.79 (ss_hot) |
 | RMS phase error at each chosen band code (deg), project row | <= 4 | 1.26 | 1.65 (ss_hot) |
 | stability at the band codes, rest-window peak (mV), project row | <= 1 | 0.00809 | 0.00893 (ff_hot) |
-| supply current, enable low (uA), project row | <= 1 at tt | 0.0148 | (tt only) |
-| supply current, enable low, every corner (uA), project row | <= 10 | 0.0148 | 1.21 (ff_hot) |
-| wake-up (us), project row | <= 2 | 0.38 | 0.54 (ss_cold) |
-| bias loop overshoot on wake-up (%), project row | <= 10 | 0.51 | 4.33 (ff_cold) |
-| power-down entry (us), project row | <= 1 | 0.06 | 0.07 (ss_hot) |
+| supply current, enable low (uA), project row | <= 1 at tt | 0.0182 | (tt only) |
+| supply current, enable low, every corner (uA), project row | <= 10 | 0.0182 | 1.21 (ff_hot) |
+| wake-up (us), project row | <= 2 | 0.38 | 0.55 (ss_cold) |
+| bias loop overshoot on wake-up (%), project row | <= 10 | 1.27 | 4.33 (ff_cold) |
+| power-down entry (us), project row | <= 1 | 0.06 | 0.07 (ss_cold) |
 | core phase RMS, codes 2..15 (deg), `gibat_vga.toml` | <= 4 | 1.40 | 1.73 (ff_hot) |
 | unit current against the replica (%), `gibat_vga.toml`, project row | <= 3 | 1.42 | 2.09 (ff_hot) |
 | maximum gain, high range (dB), `gibat_vga.toml`, project row | >= 6 | 9.57 | 6.81 (ss_hot) |
@@ -233,16 +236,21 @@ schematic, and gibat_vga is not among them.
 
 Both configurations end **SIGNOFF PASS**: every row of the check met at every corner
 it runs at, the three planted circuit faults caught, DRC zero and LVS match on the
-core, the planted layout fault caught. The CI check took 27 min 23 s on an otherwise
-idle 8-core machine (spec 1318 s and faults 276 s in the channel's configuration),
-within its 30 minutes and over the 25 it aims at: the modes' benches (trim, wake,
-func's band rests) added about 40 CPU minutes, and the cuts that keep every figure
+core, the planted layout fault caught. The CI check took 8 min 16 s here (spec 375 s
+and faults 103 s in the channel's configuration), on a machine whose ngspice runs
+took about a quarter of the CPU time of the check of commit 8b3db70, which took
+27 min 23 s on an idle 8-core machine (bench wake: 569 CPU s over the five corners
+here, 2236 s there); the benches are the same but for bench flat_loop, about 5 CPU s
+a corner. So the check's time follows the machine, and the 25-minute aim stays in
+`signoff/pending` on the slower figure: the modes' benches (trim, wake, func's band
+rests) added about 40 CPU minutes, and the cuts that keep every figure
 (doc/design-notes.md, entries 100 and 105) took back part: KLU on the op and ac decks
 brought the check from 31 min 52 s (commit 3406ab0) to 27 min 23 s. The
 stretch noise figure (9 dB) is missed at every corner; the stretch phase row and the
 band's 7 dB goal are met. Rows model_ip1db, model_iip3 and model_gain_maxin are
 judged at tt in the check; `make records` runs them at every corner, and its run on
-this circuit (doc/records.md, commit d81961f) reads model_ip1db 0.95 dB at worst
+commit d81961f (doc/records.md; not rerun since RZ's change, design note 107, which
+moved the model's fitted parameters in the fourth digit in the check) reads model_ip1db 0.95 dB at worst
 (ss_hot) and model_gain_maxin 0.85 dB (ff_cold), within their 1 dB, and model_iip3
 1.20 dB at ff_cold, over it: the model leaves out the gm units' products under their
 outputs' swing (entry 106). `signoff/pending` holds that miss and the check's time
@@ -328,14 +336,15 @@ doc/design-notes.md, entries 84, 104 and 105.
 - `spice/`: one block a file (`gibat_att`, `gibat_vga`, `gibat_out`, `gibat_sf`,
   `gibat_bias`) and the top level `gibat.spice`, hand-written SPICE on kit devices.
 - `layout/gibat_vga.tcl`: the drawn core; `doc/plots/`: its picture and generator.
-- `benches/`: ngspice decks and the command benches (p1db, func, bias_loop, stress,
-  trim, wake, and model.py for benches model, model_p1db and model_drive) with their
+- `benches/`: ngspice decks and the command benches (p1db, func, bias_loop, flat_loop,
+  stress, trim, wake, and model.py for benches model, model_p1db and model_drive) with their
   post scripts; `fixture.inc` is the source, load and pin drive every bench shares,
   `modes.inc` the mode pins as the locked rows take them (enabled, band code 4);
   `core.sp` is the drawn core's bench.
 - `model/gibat.va`: the Verilog-A model.
 - `gibat/measure.py`: the measurement code the benches print through;
   `gibat/ngspice.py`, which writes and runs the command benches' decks;
+  `gibat/loop.py`, a bias loop's cut, its two injections' loop gain and its margins;
   `gibat/bandfit.py` and `gibat/compress.py`, the model's fits over the band and of
   its compressors; `gibat/modelfit.py`, which turns the block runs into the model
   card; `gibat/twotone.py`, a two-tone's lines, intercept and a block's cubic;

@@ -543,6 +543,50 @@ test deck, run while the block was designed and not kept in the project.
     started last and ran alone for 200 s; the model's compression and two-tone rows
     now stand first among the project's rows.
 
+107. **The flat branch's loop had 14.7 deg of phase margin at ss_cold.** The loop
+    vx, XMN1, va, XMN3, vb, XPB2 (it sets vbsf, vatt and vlo) had no bench: bench
+    bias_loop breaks only the rd wire. Bench flat_loop now cuts it at XMN3's gate in
+    the whole channel at (1, 15), band code 4, with a series voltage and a shunt
+    current injected there (Middlebrook's two injections), and rows flat_loop_pm (at
+    least 45 deg) and flat_loop_gm (at least 6 dB) hold it at every corner. On commit
+    3c482fe it read 33.3 deg and 3.9 dB at tt, 14.7 deg and 1.8 dB at ss_cold, 21.1
+    deg and 2.6 dB at ff_cold, 10.3 deg and 1.3 dB at ss, 1.98 V, -40 C, passives
+    high, crossing at 94 to 128 MHz; a cut at XPB2's gate read the same within 0.03
+    deg and 0.003 dB. A 0.5 uA step into vx overshot at vb by 23.1 % at tt and 40.8
+    % at ss_cold (scratch transient on the bench's netlist). Cause: CC with RZ puts a
+    left-half-plane zero at 1/(CC (RZ - 1/gm(MN1))), about 12 MHz with 23 kohm, which
+    sat on vb's pole while the diode XPB3 was one finger (about 14 MHz). Entry 93 made
+    XPB3 four fingers and XMN3 four times wider for the wake-up's slew: vb's pole
+    moved to about 47 MHz (gm 179 uS on about 0.6 pF of mirror gates at tt), the zero
+    lifted the loop gain from 12 MHz on, and the crossing rose from about 35 MHz
+    (Gm(MN3)/CC) to 94 MHz, where the poles at va, vx and vb add their phase. Fix:
+    RZ 11.4 kohm (res_high_po, L = 35), the zero near 40 MHz on vb's pole again;
+    XMN3 and XPB3 keep their size. Worst over the five corners and the 21 crossings
+    against RZ's length (bench flat_loop, `signoff/crossed/gibat_crossed.toml`):
+
+    | XRZ L (um) | least phase margin (deg) | least gain margin (dB) |
+    |---|---|---|
+    | 70 (before) | 10.3 (ss_cold_hi) | 1.3 (ss_cold_hi) |
+    | 30 | 55.3 (ss_cold_rhcl) | 10.7 (ss_cold_rhcl) |
+    | 32 | 58.7 (ss_cold_rhcl) | 10.6 (ss_cold_rhcl) |
+    | 35 (taken) | 62.7 (ss_cold_rhcl) | 10.0 (ff_cold_rhcl) |
+    | 38 | 65.0 (ss_cold_rhcl) | 9.2 (ff_cold_rhcl) |
+    | 42 | 64.0 (ff_cold_rhcl) | 8.0 (fs_cold_hi) |
+
+    At L = 35 the five corners read 68.7 (ff_cold) to 80.7 deg and 10.7 (ss_cold) to
+    14.8 dB, crossing at 21 to 47 MHz. Ten fixed mismatch seeds: 66.9 to 75.9 deg
+    and 10.5 to 10.8 dB at ss_cold, 56.5 to 65.4 deg and 9.9 to 10.1 dB at
+    ss_cold_rhcl, 70.1 to 76.7 deg at ss_cold_hi. With 20 fF of wiring on each of
+    va, vb, vx and vz (a scratch copy): 56.7 deg and 8.6 dB at worst (ss_cold_rhcl,
+    ff_cold_rhcl). The step into vx: no overshoot at tt, ss_cold, ff_cold and
+    ss_cold_hi, 2.6 % at ss_cold_rhcl. RZ carries no DC, so no operating point moves;
+    bench wake at ss_cold read wake-up 0.549 us (0.536 before) and wake overshoot
+    3.35 % (3.18), at ff_cold 0.291 us and 4.33 % (0.28, 4.33), bench powerup at
+    ss_cold start-up 1.378 us and overshoot 3.09 % (1.37, 2.82). All runs
+    2026-12-21, schematic blocks with the core extracted, capacitance only; the CI
+    check of commit 26bcbc4 read the same flat_loop figures at the five corners and
+    every row met.
+
 ## Power-down
 
 Pin en (1 = on) stops every bias current. Inside gibat_bias one inverter makes enb;
@@ -644,6 +688,19 @@ noise, p1db, func, the mismatch samples and the crossed corners.
 | ss_hot | 29.2 | 0.505 | 0.505 | 0.502 | 0.02 | 0.07 | 0.005 | 825 | 409 | 1.278 | 0.01 | 93.7 | 7.27 |
 | ff_cold | 1.9 | 0.283 | 0.231 | 0.283 | 4.30 | 0.04 | 0.021 | 786 | 216 | 1.004 | 0.48 | 92.9 | 11.08 |
 | ff_hot | 1153.8 | 0.279 | 0.215 | 0.279 | 0.01 | 0.05 | 0.018 | 788 | 264 | 1.016 | 0.44 | 92.6 | 10.58 |
+
+108. **Bench wake's power-down current read the trapezoidal rule's alternation.**
+    While the channel sleeps ngspice's step grows to 2 ns and i(vdd) alternates by
+    +/-4.7 uA from one step to the next (the rule's undamped mode; ff_cold). The
+    200 ns average interpolated its two edges inside a step and so took up to half a
+    step of that alternation at each edge, tens of nanoamperes: after entry 107 it
+    read -0.1 nA at ff_cold, and a figure that meets a lone maximum by being negative
+    fails. The charge per whole step gives 11.2 nA there (11.4 nA at ss_cold, against
+    3.2 and 2.0 nA at the DC point with en low before the wake-up). Fix: the supply
+    current's averages (settled on, power-down, and before the edge) take whole steps
+    (`gibat/wake.py`, charge_mean); the other averages keep `mean`. The cold corners'
+    leakage, about 10 nA, is a thousandth of row idd_off's 10 uA, which signoff takes
+    for a missing prefix: bench wake lists idd_off_ua as printed.
 
 ## Benches
 
@@ -1523,9 +1580,11 @@ read from the runs' file times, two runs side by side on a busy machine):
     peak is 0.0005 % at ss_cold and 4.8 % at ff_cold.
 36. **The vbsf branch overshoots at power-up** (no row reads it; the plan's budget is
     10 % for every loop): its current peaks 7 to 18 % above settled, vatt 12 to
-    68 %, vlo up to 59 %. Its small-signal margin is 72 to 82 deg, so this is a
-    large-signal start. Two attempts made it worse (a diode branch 4 x wider: margin
-    18 deg; a MIM on va: 30 to 45 deg). It needs its own start-up path.
+    68 %, vlo up to 59 %. Its small-signal margin is 62.7 deg or more at the five
+    corners and 21 crossings (bench flat_loop, entry 107), so this is a large-signal
+    start. Two attempts made it worse (a diode branch 4 x wider with CC's zero left
+    where it was: margin 18 deg, entry 107; a MIM on va: 30 to 45 deg). It needs its
+    own start-up path.
 37. **Fast supply ramps.** With a 100 ns ramp (the bench's is 1 us) the constant-gm
     core overshoots 51 to 72 % (45 to 64 % before entry 30); the replica loop stays
     at 0 %. 20 us and 100 us ramps: at most 0.06 % (scratch runs of bench powerup).
