@@ -18,12 +18,10 @@ F_START, F_STOP = 1e3, 10e9
 
 def headroom_models(text):
     """The model of each HEADROOM device in the bias block."""
-    sub = re.search(rf"^\.subckt\s+{CELL}\b.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
-    if not sub:
-        raise m.MeasureError(f"no subcircuit {CELL} in the netlist")
+    start, end = ngspice.subckt(text, CELL)
     models = {}
     for dev in HEADROOM:
-        mm = re.search(rf"^{dev}\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)", sub.group(0), re.M | re.I)
+        mm = re.search(rf"^{dev}\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)", text[start:end], re.M | re.I)
         if not mm:
             raise m.MeasureError(f"no device {dev} in {CELL}")
         models[dev] = mm.group(1).lower()

@@ -15,13 +15,10 @@ OP_NODES = ("xbias.va", "xbias.vb", "xbias.vx", "vbsf")
 VLBV, ILBI = "v.xdut.xbias.vlbv", "i.xdut.xbias.ilbi"
 
 
-def deck(netlist, netlist_cut):
+def deck(netlist_cut):
     """State (1, 15), band code 4, enabled, the source's EMF silent: the voltage
     injection's ac run, then the current injection's."""
-    head = ngspice.deck_head(ROOT, klu=True)
-    if head.count(f".include {netlist}") != 1:
-        raise m.MeasureError("the deck's head does not include the netlist once")
-    head = [f".include {netlist_cut}" if ln == f".include {netlist}" else ln for ln in head]
+    head = ngspice.deck_head(ROOT, klu=True, netlist=netlist_cut)
     sweep = f"ac dec {PER_DEC} {F_START:g} {F_STOP:g}"
     lines = ["GIBAT flat_loop: the flat branch's loop gain"] + head + [
         "Vs ep en dc 0",
@@ -46,7 +43,7 @@ def main():
     cut_path = os.path.join(run, "netlist_cut.spice")
     with open(cut_path, "w") as fh:
         fh.write(cut)
-    path = ngspice.run("flat_loop.sp", deck(netlist, cut_path), timeout_s=1200)
+    path = ngspice.run("flat_loop.sp", deck(cut_path), timeout_s=1200)
     with open(os.path.splitext(path)[0] + ".log") as fh:
         op = ngspice.printed(fh.read(), [f"v(xdut.{n})" for n in OP_NODES])
     fv, (v_drv, v_load) = m.read_ac_vectors(os.path.join(run, "flat_v.txt"), 2)

@@ -7,6 +7,7 @@ from typing import Tuple
 import numpy as np
 
 from .measure import MeasureError
+from .ngspice import subckt
 
 
 def middlebrook(tv: np.ndarray, ti: np.ndarray) -> np.ndarray:
@@ -31,10 +32,8 @@ def cut(text: str, cell: str, device: str, node: str) -> str:
     on node: the gate moves to NODE_cut, a series voltage source Vlbv (ac 1) runs from
     NODE_cut to node, and a current source Ilbi (ac 0) feeds node. The first run
     injects the voltage; altering both sources' acmag gives the current injection."""
-    sub = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
-    if not sub:
-        raise MeasureError(f"no subcircuit {cell} in the netlist")
-    body = sub.group(0)
+    start, end = subckt(text, cell)
+    body = text[start:end]
     dev = re.compile(rf"^({device}\s+\S+\s+)(\S+)(\s)", re.M | re.I)
     hits = dev.findall(body)
     if len(hits) != 1:
@@ -44,7 +43,7 @@ def cut(text: str, cell: str, device: str, node: str) -> str:
     body = dev.sub(rf"\g<1>{node}_cut\g<3>", body)
     inj = f"Vlbv {node}_cut {node} dc 0 ac 1\nIlbi 0 {node} dc 0 ac 0\n"
     body = re.sub(r"^(\.ends\b)", lambda mm: inj + mm.group(1), body, count=1, flags=re.M | re.I)
-    return text[:sub.start()] + body + text[sub.end():]
+    return text[:start] + body + text[end:]
 
 
 def from_injections(v_drv: np.ndarray, v_load: np.ndarray, i_vlbv: np.ndarray) -> np.ndarray:

@@ -47,21 +47,27 @@ def signoff_env(*names: str) -> List[str]:
     return vals
 
 
-def deck_head(root: str, modes: bool = True, klu: bool = False) -> List[str]:
+def deck_head(root: str, modes: bool = True, klu: bool = False,
+              netlist: Optional[str] = None) -> List[str]:
     """Lines that bring in the corner's models, the blocks, the top level, the bench
     fixture and the supply; with modes, the mode pins as the locked rows take them
     (benches/modes.inc), else the bench drives pen and pb2..pb0 itself; with klu,
-    the op and ac decks' solver."""
-    try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as exc:
-        raise MeasureError(f"not run by signoff: {exc.args[0]} is not set") from None
+    the op and ac decks' solver; netlist, a copy of the blocks in place of signoff's."""
+    header, own = signoff_env("HEADER", "NETLIST")
     return [f".include {header}",
-            f".include {netlist}",
+            f".include {netlist or own}",
             f".include {root}/spice/gibat.spice",
             f".include {root}/benches/fixture.inc"] + (
             [f".include {root}/benches/modes.inc"] if modes else []) + [
             "Vdd vdd 0 {vdd}"] + ([SOLVER] if klu else [])
+
+
+def subckt(text: str, cell: str) -> Tuple[int, int]:
+    """Where subcircuit cell's lines, .subckt to .ends, lie in a netlist's text."""
+    sub = re.search(rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
+    if not sub:
+        raise MeasureError(f"no subcircuit {cell} in the netlist")
+    return sub.start(), sub.end()
 
 
 def staircase_pwl(amps: Sequence[float], t_start: float, t_level: float,

@@ -47,7 +47,7 @@ XDHD hold en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=
 * vbsf: 5/4 core (PO1) + 15/4 Vgs(MN1)/RV (PO2), flat with T; loop holds vx = Vgs(MN1)
 XPA0 va pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 7 uA into MN1
 XCC va vz sky130_fd_pr__cap_mim_m3_1 W=20 L=20   ; 0.8 pF Miller
-XRZ vz vx vss sky130_fd_pr__res_high_po W=1 L=35   ; 11.4 kohm: CC's zero, 1/(CC (RZ - 1/gm MN1)), on vb's pole near 45 MHz
+XRZ vz vx vss sky130_fd_pr__res_high_po W=1 L=35   ; 11.4 kohm: CC's zero on vb's pole, ~45 MHz
 XMN1 va vx vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9   ; weak inversion: Vgs 0.56 V, -0.66 mV/K
 XMN3 vb va vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; I(RV): slews vb's 1 pF down at wake-up
 XPB3 vb vb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74   ; diode, 4 fingers
