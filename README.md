@@ -114,7 +114,7 @@ C adds about 5 x 100 ohm x C (0.5 us for 1 nF; design note 92).
 | power-down entry (us), project row | <= 1 | 0.06 | 0.07 (ss_cold) |
 | band codes for 2.2 / 2.3 / 2.4 / 2.5 / 2.6 GHz (bench trim) | | 7 5 3 2 0 | ss: 5 3 1 0 0; ff: 7 7 6 4 3 (ff_cold), 7 7 6 4 2 (ff_hot) |
 
-All from the CI check of commit 26bcbc4 (extracted core, capacitance only; the other
+All from the CI check of commit 3efcc35 (extracted core, capacitance only; the other
 blocks as schematics). The power-down current is read over the last 200 ns of the
 microsecond after en falls, as the charge of the simulator's whole steps (18.2 nA at
 tt, 1.21 uA at ff_hot); the wake-up runs from en's edge with the supply up, under a
@@ -188,8 +188,8 @@ Every channel row runs on the extracted core (Magic, capacitance only) with the
 other four blocks as schematics; the rows of `signoff/gibat_vga.toml` run on the core
 extracted with resistance in the channel's circuit; the model rows compare the model
 with the channel. Every figure in this table is from one run: the CI check (`.ci/run`
-on a clean clone of commit 26bcbc4, 2026-12-21, exit 0, 482 s for `make test` and
-8 min 16 s in all on an otherwise idle 8-core machine): five
+on a clean clone of commit 3efcc35 beside the shared lock, 2026-12-21, exit 0, 440 s
+for `make test` and 7 min 35 s in all on an otherwise idle 8-core machine): five
 corners and 30 fixed-seed mismatch samples at tt, the mode pins at band code 4 and
 enabled except in benches trim and wake. Its tables are `build/signoff/gibat/spec/table.md` and `values.csv`.
 signoff's row lines read "on the schematic" in a configuration of kind models even
@@ -236,12 +236,13 @@ schematic, and gibat_vga is not among them.
 
 Both configurations end **SIGNOFF PASS**: every row of the check met at every corner
 it runs at, the three planted circuit faults caught, DRC zero and LVS match on the
-core, the planted layout fault caught. The CI check took 8 min 16 s here (spec 375 s
-and faults 103 s in the channel's configuration), on a machine whose ngspice runs
+core, the planted layout fault caught. The CI check took 7 min 35 s here (spec 331 s
+and faults 104 s in the channel's configuration), on a machine whose ngspice runs
 took about a quarter of the CPU time of the check of commit 8b3db70, which took
-27 min 23 s on an idle 8-core machine (bench wake: 569 CPU s over the five corners
-here, 2236 s there); the benches are the same but for bench flat_loop, about 5 CPU s
-a corner. So the check's time follows the machine, and the 25-minute aim stays in
+27 min 23 s on an idle 8-core machine (bench wake: 510 CPU s over the five corners
+here, 2236 s there; the longest bench run here, model_p1db at tt, 148 s); the
+benches are the same but for bench flat_loop, about 5 CPU s a corner. So the check's
+time follows the machine, and the 25-minute aim stays in
 `signoff/pending` on the slower figure: the modes' benches (trim, wake, func's band
 rests) added about 40 CPU minutes, and the cuts that keep every figure
 (doc/design-notes.md, entries 100 and 105) took back part: KLU on the op and ac decks

@@ -584,7 +584,7 @@ test deck, run while the block was designed and not kept in the project.
     3.35 % (3.18), at ff_cold 0.291 us and 4.33 % (0.28, 4.33), bench powerup at
     ss_cold start-up 1.378 us and overshoot 3.09 % (1.37, 2.82). All runs
     2026-12-21, schematic blocks with the core extracted, capacitance only; the CI
-    check of commit 26bcbc4 read the same flat_loop figures at the five corners and
+    checks of commits 26bcbc4 and 3efcc35 read the same flat_loop figures at the five corners and
     every row met.
 
 ## Power-down
